@@ -1,0 +1,1 @@
+"""AssembledFourPhaseGates: HS-PDCMOS four-phase dynamic cells for IHP SG13G2."""

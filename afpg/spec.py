@@ -1,0 +1,55 @@
+"""The cell description as data, and its validation.
+
+A cell is named from its parameters so that every view of it shares one name:
+afpg_<function><depth>_<version>t<type>_1, e.g. afpg_nand3_v2t3_1; the
+conventional four-phase reference gate has version "c4".
+"""
+from dataclasses import dataclass
+
+FUNCTIONS = ("nand", "aoi")      # aoi = AND-OR (tree of parallel series branches)
+VERSIONS = ("v1", "v2", "v3", "c4")
+GATE_TYPES = (1, 3)
+MAX_DEPTH = 15                   # the paper's deepest stack
+
+
+class SpecError(ValueError):
+    """A parameter outside what the generator can build."""
+
+
+@dataclass(frozen=True)
+class CellSpec:
+    function: str = "nand"
+    depth: int = 3
+    gate_type: int = 3
+    version: str = "v2"
+    drive: int = 1
+
+    def __post_init__(self):
+        if self.function not in FUNCTIONS:
+            raise SpecError(f"unknown function {self.function!r}; expected one of {FUNCTIONS}")
+        if not isinstance(self.depth, int) or not 1 <= self.depth <= MAX_DEPTH:
+            raise SpecError(f"stack depth must be an integer 1..{MAX_DEPTH}, got {self.depth!r}")
+        if self.gate_type not in GATE_TYPES:
+            raise SpecError(f"unknown gate type {self.gate_type!r}; expected one of {GATE_TYPES}")
+        if self.version not in VERSIONS:
+            raise SpecError(f"unknown version {self.version!r}; expected one of {VERSIONS}")
+        if self.drive != 1:
+            raise SpecError(f"only drive 1 exists so far, got {self.drive!r}")
+
+    @property
+    def name(self) -> str:
+        return f"afpg_{self.function}{self.depth}_{self.version}t{self.gate_type}_{self.drive}"
+
+
+def parse_name(name: str) -> CellSpec:
+    """Inverse of CellSpec.name, for command lines and Makefiles."""
+    import re
+    m = re.fullmatch(r"afpg_([a-z]+)(\d+)_(v\d|c4)t(\d)_(\d+)", name)
+    if not m:
+        raise SpecError(f"not a cell name of this library: {name!r}")
+    f, d, v, t, drv = m.groups()
+    return CellSpec(function=f, depth=int(d), version=v, gate_type=int(t), drive=int(drv))
+
+
+# The cells the library builds today (CI order: these first).
+LIBRARY = (CellSpec("nand", 3, 3, "v2"),)

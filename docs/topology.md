@@ -1,0 +1,57 @@
+# Topology of the HS-PDCMOS second-version NAND (type 3)
+
+Derived from Wu, Cheng and Wang, JSSC 1993, Sections II-A/B/C (Figs. 1-3), and
+written down device by device as `afpg/topology.py` builds it. The figures are
+not in the text copy we have, so each choice below is argued from the paper's
+prose.
+
+## Clocks
+Four non-overlapping phases T1..T4 repeat. A gate takes three clock signals:
+
+| pin | paper | high during | type 3 role |
+|---|---|---|---|
+| `PH3N` | φ̄3 | T1, T2, T4 (low in T3) | precharge-bar of both units; foot of the driver |
+| `PH12` | φ12 | T1, T2 | discharge of the function node |
+| `PH34` | φ34 | T3, T4 | hold switch of the evaluation path |
+
+A type-1 gate uses `PH1N`, `PH34`, `PH12` in the same roles, two phases later,
+so type-1 and type-3 gates alternate in a pipeline (each one's inputs are the
+other's held outputs).
+
+Type 3 phases: charge/evaluate in T3, evaluation in T4, discharge/hold in T1+T2.
+
+## Devices (depth n = 3)
+
+| device | type | d / g / s | paper | why |
+|---|---|---|---|---|
+| MPF | pmos | fa / PH3N / VDD | Pp1 | function-unit precharge: charges the tree top `fa` only in T3 |
+| MT1..MTn | nmos | series fa → fb, gate A1..An (A1 next to fb) | tree N3 | the logic: in T3 it passes charge to `fb` iff all inputs are 1 |
+| MND | nmos | fb / PH12 / VSS | discharge | empties `fb` (and through on inputs the tree) in T1+T2 |
+| MPX | pmos | X / PH3N / VDD | Pp2 | driver precharge: X to VDD in T3, separate from the tree, so the load never sits on the tree |
+| ME1 | nmos | X / fb / e1 | Ne1 | evaluation: the only device the function node drives |
+| ME2 | nmos | e1 / PH34 / e2 | Ne2 | hold: off in T1+T2 so X is isolated while fb is being discharged and while the preceding type-1 gate precharges its output (inputs rise in T1: the race the paper removes) |
+| ME3 | nmos | e2 / PH3N / VSS | Ne3 | foot: off in T3 so precharging X draws no DC current through a half-on ME1; the third version removes it and accepts that current for speed |
+
+The evaluation path proper is the two devices ME1 + ME2 that the paper names
+Ne1/Ne2; ME3 is the second version's clocked foot.
+
+## Why it is race-free
+- Inputs come from type-1 gates, which evaluate in T2 and hold through T3, T4:
+  the tree sees stable inputs for the whole time `fb` is charged (T3) and
+  consumed (T4).
+- In T4, MPF and MPX are off and ME2, ME3 are on: X discharges iff `fb` is high,
+  i.e. X = NAND(A). Nothing the inputs do can reach X, which is tied only to
+  `fb` through a gate.
+- In T1 the preceding gate precharges its output, so the inputs rise; at the
+  same time MND empties `fb`. Any charge the tree pushes onto `fb` then cannot
+  reach X, since ME2 (PH34) is off through T1 and T2: X holds its value.
+  This is why clock skew between the preceding gate's precharge and this
+  gate's evaluation does not corrupt the output.
+- The evaluation stack is short and fixed (ME1..ME3) whatever the depth of the
+  tree; only the charge time of `fb` grows with depth.
+
+## Output timing
+X is valid from the end of T4 through T1 and T2 (the hold window); it is
+precharged high in T3. Data inputs must be stable from the start of T3 (setup
+against the rising edge of `PH3N`, which ends charge/evaluate) until the end
+of T4.
