@@ -17,3 +17,21 @@ def cdl_text(top: Topology) -> str:
                      f"m=1 w={_um(d.w)} l={_um(d.l)} ng=1")
     lines.append(".ENDS")
     return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    import argparse, pathlib
+    from .spec import parse_name
+    from .topology import build
+    ap = argparse.ArgumentParser(description="write build/<cell>/<cell>.cdl from the topology")
+    ap.add_argument("cell")
+    a = ap.parse_args(argv)
+    top = build(parse_name(a.cell))  # raises SpecError before anything is written
+    out = pathlib.Path("build") / a.cell / f"{a.cell}.cdl"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(cdl_text(top))
+    print(f"[cdl] {a.cell}: {len(top.devices)} devices -> {out}")
+
+
+if __name__ == "__main__":
+    main()

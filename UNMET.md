@@ -1,0 +1,15 @@
+# Figures not yet met
+
+The one list of what the library does not do yet. `.ci/run` prints it; no
+release is cut while it holds a row.
+
+| # | figure | where it will come from |
+|---|---|---|
+| 1 | Stack depths 6 and 9 (second-version NAND6, NAND9) built and signed off | generator already takes `depth`; layout, sign-off and characterization runs |
+| 2 | Type-1 gates (`PH1N`/`PH34`/`PH12`) built and signed off | topology has the clock set; layout and block |
+| 3 | Conventional four-phase NAND3 (`c4`) as reference | topology of Fig. 6, layout, characterization |
+| 4 | t_ce, t_dis, f_max = 1/(2(t_ce+t_dis)) at typ and slow | charge/discharge benches of Figs. 4-5 |
+| 5 | Outputs under skewed phases | skew bench on the extracted netlist |
+| 6 | Deepest stack that still evaluates | depth sweep at typ and slow |
+| 7 | Area per input against chained sg13g2_nand4_1 | area report |
+| 8 | Slow-corner Liberty (1.08 V, 125 C) | characterization at slow (the slow corner is simulated functionally already) |
