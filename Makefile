@@ -1,0 +1,73 @@
+# AssembledFourPhaseGates: one rule per stage, outputs in build/<cell>/.
+# `make signoff` builds and signs off the library; `make test` runs the tests
+# (which call the same rules, so a gate is defined once, here).
+PY      ?= python3
+CELLS   ?= $(shell $(PY) -c "from afpg.spec import LIBRARY; print(' '.join(s.name for s in LIBRARY))")
+CORNERS := typ_1p20V_25C slow_1p08V_125C
+B       := build
+export PDK_ROOT ?= /opt/pdk
+export PYTHON_EXE ?= /opt/eda/bin/python3
+
+CORE     := afpg/spec.py afpg/topology.py afpg/tech.py
+LAYOUT   := $(CORE) afpg/layout.py afpg/magic_tcl.py
+CHARZ    := $(CORE) $(wildcard afpg/charz/*.py)
+
+.PHONY: all signoff test release clean kit block damage
+all: signoff
+
+kit:
+	@$(PY) -c "import sys; from afpg.tech import kit_missing; m = kit_missing(); print(m or 'kit: ok'); sys.exit(1 if m else 0)"
+
+# ---- per-cell rules ---------------------------------------------------------
+define CELL_RULES
+$(B)/$(1)/$(1).cdl: $(CORE) afpg/cdl.py
+	$(PY) -m afpg.cdl $(1)
+$(B)/$(1)/$(1).gds: $(LAYOUT)
+	$(PY) -m afpg.layout $(1)
+$(B)/$(1)/$(1).lef: $(LAYOUT) afpg/lef.py
+	$(PY) -m afpg.lef $(1)
+$(B)/$(1)/ext/$(1).pex.spice: $(B)/$(1)/$(1).gds afpg/extract.py
+	$(PY) -m afpg.extract $(1)
+$(B)/$(1)/drc.ok: $(B)/$(1)/$(1).gds afpg/signoff/drc.py
+	$(PY) -m afpg.signoff.drc $(1) && touch $$@
+$(B)/$(1)/abutment.ok: $(B)/$(1)/$(1).gds afpg/signoff/abutment.py afpg/signoff/drc.py
+	$(PY) -m afpg.signoff.abutment $(1) && touch $$@
+$(B)/$(1)/lvs.ok: $(B)/$(1)/$(1).gds $(B)/$(1)/$(1).cdl afpg/signoff/lvs.py
+	$(PY) -m afpg.signoff.lvs $(1) && touch $$@
+$(B)/$(1)/xor.ok: $(B)/$(1)/$(1).gds afpg/signoff/xor.py
+	$(PY) -m afpg.signoff.xor $(1) && touch $$@
+$(B)/$(1)/lefcheck.ok: $(B)/$(1)/$(1).gds $(B)/$(1)/$(1).lef afpg/signoff/lefcheck.py
+	$(PY) -m afpg.signoff.lefcheck $(1) && touch $$@
+$(B)/$(1)/func_%.ok: $(B)/$(1)/ext/$(1).pex.spice $(B)/$(1)/$(1).v $(CHARZ)
+	$(PY) -m afpg.charz.functional $(1) --corner $$* && touch $$@
+$(B)/$(1)/$(1)__%.lib: $(B)/$(1)/ext/$(1).pex.spice $(B)/$(1)/$(1).lef $(CHARZ) afpg/liberty.py
+	$(PY) -m afpg.liberty $(1) --corner $$*
+$(B)/$(1)/$(1).v: $(B)/$(1)/$(1)__typ_1p20V_25C.lib afpg/verilog.py
+	$(PY) -m afpg.verilog $(1)
+$(B)/$(1)/arc.ok: $(B)/$(1)/$(1)__typ_1p20V_25C.lib
+	$(PY) -m afpg.charz.arccheck $(1) && touch $$@
+$(B)/$(1)/damage.ok: $(B)/$(1)/drc.ok $(B)/$(1)/lvs.ok $(B)/$(1)/lefcheck.ok $(B)/$(1)/arc.ok afpg/signoff/damage.py
+	$(PY) -m afpg.signoff.damage $(1) && touch $$@
+$(1): $(B)/$(1)/drc.ok $(B)/$(1)/abutment.ok $(B)/$(1)/lvs.ok $(B)/$(1)/xor.ok $(B)/$(1)/lefcheck.ok \
+      $(B)/$(1)/func_typ_1p20V_25C.ok $(B)/$(1)/func_slow_1p08V_125C.ok $(B)/$(1)/arc.ok
+.PHONY: $(1)
+endef
+$(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
+
+# ---- block, release, damage --------------------------------------------------
+$(B)/block/block.ok: $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds $(B)/$(c)/$(c).lef $(B)/$(c)/$(c).cdl $(B)/$(c)/$(c)__typ_1p20V_25C.lib) $(wildcard afpg/block/*.py tests/cases/block/*)
+	$(PY) -m afpg.block && touch $@
+block: $(B)/block/block.ok
+
+release:
+	$(PY) -m afpg.release --out lib
+
+damage: $(foreach c,$(CELLS),$(B)/$(c)/damage.ok)
+
+signoff: kit $(CELLS) block release
+
+test:
+	$(PY) -m pytest -x -q tests
+
+clean:
+	rm -rf $(B)
