@@ -1,0 +1,166 @@
+"""Magic extraction of a cell layout.
+
+    python3 -m afpg.extract <cell>                    (from build/<cell>/<cell>.mag)
+    python3 -m afpg.extract <cell> --gds X.gds --out DIR   (any GDS, e.g. a damaged copy)
+
+Writes <out>/<cell>.lvs.spice (ext2spice lvs: devices and connectivity) and
+<out>/<cell>.pex.spice (cthresh 0 coupling/ground caps, extresist series
+resistance when Magic manages it, top cell as a subcircuit). The subcircuit
+port order is rewritten to afpg.topology's port order; a port missing from the
+layout (a damaged copy) is reported and the netlist still written (exit 2).
+Default out: build/<cell>/ext/.
+"""
+import pathlib
+import re
+import shutil
+import tempfile
+import time
+from .magic_tcl import run_magic, marker
+from .spec import parse_name, SpecError
+from .topology import build
+
+
+def _load_lines(cell: str, gds) -> list:
+    if gds:
+        # Ports come from the Metal1.pin/text pairs of the GDS
+        return ["gds readonly true", "gds rescale false", f"gds read {gds}", f"load {cell}"]
+    return [f"load {cell}"]
+
+
+def lvs_tcl(cell: str, gds=None) -> str:
+    return "\n".join(['puts "AFPG start"'] + _load_lines(cell, gds) + [
+        "select top cell", "extract no all", "extract all",
+        "ext2spice lvs", f"ext2spice -o {cell}.lvs.spice",
+        'puts "AFPG done"', "quit -noprompt"]) + "\n"
+
+
+def pex_tcl(cell: str, gds=None) -> str:
+    return "\n".join(['puts "AFPG start"'] + _load_lines(cell, gds) + [
+        "select top cell", "extract all",
+        # extresist needs the .sim view; failures are caught and reported
+        "ext2sim labels on", "ext2sim",
+        "extresist tolerance 10",
+        'if {[catch {extresist all} err]} {puts "AFPG extresist failed: $err"; '
+        'set rx 0} else {puts "AFPG extresist ok"; set rx 1}',
+        "ext2spice cthresh 0", "ext2spice rthresh 0",
+        "ext2spice subcircuit top on",
+        "if {$rx} {ext2spice extresist on}",
+        f"ext2spice -o {cell}.pex.spice",
+        'puts "AFPG done"', "quit -noprompt"]) + "\n"
+
+
+def reorder_ports(text: str, cell: str, ports: tuple):
+    """Put the top subcircuit's pins in `ports` order (positional in SPICE).
+    Returns (text, missing, extra): ports the layout lacks are left out and
+    unknown ones appended, so a damaged copy still yields a netlist to compare."""
+    lines = text.splitlines()
+    for i, ln in enumerate(lines):
+        if re.match(rf"\.subckt\s+{re.escape(cell)}\b", ln, re.I):
+            j = i + 1                      # join continuation lines of the header
+            while j < len(lines) and lines[j].startswith("+"):
+                j += 1
+            got = " ".join([lines[i]] + [l[1:] for l in lines[i + 1:j]]).split()[2:]
+            missing = [p for p in ports if p not in got]
+            extra = [p for p in got if p not in ports]
+            order = [p for p in ports if p in got] + extra
+            lines[i:j] = [f".subckt {cell} {' '.join(order)}"]
+            return "\n".join(lines) + "\n", missing, extra
+    raise RuntimeError(f"no .subckt {cell} in the extracted netlist")
+
+
+def extract(cell: str, out, gds=None, build_dir="build") -> dict:
+    spec = parse_name(cell)
+    top = build(spec)
+    out = pathlib.Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    src = None
+    if gds:
+        gds = pathlib.Path(gds).resolve()
+        if not gds.exists():
+            raise FileNotFoundError(f"no GDS {gds}")
+    else:
+        src = pathlib.Path(build_dir) / cell / f"{cell}.mag"
+        if not src.exists():
+            raise FileNotFoundError(f"no {src}: run python3 -m afpg.layout {cell} first")
+    t0 = time.time()
+    res = {}
+    with tempfile.TemporaryDirectory(prefix=".ext-", dir=out) as tmp:
+        tmp = pathlib.Path(tmp)
+        for kind, tcl in (("lvs", lvs_tcl), ("pex", pex_tcl)):
+            run = tmp / kind
+            run.mkdir()
+            if src:
+                shutil.copy(src, run / src.name)
+            script = run / f"{cell}.{kind}.tcl"
+            script.write_text(tcl(cell, gds))
+            log = run_magic(script, run)
+            if kind == "pex":
+                res["extresist"] = "AFPG extresist ok" in log
+            net = run / f"{cell}.{kind}.spice"
+            if not net.exists():
+                raise RuntimeError(f"magic wrote no {net.name}; see {run}/{script.stem}.log")
+            text, missing, extra = reorder_ports(net.read_text(), cell, top.ports)
+            res["port_problems"] = (f"missing ports {missing} " if missing else "") + \
+                (f"extra ports {extra}" if extra else "")
+            res[kind] = out / net.name
+            (out / (net.name + ".tmp")).write_text(text)
+        for kind in ("lvs", "pex"):
+            pathlib.Path(str(res[kind]) + ".tmp").replace(res[kind])
+    res["seconds"] = time.time() - t0
+    return res
+
+
+def netgen_check(cell: str, lvs_spice, out) -> dict:
+    """Sanity LVS with Netgen against the CDL of afpg.cdl (the gate is the kit
+    KLayout LVS in afpg.signoff.lvs). Magic writes the sg13 devices as X-cards,
+    so the schematic copy given to Netgen turns the CDL M-cards into X-cards
+    (same pins, same w/l) to compare like with like."""
+    import subprocess
+    from .cdl import cdl_text
+    from . import tech
+    out = pathlib.Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    sch = out / f"{cell}.sch.spice"
+    cdl = cdl_text(build(parse_name(cell)))
+    sch.write_text(re.sub(r"^M(\S+)(.*?) m=1(.*?) ng=1$", r"XM\1\2\3", cdl, flags=re.M))
+    report = out / f"{cell}.netgen.txt"
+    subprocess.run(["netgen", "-batch", "lvs", f"{pathlib.Path(lvs_spice).resolve()} {cell}",
+                    f"{sch.name} {cell}", str(tech.NETGEN_SETUP), report.name],
+                   cwd=out, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    text = report.read_text() if report.exists() else ""
+    finals = [l for l in text.splitlines() if l.startswith("Final result:")]
+    unique = bool(finals) and "Circuits match uniquely." in finals[-1]
+    prop = "Property errors were found" in text
+    return {"match": unique and not prop, "final": finals[-1] if finals else "none",
+            "property_errors": prop, "report": report}
+
+
+def main(argv=None):
+    import argparse
+    ap = argparse.ArgumentParser(prog="python3 -m afpg.extract")
+    ap.add_argument("cell")
+    ap.add_argument("--gds", help="extract this GDS instead of build/<cell>/<cell>.mag")
+    ap.add_argument("--out", help="output directory (default build/<cell>/ext)")
+    ap.add_argument("--build", default="build")
+    ap.add_argument("--netgen", action="store_true",
+                    help="also compare the .lvs.spice with the CDL using Netgen (sanity)")
+    a = ap.parse_args(argv)
+    try:
+        r = extract(a.cell, a.out or f"{a.build}/{a.cell}/ext", a.gds, a.build)
+    except (SpecError, FileNotFoundError, RuntimeError) as e:
+        raise SystemExit(f"afpg.extract: {e}")
+    print(f"extract {a.cell}: {r['lvs']}, {r['pex']} (extresist "
+          f"{'on' if r['extresist'] else 'FAILED, caps only'}), {r['seconds']:.1f} s")
+    if r["port_problems"]:
+        print(f"extract {a.cell}: WARNING {r['port_problems']}")
+    if a.netgen:
+        n = netgen_check(a.cell, r["lvs"], pathlib.Path(r["lvs"]).parent / "netgen")
+        print(f"netgen {a.cell}: {n['final']}"
+              f"{', PROPERTY ERRORS' if n['property_errors'] else ''} ({n['report']})")
+        return 0 if n["match"] and not r["port_problems"] else 1
+    return 2 if r["port_problems"] else 0
+
+
+if __name__ == "__main__":
+    import sys
+    sys.exit(main())

@@ -1,0 +1,1 @@
+"""Cell and library sign-off checks."""
