@@ -32,8 +32,9 @@ $(B)/$(1)/drc.ok: $(B)/$(1)/$(1).gds afpg/signoff/drc.py
 	$(PY) -m afpg.signoff.drc $(1) && touch $$@
 $(B)/$(1)/abutment.ok: $(B)/$(1)/$(1).gds afpg/signoff/abutment.py afpg/signoff/drc.py
 	$(PY) -m afpg.signoff.abutment $(1) && touch $$@
-$(B)/$(1)/lvs.ok: $(B)/$(1)/$(1).gds $(B)/$(1)/$(1).cdl afpg/signoff/lvs.py
-	$(PY) -m afpg.signoff.lvs $(1) && touch $$@
+$(B)/$(1)/ext/$(1).lvs.spice: $(B)/$(1)/ext/$(1).pex.spice
+$(B)/$(1)/lvs.ok: $(B)/$(1)/$(1).gds $(B)/$(1)/$(1).cdl $(B)/$(1)/ext/$(1).lvs.spice afpg/signoff/lvs.py
+	$(PY) -m afpg.signoff.lvs $(1) --netgen && touch $$@
 $(B)/$(1)/xor.ok: $(B)/$(1)/$(1).gds afpg/signoff/xor.py
 	$(PY) -m afpg.signoff.xor $(1) && touch $$@
 $(B)/$(1)/lefcheck.ok: $(B)/$(1)/$(1).gds $(B)/$(1)/$(1).lef afpg/signoff/lefcheck.py
@@ -46,7 +47,8 @@ $(B)/$(1)/$(1).v: $(B)/$(1)/$(1)__typ_1p20V_25C.lib afpg/verilog.py
 	$(PY) -m afpg.verilog $(1)
 $(B)/$(1)/arc.ok: $(B)/$(1)/$(1)__typ_1p20V_25C.lib
 	$(PY) -m afpg.charz.arccheck $(1) && touch $$@
-$(B)/$(1)/damage.ok: $(B)/$(1)/drc.ok $(B)/$(1)/lvs.ok $(B)/$(1)/lefcheck.ok $(B)/$(1)/arc.ok afpg/signoff/damage.py
+$(B)/$(1)/damage.ok: $(B)/$(1)/drc.ok $(B)/$(1)/lvs.ok $(B)/$(1)/lefcheck.ok $(B)/$(1)/arc.ok \
+                     $(B)/$(1)/func_typ_1p20V_25C.ok afpg/signoff/damage.py afpg/signoff/damage_geometry.py
 	$(PY) -m afpg.signoff.damage $(1) && touch $$@
 $(1): $(B)/$(1)/drc.ok $(B)/$(1)/abutment.ok $(B)/$(1)/lvs.ok $(B)/$(1)/xor.ok $(B)/$(1)/lefcheck.ok \
       $(B)/$(1)/func_typ_1p20V_25C.ok $(B)/$(1)/func_slow_1p08V_125C.ok $(B)/$(1)/arc.ok

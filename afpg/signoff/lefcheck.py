@@ -1,0 +1,207 @@
+"""The LEF of a cell agrees with its GDS.
+
+- SIZE equals the prBoundary (189/4) box, and ORIGIN 0 0 sits on its
+  lower-left corner;
+- every pin RECT on Metal1/Metal2 lies wholly on drawn metal of that layer,
+  and that metal is the net (by connectivity Metal1-Via1-Metal2, named by the
+  8/25 and 10/25 labels) of the pin's name;
+- every pin label of the GDS has a LEF pin.
+Plus text helpers for "committed LEF equals regenerated" (compare_lef).
+
+    python3 -m afpg.signoff.lefcheck <cell> [--gds PATH] [--lef PATH]
+"""
+import argparse
+import difflib
+import pathlib
+import re
+import sys
+from dataclasses import dataclass, field
+
+import klayout.db as kdb
+
+from .. import tech
+
+PIN_LAYERS = {"Metal1": ("Metal1", "Metal1.text"), "Metal2": ("Metal2", "Metal2.text")}
+
+
+@dataclass
+class Macro:
+    name: str
+    size: tuple = None                           # (w, h) um
+    origin: tuple = (0.0, 0.0)
+    pins: dict = field(default_factory=dict)     # pin -> [(layer, (x1, y1, x2, y2))]
+
+
+def parse_lef(text: str) -> dict:
+    """Macros of a LEF text (only what this check needs): name -> Macro."""
+    macros, cur, pin, layer, in_obs, in_props = {}, None, None, None, False, False
+    for raw in text.splitlines():
+        line = raw.split("#", 1)[0].strip()
+        if not line:
+            continue
+        tok = line.replace(";", " ").split()
+        key = tok[0]
+        if key in ("PROPERTYDEFINITIONS", "END") and tok[-1] == "PROPERTYDEFINITIONS":
+            in_props = key == "PROPERTYDEFINITIONS"
+        elif in_props:
+            continue
+        elif key == "MACRO":
+            cur = macros.setdefault(tok[1], Macro(tok[1]))
+        elif cur is None:
+            continue
+        elif key == "END" and len(tok) > 1 and tok[1] == cur.name:
+            cur, pin, layer, in_obs = None, None, None, False
+        elif key == "SIZE":
+            cur.size = (float(tok[1]), float(tok[3]))
+        elif key == "ORIGIN":
+            cur.origin = (float(tok[1]), float(tok[2]))
+        elif key == "PIN":
+            pin, in_obs = tok[1], False
+            cur.pins.setdefault(pin, [])
+        elif key == "END" and pin and len(tok) > 1 and tok[1] == pin:
+            pin = None
+        elif key == "OBS":
+            in_obs, pin = True, None
+        elif key == "LAYER" and len(tok) == 2:
+            layer = tok[1]
+        elif key == "RECT" and pin and not in_obs:
+            nums = [float(t) for t in tok[1:] if re.fullmatch(r"-?[\d.]+(e-?\d+)?", t)]
+            cur.pins[pin].append((layer, tuple(nums[:4])))
+        elif key == "POLYGON" and pin and not in_obs:
+            raise ValueError(f"{cur.name}/{pin}: POLYGON pin shapes are not checked; use RECT")
+    return macros
+
+
+def _region(ly, cell, name):
+    li = ly.find_layer(*tech.LAYERS[name])
+    return kdb.Region() if li is None else kdb.Region(cell.begin_shapes_rec(li))
+
+
+def _labels(ly, cell, name) -> list:
+    li = ly.find_layer(*tech.LAYERS[name])
+    if li is None:
+        return []
+    it = cell.begin_shapes_rec(li)
+    out = []
+    while not it.at_end():
+        if it.shape().is_text():
+            t = it.shape().text.transformed(it.trans())
+            out.append((t.string, kdb.Point(t.x, t.y)))
+        it.next()
+    return out
+
+
+def _connectivity(ly, cell):
+    """Metal1-Via1-Metal2 nets of the cell, named by their labels."""
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(ly, cell, []))
+    lay = {}
+    for name in ("Metal1", "Via1", "Metal2"):
+        li = ly.find_layer(*tech.LAYERS[name])
+        lay[name] = l2n.make_layer(li, name) if li is not None else l2n.make_layer(name)
+        l2n.connect(lay[name])
+    for name in ("Metal1", "Metal2"):
+        li = ly.find_layer(*tech.LAYERS[name + ".text"])
+        if li is not None:
+            t = l2n.make_text_layer(li, name + ".text")
+            l2n.connect(lay[name], t)
+    l2n.connect(lay["Metal1"], lay["Via1"])
+    l2n.connect(lay["Via1"], lay["Metal2"])
+    l2n.extract_netlist()
+    return l2n, lay
+
+
+def check(gds: pathlib.Path, lef: pathlib.Path, cell: str) -> list:
+    """Problems found (empty list = the LEF agrees with the GDS)."""
+    macros = parse_lef(pathlib.Path(lef).read_text())
+    if cell not in macros:
+        return [f"LEF {lef} has no MACRO {cell}"]
+    m = macros[cell]
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.cell(cell)
+    if top is None:
+        return [f"GDS {gds} has no cell {cell}"]
+    dbu = ly.dbu
+    bad = []
+    pr = _region(ly, top, "prBoundary").bbox()
+    if pr.empty():
+        return ["GDS has no prBoundary (189/4)"]
+    pr_um = pr.to_dtype(dbu)
+    if m.size is None:
+        bad.append("LEF has no SIZE")
+    elif (abs(m.size[0] - pr_um.width()) > dbu / 2 or abs(m.size[1] - pr_um.height()) > dbu / 2):
+        bad.append(f"SIZE {m.size[0]} BY {m.size[1]} != prBoundary {pr_um.width():.3f} x {pr_um.height():.3f}")
+    if m.origin != (0.0, 0.0):
+        bad.append(f"ORIGIN {m.origin} is not 0 0")
+    shift = kdb.Vector(pr.p1.x, pr.p1.y)             # LEF (0,0) = prBoundary lower-left
+    l2n, lay = _connectivity(ly, top)
+    metal = {k: _region(ly, top, k) for k in PIN_LAYERS}
+    for pin, rects in m.pins.items():
+        if not any(layer in PIN_LAYERS for layer, _ in rects):
+            bad.append(f"pin {pin}: no RECT on {'/'.join(PIN_LAYERS)}")
+        for layer, r in rects:
+            if layer not in PIN_LAYERS:
+                continue                             # via cuts of a port: metal carries the pin
+            box = kdb.Box(round(r[0] / dbu), round(r[1] / dbu), round(r[2] / dbu), round(r[3] / dbu)).moved(shift)
+            uncovered = kdb.Region(box) - metal[layer]
+            if not uncovered.is_empty():
+                bad.append(f"pin {pin}: RECT {r} on {layer} not covered by metal "
+                           f"({uncovered.area() * dbu * dbu:.4f} um2 off)")
+                continue
+            net = l2n.probe_net(lay[layer], box.center())
+            if net is None or net.name != pin:
+                bad.append(f"pin {pin}: RECT {r} sits on net {net.name if net else None!r}")
+    for text_layer in ("Metal1.text", "Metal2.text"):
+        for name, _ in _labels(ly, top, text_layer):
+            if name not in m.pins:
+                bad.append(f"GDS label {name} ({text_layer}) has no LEF pin")
+    return bad
+
+
+def extract_macro(lef_text: str, name: str) -> str:
+    """The MACRO name ... END name block of a LEF text, exactly as written."""
+    mt = re.search(rf"(?ms)^MACRO {re.escape(name)}\s*$.*?^END {re.escape(name)}\s*$", lef_text)
+    if not mt:
+        raise ValueError(f"no MACRO {name}")
+    return mt.group(0)
+
+
+def compare_lef(committed: str, fresh: str, label=("committed", "regenerated")) -> str:
+    """Unified diff of two LEF texts (empty string = equal)."""
+    return "".join(difflib.unified_diff(committed.splitlines(True), fresh.splitlines(True), *label))
+
+
+def compare_macros(committed: str, fresh: str, names) -> dict:
+    """Per macro: diff of committed and regenerated MACRO blocks ('' = equal)."""
+    out = {}
+    for n in names:
+        try:
+            out[n] = compare_lef(extract_macro(committed, n), extract_macro(fresh, n))
+        except ValueError as e:
+            out[n] = str(e)
+    return out
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description="LEF pins and size against the GDS")
+    ap.add_argument("cell")
+    ap.add_argument("--gds", help="default build/<cell>/<cell>.gds")
+    ap.add_argument("--lef", help="default build/<cell>/<cell>.lef")
+    a = ap.parse_args(argv)
+    base = pathlib.Path("build") / a.cell
+    gds = pathlib.Path(a.gds or base / f"{a.cell}.gds")
+    lef = pathlib.Path(a.lef or base / f"{a.cell}.lef")
+    for p in (gds, lef):
+        if not p.exists():
+            print(f"error: {p} not found", file=sys.stderr)
+            return 1
+    bad = check(gds, lef, a.cell)
+    for b in bad:
+        print(f"[lefcheck] {b}")
+    print(f"[lefcheck] {a.cell}: {'PASS' if not bad else f'FAIL ({len(bad)} problems)'}")
+    return 0 if not bad else 1
+
+
+if __name__ == "__main__":
+    from ..cli import run
+    run(main)
