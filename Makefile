@@ -45,13 +45,13 @@ $(B)/$(1)/$(1)__%.lib: $(B)/$(1)/ext/$(1).pex.spice $(B)/$(1)/$(1).lef $(CHARZ) 
 	$(PY) -m afpg.liberty $(1) --corner $$*
 $(B)/$(1)/$(1).v: $(B)/$(1)/$(1)__typ_1p20V_25C.lib afpg/verilog.py
 	$(PY) -m afpg.verilog $(1)
-$(B)/$(1)/arc.ok: $(B)/$(1)/$(1)__typ_1p20V_25C.lib
-	$(PY) -m afpg.charz.arccheck $(1) && touch $$@
-$(B)/$(1)/damage.ok: $(B)/$(1)/drc.ok $(B)/$(1)/lvs.ok $(B)/$(1)/lefcheck.ok $(B)/$(1)/arc.ok \
+$(B)/$(1)/arc_%.ok: $(B)/$(1)/$(1)__%.lib
+	$(PY) -m afpg.charz.arccheck $(1) --corner $$* && touch $$@
+$(B)/$(1)/damage.ok: $(B)/$(1)/drc.ok $(B)/$(1)/lvs.ok $(B)/$(1)/lefcheck.ok $(B)/$(1)/arc_typ_1p20V_25C.ok \
                      $(B)/$(1)/func_typ_1p20V_25C.ok afpg/signoff/damage.py afpg/signoff/damage_geometry.py
 	$(PY) -m afpg.signoff.damage $(1) && touch $$@
 $(1): $(B)/$(1)/drc.ok $(B)/$(1)/abutment.ok $(B)/$(1)/lvs.ok $(B)/$(1)/xor.ok $(B)/$(1)/lefcheck.ok \
-      $(B)/$(1)/func_typ_1p20V_25C.ok $(B)/$(1)/func_slow_1p08V_125C.ok $(B)/$(1)/arc.ok
+      $(foreach k,$(CORNERS),$(B)/$(1)/func_$(k).ok $(B)/$(1)/arc_$(k).ok)
 .PHONY: $(1)
 endef
 $(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
@@ -61,12 +61,19 @@ $(B)/block/block.ok: $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds $(B)/$(c)/$(c).lef 
 	$(PY) -m afpg.block && touch $@
 block: $(B)/block/block.ok
 
-release:
+# A fresh release tree from this build, checked against the committed lib/.
+$(B)/release.ok: $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(B)/$(c)/$(c)__$(k).lib) $(B)/$(c)/$(c).v) \
+                 afpg/release.py afpg/signoff/release_check.py $(wildcard lib/*/*)
+	$(PY) -m afpg.release --out $(B)/release
+	$(PY) -m afpg.signoff.release_check --committed lib --fresh $(B)/release && touch $@
+
+# Refresh the committed release tree (a deliberate act: review the diff).
+release: $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(B)/$(c)/$(c)__$(k).lib) $(B)/$(c)/$(c).v)
 	$(PY) -m afpg.release --out lib
 
 damage: $(foreach c,$(CELLS),$(B)/$(c)/damage.ok)
 
-signoff: kit $(CELLS) block release
+signoff: kit $(CELLS) $(B)/release.ok block damage
 
 test:
 	$(PY) -m pytest -x -q tests

@@ -1,43 +1,34 @@
 """The release tree: the views of every library cell gathered per view, as a
 kit's libs.ref/<library>/<view>/ holds them (GDS excepted: built, not committed).
 
-`python3 -m afpg.release --out lib` refreshes the committed tree;
-`--out build/release` writes a fresh one for the consistency checks.
+    python3 -m afpg.release --out lib            refresh the committed tree
+    python3 -m afpg.release --out build/release  a fresh tree for the checks
+
+LEF and CDL are written from the description; Liberty and Verilog are gathered
+from the characterized build views (build/<cell>/).
 """
 import argparse
 import pathlib
-import shutil
 
-from . import cdl, lef, topology
+from . import cdl, lef, liberty, tech, topology, verilog
 from .spec import LIBRARY
 
 LIBNAME = "afpg_stdcell"
 
 
 def cdl_library() -> str:
-    return "".join(cdl.cdl_text(topology.build(s)) + "\n" for s in LIBRARY)
+    return "\n".join(cdl.cdl_text(topology.build(s)) for s in LIBRARY)
 
 
 def write(out: pathlib.Path, build=pathlib.Path("build")) -> list:
-    """Write LEF and CDL from the description; copy Liberty and Verilog from the
-    characterized build (they need simulation, so they are not redone here)."""
-    written = []
-
-    def put(rel, text):
-        p = out / rel
-        p.parent.mkdir(parents=True, exist_ok=True)
-        p.write_text(text)
-        written.append(p)
-
-    put(f"lef/{LIBNAME}.lef", lef.lef_text(LIBRARY))
-    put(f"cdl/{LIBNAME}.cdl", cdl_library())
-    for view in ("lib", "verilog"):
-        src = build / "release" / view
-        if out.resolve() != (build / "release").resolve() and src.is_dir():
-            for f in sorted(src.iterdir()):
-                (out / view).mkdir(parents=True, exist_ok=True)
-                shutil.copyfile(f, out / view / f.name)
-                written.append(out / view / f.name)
+    (out / "lef").mkdir(parents=True, exist_ok=True)
+    (out / "cdl").mkdir(parents=True, exist_ok=True)
+    written = [out / "lef" / f"{LIBNAME}.lef", out / "cdl" / f"{LIBNAME}.cdl"]
+    written[0].write_text(lef.lef_text(LIBRARY))
+    written[1].write_text(cdl_library())
+    for corner in tech.CORNERS:
+        written.append(liberty.write_release(corner, out / "lib", build))
+    written.append(verilog.write_release(out / "verilog" / f"{LIBNAME}.v", build))
     return written
 
 

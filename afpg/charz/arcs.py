@@ -1,0 +1,68 @@
+"""Clock-to-output arcs: X falls on the rising edge of the precharge-bar clock
+(end of precharge, evaluation with all inputs 1) and rises on its falling edge
+(precharge). cell_* at 50 % of VDD, transitions 20-80 %, for every
+(clock slew, load) of the grid; all grid points in one deck."""
+import pathlib
+
+from .. import tech
+from ..topology import CLOCKS
+from . import bench
+from .grid import SLEWS, LOADS, CHAR
+from .stimulus import clock_events, phase_roles, pwl
+
+
+def edges(gate_type: int, fp=CHAR, cycle: int = 1):
+    """50 % times of the precharge start (clock falls) and end (clock rises)."""
+    p = phase_roles(gate_type)["pre"]
+    return fp.start(cycle, p), fp.end(cycle, p)
+
+
+def clock_nets(rigs, top, gate_type, vdd, cycles, pre_slew, fp=CHAR) -> dict:
+    ck = CLOCKS[gate_type]
+    nets = {}
+    for pin, (init, ev) in clock_events(fp, gate_type, cycles).items():
+        slew = pre_slew if pin == ck["pre_n"] else fp.slew
+        nets[pin] = rigs.source(pwl(init, ev, vdd, slew), pin.lower())
+    return nets
+
+
+def transition(w, node, vdd, rising, after, before):
+    lo, hi = 0.2 * vdd, 0.8 * vdd
+    if rising:
+        return bench.crossing(w, node, hi, True, after, before) - \
+            bench.crossing(w, node, lo, True, after, before)
+    return bench.crossing(w, node, lo, False, after, before) - \
+        bench.crossing(w, node, hi, False, after, before)
+
+
+def delay_tables(cell, top, spec, corner, netlist_text, ports, run_root) -> dict:
+    """{'cell_fall','fall_transition','cell_rise','rise_transition'}: 3x3
+    lists [slew][load] in ns."""
+    vdd = tech.CORNERS[corner][1]
+    rigs = bench.Rigs(top)
+    ones = {a: "VDD" for a in top.inputs}
+    for i, s in enumerate(SLEWS):
+        ck = clock_nets(rigs, top, spec.gate_type, vdd, 2, s)
+        for j, c in enumerate(LOADS):
+            rigs.add(f"d{i}{j}", ck | ones, ports,
+                     load=f"CL{{name}} {{x}} 0 {c:g}p")
+    t_fall_ck, t_rise_ck = edges(spec.gate_type)
+    deck = bench.Deck(f"{cell} clock-to-X arcs {corner}", corner, netlist_text,
+                      rigs.lines, tstop=t_rise_ck + CHAR.width + CHAR.gap,
+                      save=[f"X_d{i}{j}" for i in range(3) for j in range(3)])
+    w = bench.run(deck, run_root / "arcs")
+    out = {k: [[0.0] * 3 for _ in range(3)] for k in
+           ("cell_fall", "fall_transition", "cell_rise", "rise_transition")}
+    mid = vdd / 2
+    for i in range(3):
+        for j in range(3):
+            x = f"x_d{i}{j}"
+            end = t_rise_ck + CHAR.width
+            out["cell_rise"][i][j] = bench.crossing(w, x, mid, True, t_fall_ck - 1, t_rise_ck) - t_fall_ck
+            out["rise_transition"][i][j] = transition(w, x, vdd, True, t_fall_ck - 1, t_rise_ck)
+            out["cell_fall"][i][j] = bench.crossing(w, x, mid, False, t_rise_ck - 1, end) - t_rise_ck
+            out["fall_transition"][i][j] = transition(w, x, vdd, False, t_rise_ck - 1, end)
+    bad = [k for k, t in out.items() for row in t for v in row if v != v]
+    if bad:
+        raise bench.SimError(f"arc bench: X did not switch ({sorted(set(bad))}); see {run_root/'arcs'}")
+    return out

@@ -1,0 +1,147 @@
+"""Setup and hold of the data inputs, by bisection with a fixed number of
+steps (all table points and pins advance together, one deck per step).
+
+The function node fb is dynamic: it charges through the tree while the
+precharge-bar clock is low and keeps its charge afterwards. Hence four checks,
+each with its own pass criterion (x = the searched time offset, ns):
+
+setup_rise  setup_rising  rise_constraint: an input rises x before the clock
+            rises (end of precharge); pass if X falls no more than PUSHOUT later
+            than with the input settled long before.
+hold_rise   hold_falling  rise_constraint, related to the hold clock (PH34 for
+            type 3): an input (NAND: X must stay high) rises x after the hold
+            clock falls; pass if X stays above GLITCH * VDD until the next
+            precharge. Against the end of evaluation, because a late rise of
+            an input near fb shares the precharged tree top onto fb and
+            discharges X for as long as the hold switch conducts: measured
+            against the clock rise this figure would equal the evaluation phase
+            width. Searched from -0.5 ns, i.e. a negative hold is reported as
+            at most 0.5 ns (conservative, independent of the phase width).
+hold_fall   hold_rising   fall_constraint: an input (all were 1) falls x after
+            the clock rises; pass if X falls no more than PUSHOUT later.
+setup_fall  setup_falling fall_constraint: an input (all were 1) falls x before
+            the clock falls (start of precharge); pass if X stays above
+            GLITCH * VDD until the next precharge. Against the falling edge,
+            because fb starts charging there: this check does not depend on
+            the width of the precharge phase.
+
+Table layout as in the kit: index_1 the data (constrained pin) slew, index_2
+the clock (related pin) slew.
+"""
+import math
+
+from .. import tech
+from . import bench
+from .arcs import clock_nets, edges
+from .grid import CONSTR, CONSTRAINT_LOAD, SLEWS
+from .stimulus import phase_roles, pwl
+
+PUSHOUT = 0.10      # relative increase of the clock-to-X fall delay
+GLITCH = 0.90       # fraction of VDD X must keep when it is to stay high
+STEPS = 10          # bisection steps (fixed, so runs are reproducible)
+MAXSTEP = 0.05      # ns; pass/fail decisions need less resolution than delays
+
+# kind -> (timing_type, constraint, initial level, related clock role and
+#          edge, sign of x (-1: data before the edge), criterion, (lo, hi))
+W = CONSTR.width
+KINDS = {
+    "setup_rise": ("setup_rising", "rise_constraint", 0, ("pre_n", "rise"), -1, "pushout", (-W / 2, W)),
+    "hold_rise": ("hold_falling", "rise_constraint", 0, ("hold", "fall"), +1, "glitch", (-0.5, W / 2)),
+    "hold_fall": ("hold_rising", "fall_constraint", 1, ("pre_n", "rise"), +1, "pushout", (-W, W)),
+    "setup_fall": ("setup_falling", "fall_constraint", 1, ("pre_n", "fall"), -1, "glitch", (-W, W / 2)),
+}
+
+
+def edge_time(spec, role_edge, fp=CONSTR, cycle=1) -> float:
+    """50 % time of the related clock edge in the cycle under test."""
+    role, edge = role_edge
+    roles = phase_roles(spec.gate_type)
+    if role == "pre_n":
+        return (fp.end if edge == "rise" else fp.start)(cycle, roles["pre"])
+    assert (role, edge) == ("hold", "fall")
+    return fp.end(cycle, roles["eval"])
+
+
+def _deck(kind, xs, ctx, step):
+    """One deck: for every (pin, data slew i, clock slew j) a rig whose pin
+    switches at offset xs[pin][i][j]; plus one reference rig per clock slew."""
+    cell, top, spec, corner, text, ports, root = ctx
+    _, _, init, edge, sign, _, _ = KINDS[kind]
+    vdd = tech.CORNERS[corner][1]
+    t_re = edges(spec.gate_type, CONSTR)[1]
+    t_edge = edge_time(spec, edge)
+    rigs = bench.Rigs(top)
+    load = f"CL{{name}} {{x}} 0 {CONSTRAINT_LOAD:g}p"
+    ones = {a: "VDD" for a in top.inputs}
+    names = []
+    for j, cs in enumerate(SLEWS):
+        ck = clock_nets(rigs, top, spec.gate_type, vdd, 3, cs, CONSTR)
+        rigs.add(f"r{j}", ck | ones, ports, load)
+        for a in top.inputs:
+            for i, ds in enumerate(SLEWS):
+                t = t_edge + sign * xs[a][i][j]
+                net = rigs.source(pwl(init, [(t, 1 - init)], vdd, ds), a.lower())
+                name = f"{a}_{i}{j}".lower()
+                rigs.add(name, ck | ones | {a: net}, ports, load)
+                names.append(name)
+    t_next = edges(spec.gate_type, CONSTR, cycle=2)[0]
+    deck = bench.Deck(f"{cell} {kind} step {step} {corner}", corner, text, rigs.lines,
+                      tstop=t_next, save=[f"X_{n}" for n in names]
+                      + [f"X_r{j}" for j in range(3)], maxstep=MAXSTEP)
+    return deck, root / "constraints" / f"{kind}_{step:02d}", t_re, t_next
+
+
+def _passes(kind, w, t_re, t_next, vdd):
+    """pin -> 3x3 booleans."""
+    crit = KINDS[kind][5]
+    ref = [bench.crossing(w, f"x_r{j}", vdd / 2, False, t_re - 1, t_next) - t_re
+           for j in range(3)]
+    def ok(name, j):
+        if crit == "pushout":
+            d = bench.crossing(w, f"x_{name}", vdd / 2, False, t_re - 1, t_next) - t_re
+            return not math.isnan(d) and d <= (1 + PUSHOUT) * ref[j]
+        return bench.extreme(w, f"x_{name}", t_re, t_next - 0.05) >= GLITCH * vdd
+    return lambda a, i, j: ok(f"{a}_{i}{j}".lower(), j)
+
+
+def search(ctx) -> dict:
+    """kind -> pin -> 3x3 constraint values (ns)."""
+    cell, top, spec, corner, text, ports, root = ctx
+    vdd = tech.CORNERS[corner][1]
+    grid = lambda v: {a: [[v] * 3 for _ in range(3)] for a in top.inputs}
+    state = {k: (grid(KINDS[k][6][0]), grid(KINDS[k][6][1])) for k in KINDS}
+    # ends of the ranges first: lo must fail, hi must pass
+    jobs, meta = [], []
+    for k in KINDS:
+        for end, xs in zip(("lo", "hi"), state[k]):
+            deck, folder, t_re, t_next = _deck(k, xs, ctx, 0 if end == "lo" else 1)
+            jobs.append((deck, folder)); meta.append((k, end, t_re, t_next))
+    clamped = []
+    for w, (k, end, t_re, t_next) in zip(bench.run_many(jobs), meta):
+        ok = _passes(k, w, t_re, t_next, vdd)
+        for a in top.inputs:
+            for i in range(3):
+                for j in range(3):
+                    if end == "hi" and not ok(a, i, j):
+                        raise bench.SimError(f"{k} {a} slews {i},{j}: fails even at x={state[k][1][a][i][j]} ns")
+                    if end == "lo" and ok(a, i, j):
+                        clamped.append((k, a, i, j))
+    for step in range(STEPS):
+        jobs, meta, mids = [], [], {}
+        for k in KINDS:
+            lo, hi = state[k]
+            mids[k] = {a: [[(lo[a][i][j] + hi[a][i][j]) / 2 for j in range(3)]
+                           for i in range(3)] for a in top.inputs}
+            deck, folder, t_re, t_next = _deck(k, mids[k], ctx, step + 2)
+            jobs.append((deck, folder)); meta.append((k, t_re, t_next))
+        for w, (k, t_re, t_next) in zip(bench.run_many(jobs), meta):
+            ok = _passes(k, w, t_re, t_next, vdd)
+            lo, hi = state[k]
+            for a in top.inputs:
+                for i in range(3):
+                    for j in range(3):
+                        (hi if ok(a, i, j) else lo)[a][i][j] = mids[k][a][i][j]
+    out = {k: state[k][1] for k in KINDS}  # the passing end: conservative
+    for k, a, i, j in clamped:
+        out[k][a][i][j] = KINDS[k][6][0]
+    return out, clamped

@@ -1,0 +1,109 @@
+"""Functional bench: all input vectors over several four-phase cycles, X
+sampled in the hold window after each evaluation, compared with the logic
+function in ngspice and with the Verilog model run in Icarus.
+
+    python3 -m afpg.charz.functional <cell> --corner typ_1p20V_25C [--netlist PATH]
+"""
+import argparse
+import pathlib
+import sys
+
+from .. import tech
+from ..spec import parse_name
+from ..topology import build
+from . import bench, icarus, netlist as nl
+from .stimulus import FourPhase, clock_events, data_events, sample_times, pwl
+
+STIM = FourPhase(width=2.0, gap=0.2, slew=0.05)
+DATA_SLEW = 0.05  # ns
+WIRE_CAP = 2e-15  # F, a short wire in addition to the kit inv_1 input
+
+
+def vector_order(n_inputs: int) -> list:
+    """Every vector once, all-ones first and repeated (two evaluations in a
+    row), and all-ones after all-zeros: a fixed order of 2^n + 2 cycles."""
+    full = (1 << n_inputs) - 1
+    return [full] + list(range(full)) + [full, full]
+
+
+def expected(spec, v: int) -> int:
+    n = spec.depth
+    return 0 if v == (1 << n) - 1 else 1  # NAND
+
+
+def stimulus_events(spec, vectors, fp=STIM):
+    cycles = len(vectors) + 1
+    ev = clock_events(fp, spec.gate_type, cycles)
+    ev.update(data_events(fp, spec.gate_type, spec.depth, vectors))
+    return ev, cycles
+
+
+def instance(top, ports_in_netlist, name="XDUT", rename=None) -> str:
+    rename = rename or {}
+    missing = set(top.ports) - set(ports_in_netlist)
+    if missing:
+        raise nl.NetlistError(f"netlist lacks ports {sorted(missing)}")
+    return f"{name} " + " ".join(rename.get(p, p) for p in ports_in_netlist) + f" {top.cell}"
+
+
+def spice_run(cell: str, corner: str, netlist_path, root=pathlib.Path("build"), probes=()):
+    spec, top = parse_name(cell), build(parse_name(cell))
+    vectors = vector_order(spec.depth)
+    ev, cycles = stimulus_events(spec, vectors)
+    text = bench.dut_netlist(cell, netlist_path)
+    vdd = tech.CORNERS[corner][1]
+    body = []
+    for pin, (init, lst) in ev.items():
+        slew = DATA_SLEW if pin in top.inputs else STIM.slew
+        body.append(f"V{pin} {pin} 0 {pwl(init, lst, vdd, slew)}")
+    body.append(instance(top, nl.subckt_ports(text, cell)))
+    body += ["XLOAD XL X VDD VSS sg13g2_inv_1", f"CW X 0 {WIRE_CAP:g}"]
+    deck = bench.Deck(f"{cell} functional {corner}", corner, text, body,
+                      tstop=cycles * STIM.period, kit_cells=True,
+                      save=["X", "PH3N", "PH12", "PH34"] + list(top.inputs) + list(probes))
+    w = bench.run(deck, root / cell / "char" / corner / "functional")
+    times = sample_times(STIM, spec.gate_type, len(vectors))
+    samples = [[1 if bench.value_at(w, "x", t) > vdd / 2 else 0 for t in ts]
+               for ts in times]
+    margins = [[bench.value_at(w, "x", t) for t in ts] for ts in times]
+    return spec, vectors, times, samples, margins
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="afpg.charz.functional")
+    ap.add_argument("cell")
+    ap.add_argument("--corner", default="typ_1p20V_25C", choices=sorted(tech.CORNERS))
+    ap.add_argument("--netlist", help="netlist to simulate (default: extracted)")
+    ap.add_argument("--prelayout", action="store_true",
+                    help="allow the pre-layout netlist when no extraction exists")
+    ap.add_argument("--no-verilog", action="store_true",
+                    help="skip the Icarus comparison (development only)")
+    a = ap.parse_args(argv)
+    path = nl.choose(a.cell, a.netlist, a.prelayout)
+    spec, vectors, times, samples, margins = spice_run(a.cell, a.corner, path)
+    vdd = tech.CORNERS[a.corner][1]
+    vmodel = None if a.no_verilog else icarus.run_model(
+        a.cell, vectors, times, STIM, pathlib.Path("build") / a.cell / "char" / a.corner / "verilog")
+    bad = 0
+    print(f"{a.cell} {a.corner} netlist={path}")
+    for c, v in enumerate(vectors):
+        want = expected(spec, v)
+        ok = all(s == want for s in samples[c])
+        vm = ""
+        if vmodel is not None:
+            okv = vmodel[c] == samples[c]
+            ok = ok and okv
+            vm = f" verilog={''.join(map(str, vmodel[c]))}"
+        bad += not ok
+        bits = format(v, f"0{spec.depth}b")[::-1]  # A1 first
+        volts = " ".join(f"{m:.3f}" for m in margins[c])
+        print(f"  cycle {c:2d} A1..A{spec.depth}={bits} want X={want} "
+              f"spice={''.join(map(str, samples[c]))} ({volts} V){vm} "
+              f"{'ok' if ok else 'MISMATCH'}")
+    print(f"functional {a.corner}: {'PASS' if not bad else f'FAIL ({bad} cycles)'}")
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    from ..cli import run
+    run(main)

@@ -1,0 +1,123 @@
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+UNITS
+  DATABASE MICRONS 1000 ;
+END UNITS
+SITE afpg_DoubleSite
+  CLASS CORE ;
+  SYMMETRY Y ;
+  SIZE 0.48 BY 7.56 ;
+END afpg_DoubleSite
+
+MACRO afpg_nand3_v2t3_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN afpg_nand3_v2t3_1 0 0 ;
+  SIZE 3.84 BY 7.56 ;
+  SYMMETRY X Y ;
+  SITE afpg_DoubleSite ;
+  PIN A1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.0962 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.79 1.5 2.05 2.3 ;
+    END
+  END A1
+  PIN A2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.0962 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.31 1.5 1.57 2.3 ;
+    END
+  END A2
+  PIN A3
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.0962 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.83 1.5 1.09 2.3 ;
+    END
+  END A3
+  PIN PH3N
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.3380 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.855 5.7 1.13 6.06 ;
+    END
+  END PH3N
+  PIN PH12
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.0962 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.75 1.5 3.01 2.3 ;
+    END
+  END PH12
+  PIN PH34
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.0962 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.335 5.7 1.61 6.06 ;
+    END
+  END PH34
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.18 4.85 2.3 5.23 ;
+    END
+  END X
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 3.84 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 3.84 0.22 ;
+        RECT 0 7.34 3.84 7.78 ;
+    END
+  END VSS
+  OBS
+      LAYER Metal1 ;
+        RECT 0.4 0.66 0.56 2.525 ;
+        RECT 0.4 2.525 0.82 3.125 ;
+        RECT 0.66 4 0.82 5.395 ;
+        RECT 0.66 6.3 0.82 7.34 ;
+        RECT 1.18 2.525 1.34 3.56 ;
+        RECT 1.18 4.455 1.34 4.85 ;
+        RECT 1.18 5.23 1.34 5.395 ;
+        RECT 1.83 2.57 2.48 2.83 ;
+        RECT 2.14 5.23 2.3 6.9 ;
+        RECT 2.32 0.66 2.48 2.57 ;
+        RECT 3.06 0.22 3.22 1.26 ;
+  END
+END afpg_nand3_v2t3_1
+
+END LIBRARY

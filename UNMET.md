@@ -12,4 +12,3 @@ release is cut while it holds a row.
 | 5 | Outputs under skewed phases (also the simulation catch of the A1<->PH34 swap damage, which only LVS catches now: at nominal timing that swap still computes NAND) | skew bench on the extracted netlist |
 | 6 | Deepest stack that still evaluates | depth sweep at typ and slow |
 | 7 | Area per input against chained sg13g2_nand4_1 | area report |
-| 8 | Slow-corner Liberty (1.08 V, 125 C) | characterization at slow (the slow corner is simulated functionally already) |
