@@ -38,6 +38,7 @@ EDGE = 105            # Activ / M1 keep-in from the cell side (half of Act.b 0.2
 N_Y0 = 590            # NMOS Activ bottom (as kit inv_1)
 P_Y1 = 3195           # PMOS Activ top (as kit inv_1)
 TAP = 150             # tap Activ half height about the rail centre
+TAP_CUT_X0 = 160      # first rail cut of the kit cells' grid (x = 160 + 480k)
 PIN_Y = 1680          # poly-contact centre of input pads = Metal1 track 4*0.42
 NWELL_Y0 = 1750       # NWell bottom (as kit cells), mirrored for the top
 NWELL_X = 240         # NWell overhang beyond the cell sides (as kit cells)
@@ -167,11 +168,17 @@ def _taps(geo: Geometry, W: int, y: int, kind: str, gaps: list):
         edges += [g - GATE_L // 2 - POLY_ACT, g + GATE_L // 2 + POLY_ACT]
     edges.append(W)
     for lo, hi in zip(edges[0::2], edges[1::2]):
+        # Cuts on the kit cells' rail grid (160 + 480k nm): where a kit cell
+        # abuts above or below, its rail cuts then coincide with ours instead
+        # of merging into contact bars (CntB.*); the grid is mirror-symmetric
+        # in a cell whose width is a multiple of 480.
+        c_lo = lo if lo == 0 else lo + ACT_ENC
+        c_hi = hi if hi == W else hi - ACT_ENC
+        cuts = [cx for cx in range(TAP_CUT_X0, W, PITCH) if c_lo <= cx and cx + CUT <= c_hi]
+        if not cuts:   # a tie without a cut is no tie (Magic's LU.d flags it)
+            continue
         geo.add(diff, lo, y - TAP, hi, y + TAP)
-        # at a cell side keep half the cut space, so abutted taps keep Cnt.b
-        c_lo = lo + (CUT_SP // 2 if lo == 0 else ACT_ENC)
-        c_hi = hi - (CUT_SP // 2 if hi == W else ACT_ENC)
-        for cx in _cuts(c_lo, c_hi):
+        for cx in cuts:
             geo.add(cont, cx, y - CUT // 2, cx + CUT, y + CUT // 2)
 
 

@@ -10,7 +10,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 
 def make(target: str) -> str:
-    r = subprocess.run(["make", "--no-print-directory", f"-j{os.cpu_count() or 2}", target], cwd=ROOT,
+    r = subprocess.run(["make", "--no-print-directory", f"-j{len(os.sched_getaffinity(0))}", target], cwd=ROOT,
                        capture_output=True, text=True)
     out = r.stdout + r.stderr
     if r.returncode != 0:

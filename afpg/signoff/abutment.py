@@ -7,7 +7,8 @@ Three double rows (R0, MX, R0 from the bottom, as initialize_floorplan
 both ends (single rows alternate R0 / MX), and between them the cell three
 times: twice as placed (abutted to itself), once flipped in x (MY), so both
 left/right and left/left edges meet. The kit cell is read from the kit GDS at
-run time and instanced; nothing of the kit is kept in the repository.
+run time and instanced; nothing of the kit is kept in the repository. A row of
+kit cells runs under and over the array, so the outer VSS rails meet kit rails.
 """
 import pathlib
 import sys
@@ -65,6 +66,12 @@ def build_array(cell_gds, cell: str, out_gds) -> str:
             x += dw
         for k in range(2):                       # and on the right end
             _place(top, inv, x, y + k * ih, iw, ih, mirror_x=(2 * j + k) % 2 == 1)
+        x += iw
+    # A full kit row under the array and one over it, so the cell's outer VSS
+    # rails also meet kit rails (their cuts must coincide, not merge into bars).
+    for k in range(x // iw):
+        _place(top, inv, k * iw, -ih, iw, ih, mirror_x=True)
+        _place(top, inv, k * iw, DOUBLE_ROWS * dh, iw, ih, mirror_x=False)
     out_gds = pathlib.Path(out_gds)
     out_gds.parent.mkdir(parents=True, exist_ok=True)
     ly.write(str(out_gds))

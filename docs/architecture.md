@@ -25,7 +25,7 @@ Release tree (drops into a kit-style `libs.ref/afpg_stdcell/`):
 
 Tests in `tests/` are ordered by level (OpenRAM style): `test_0*` description and
 views without tools, `test_1*` cell layout sign-off, `test_2*` extracted
-simulation and characterization, `test_3*` block, `test_4*` release consistency,
+simulation, characterization and release consistency, `test_3*` block,
 `test_5*` damaged copies. Inputs the project writes live in `tests/cases/`,
 files from elsewhere in `tests/fixtures/`.
 
