@@ -15,8 +15,8 @@ import re
 import shutil
 import tempfile
 import time
-from .magic_tcl import run_magic, marker
-from .spec import parse_name, SpecError
+from .magic_tcl import run_magic
+from .spec import parse_name
 from .topology import build
 
 
@@ -110,31 +110,6 @@ def extract(cell: str, out, gds=None, build_dir="build") -> dict:
     return res
 
 
-def netgen_check(cell: str, lvs_spice, out) -> dict:
-    """Sanity LVS with Netgen against the CDL of afpg.cdl (the gate is the kit
-    KLayout LVS in afpg.signoff.lvs). Magic writes the sg13 devices as X-cards,
-    so the schematic copy given to Netgen turns the CDL M-cards into X-cards
-    (same pins, same w/l) to compare like with like."""
-    import subprocess
-    from .cdl import cdl_text
-    from . import tech
-    out = pathlib.Path(out)
-    out.mkdir(parents=True, exist_ok=True)
-    sch = out / f"{cell}.sch.spice"
-    cdl = cdl_text(build(parse_name(cell)))
-    sch.write_text(re.sub(r"^M(\S+)(.*?) m=1(.*?) ng=1$", r"XM\1\2\3", cdl, flags=re.M))
-    report = out / f"{cell}.netgen.txt"
-    subprocess.run(["netgen", "-batch", "lvs", f"{pathlib.Path(lvs_spice).resolve()} {cell}",
-                    f"{sch.name} {cell}", str(tech.NETGEN_SETUP), report.name],
-                   cwd=out, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    text = report.read_text() if report.exists() else ""
-    finals = [l for l in text.splitlines() if l.startswith("Final result:")]
-    unique = bool(finals) and "Circuits match uniquely." in finals[-1]
-    prop = "Property errors were found" in text
-    return {"match": unique and not prop, "final": finals[-1] if finals else "none",
-            "property_errors": prop, "report": report}
-
-
 def main(argv=None):
     import argparse
     ap = argparse.ArgumentParser(prog="python3 -m afpg.extract")
@@ -142,25 +117,18 @@ def main(argv=None):
     ap.add_argument("--gds", help="extract this GDS instead of build/<cell>/<cell>.mag")
     ap.add_argument("--out", help="output directory (default build/<cell>/ext)")
     ap.add_argument("--build", default="build")
-    ap.add_argument("--netgen", action="store_true",
-                    help="also compare the .lvs.spice with the CDL using Netgen (sanity)")
     a = ap.parse_args(argv)
     try:
         r = extract(a.cell, a.out or f"{a.build}/{a.cell}/ext", a.gds, a.build)
-    except (SpecError, FileNotFoundError, RuntimeError) as e:
+    except (FileNotFoundError, RuntimeError) as e:
         raise SystemExit(f"afpg.extract: {e}")
     print(f"extract {a.cell}: {r['lvs']}, {r['pex']} (extresist "
           f"{'on' if r['extresist'] else 'FAILED, caps only'}), {r['seconds']:.1f} s")
     if r["port_problems"]:
         print(f"extract {a.cell}: WARNING {r['port_problems']}")
-    if a.netgen:
-        n = netgen_check(a.cell, r["lvs"], pathlib.Path(r["lvs"]).parent / "netgen")
-        print(f"netgen {a.cell}: {n['final']}"
-              f"{', PROPERTY ERRORS' if n['property_errors'] else ''} ({n['report']})")
-        return 0 if n["match"] and not r["port_problems"] else 1
     return 2 if r["port_problems"] else 0
 
 
 if __name__ == "__main__":
-    import sys
-    sys.exit(main())
+    from .cli import run
+    run(main)

@@ -90,15 +90,12 @@ def lef_text(specs) -> str:
 
 def main(argv=None):
     import argparse
-    from .spec import parse_name, SpecError
+    from .spec import parse_name
     ap = argparse.ArgumentParser(prog="python3 -m afpg.lef")
     ap.add_argument("cell")
     ap.add_argument("--build", default="build")
     a = ap.parse_args(argv)
-    try:
-        text = lef_text([parse_name(a.cell)])
-    except SpecError as e:
-        raise SystemExit(f"afpg.lef: {e}")
+    text = lef_text([parse_name(a.cell)])   # raises SpecError before anything is written
     dest = pathlib.Path(a.build) / a.cell / f"{a.cell}.lef"
     dest.parent.mkdir(parents=True, exist_ok=True)
     tmp = dest.with_suffix(".lef.tmp")
@@ -108,4 +105,5 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    main()
+    from .cli import run
+    run(main)

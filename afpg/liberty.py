@@ -10,7 +10,6 @@ Conventions copied from the kit Liberty: ns, pF, V, 50 % delay thresholds,
 import argparse
 import pathlib
 import re
-import sys
 
 from . import tech
 from .charz import constraints, libread, netlist as nl

@@ -2,7 +2,6 @@
 (end of precharge, evaluation with all inputs 1) and rises on its falling edge
 (precharge). cell_* at 50 % of VDD, transitions 20-80 %, for every
 (clock slew, load) of the grid; all grid points in one deck."""
-import pathlib
 
 from .. import tech
 from ..topology import CLOCKS

@@ -7,7 +7,7 @@ import time
 from ..spec import parse_name
 from ..topology import build
 from . import arcs, bench, constraints, netlist as nl, pincap
-from .grid import CONSTR, CONSTRAINT_LOAD, LOADS, SLEWS
+from .grid import CONSTRAINT_LOAD, LOADS, SLEWS
 
 
 def characterize(cell: str, corner: str, netlist_path, root=pathlib.Path("build")) -> dict:

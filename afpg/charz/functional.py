@@ -6,7 +6,6 @@ function in ngspice and with the Verilog model run in Icarus.
 """
 import argparse
 import pathlib
-import sys
 
 from .. import tech
 from ..spec import parse_name
@@ -79,9 +78,9 @@ def main(argv=None):
     ap.add_argument("--no-verilog", action="store_true",
                     help="skip the Icarus comparison (development only)")
     a = ap.parse_args(argv)
+    parse_name(a.cell)
     path = nl.choose(a.cell, a.netlist, a.prelayout)
     spec, vectors, times, samples, margins = spice_run(a.cell, a.corner, path)
-    vdd = tech.CORNERS[a.corner][1]
     vmodel = None if a.no_verilog else icarus.run_model(
         a.cell, vectors, times, STIM, pathlib.Path("build") / a.cell / "char" / a.corner / "verilog")
     bad = 0

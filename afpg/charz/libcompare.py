@@ -9,7 +9,6 @@ within 1 %; words exactly. Cells of the fresh file only are compared (a fresh
 run may cover one cell of the committed library).
 """
 import argparse
-import sys
 
 from . import libread
 

@@ -12,8 +12,8 @@ from . import prelayout
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 
-class NetlistError(RuntimeError):
-    pass
+class NetlistError(FileNotFoundError):
+    """The netlist a bench needs is not there (a missing input, exit 1)."""
 
 
 def extracted_path(cell: str, root=pathlib.Path("build")) -> pathlib.Path:

@@ -5,7 +5,6 @@ measured on their own edges of one cycle, the other clocks running."""
 import numpy as np
 
 from .. import tech
-from ..topology import CLOCKS
 from . import bench
 from .grid import CHAR, CONSTRAINT_LOAD
 from .stimulus import SLEW_TO_RAMP, clock_events, phase_roles, pwl

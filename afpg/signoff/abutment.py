@@ -11,9 +11,9 @@ run time and instanced; nothing of the kit is kept in the repository. A row of
 kit cells runs under and over the array, so the outer VSS rails meet kit rails.
 """
 import pathlib
-import sys
 import klayout.db as db
 from .. import tech
+from ..spec import parse_name
 from .drc import run_drc
 
 KIT_CELL = "sg13g2_inv_1"
@@ -85,10 +85,10 @@ def main(argv=None):
     ap.add_argument("--gds", help="cell GDS (default build/<cell>/<cell>.gds)")
     ap.add_argument("--build", default="build")
     a = ap.parse_args(argv)
-    miss = tech.kit_missing()
-    if miss:
-        raise SystemExit(miss)
+    parse_name(a.cell)
     gds = a.gds or f"{a.build}/{a.cell}/{a.cell}.gds"
+    if not pathlib.Path(gds).exists():
+        raise FileNotFoundError(f"{gds} not found")
     out = pathlib.Path(a.build) / a.cell / "abutment"
     arr = out / f"{a.cell}_array.gds"
     top = build_array(gds, a.cell, arr)
@@ -99,4 +99,5 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    from ..cli import run
+    run(main, kit=True)

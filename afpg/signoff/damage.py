@@ -32,7 +32,6 @@ import time
 
 import klayout.db as kdb
 
-from .. import tech
 from ..spec import parse_name
 from ..topology import build
 from . import damage_geometry as geo
@@ -258,10 +257,6 @@ def main(argv=None) -> int:
     ap.add_argument("--only", choices=sorted(DAMAGES), action="append")
     a = ap.parse_args(argv)
     parse_name(a.cell)
-    msg = tech.kit_missing()
-    if msg:
-        print(msg, file=sys.stderr)
-        return 1
     rows = run(a.cell, a.only or list(DAMAGES))
     lines = [f"{'damage':18s} {'check':22s} caught  note"]
     lines += [f"{d:18s} {c:22s} {'yes' if ok else 'NO ':3s}     {n}" for d, c, ok, n, _ in rows]
@@ -276,4 +271,4 @@ def main(argv=None) -> int:
 
 if __name__ == "__main__":
     from ..cli import run as cli_run
-    cli_run(main)
+    cli_run(main, kit=True)

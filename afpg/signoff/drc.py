@@ -8,10 +8,10 @@ checked, violated or not). Zero items is the pass.
 """
 import pathlib
 import subprocess
-import sys
 import time
 import xml.etree.ElementTree as ET
 from .. import tech
+from ..spec import parse_name
 
 
 def count_items(lyrdb: pathlib.Path) -> tuple:
@@ -61,14 +61,12 @@ def main(argv=None):
     ap.add_argument("--out")
     ap.add_argument("--build", default="build")
     a = ap.parse_args(argv)
-    miss = tech.kit_missing()
-    if miss:
-        raise SystemExit(miss)
     if a.gds:
         top = a.top or a.cell or pathlib.Path(a.gds).stem
         out = a.out or str(pathlib.Path(a.gds).parent / "drc")
         gds = a.gds
     elif a.cell:
+        parse_name(a.cell)
         top, gds = a.cell, f"{a.build}/{a.cell}/{a.cell}.gds"
         out = a.out or f"{a.build}/{a.cell}/drc"
     else:
@@ -80,4 +78,5 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    from ..cli import run
+    run(main, kit=True)

@@ -6,12 +6,10 @@
   and that metal is the net (by connectivity Metal1-Via1-Metal2, named by the
   8/25 and 10/25 labels) of the pin's name;
 - every pin label of the GDS has a LEF pin.
-Plus text helpers for "committed LEF equals regenerated" (compare_lef).
 
     python3 -m afpg.signoff.lefcheck <cell> [--gds PATH] [--lef PATH]
 """
 import argparse
-import difflib
 import pathlib
 import re
 import sys
@@ -164,22 +162,6 @@ def extract_macro(lef_text: str, name: str) -> str:
     if not mt:
         raise ValueError(f"no MACRO {name}")
     return mt.group(0)
-
-
-def compare_lef(committed: str, fresh: str, label=("committed", "regenerated")) -> str:
-    """Unified diff of two LEF texts (empty string = equal)."""
-    return "".join(difflib.unified_diff(committed.splitlines(True), fresh.splitlines(True), *label))
-
-
-def compare_macros(committed: str, fresh: str, names) -> dict:
-    """Per macro: diff of committed and regenerated MACRO blocks ('' = equal)."""
-    out = {}
-    for n in names:
-        try:
-            out[n] = compare_lef(extract_macro(committed, n), extract_macro(fresh, n))
-        except ValueError as e:
-            out[n] = str(e)
-    return out
 
 
 def main(argv=None) -> int:

@@ -19,7 +19,6 @@ import argparse
 import pathlib
 import re
 import subprocess
-import sys
 import time
 from dataclasses import dataclass, field
 
@@ -179,10 +178,6 @@ def main(argv=None) -> int:
                          "(default build/<cell>/ext/<cell>.lvs.spice)")
     ap.add_argument("--run-dir", help="output folder (default build/<cell>/lvs)")
     a = ap.parse_args(argv)
-    msg = tech.kit_missing()
-    if msg:
-        print(msg, file=sys.stderr)
-        return 1
     base = pathlib.Path("build") / a.cell
     cdl = write_schematic(a.cell, base / f"{a.cell}.cdl")
     gds = pathlib.Path(a.gds) if a.gds else base / f"{a.cell}.gds"
@@ -198,4 +193,4 @@ def main(argv=None) -> int:
 
 if __name__ == "__main__":
     from ..cli import run
-    run(main)
+    run(main, kit=True)

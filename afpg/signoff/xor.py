@@ -81,10 +81,6 @@ def main(argv=None) -> int:
     ap.add_argument("cell")
     ap.add_argument("--gds", help="layout to check (default build/<cell>/<cell>.gds)")
     a = ap.parse_args(argv)
-    msg = tech.kit_missing()
-    if msg:
-        print(msg, file=sys.stderr)
-        return 1
     base = pathlib.Path("build") / a.cell
     gds = pathlib.Path(a.gds) if a.gds else base / f"{a.cell}.gds"
     if not gds.exists():
@@ -111,4 +107,4 @@ def main(argv=None) -> int:
 
 if __name__ == "__main__":
     from ..cli import run
-    run(main)
+    run(main, kit=True)
