@@ -57,13 +57,14 @@ endef
 $(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
 
 # ---- block, release, damage --------------------------------------------------
-$(B)/block/block.ok: $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds $(B)/$(c)/$(c).lef $(B)/$(c)/$(c).cdl $(B)/$(c)/$(c)__typ_1p20V_25C.lib) $(wildcard afpg/block/*.py tests/cases/block/*)
+$(B)/block/block.ok: $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds $(B)/$(c)/$(c).lef $(B)/$(c)/$(c).cdl $(B)/$(c)/$(c)__typ_1p20V_25C.lib) \
+                     $(wildcard afpg/block/*.py tests/cases/block/*) afpg/signoff/drc.py afpg/signoff/lvs.py
 	$(PY) -m afpg.block && touch $@
 block: $(B)/block/block.ok
 
 # A fresh release tree from this build, checked against the committed lib/.
-$(B)/release.ok: $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(B)/$(c)/$(c)__$(k).lib) $(B)/$(c)/$(c).v) \
-                 afpg/release.py afpg/signoff/release_check.py $(wildcard lib/*/*)
+$(B)/release.ok: $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(B)/$(c)/$(c)__$(k).lib) $(B)/$(c)/$(c).v \
+                 $(B)/$(c)/$(c).lef $(B)/$(c)/$(c).cdl) afpg/release.py afpg/signoff/release_check.py $(wildcard lib/*/*)
 	$(PY) -m afpg.release --out $(B)/release
 	$(PY) -m afpg.signoff.release_check --committed lib --fresh $(B)/release && touch $@
 
