@@ -39,6 +39,8 @@ $(B)/$(1)/xor.ok: $(B)/$(1)/$(1).gds afpg/signoff/xor.py
 	$(PY) -m afpg.signoff.xor $(1) && touch $$@
 $(B)/$(1)/lefcheck.ok: $(B)/$(1)/$(1).gds $(B)/$(1)/$(1).lef afpg/signoff/lefcheck.py
 	$(PY) -m afpg.signoff.lefcheck $(1) && touch $$@
+$(B)/$(1)/pinaccess.ok: $(B)/$(1)/$(1).lef afpg/signoff/pinaccess.py
+	$(PY) -m afpg.signoff.pinaccess $(1) && touch $$@
 $(B)/$(1)/func_%.ok: $(B)/$(1)/ext/$(1).pex.spice $(B)/$(1)/$(1).v $(CHARZ)
 	$(PY) -m afpg.charz.functional $(1) --corner $$* && touch $$@
 $(B)/$(1)/$(1)__%.lib: $(B)/$(1)/ext/$(1).pex.spice $(B)/$(1)/$(1).lef $(CHARZ) afpg/liberty.py
@@ -50,7 +52,7 @@ $(B)/$(1)/arc_%.ok: $(B)/$(1)/$(1)__%.lib
 $(B)/$(1)/damage.ok: $(B)/$(1)/drc.ok $(B)/$(1)/lvs.ok $(B)/$(1)/lefcheck.ok $(B)/$(1)/arc_typ_1p20V_25C.ok \
                      $(B)/$(1)/func_typ_1p20V_25C.ok afpg/signoff/damage.py afpg/signoff/damage_geometry.py
 	$(PY) -m afpg.signoff.damage $(1) && touch $$@
-$(1): $(B)/$(1)/drc.ok $(B)/$(1)/abutment.ok $(B)/$(1)/lvs.ok $(B)/$(1)/xor.ok $(B)/$(1)/lefcheck.ok \
+$(1): $(B)/$(1)/drc.ok $(B)/$(1)/abutment.ok $(B)/$(1)/lvs.ok $(B)/$(1)/xor.ok $(B)/$(1)/lefcheck.ok $(B)/$(1)/pinaccess.ok \
       $(foreach k,$(CORNERS),$(B)/$(1)/func_$(k).ok $(B)/$(1)/arc_$(k).ok)
 .PHONY: $(1)
 endef

@@ -32,6 +32,9 @@ CG = 260              # contact-to-gate centre distance (>= 80+110+65, Cnt.f)
 PITCH = 480           # gate pitch of pinned / uncontacted gates = Metal2 pitch
 PAD = 300             # poly landing pad around a poly contact (Cnt.d 0.07)
 EDGE = 105            # Activ / M1 keep-in from the cell side (half of Act.b 0.21)
+M1_PITCH = round(tech.M1_PITCH_Y * 1000)   # horizontal Metal1 tracks at y = 0.42 k
+V1_LONG = 145         # Via1 half size 95 + 50 end cap (V1.c1): Metal1 reach along a pin
+V1_SHORT = 105        # Via1 half size 95 + 10 enclosure (V1.c): Metal1 reach across it
 
 # Vertical plan in row coordinates (0 = VSS edge, 3780 = VDD rail), lower row;
 # the upper row is the same mirrored about y = 7.56 - r.
@@ -146,10 +149,15 @@ def _pad(row: _Row, x: int, yc: int, m1=None) -> tuple:
     return m1
 
 
+def _track(x: int) -> int:
+    """The Metal2 track (x = 0.48 k) nearest to x."""
+    return round(x / PITCH) * PITCH
+
+
 def _pin_m1(x: int) -> tuple:
     """x range of a pin over a pad at x that still holds a Via1 landing on the
     nearest Metal2 track (Via1 0.19 + 2 x 0.01 enclosure, 0.05 beyond the cut)."""
-    track = round(x / PITCH) * PITCH
+    track = _track(x)
     lo = min(x - 130, track - 105)
     hi = max(x + 130, track + 105)
     if x - CUT // 2 - lo < 50:   # keep the M1.c1 end cap over the poly contact
@@ -278,12 +286,20 @@ def geometry(spec) -> Geometry:
     for x, _ in gates_up:
         up.add("poly", x - GATE_L // 2, up_n_y0 - ENDCAP, x + GATE_L // 2, up_n_y0)
     up.add("poly", x_me2 - GATE_L // 2, up_n_y1, x_me2 + GATE_L // 2, PIN_Y - PAD // 2)
-    up_pin_y = (PIN_Y - 180, PIN_Y + 180)
+    # Upper pins sit between the NMOS and PMOS contact columns, where only one
+    # Metal1 track (PIN_Y) is free for both: each pin reaches a second Via1
+    # position of its own, PH3N one Metal2 track to the left (over nothing),
+    # PH34 one Metal1 track down over the contact-free ME3/ME2/ME1 channels.
     pins_up = []
     for x, net in ((X_PRE, ck[0]), (x_me2, ck[2])):
         x1, x2 = _pin_m1(x)
-        _pad(up, x, PIN_Y, (x1, x2) + up_pin_y)
-        pins_up.append((net, up.rect("m1", x1, up_pin_y[0], x2, up_pin_y[1])))
+        y1, y2 = PIN_Y - 180, PIN_Y + 180
+        if has_me3 and net == ck[0]:
+            x1, x2 = _track(x) - PITCH - V1_LONG, _track(x) + V1_LONG
+        elif has_me3:
+            x1, y1 = _track(x) - V1_LONG, PIN_Y - M1_PITCH - V1_SHORT
+        _pad(up, x, PIN_Y, (x1, x2, y1, y2))
+        pins_up.append((net, up.rect("m1", x1, y1, x2, y2)))
     # X: NMOS drain contact down to a bar at the MPX drain level (the X pin)
     bar = (X_BAR_Y - 190, X_BAR_Y + 190)     # 0.38 high about M1 track 5.04
     up.add("m1", X_PRE + CG - 80, bar[0], x_x + 80, bar[1])

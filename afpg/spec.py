@@ -51,5 +51,6 @@ def parse_name(name: str) -> CellSpec:
     return CellSpec(function=f, depth=int(d), version=v, gate_type=int(t), drive=int(drv))
 
 
-# The cells the library builds today (CI order: these first).
-LIBRARY = (CellSpec("nand", 3, 3, "v2"),)
+# The cells the library builds today, in CI order: the central NAND3s first
+# (the two gate types of a pipeline), then the deeper trees.
+LIBRARY = tuple(CellSpec("nand", d, t, "v2") for d in (3, 6, 9) for t in (3, 1))

@@ -1,0 +1,104 @@
+"""Pin access: every signal pin of a LEF macro offers at least MIN_POSITIONS
+on-grid Via1 positions in each placement orientation.
+
+A position is a crossing of a Metal2 track (vertical, x = 0.48 k) and a Metal1
+track (horizontal, y = 0.42 k), the kit tech LEF pitches with offset 0, where
+a Via1 cut (0.19 square) lies inside the pin's Metal1 with the kit enclosures:
+0.01 all round (V1.c) and 0.05 on two opposite sides (V1.c1). Cells sit on
+site x (multiples of 0.48) and double rows (multiples of 7.56 = 18 x 0.42), so
+the tracks keep their place in cell coordinates; each orientation is checked
+all the same, so a cell whose width or height leaves the grid fails here.
+
+    python3 -m afpg.signoff.pinaccess <cell> [--lef PATH]
+"""
+import argparse
+import pathlib
+
+from .. import tech
+from .lefcheck import parse_lef
+
+MIN_POSITIONS = 2
+VIA_HALF = 95                 # nm, half of V1.a 0.19
+ENCLOSURES = ((50, 10), (10, 50))   # (x, y) Metal1 enclosure: end caps left/right or top/bottom
+ORIENTATIONS = ("R0", "MX", "MY", "R180")
+SUPPLY = {"VDD", "VSS"}
+
+
+def _nm(v: float) -> int:
+    return int(round(v * 1000))
+
+
+def _orient(r, w, h, o):
+    x1, y1, x2, y2 = r
+    if o in ("MY", "R180"):
+        x1, x2 = w - x2, w - x1
+    if o in ("MX", "R180"):
+        y1, y2 = h - y2, h - y1
+    return x1, y1, x2, y2
+
+
+def _covered(box, rects) -> bool:
+    """box inside the union of rects (all in nm)."""
+    import klayout.db as kdb
+    need = kdb.Region(kdb.Box(*box))
+    have = kdb.Region([kdb.Box(*r) for r in rects])
+    return (need - have).is_empty()
+
+
+def positions(rects, w, h, orientation) -> list:
+    """On-grid Via1 centres (nm) that the Metal1 rects of one pin hold."""
+    mx, my = _nm(tech.M2_PITCH_X), _nm(tech.M1_PITCH_Y)
+    rs = [_orient(r, w, h, orientation) for r in rects]
+    out = []
+    for x in range(0, w + 1, mx):
+        for y in range(0, h + 1, my):
+            for ex, ey in ENCLOSURES:
+                hx, hy = VIA_HALF + ex, VIA_HALF + ey
+                if _covered((x - hx, y - hy, x + hx, y + hy), rs):
+                    out.append((x, y))
+                    break
+    return out
+
+
+def check(lef_text: str, cell: str) -> list:
+    """Problems (empty when every signal pin has enough positions everywhere)."""
+    macros = parse_lef(lef_text)
+    if cell not in macros:
+        return [f"no MACRO {cell} in the LEF"]
+    m = macros[cell]
+    w, h = _nm(m.size[0]), _nm(m.size[1])
+    problems = []
+    for pin, shapes in sorted(m.pins.items()):
+        if pin in SUPPLY:
+            continue
+        rects = [tuple(_nm(v) for v in r) for layer, r in shapes if layer == "Metal1"]
+        for o in ORIENTATIONS:
+            n = len(positions(rects, w, h, o))
+            if n < MIN_POSITIONS:
+                problems.append(f"{cell}/{pin} {o}: {n} on-grid Via1 position(s), "
+                                f"need {MIN_POSITIONS}")
+    return problems
+
+
+def main(argv=None):
+    from ..spec import parse_name
+    ap = argparse.ArgumentParser(prog="python3 -m afpg.signoff.pinaccess")
+    ap.add_argument("cell")
+    ap.add_argument("--lef", help="LEF to check (default build/<cell>/<cell>.lef)")
+    a = ap.parse_args(argv)
+    parse_name(a.cell)
+    lef = pathlib.Path(a.lef or f"build/{a.cell}/{a.cell}.lef")
+    problems = check(lef.read_text(), a.cell)
+    for p in problems:
+        print(f"[pinaccess] MISS {p}")
+    m = parse_lef(lef.read_text())[a.cell]
+    w, h = _nm(m.size[0]), _nm(m.size[1])
+    counts = {p: len(positions([tuple(_nm(v) for v in r) for l, r in s if l == "Metal1"], w, h, "R0"))
+              for p, s in sorted(m.pins.items()) if p not in SUPPLY}
+    print(f"[pinaccess] {a.cell}: R0 positions {counts}: {'PASS' if not problems else 'FAIL'}")
+    return 1 if problems else 0
+
+
+if __name__ == "__main__":
+    from ..cli import run
+    run(main)
