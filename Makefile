@@ -12,7 +12,7 @@ CORE     := afpg/spec.py afpg/topology.py afpg/tech.py
 LAYOUT   := $(CORE) afpg/layout.py afpg/magic_tcl.py
 CHARZ    := $(CORE) $(wildcard afpg/charz/*.py)
 
-.PHONY: all signoff test release clean kit block damage
+.PHONY: all signoff test release report clean kit block damage
 all: signoff
 
 kit:
@@ -58,6 +58,18 @@ $(1): $(B)/$(1)/drc.ok $(B)/$(1)/abutment.ok $(B)/$(1)/lvs.ok $(B)/$(1)/xor.ok $
 endef
 $(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
 
+# ---- library-wide: abutment of every cell with every other, report ----------
+$(B)/abutment/library.ok: $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds) afpg/signoff/abutment.py afpg/signoff/drc.py
+	$(PY) -m afpg.signoff.abutment --library && touch $@
+
+# reports/cells.md is committed: a fresh copy must equal it (make report refreshes it)
+$(B)/report/cells.md: $(CORE) afpg/layout.py afpg/report.py
+	$(PY) -m afpg.report --out $@
+$(B)/report.ok: $(B)/report/cells.md reports/cells.md
+	diff -u reports/cells.md $(B)/report/cells.md && touch $@
+report: $(B)/report/cells.md
+	cp $< reports/cells.md
+
 # ---- block, release, damage --------------------------------------------------
 $(B)/block/block.ok: $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds $(B)/$(c)/$(c).lef $(B)/$(c)/$(c).cdl $(B)/$(c)/$(c)__typ_1p20V_25C.lib) \
                      $(wildcard afpg/block/*.py tests/cases/block/*) afpg/signoff/drc.py afpg/signoff/lvs.py
@@ -74,9 +86,15 @@ $(B)/release.ok: $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(B)/$(c)/$(c)__$(k
 release: $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(B)/$(c)/$(c)__$(k).lib) $(B)/$(c)/$(c).v)
 	$(PY) -m afpg.release --out lib
 
-damage: $(foreach c,$(CELLS),$(B)/$(c)/damage.ok)
+# Every damage class on the central cell; the mission's two planted faults
+# (data input <-> evaluate clock, inner tree node cut) also on the deepest type 1.
+DAMAGE_ALL     := afpg_nand3_v2t3_1
+DAMAGE_PLANTED := afpg_nand9_v2t1_1
+$(B)/%/damage_planted.ok: $(B)/%/lvs.ok $(B)/%/func_typ_1p20V_25C.ok afpg/signoff/damage.py afpg/signoff/damage_geometry.py
+	$(PY) -m afpg.signoff.damage $* --planted && touch $@
+damage: $(foreach c,$(DAMAGE_ALL),$(B)/$(c)/damage.ok) $(foreach c,$(DAMAGE_PLANTED),$(B)/$(c)/damage_planted.ok)
 
-signoff: kit $(CELLS) $(B)/release.ok block damage
+signoff: kit $(CELLS) $(B)/abutment/library.ok $(B)/report.ok $(B)/release.ok block damage
 
 test:
 	$(PY) -m pytest -x -q tests

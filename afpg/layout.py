@@ -341,4 +341,4 @@ def main(argv=None):
 
 if __name__ == "__main__":
     from .cli import run
-    run(main)
+    run(main, kit=True)

@@ -224,4 +224,4 @@ def main(argv=None):
 
 if __name__ == "__main__":
     from .cli import run
-    run(main)
+    run(main, kit=True)

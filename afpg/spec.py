@@ -12,6 +12,14 @@ GATE_TYPES = (1, 3)
 MAX_DEPTH = 15                   # the paper's deepest stack
 
 
+# Phase width (ns, each of T1..T4, non-overlap gap apart) that a NAND tree of
+# at most this depth states. fb charges through the tree in the charge/evaluate
+# phase, so deeper trees need longer phases: each is the shortest 0.5 ns step
+# at which X, at the largest Liberty load, reaches 10 % of VDD within 80 % of
+# the evaluation phase at the slow corner (reports/cells.md lists them).
+PHASE_NS = {3: 2.5, 6: 3.5, 9: 4.0}
+
+
 class SpecError(ValueError):
     """A parameter outside what the generator can build."""
 
@@ -35,6 +43,16 @@ class CellSpec:
             raise SpecError(f"unknown version {self.version!r}; expected one of {VERSIONS}")
         if self.drive != 1:
             raise SpecError(f"only drive 1 exists so far, got {self.drive!r}")
+
+    @property
+    def phase_ns(self) -> float:
+        """Width (ns) of each of the four phases this cell states: every
+        functional run and characterization of it uses exactly this width."""
+        for depth, width in sorted(PHASE_NS.items()):
+            if self.depth <= depth:
+                return width
+        raise SpecError(f"no phase width stated for stack depth {self.depth} "
+                        f"(stated up to {max(PHASE_NS)})")
 
     @property
     def name(self) -> str:

@@ -1,9 +1,10 @@
-"""The routed pipeline block: python3 -m afpg.block [--cell NAME]
+"""The routed pipeline block: python3 -m afpg.block
 
-Place and route afpg_pipe (tests/cases/block/) in OpenROAD, merge the GDS,
-run the kit's KLayout DRC and LVS, and write build/block/report.txt. Prints a
-line per step; exits non-zero on any miss (router violations, negative slack,
-DRC items, LVS mismatch, a tool that failed).
+Place and route afpg_pipe (tests/cases/block/), a four-phase pipeline that
+uses every library cell, in OpenROAD; merge the GDS, run the kit's KLayout DRC
+and LVS, and write build/block/report.txt. Prints a line per step; exits
+non-zero on any miss (a library cell missing from the placed block, router
+violations, negative slack, DRC items, LVS mismatch, a tool that failed).
 """
 import argparse
 import pathlib
@@ -25,16 +26,12 @@ def say(msg: str) -> None:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m afpg.block", description=__doc__.splitlines()[0])
-    ap.add_argument("--cell", default=spec.LIBRARY[0].name)
-    args = ap.parse_args(argv)
+    ap.parse_args(argv)
     t0 = time.monotonic()
     if tech.kit_missing():
         say(tech.kit_missing())
         return 1
-    if args.cell != "afpg_nand3_v2t3_1":
-        say(f"block: the netlist tests/cases/block/afpg_pipe.v instantiates afpg_nand3_v2t3_1, "
-            f"not {args.cell}")
-        return 1
+    cells = [s.name for s in spec.LIBRARY]
     if shutil.which("openroad") is None:
         say("block: openroad not found on PATH")
         return 1
@@ -42,18 +39,22 @@ def main(argv=None) -> int:
     out.mkdir(parents=True, exist_ok=True)
     misses = []
 
-    say(f"[1/5] views of {args.cell}")
+    say(f"[1/5] views of {len(cells)} library cells")
     try:
-        v = views.resolve(args.cell)
+        v = views.resolve(cells)
     except views.MissingView as e:
         say(f"  {e}")
         return 1
-    v = {k: p.resolve() for k, p in v.items()}
-    for k in ("gds", "lef", "cdl", "lib"):
-        say(f"  {k}: {v[k]}")
+    for k in views.KINDS:
+        say(f"  {k}: {' '.join(p.name for p in v[k])}")
 
     say("[2/5] place and route (OpenROAD)")
-    m = pnr.run(args.cell, v, out, say)
+    m = pnr.run(v, out, say)
+    counts = {c: int(m.get(f"count_{c}", 0)) for c in cells}
+    say("  placed: " + ", ".join(f"{n} x {c}" for c, n in counts.items()))
+    lost = [c for c, n in counts.items() if n == 0]
+    if lost:
+        misses.append(f"library cells missing from the block: {', '.join(lost)}")
     if m.get("openroad_rc") != "0":
         misses.append(f"openroad failed ({m.get('openroad_rc')}; see {OUT}/pnr.log)")
     viol = m.get("router_violations")
@@ -73,8 +74,8 @@ def main(argv=None) -> int:
     if m.get("done") == "1":
         say("[3/5] merge GDS (KLayout LEF/DEF reader, kit and cell GDS)")
         merged, lvs_gds = out / f"{TOP}.gds", out / f"{TOP}_lvs.gds"
-        empty = gds.merge(out / f"{TOP}.def", [tech.KIT_TECH_LEF, tech.KIT_LEF, v["lef"]],
-                          [tech.KIT_GDS, v["gds"]], TOP, merged)
+        empty = gds.merge(out / f"{TOP}.def", [tech.KIT_TECH_LEF, tech.KIT_LEF, *v["lef"]],
+                          [tech.KIT_GDS, *v["gds"]], TOP, merged)
         if empty:
             misses.append(f"cells without layout in the merged GDS: {', '.join(empty)}")
         gds.lvs_copy(merged, TOP, lvs_gds)
@@ -97,8 +98,9 @@ def main(argv=None) -> int:
         misses.append("no routed design: GDS, DRC and LVS not run")
 
     seconds = time.monotonic() - t0
-    rep = [f"block {TOP} with {args.cell}",
-           f"cells: {m.get('cells')} ({m.get('cells_ours')} x {args.cell}) + {m.get('fillers')} fillers",
+    rep = [f"block {TOP}",
+           f"cells: {m.get('cells')} + {m.get('fillers')} fillers; ours: "
+           + ", ".join(f"{n} x {c}" for c, n in counts.items()),
            f"cell area um2: {m.get('cell_area_um2')}  core um2: {m.get('core_area_um2')}  "
            f"die um2: {m.get('die_area_um2')}",
            f"router violations: {viol}"]

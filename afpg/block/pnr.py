@@ -11,17 +11,18 @@ PLATFORM = FLOW_HOME / "platforms" / "ihp-sg13g2"
 THREADS = 2          # the machine is shared: at most two cores
 
 
-def run(cell: str, views: dict, out: pathlib.Path, echo) -> dict:
+def run(views: dict, out: pathlib.Path, echo) -> dict:
     """Run the flow; echo each STEP line as it comes; return metrics.txt as a dict."""
+    paths = lambda k: " ".join(str(p) for p in views[k])
     env = dict(os.environ,
-               OUT=str(out), CELL=cell, THREADS=str(THREADS),
+               OUT=str(out), THREADS=str(THREADS),
                TECH_LEF=str(tech.KIT_TECH_LEF), KIT_LEF=str(tech.KIT_LEF),
-               CELL_LEF=str(views["lef"]), KIT_LIB=str(tech.KIT_LIB_TYP),
-               CELL_LIB=str(views["lib"]), VERILOG=str(CASES / "afpg_pipe.v"),
+               CELL_LEFS=paths("lef"), KIT_LIB=str(tech.KIT_LIB_TYP),
+               CELL_LIBS=paths("lib"), VERILOG=str(CASES / "afpg_pipe.v"),
                SDC=str(CASES / "afpg_pipe.sdc"), KIT_CDL=str(tech.KIT_CDL),
-               CELL_CDL=str(views["cdl"]), DOUBLE_SITE=tech.SITE_NAME,
+               CELL_CDLS=paths("cdl"), DOUBLE_SITE=tech.SITE_NAME,
                SETRC=str(PLATFORM / "setRC.tcl"), RCX_RULES=str(PLATFORM / "rcx_patterns.rules"),
-               CORE_W="24.0", DOUBLE_ROWS="4", DENSITY="0.5")
+               CORE_W="48.0", DOUBLE_ROWS="4", DENSITY="0.5")
     (out / "metrics.txt").unlink(missing_ok=True)
     with open(out / "pnr.log", "w") as log:
         p = subprocess.Popen(["openroad", "-no_init", "-no_splash", "-exit",

@@ -13,10 +13,9 @@ def drc(gds: pathlib.Path, top: str, run_dir: pathlib.Path) -> tuple[int, dict]:
     return r["count"], r["rules"]
 
 
-def schematic(top_cdl: pathlib.Path, cell_cdl: pathlib.Path, out: pathlib.Path) -> None:
-    """One netlist for the deck: kit cells, our cell, then the block."""
-    out.write_text(tech.KIT_CDL.read_text() + "\n" + cell_cdl.read_text() + "\n"
-                   + top_cdl.read_text())
+def schematic(top_cdl: pathlib.Path, cell_cdls: list, out: pathlib.Path) -> None:
+    """One netlist for the deck: kit cells, our cells, then the block."""
+    out.write_text("\n".join(p.read_text() for p in [tech.KIT_CDL, *cell_cdls, top_cdl]))
 
 
 def lvs(gds: pathlib.Path, netlist: pathlib.Path, top: str, run_dir: pathlib.Path) -> tuple[bool, list]:

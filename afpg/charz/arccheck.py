@@ -15,7 +15,7 @@ from ..spec import parse_name
 from ..topology import CLOCKS, build
 from . import bench, libread, netlist as nl
 from .arcs import clock_nets, edges
-from .grid import CHAR
+from .grid import phases
 
 REL_TOL, ABS_TOL = 0.05, 0.002  # ns
 
@@ -37,15 +37,16 @@ def simulate_fall(cell, corner, netlist_path, slew, load, folder) -> float:
     top = build(spec)
     text = bench.dut_netlist(cell, netlist_path)
     vdd = tech.CORNERS[corner][1]
+    fp = phases(spec)
     rigs = bench.Rigs(top)
-    ck = clock_nets(rigs, top, spec.gate_type, vdd, 2, slew)
+    ck = clock_nets(rigs, top, spec.gate_type, vdd, 2, slew, fp)
     rigs.add("arc", ck | {a: "VDD" for a in top.inputs}, nl.subckt_ports(text, cell),
              load=f"CL{{name}} {{x}} 0 {load:g}p")
-    _, t_re = edges(spec.gate_type)
+    _, t_re = edges(spec.gate_type, fp)
     deck = bench.Deck(f"{cell} arc re-simulation {corner}", corner, text, rigs.lines,
-                      tstop=t_re + CHAR.width, save=["X_arc"], maxstep=0.01)
+                      tstop=t_re + fp.width, save=["X_arc"], maxstep=0.01)
     w = bench.run(deck, folder)
-    return bench.crossing(w, "x_arc", vdd / 2, False, t_re - 1, t_re + CHAR.width) - t_re
+    return bench.crossing(w, "x_arc", vdd / 2, False, t_re - 1, t_re + fp.width) - t_re
 
 
 def main(argv=None):
@@ -82,4 +83,4 @@ def main(argv=None):
 
 if __name__ == "__main__":
     from ..cli import run
-    run(main)
+    run(main, kit=True)

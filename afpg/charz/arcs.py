@@ -1,22 +1,23 @@
 """Clock-to-output arcs: X falls on the rising edge of the precharge-bar clock
 (end of precharge, evaluation with all inputs 1) and rises on its falling edge
 (precharge). cell_* at 50 % of VDD, transitions 20-80 %, for every
-(clock slew, load) of the grid; all grid points in one deck."""
+(clock slew, load) of the grid; all grid points in one deck, clocked at the
+phase widths the cell states (grid.phases)."""
 
 from .. import tech
 from ..topology import CLOCKS
 from . import bench
-from .grid import SLEWS, LOADS, CHAR
+from .grid import SLEWS, LOADS, phases
 from .stimulus import clock_events, phase_roles, pwl
 
 
-def edges(gate_type: int, fp=CHAR, cycle: int = 1):
+def edges(gate_type: int, fp, cycle: int = 1):
     """50 % times of the precharge start (clock falls) and end (clock rises)."""
     p = phase_roles(gate_type)["pre"]
     return fp.start(cycle, p), fp.end(cycle, p)
 
 
-def clock_nets(rigs, top, gate_type, vdd, cycles, pre_slew, fp=CHAR) -> dict:
+def clock_nets(rigs, top, gate_type, vdd, cycles, pre_slew, fp) -> dict:
     ck = CLOCKS[gate_type]
     nets = {}
     for pin, (init, ev) in clock_events(fp, gate_type, cycles).items():
@@ -38,16 +39,17 @@ def delay_tables(cell, top, spec, corner, netlist_text, ports, run_root) -> dict
     """{'cell_fall','fall_transition','cell_rise','rise_transition'}: 3x3
     lists [slew][load] in ns."""
     vdd = tech.CORNERS[corner][1]
+    fp = phases(spec)
     rigs = bench.Rigs(top)
     ones = {a: "VDD" for a in top.inputs}
     for i, s in enumerate(SLEWS):
-        ck = clock_nets(rigs, top, spec.gate_type, vdd, 2, s)
+        ck = clock_nets(rigs, top, spec.gate_type, vdd, 2, s, fp)
         for j, c in enumerate(LOADS):
             rigs.add(f"d{i}{j}", ck | ones, ports,
                      load=f"CL{{name}} {{x}} 0 {c:g}p")
-    t_fall_ck, t_rise_ck = edges(spec.gate_type)
+    t_fall_ck, t_rise_ck = edges(spec.gate_type, fp)
     deck = bench.Deck(f"{cell} clock-to-X arcs {corner}", corner, netlist_text,
-                      rigs.lines, tstop=t_rise_ck + CHAR.width + CHAR.gap,
+                      rigs.lines, tstop=t_rise_ck + fp.width + fp.gap,
                       save=[f"X_d{i}{j}" for i in range(3) for j in range(3)])
     w = bench.run(deck, run_root / "arcs")
     out = {k: [[0.0] * 3 for _ in range(3)] for k in
@@ -56,7 +58,7 @@ def delay_tables(cell, top, spec, corner, netlist_text, ports, run_root) -> dict
     for i in range(3):
         for j in range(3):
             x = f"x_d{i}{j}"
-            end = t_rise_ck + CHAR.width
+            end = t_rise_ck + fp.width
             out["cell_rise"][i][j] = bench.crossing(w, x, mid, True, t_fall_ck - 1, t_rise_ck) - t_fall_ck
             out["rise_transition"][i][j] = transition(w, x, vdd, True, t_fall_ck - 1, t_rise_ck)
             out["cell_fall"][i][j] = bench.crossing(w, x, mid, False, t_rise_ck - 1, end) - t_rise_ck

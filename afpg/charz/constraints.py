@@ -33,7 +33,7 @@ import math
 from .. import tech
 from . import bench
 from .arcs import clock_nets, edges
-from .grid import CONSTR, CONSTRAINT_LOAD, SLEWS
+from .grid import CONSTRAINT_LOAD, SLEWS, phases
 from .stimulus import phase_roles, pwl
 
 PUSHOUT = 0.10      # relative increase of the clock-to-X fall delay
@@ -42,17 +42,17 @@ STEPS = 10          # bisection steps (fixed, so runs are reproducible)
 MAXSTEP = 0.05      # ns; pass/fail decisions need less resolution than delays
 
 # kind -> (timing_type, constraint, initial level, related clock role and
-#          edge, sign of x (-1: data before the edge), criterion, (lo, hi))
-W = CONSTR.width
+#          edge, sign of x (-1: data before the edge), criterion, search range
+#          (lo, hi) in ns as a function of the phase width W the cell states)
 KINDS = {
-    "setup_rise": ("setup_rising", "rise_constraint", 0, ("pre_n", "rise"), -1, "pushout", (-W / 2, W)),
-    "hold_rise": ("hold_falling", "rise_constraint", 0, ("hold", "fall"), +1, "glitch", (-0.5, W / 2)),
-    "hold_fall": ("hold_rising", "fall_constraint", 1, ("pre_n", "rise"), +1, "pushout", (-W, W)),
-    "setup_fall": ("setup_falling", "fall_constraint", 1, ("pre_n", "fall"), -1, "glitch", (-W, W / 2)),
+    "setup_rise": ("setup_rising", "rise_constraint", 0, ("pre_n", "rise"), -1, "pushout", lambda W: (-W / 2, W)),
+    "hold_rise": ("hold_falling", "rise_constraint", 0, ("hold", "fall"), +1, "glitch", lambda W: (-0.5, W / 2)),
+    "hold_fall": ("hold_rising", "fall_constraint", 1, ("pre_n", "rise"), +1, "pushout", lambda W: (-W, W)),
+    "setup_fall": ("setup_falling", "fall_constraint", 1, ("pre_n", "fall"), -1, "glitch", lambda W: (-W, W / 2)),
 }
 
 
-def edge_time(spec, role_edge, fp=CONSTR, cycle=1) -> float:
+def edge_time(spec, role_edge, fp, cycle=1) -> float:
     """50 % time of the related clock edge in the cycle under test."""
     role, edge = role_edge
     roles = phase_roles(spec.gate_type)
@@ -68,14 +68,15 @@ def _deck(kind, xs, ctx, step):
     cell, top, spec, corner, text, ports, root = ctx
     _, _, init, edge, sign, _, _ = KINDS[kind]
     vdd = tech.CORNERS[corner][1]
-    t_re = edges(spec.gate_type, CONSTR)[1]
-    t_edge = edge_time(spec, edge)
+    fp = phases(spec)
+    t_re = edges(spec.gate_type, fp)[1]
+    t_edge = edge_time(spec, edge, fp)
     rigs = bench.Rigs(top)
     load = f"CL{{name}} {{x}} 0 {CONSTRAINT_LOAD:g}p"
     ones = {a: "VDD" for a in top.inputs}
     names = []
     for j, cs in enumerate(SLEWS):
-        ck = clock_nets(rigs, top, spec.gate_type, vdd, 3, cs, CONSTR)
+        ck = clock_nets(rigs, top, spec.gate_type, vdd, 3, cs, fp)
         rigs.add(f"r{j}", ck | ones, ports, load)
         for a in top.inputs:
             for i, ds in enumerate(SLEWS):
@@ -84,7 +85,7 @@ def _deck(kind, xs, ctx, step):
                 name = f"{a}_{i}{j}".lower()
                 rigs.add(name, ck | ones | {a: net}, ports, load)
                 names.append(name)
-    t_next = edges(spec.gate_type, CONSTR, cycle=2)[0]
+    t_next = edges(spec.gate_type, fp, cycle=2)[0]
     deck = bench.Deck(f"{cell} {kind} step {step} {corner}", corner, text, rigs.lines,
                       tstop=t_next, save=[f"X_{n}" for n in names]
                       + [f"X_r{j}" for j in range(3)], maxstep=MAXSTEP)
@@ -109,7 +110,8 @@ def search(ctx) -> dict:
     cell, top, spec, corner, text, ports, root = ctx
     vdd = tech.CORNERS[corner][1]
     grid = lambda v: {a: [[v] * 3 for _ in range(3)] for a in top.inputs}
-    state = {k: (grid(KINDS[k][6][0]), grid(KINDS[k][6][1])) for k in KINDS}
+    ranges = {k: KINDS[k][6](phases(spec).width) for k in KINDS}
+    state = {k: (grid(ranges[k][0]), grid(ranges[k][1])) for k in KINDS}
     # ends of the ranges first: lo must fail, hi must pass
     jobs, meta = [], []
     for k in KINDS:
@@ -143,5 +145,5 @@ def search(ctx) -> dict:
                         (hi if ok(a, i, j) else lo)[a][i][j] = mids[k][a][i][j]
     out = {k: state[k][1] for k in KINDS}  # the passing end: conservative
     for k, a, i, j in clamped:
-        out[k][a][i][j] = KINDS[k][6][0]
+        out[k][a][i][j] = ranges[k][0]
     return out, clamped

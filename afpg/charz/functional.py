@@ -1,28 +1,45 @@
-"""Functional bench: all input vectors over several four-phase cycles, X
-sampled in the hold window after each evaluation, compared with the logic
-function in ngspice and with the Verilog model run in Icarus.
+"""Functional bench: input vectors over consecutive four-phase cycles at the
+phase width the cell states, X sampled at the end of each evaluation and at
+the end of the hold window that follows it, compared with the logic function
+in ngspice and with the Verilog model run in Icarus.
+
+A sample is a 1 at or above 90 % of VDD, a 0 at or below 10 %, and neither
+(a mismatch) in between.
 
     python3 -m afpg.charz.functional <cell> --corner typ_1p20V_25C [--netlist PATH]
 """
 import argparse
 import pathlib
+import random
 
 from .. import tech
 from ..spec import parse_name
 from ..topology import build
 from . import bench, icarus, netlist as nl
-from .stimulus import FourPhase, clock_events, data_events, sample_times, pwl
+from .grid import phases
+from .stimulus import clock_events, data_events, sample_times, pwl
 
-STIM = FourPhase(width=2.0, gap=0.2, slew=0.05)
 DATA_SLEW = 0.05  # ns
 WIRE_CAP = 2e-15  # F, a short wire in addition to the kit inv_1 input
+VALID = 0.10      # X must be within this fraction of VDD of a rail
+EXHAUSTIVE_UP_TO = 6   # inputs; deeper trees run a fixed list
+RANDOM_VECTORS, SEED = 32, 5
 
 
 def vector_order(n_inputs: int) -> list:
-    """Every vector once, all-ones first and repeated (two evaluations in a
-    row), and all-ones after all-zeros: a fixed order of 2^n + 2 cycles."""
+    """Up to EXHAUSTIVE_UP_TO inputs every vector once, all-ones first and
+    repeated (two evaluations in a row), and all-ones after all-zeros. Beyond,
+    a fixed list: all ones twice, each single zero, each single one, all
+    zeros then all ones, the two alternating patterns, and RANDOM_VECTORS from
+    a generator of fixed seed. Bit i-1 of a vector is input Ai."""
     full = (1 << n_inputs) - 1
-    return [full] + list(range(full)) + [full, full]
+    if n_inputs <= EXHAUSTIVE_UP_TO:
+        return [full] + list(range(full)) + [full, full]
+    alt = sum(1 << i for i in range(1, n_inputs, 2))           # A2, A4, ... = 1
+    rng = random.Random(SEED)
+    return ([full, full] + [full ^ (1 << i) for i in range(n_inputs)]
+            + [1 << i for i in range(n_inputs)] + [0, full, alt, full ^ alt]
+            + [rng.getrandbits(n_inputs) for _ in range(RANDOM_VECTORS)])
 
 
 def expected(spec, v: int) -> int:
@@ -30,7 +47,12 @@ def expected(spec, v: int) -> int:
     return 0 if v == (1 << n) - 1 else 1  # NAND
 
 
-def stimulus_events(spec, vectors, fp=STIM):
+def level(v: float, vdd: float) -> int:
+    """1, 0, or -1 for a level that is neither."""
+    return 1 if v >= (1 - VALID) * vdd else 0 if v <= VALID * vdd else -1
+
+
+def stimulus_events(spec, vectors, fp):
     cycles = len(vectors) + 1
     ev = clock_events(fp, spec.gate_type, cycles)
     ev.update(data_events(fp, spec.gate_type, spec.depth, vectors))
@@ -48,22 +70,22 @@ def instance(top, ports_in_netlist, name="XDUT", rename=None) -> str:
 def spice_run(cell: str, corner: str, netlist_path, root=pathlib.Path("build"), probes=()):
     spec, top = parse_name(cell), build(parse_name(cell))
     vectors = vector_order(spec.depth)
-    ev, cycles = stimulus_events(spec, vectors)
+    fp = phases(spec)
+    ev, cycles = stimulus_events(spec, vectors, fp)
     text = bench.dut_netlist(cell, netlist_path)
     vdd = tech.CORNERS[corner][1]
     body = []
     for pin, (init, lst) in ev.items():
-        slew = DATA_SLEW if pin in top.inputs else STIM.slew
+        slew = DATA_SLEW if pin in top.inputs else fp.slew
         body.append(f"V{pin} {pin} 0 {pwl(init, lst, vdd, slew)}")
     body.append(instance(top, nl.subckt_ports(text, cell)))
     body += ["XLOAD XL X VDD VSS sg13g2_inv_1", f"CW X 0 {WIRE_CAP:g}"]
     deck = bench.Deck(f"{cell} functional {corner}", corner, text, body,
-                      tstop=cycles * STIM.period, kit_cells=True,
-                      save=["X", "PH3N", "PH12", "PH34"] + list(top.inputs) + list(probes))
+                      tstop=cycles * fp.period, kit_cells=True,
+                      save=["X"] + list(top.clocks) + list(top.inputs) + list(probes))
     w = bench.run(deck, root / cell / "char" / corner / "functional")
-    times = sample_times(STIM, spec.gate_type, len(vectors))
-    samples = [[1 if bench.value_at(w, "x", t) > vdd / 2 else 0 for t in ts]
-               for ts in times]
+    times = sample_times(fp, spec.gate_type, len(vectors))
+    samples = [[level(bench.value_at(w, "x", t), vdd) for t in ts] for ts in times]
     margins = [[bench.value_at(w, "x", t) for t in ts] for ts in times]
     return spec, vectors, times, samples, margins
 
@@ -82,9 +104,9 @@ def main(argv=None):
     path = nl.choose(a.cell, a.netlist, a.prelayout)
     spec, vectors, times, samples, margins = spice_run(a.cell, a.corner, path)
     vmodel = None if a.no_verilog else icarus.run_model(
-        a.cell, vectors, times, STIM, pathlib.Path("build") / a.cell / "char" / a.corner / "verilog")
+        a.cell, vectors, times, phases(spec), pathlib.Path("build") / a.cell / "char" / a.corner / "verilog")
     bad = 0
-    print(f"{a.cell} {a.corner} netlist={path}")
+    print(f"{a.cell} {a.corner} netlist={path} phases {phases(spec).width} ns")
     for c, v in enumerate(vectors):
         want = expected(spec, v)
         ok = all(s == want for s in samples[c])
@@ -92,12 +114,12 @@ def main(argv=None):
         if vmodel is not None:
             okv = vmodel[c] == samples[c]
             ok = ok and okv
-            vm = f" verilog={''.join(map(str, vmodel[c]))}"
+            vm = f" verilog={''.join('x' if s < 0 else str(s) for s in vmodel[c])}"
         bad += not ok
         bits = format(v, f"0{spec.depth}b")[::-1]  # A1 first
         volts = " ".join(f"{m:.3f}" for m in margins[c])
         print(f"  cycle {c:2d} A1..A{spec.depth}={bits} want X={want} "
-              f"spice={''.join(map(str, samples[c]))} ({volts} V){vm} "
+              f"spice={''.join('x' if s < 0 else str(s) for s in samples[c])} ({volts} V){vm} "
               f"{'ok' if ok else 'MISMATCH'}")
     print(f"functional {a.corner}: {'PASS' if not bad else f'FAIL ({bad} cycles)'}")
     return 1 if bad else 0
@@ -105,4 +127,4 @@ def main(argv=None):
 
 if __name__ == "__main__":
     from ..cli import run
-    run(main)
+    run(main, kit=True)

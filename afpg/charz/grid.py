@@ -1,15 +1,19 @@
 """Table indices and bench timing shared by the characterization benches.
 
-Indices are a 3x3 subset of the kit's 7x7 grid (ns, pF), so our figures sit on
-points the kit tables also have."""
+Slews are a 3-point subset of the kit's 7x7 grid (ns). Loads stop at what a
+drive-1 dynamic gate can evaluate within its stated phase width at the slow
+corner (about four kit inv_1 inputs and a short wire): at the kit's 23.4 fF
+a NAND3 would need 4 ns phases, a NAND9 more than 6 ns."""
 from .stimulus import FourPhase
 
 SLEWS = (0.0186, 0.174, 0.6408)      # ns, input transition (20-80 %)
-LOADS = (0.001, 0.0234, 0.0648)      # pF, output load (drive-1 evaluation stack is weak)
+LOADS = (0.001, 0.005, 0.010)        # pF, output load; LOADS[-1] is max_capacitance
 CONSTRAINT_LOAD = LOADS[1]           # pF, load while setup/hold are searched
-# Long phases, so that the slowest edge (largest load, slow corner) settles
-# well inside its phase.
-CHAR = FourPhase(width=8.0, gap=0.3, slew=0.05)
-# Setup/hold searches need only the precharge and evaluation of one cycle at
-# the constraint load: shorter phases keep the many bisection runs cheap.
-CONSTR = FourPhase(width=3.0, gap=0.3, slew=0.05)
+GAP = 0.2                            # ns, non-overlap gap before each phase
+CLOCK_SLEW = 0.05                    # ns, clock edges of the benches (20-80 %)
+
+
+def phases(spec) -> FourPhase:
+    """The four-phase clock at the widths the cell states (spec.phase_ns):
+    every bench of a cell runs at exactly these, never longer."""
+    return FourPhase(width=spec.phase_ns, gap=GAP, slew=CLOCK_SLEW)

@@ -6,7 +6,7 @@ import numpy as np
 
 from .. import tech
 from . import bench
-from .grid import CHAR, CONSTRAINT_LOAD
+from .grid import CONSTRAINT_LOAD, phases
 from .stimulus import SLEW_TO_RAMP, clock_events, phase_roles, pwl
 
 SETTLE = 0.05  # ns after the ramp ends, to include the Miller charge of the edge
@@ -23,37 +23,38 @@ def _charge(w, src, t50, slew):
 def pin_caps(cell, top, spec, corner, netlist_text, ports, run_root) -> dict:
     """pin -> (rise_capacitance, fall_capacitance) in pF."""
     vdd = tech.CORNERS[corner][1]
+    fp = phases(spec)
     rigs = bench.Rigs(top)
-    clocks = clock_events(CHAR, spec.gate_type, 2)
-    shared = {p: rigs.source(pwl(i, e, vdd, CHAR.slew), p.lower())
+    clocks = clock_events(fp, spec.gate_type, 2)
+    shared = {p: rigs.source(pwl(i, e, vdd, fp.slew), p.lower())
               for p, (i, e) in clocks.items()}
     h1, h2 = phase_roles(spec.gate_type)["hold_window"]
-    d_ev = [(CHAR.start(1, h1), 1), (CHAR.start(1, h2), 0)]
+    d_ev = [(fp.start(1, h1), 1), (fp.start(1, h2), 0)]
     load = f"CL{{name}} {{x}} 0 {CONSTRAINT_LOAD:g}p"
     edges, srcs = {}, []
     for a in top.inputs:
         src = f"VP{a}"
-        rigs.lines.append(f"{src} p{a} 0 {pwl(0, d_ev, vdd, CHAR.slew)}")
+        rigs.lines.append(f"{src} p{a} 0 {pwl(0, d_ev, vdd, fp.slew)}")
         ins = {b: "VDD" for b in top.inputs} | {a: f"p{a}"}
         rigs.add(f"c{a}", shared | ins, ports, load)
         edges[a] = (src, [t for t, v in d_ev if v == 1], [t for t, v in d_ev if v == 0])
         srcs.append(src)
     for c, (init, ev) in clocks.items():
         src = f"VP{c}"
-        rigs.lines.append(f"{src} p{c} 0 {pwl(init, ev, vdd, CHAR.slew)}")
+        rigs.lines.append(f"{src} p{c} 0 {pwl(init, ev, vdd, fp.slew)}")
         ins = {b: "VDD" for b in top.inputs}
         rigs.add(f"c{c}", shared | ins | {c: f"p{c}"}, ports, load)
-        cyc1 = (CHAR.period, 2 * CHAR.period)
+        cyc1 = (fp.period, 2 * fp.period)
         edges[c] = (src, [t for t, v in ev if v == 1 and cyc1[0] <= t < cyc1[1]],
                     [t for t, v in ev if v == 0 and cyc1[0] <= t < cyc1[1]])
         srcs.append(src)
     deck = bench.Deck(f"{cell} pin capacitance {corner}", corner, netlist_text,
-                      rigs.lines, tstop=2 * CHAR.period,
+                      rigs.lines, tstop=2 * fp.period,
                       save=[f"i({s})" for s in srcs])
     w = bench.run(deck, run_root / "pincap")
     out = {}
     for pin, (src, rises, falls) in edges.items():
-        cr = np.mean([_charge(w, src, t, CHAR.slew) for t in rises]) / vdd * 1e12
-        cf = np.mean([_charge(w, src, t, CHAR.slew) for t in falls]) / vdd * 1e12
+        cr = np.mean([_charge(w, src, t, fp.slew) for t in rises]) / vdd * 1e12
+        cf = np.mean([_charge(w, src, t, fp.slew) for t in falls]) / vdd * 1e12
         out[pin] = (float(cr), float(cf))
     return out

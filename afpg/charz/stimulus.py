@@ -75,15 +75,13 @@ def data_events(fp: FourPhase, gate_type: int, n_inputs: int, vectors) -> dict:
 
 
 def sample_times(fp: FourPhase, gate_type: int, n_vectors: int) -> list:
-    """For the vector of cycle c, two times in the hold window that follows its
-    evaluation: the middles of the two phases before the next precharge."""
+    """For the vector of cycle c, two times: the end of its evaluation phase
+    and the end of the hold window that follows (just before the next
+    precharge)."""
     roles = phase_roles(gate_type)
-    out = []
-    for c in range(n_vectors):
-        cyc = [c + (1 if ph < roles["eval"] else 0) for ph in roles["hold_window"]]
-        out.append([fp.start(cc, ph) + fp.width / 2
-                    for cc, ph in zip(cyc, roles["hold_window"])])
-    return out
+    e, last = roles["eval"], roles["hold_window"][1]
+    return [[fp.end(c, e), fp.end(c + (1 if last < e else 0), last)]
+            for c in range(n_vectors)]
 
 
 def pwl(init: int, events, vdd: float, slew: float) -> str:

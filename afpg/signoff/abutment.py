@@ -1,23 +1,37 @@
-"""Abutment check: the cell in a small placed array, then the kit DRC on it.
+"""Abutment check: cells in placed double rows, then the kit DRC on the array.
 
-    python3 -m afpg.signoff.abutment <cell>   -> build/<cell>/abutment/
+    python3 -m afpg.signoff.abutment <cell>      -> build/<cell>/abutment/
+    python3 -m afpg.signoff.abutment --library   -> build/abutment/
 
-Three double rows (R0, MX, R0 from the bottom, as initialize_floorplan
--additional_sites builds them). In each: a kit sg13g2_inv_1 per single row on
-both ends (single rows alternate R0 / MX), and between them the cell three
-times: twice as placed (abutted to itself), once flipped in x (MY), so both
-left/right and left/left edges meet. The kit cell is read from the kit GDS at
-run time and instanced; nothing of the kit is kept in the repository. A row of
-kit cells runs under and over the array, so the outer VSS rails meet kit rails.
+Double rows alternate R0 / MX from the bottom, as initialize_floorplan
+-additional_sites builds them. Each row starts and ends with a kit
+sg13g2_inv_1 per single row (single rows alternate R0 / MX), shorter rows are
+padded with kit sg13g2_fill_1 to the longest, and a full row of kit cells runs
+under and over the array, so the outer VSS rails also meet kit rails.
+
+One cell: three double rows of the cell three times, twice as placed
+(abutted to itself) and once flipped in x (MY), so both left/right and
+left/left edges meet.
+
+The library: every cell meets every cell (itself too) on every pair of
+edges, each arrangement once in an R0 and once in an MX double row:
+  right to left  - a de Bruijn sequence of the cells, all R0 (every ordered pair);
+  right to right - each unordered pair as (R0, MY);
+  left to left   - each unordered pair as (MY, R0).
+The kit cells are read from the kit GDS at run time and instanced; nothing of
+the kit is kept in the repository.
 """
+import itertools
 import pathlib
+
 import klayout.db as db
+
 from .. import tech
-from ..spec import parse_name
+from ..spec import LIBRARY, parse_name
 from .drc import run_drc
 
 KIT_CELL = "sg13g2_inv_1"
-DOUBLE_ROWS = 3
+KIT_FILL = "sg13g2_fill_1"
 
 
 def _copy_cell(ly: db.Layout, gds, name: str) -> db.Cell:
@@ -41,37 +55,81 @@ def _place(top, cell, x, y, w, h, mirror_x=False, mirror_y=False):
     top.insert(db.CellInstArray(cell.cell_index(), db.Trans(rot, dx, dy)))
 
 
-def build_array(cell_gds, cell: str, out_gds) -> str:
+def de_bruijn(names: list) -> list:
+    """A sequence in which every ordered pair (a, b) of names, a == b too,
+    stands side by side exactly once (de Bruijn B(n, 2), opened)."""
+    n, seq, a = len(names), [], [0] * 4
+
+    def db_(t, p):
+        if t > 2:
+            if 2 % p == 0:
+                seq.extend(a[1:p + 1])
+        else:
+            a[t] = a[t - p]
+            db_(t + 1, p)
+            for j in range(a[t - p] + 1, n):
+                a[t] = j
+                db_(t + 1, t)
+    db_(1, 1)
+    return [names[i] for i in seq + seq[:1]]
+
+
+def library_rows(names: list) -> list:
+    """Rows of (cell, mirror_y): each arrangement once as R0 and once as MX."""
+    right_left = [(c, False) for c in de_bruijn(names)]
+    pairs = list(itertools.combinations_with_replacement(names, 2))
+    right_right = [x for a, b in pairs for x in ((a, False), (b, True))]
+    left_left = [x for a, b in pairs for x in ((a, True), (b, False))]
+    return [r for r in (right_left, right_right, left_left) for _ in range(2)]
+
+
+def cell_rows(cell: str) -> list:
+    return [[(cell, False), (cell, False), (cell, True)]] * 3
+
+
+def build_array(gds_of: dict, rows: list, top_name: str, out_gds) -> str:
+    """gds_of: cell -> GDS path; rows: [[(cell, mirror_y), ...], ...], bottom up."""
     ly = db.Layout()
     ly.dbu = 0.001
-    dut = _copy_cell(ly, cell_gds, cell)
+    cells = {c: _copy_cell(ly, g, c) for c, g in gds_of.items()}
     inv = _copy_cell(ly, tech.KIT_GDS, KIT_CELL)
-    top_name = f"{cell}_array"
+    fill = _copy_cell(ly, tech.KIT_GDS, KIT_FILL)
     top = ly.create_cell(top_name)
     bnd = ly.layer(*tech.LAYERS["prBoundary"])
-    box = lambda c: next(s.box for s in c.shapes(bnd).each() if s.is_box())
-    dw, dh = box(dut).width(), box(dut).height()
-    iw, ih = box(inv).width(), box(inv).height()
-    if dh != 2 * ih:
-        raise RuntimeError(f"{cell} is {dh} nm high, not two kit rows ({ih} nm)")
-    for j in range(DOUBLE_ROWS):
-        y = j * dh
-        mx = j % 2 == 1
-        x = 0
-        for k in range(2):                       # kit cells on the left end
-            _place(top, inv, x, y + k * ih, iw, ih, mirror_x=(2 * j + k) % 2 == 1)
-        x += iw
-        for my in (False, False, True):
-            _place(top, dut, x, y, dw, dh, mirror_x=mx, mirror_y=my)
-            x += dw
-        for k in range(2):                       # and on the right end
-            _place(top, inv, x, y + k * ih, iw, ih, mirror_x=(2 * j + k) % 2 == 1)
-        x += iw
-    # A full kit row under the array and one over it, so the cell's outer VSS
+    size = lambda c: next(s.box for s in c.shapes(bnd).each() if s.is_box())
+    iw, ih = size(inv).width(), size(inv).height()
+    fw = size(fill).width()
+    for name, c in cells.items():
+        if size(c).height() != 2 * ih:
+            raise RuntimeError(f"{name} is {size(c).height()} nm high, not two kit rows ({ih} nm)")
+    dh = 2 * ih
+    widths = [sum(size(cells[c]).width() for c, _ in row) for row in rows]
+    end = 2 * iw + max(widths)
+
+    def kit_pair(x, y, j, cell, w):                  # one kit cell per single row
+        for k in range(2):
+            _place(top, cell, x, y + k * ih, w, ih, mirror_x=(2 * j + k) % 2 == 1)
+
+    for j, row in enumerate(rows):
+        y, mx = j * dh, j % 2 == 1
+        kit_pair(0, y, j, inv, iw)
+        x = iw
+        for name, my in row:
+            w = size(cells[name]).width()
+            _place(top, cells[name], x, y, w, dh, mirror_x=mx, mirror_y=my)
+            x += w
+        while x < end - iw:
+            kit_pair(x, y, j, fill, fw)
+            x += fw
+        kit_pair(x, y, j, inv, iw)
+    # A full kit row under the array and one over it, so the cells' outer VSS
     # rails also meet kit rails (their cuts must coincide, not merge into bars).
-    for k in range(x // iw):
-        _place(top, inv, k * iw, -ih, iw, ih, mirror_x=True)
-        _place(top, inv, k * iw, DOUBLE_ROWS * dh, iw, ih, mirror_x=False)
+    x = 0
+    while x < end:
+        cell, w = (inv, iw) if end - x >= iw else (fill, fw)
+        _place(top, cell, x, -ih, w, ih, mirror_x=True)
+        _place(top, cell, x, len(rows) * dh, w, ih, mirror_x=False)
+        x += w
     out_gds = pathlib.Path(out_gds)
     out_gds.parent.mkdir(parents=True, exist_ok=True)
     ly.write(str(out_gds))
@@ -81,20 +139,31 @@ def build_array(cell_gds, cell: str, out_gds) -> str:
 def main(argv=None):
     import argparse
     ap = argparse.ArgumentParser(prog="python3 -m afpg.signoff.abutment")
-    ap.add_argument("cell")
+    ap.add_argument("cell", nargs="?")
+    ap.add_argument("--library", action="store_true", help="every library cell against every other")
     ap.add_argument("--gds", help="cell GDS (default build/<cell>/<cell>.gds)")
     ap.add_argument("--build", default="build")
     a = ap.parse_args(argv)
-    parse_name(a.cell)
-    gds = a.gds or f"{a.build}/{a.cell}/{a.cell}.gds"
-    if not pathlib.Path(gds).exists():
-        raise FileNotFoundError(f"{gds} not found")
-    out = pathlib.Path(a.build) / a.cell / "abutment"
-    arr = out / f"{a.cell}_array.gds"
-    top = build_array(gds, a.cell, arr)
+    if a.library == bool(a.cell):
+        ap.error("give a cell name or --library")
+    if a.library:
+        names = [s.name for s in LIBRARY]
+        gds_of = {c: pathlib.Path(a.build) / c / f"{c}.gds" for c in names}
+        rows, name, out = library_rows(names), "afpg_library_array", pathlib.Path(a.build) / "abutment"
+    else:
+        parse_name(a.cell)
+        gds_of = {a.cell: pathlib.Path(a.gds or f"{a.build}/{a.cell}/{a.cell}.gds")}
+        rows, name, out = cell_rows(a.cell), f"{a.cell}_array", pathlib.Path(a.build) / a.cell / "abutment"
+    for g in gds_of.values():
+        if not g.exists():
+            raise FileNotFoundError(f"{g} not found")
+    arr = out / f"{name}.gds"
+    top = build_array(gds_of, rows, name, arr)
     r = run_drc(arr, top, out / "drc")
     detail = ", ".join(f"{k}:{v}" for k, v in r["rules"].items()) or "clean"
-    print(f"abutment {a.cell}: {r['count']} violations ({detail}), {r['seconds']:.0f} s -> {arr}")
+    n = sum(len(row) for row in rows)
+    print(f"abutment {top}: {n} cells in {len(rows)} double rows, {r['count']} violations "
+          f"({detail}), {r['seconds']:.0f} s -> {arr}")
     return 0 if r["count"] == 0 else 1
 
 

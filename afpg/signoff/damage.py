@@ -251,18 +251,24 @@ def run(cell: str, names) -> list:
     return rows
 
 
+# The mission's planted faults, also run on cells beyond the central one.
+PLANTED = ("input_clock_swap", "tree_cut")
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="damaged copies, each caught by its check")
     ap.add_argument("cell")
     ap.add_argument("--only", choices=sorted(DAMAGES), action="append")
+    ap.add_argument("--planted", action="store_true", help=f"only {', '.join(PLANTED)}")
     a = ap.parse_args(argv)
     parse_name(a.cell)
-    rows = run(a.cell, a.only or list(DAMAGES))
+    names = a.only or (list(PLANTED) if a.planted else list(DAMAGES))
+    rows = run(a.cell, names)
     lines = [f"{'damage':18s} {'check':22s} caught  note"]
     lines += [f"{d:18s} {c:22s} {'yes' if ok else 'NO ':3s}     {n}" for d, c, ok, n, _ in rows]
     missed = [r for r in rows if not r[2]]
     lines.append(f"verdict: {'PASS' if not missed else f'FAIL ({len(missed)} not caught)'}")
-    out = pathlib.Path("build") / a.cell / "damage" / "report.txt"
+    out = pathlib.Path("build") / a.cell / "damage" / ("planted.txt" if a.planted else "report.txt")
     if not a.only:
         out.write_text("\n".join(lines) + "\n")
     print("\n".join(lines))

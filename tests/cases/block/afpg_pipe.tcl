@@ -16,9 +16,9 @@ set_thread_count [env THREADS]
 step read
 read_lef [env TECH_LEF]
 read_lef [env KIT_LEF]
-read_lef [env CELL_LEF]
+foreach f [env CELL_LEFS] { read_lef $f }
 read_liberty [env KIT_LIB]
-read_liberty [env CELL_LIB]
+foreach f [env CELL_LIBS] { read_liberty $f }
 read_verilog [env VERILOG]
 link_design $top
 read_sdc [env SDC]
@@ -69,15 +69,18 @@ optimize_mirroring
 set bad [check_placement -verbose]
 step check_placement
 
-set n 0; set ours 0; set area 0.0
+# instances per master of ours (afpg_*), so the driver can tell a library
+# cell that the block lost
+set n 0; set area 0.0
+array set per_master {}
 foreach inst [[ord::get_db_block] getInsts] {
     set m [$inst getMaster]
     incr n
-    if {[$m getName] eq [env CELL]} { incr ours }
+    if {[string match afpg_* [$m getName]]} { incr per_master([$m getName]) }
     set area [expr {$area + [$m getWidth] * [$m getHeight] / 1e6}]
 }
 metric cells $n
-metric cells_ours $ours
+foreach name [lsort [array names per_master]] { metric "count_$name" $per_master($name) }
 metric cell_area_um2 [format %.3f $area]
 metric core_area_um2 [format %.3f [expr {$core_w * $core_h}]]
 metric die_area_um2 [format %.3f [expr {$die_w * $die_h}]]
@@ -117,7 +120,7 @@ step write
 write_def $out/$top.def
 write_db $out/$top.odb
 write_verilog $out/$top.v
-write_cdl -include_fillers -masters [list [env KIT_CDL] [env CELL_CDL]] $out/$top.cdl
+write_cdl -include_fillers -masters [concat [list [env KIT_CDL]] [env CELL_CDLS]] $out/$top.cdl
 metric done 1
 # ---- timing ----------------------------------------------------------------------
 step timing

@@ -1,47 +1,85 @@
 // afpg_pipe: the routed test block of the flow (written by hand, no synthesis).
 //
-// Two afpg_nand3_v2t3_1 gates in a row: u1's output X goes through a kit
-// inverter into u2's A1. Every primary data input and the output pass through a
-// kit buffer so the ports see kit drivers and loads, never our cell directly.
+// A three-rank four-phase pipeline that uses every cell of the library:
+//   rank A, type 1 (charge/evaluate T1, evaluate T2, held T3+T4):
+//       a3 = NAND3(D1..D3), a6 = NAND6(D1..D6), a9 = NAND9(D1..D9)
+//   rank B, type 3 (charge/evaluate T3, evaluate T4, held T1+T2), fed by
+//   rank A held outputs, through kit inverters where the sense needs it (the
+//   paper's Fig. 5), and by primary inputs E1..E6:
+//       b3 = NAND3(~a3, ~a6, ~a9)
+//       b6 = NAND6(~a3, ~a6, a9, E1, E2, E3)
+//       b9 = NAND9(a3, a6, ~a9, E1..E6)
+//   rank C, type 1, fed by rank B:  c3 = NAND3(~b3, ~b6, b9) -> Y
+// Every data input of a type-t gate comes from a type-(t+2 mod 4) gate or a
+// primary input: D1..D9 are timed as outputs of type-3 gates (PH3N), E1..E6
+// as outputs of type-1 gates (PH1N), and Y is captured by a type-3 gate.
 //
-// The four clock ports each drive one kit buffer (a one-buffer clock tree per
-// phase): the block presents a kit input load on every clock port whatever
-// gates it holds, and PH1N, which no type-3 gate uses, still ends on a device
-// (its buffer is where the type-1 gates of a longer pipeline would hang), so
-// the port is a real net in the layout and in the LVS schematic.
-//
-// Note: u1 -> u2 puts two type-3 gates back to back. In a real four-phase
-// pipeline a type-3 gate feeds a type-1 gate; here the pair only exercises
-// placement, routing, timing, DRC and LVS of the cell in a block.
+// Every port passes through a kit buffer, so the ports see kit drivers and
+// loads; each clock port drives one kit buffer (a one-buffer clock tree per
+// phase), and all four phases are used.
 module afpg_pipe (
-    input  A1, A2, A3,          // u1 data inputs
-    input  B2, B3,              // u2 data inputs (its A1 comes from u1)
+    input  D1, D2, D3, D4, D5, D6, D7, D8, D9,
+    input  E1, E2, E3, E4, E5, E6,
     input  PH1N, PH3N, PH12, PH34,
     output Y
 );
-    wire a1_b, a2_b, a3_b, b2_b, b3_b;
-    wire ph1n_b, ph3n_b, ph12_b, ph34_b;
-    wire x1, x1_n, x2;
+    wire d1, d2, d3, d4, d5, d6, d7, d8, d9;
+    wire e1, e2, e3, e4, e5, e6;
+    wire ph1n, ph3n, ph12, ph34;
+    wire a3, a6, a9, a3_n, a6_n, a9_n;
+    wire b3, b6, b9, b3_n, b6_n;
+    wire c3;
 
     // input buffers
-    sg13g2_buf_1 ib_a1 (.A(A1), .X(a1_b));
-    sg13g2_buf_1 ib_a2 (.A(A2), .X(a2_b));
-    sg13g2_buf_1 ib_a3 (.A(A3), .X(a3_b));
-    sg13g2_buf_1 ib_b2 (.A(B2), .X(b2_b));
-    sg13g2_buf_1 ib_b3 (.A(B3), .X(b3_b));
+    sg13g2_buf_1 ib_d1 (.A(D1), .X(d1));
+    sg13g2_buf_1 ib_d2 (.A(D2), .X(d2));
+    sg13g2_buf_1 ib_d3 (.A(D3), .X(d3));
+    sg13g2_buf_1 ib_d4 (.A(D4), .X(d4));
+    sg13g2_buf_1 ib_d5 (.A(D5), .X(d5));
+    sg13g2_buf_1 ib_d6 (.A(D6), .X(d6));
+    sg13g2_buf_1 ib_d7 (.A(D7), .X(d7));
+    sg13g2_buf_1 ib_d8 (.A(D8), .X(d8));
+    sg13g2_buf_1 ib_d9 (.A(D9), .X(d9));
+    sg13g2_buf_1 ib_e1 (.A(E1), .X(e1));
+    sg13g2_buf_1 ib_e2 (.A(E2), .X(e2));
+    sg13g2_buf_1 ib_e3 (.A(E3), .X(e3));
+    sg13g2_buf_1 ib_e4 (.A(E4), .X(e4));
+    sg13g2_buf_1 ib_e5 (.A(E5), .X(e5));
+    sg13g2_buf_1 ib_e6 (.A(E6), .X(e6));
 
     // clock buffers
-    sg13g2_buf_1 cb_ph1n (.A(PH1N), .X(ph1n_b));
-    sg13g2_buf_1 cb_ph3n (.A(PH3N), .X(ph3n_b));
-    sg13g2_buf_1 cb_ph12 (.A(PH12), .X(ph12_b));
-    sg13g2_buf_1 cb_ph34 (.A(PH34), .X(ph34_b));
+    sg13g2_buf_1 cb_ph1n (.A(PH1N), .X(ph1n));
+    sg13g2_buf_1 cb_ph3n (.A(PH3N), .X(ph3n));
+    sg13g2_buf_1 cb_ph12 (.A(PH12), .X(ph12));
+    sg13g2_buf_1 cb_ph34 (.A(PH34), .X(ph34));
 
-    afpg_nand3_v2t3_1 u1 (.A1(a1_b), .A2(a2_b), .A3(a3_b),
-                          .PH3N(ph3n_b), .PH12(ph12_b), .PH34(ph34_b), .X(x1));
-    sg13g2_inv_1 i_mid (.A(x1), .Y(x1_n));
-    afpg_nand3_v2t3_1 u2 (.A1(x1_n), .A2(b2_b), .A3(b3_b),
-                          .PH3N(ph3n_b), .PH12(ph12_b), .PH34(ph34_b), .X(x2));
+    // rank A: type 1
+    afpg_nand3_v2t1_1 ua3 (.A1(d1), .A2(d2), .A3(d3),
+                           .PH1N(ph1n), .PH34(ph34), .PH12(ph12), .X(a3));
+    afpg_nand6_v2t1_1 ua6 (.A1(d1), .A2(d2), .A3(d3), .A4(d4), .A5(d5), .A6(d6),
+                           .PH1N(ph1n), .PH34(ph34), .PH12(ph12), .X(a6));
+    afpg_nand9_v2t1_1 ua9 (.A1(d1), .A2(d2), .A3(d3), .A4(d4), .A5(d5), .A6(d6),
+                           .A7(d7), .A8(d8), .A9(d9),
+                           .PH1N(ph1n), .PH34(ph34), .PH12(ph12), .X(a9));
+    sg13g2_inv_1 ia3 (.A(a3), .Y(a3_n));
+    sg13g2_inv_1 ia6 (.A(a6), .Y(a6_n));
+    sg13g2_inv_1 ia9 (.A(a9), .Y(a9_n));
+
+    // rank B: type 3
+    afpg_nand3_v2t3_1 ub3 (.A1(a3_n), .A2(a6_n), .A3(a9_n),
+                           .PH3N(ph3n), .PH12(ph12), .PH34(ph34), .X(b3));
+    afpg_nand6_v2t3_1 ub6 (.A1(a3_n), .A2(a6_n), .A3(a9), .A4(e1), .A5(e2), .A6(e3),
+                           .PH3N(ph3n), .PH12(ph12), .PH34(ph34), .X(b6));
+    afpg_nand9_v2t3_1 ub9 (.A1(a3), .A2(a6), .A3(a9_n), .A4(e1), .A5(e2), .A6(e3),
+                           .A7(e4), .A8(e5), .A9(e6),
+                           .PH3N(ph3n), .PH12(ph12), .PH34(ph34), .X(b9));
+    sg13g2_inv_1 ib3 (.A(b3), .Y(b3_n));
+    sg13g2_inv_1 ib6 (.A(b6), .Y(b6_n));
+
+    // rank C: type 1
+    afpg_nand3_v2t1_1 uc3 (.A1(b3_n), .A2(b6_n), .A3(b9),
+                           .PH1N(ph1n), .PH34(ph34), .PH12(ph12), .X(c3));
 
     // output buffer
-    sg13g2_buf_1 ob_y (.A(x2), .X(Y));
+    sg13g2_buf_1 ob_y (.A(c3), .X(Y));
 endmodule

@@ -1,0 +1,54 @@
+"""Level 0: the checks themselves, on hand-made cases (tests/cases/), each
+just inside and just past its limit; the stated timing against the SDC; a
+run without the kit."""
+import pathlib
+import re
+import subprocess
+import sys
+
+import pytest
+
+from afpg.charz.grid import GAP
+from afpg.signoff import pinaccess
+from afpg.spec import LIBRARY
+from conftest import ROOT
+
+CASES = ROOT / "tests" / "cases"
+
+
+@pytest.mark.parametrize("case,ok", [("two_positions", True), ("one_position", False)])
+def test_pin_access_boundary(case, ok):
+    # one_position is two_positions with the pin 5 nm shorter: the upper
+    # Via1 loses its enclosure
+    problems = pinaccess.check((CASES / "pinaccess" / f"{case}.lef").read_text(), "afpg_case")
+    assert (not problems) == ok, problems
+
+
+def test_block_sdc_follows_the_stated_phases():
+    """P = 4 (phase + gap) for the longest phase a block cell states; the
+    clocks are shrunk by half the gap at each edge."""
+    sdc = (CASES / "block" / "afpg_pipe.sdc").read_text()
+    val = lambda name: float(re.search(rf"^set {name} ([\d.]+)$", sdc, re.M).group(1))
+    phase = max(s.phase_ns for s in LIBRARY)
+    assert val("P") == pytest.approx(4 * (phase + GAP))
+    assert val("G") == pytest.approx(GAP / 2)
+
+
+KIT_STAGES = [["afpg.layout"], ["afpg.extract"], ["afpg.signoff.drc"], ["afpg.signoff.lvs"],
+              ["afpg.signoff.xor"], ["afpg.charz.functional"], ["afpg.liberty"],
+              ["afpg.signoff.abutment"], ["afpg.report"]]
+
+
+@pytest.mark.parametrize("stage", KIT_STAGES, ids=lambda s: s[0])
+def test_stage_without_kit_fails_loudly_and_writes_nothing(stage, tmp_path):
+    root = tmp_path / "nokit"             # a PDK_ROOT that holds no kit
+    root.mkdir()
+    work = tmp_path / "work"
+    work.mkdir()
+    args = stage + ([] if stage[0] == "afpg.report" else ["afpg_nand3_v2t3_1"])
+    r = subprocess.run([sys.executable, "-m", *args], cwd=work, capture_output=True, text=True,
+                       env={"PYTHONPATH": str(ROOT), "PATH": "/usr/bin:/bin",
+                            "PDK_ROOT": str(root)})
+    assert r.returncode == 1 and "nokit" in r.stderr, (r.returncode, r.stderr[-400:])
+    assert "Traceback" not in r.stderr
+    assert not any(work.iterdir()) and not any(root.iterdir())
