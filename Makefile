@@ -18,6 +18,9 @@ all: signoff
 kit:
 	@$(PY) -c "import sys; from afpg.tech import kit_missing; m = kit_missing(); print(m or 'kit: ok'); sys.exit(1 if m else 0)"
 
+# A type-1 cell takes the characterization of its type-3 twin (afpg.charz.twin)
+twin = $(filter-out $(1),$(filter $(subst t1_,t3_,$(1)),$(CELLS)))
+
 # ---- per-cell rules ---------------------------------------------------------
 define CELL_RULES
 $(B)/$(1)/$(1).cdl: $(CORE) afpg/cdl.py
@@ -43,7 +46,8 @@ $(B)/$(1)/pinaccess.ok: $(B)/$(1)/$(1).lef afpg/signoff/pinaccess.py
 	$(PY) -m afpg.signoff.pinaccess $(1) && touch $$@
 $(B)/$(1)/func_%.ok: $(B)/$(1)/ext/$(1).pex.spice $(B)/$(1)/$(1).v $(CHARZ)
 	$(PY) -m afpg.charz.functional $(1) --corner $$* && touch $$@
-$(B)/$(1)/$(1)__%.lib: $(B)/$(1)/ext/$(1).pex.spice $(B)/$(1)/$(1).lef $(CHARZ) afpg/liberty.py
+$(B)/$(1)/$(1)__%.lib: $(B)/$(1)/ext/$(1).pex.spice $(B)/$(1)/$(1).lef $(CHARZ) afpg/liberty.py \
+                       $(foreach t,$(call twin,$(1)),$(B)/$(t)/$(t)__%.lib $(B)/$(t)/ext/$(t).pex.spice)
 	$(PY) -m afpg.liberty $(1) --corner $$*
 $(B)/$(1)/$(1).v: $(B)/$(1)/$(1)__typ_1p20V_25C.lib afpg/verilog.py
 	$(PY) -m afpg.verilog $(1)

@@ -17,7 +17,7 @@ from .charz.characterize import characterize
 from .spec import LIBRARY, parse_name
 from .topology import CLOCKS, build
 
-DELAY_T, CONSTR_T = "afpg_delay_3x3", "afpg_constraint_3x3"
+DELAY_T, CONSTR_T = "afpg_delay_3x3", "afpg_constraint_2x3"
 
 
 def _n(v: float) -> str:
@@ -45,7 +45,7 @@ def library_name(corner: str) -> str:
     return f"afpg_stdcell_{corner}"
 
 
-def header(corner: str, slews, loads) -> list:
+def header(corner: str, slews, loads, data_slews) -> list:
     section, vdd, temp = tech.CORNERS[corner]
     name = library_name(corner)
     return [
@@ -94,7 +94,7 @@ def header(corner: str, slews, loads) -> list:
         f"  lu_table_template ({CONSTR_T}) {{",
         "    variable_1 : constrained_pin_transition;",
         "    variable_2 : related_pin_transition;",
-        f"    index_1 ({_idx(slews)});",
+        f"    index_1 ({_idx(data_slews)});",
         f"    index_2 ({_idx(slews)});",
         "  }",
     ]
@@ -169,7 +169,7 @@ def cell_group(res: dict, area: float) -> list:
 
 
 def library_text(corner: str, results: list, areas: list) -> str:
-    lines = header(corner, results[0]["slews"], results[0]["loads"])
+    lines = header(corner, results[0]["slews"], results[0]["loads"], results[0]["data_slews"])
     for res, area in zip(results, areas):
         lines += cell_group(res, area)
     lines.append("}")

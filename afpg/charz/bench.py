@@ -39,7 +39,8 @@ class Deck:
         if self.kit_cells:
             lines.append(".include sg13g2_stdcell.spice")
         lines += [".include dut.spice", f".temp {temp:g}",
-                  ".option reltol=1e-4 abstol=1e-13 vntol=1e-7",
+                  # KLU: the sparse solver that scales to decks of many instances
+                  ".option reltol=1e-4 abstol=1e-13 vntol=1e-7 klu",
                   f"VDD VDD 0 {vdd:g}", "VSS VSS 0 0"]
         lines += self.body
         vecs = " ".join(n if "(" in n else f"v({n})" for n in self.save)

@@ -1,23 +1,39 @@
 """Every bench of one cell at one corner, the results as one JSON-able dict
-(also saved as build/<cell>/char/<corner>/results.json)."""
+(also saved as build/<cell>/char/<corner>/results.json). A type-1 cell whose
+type-3 twin is in the library takes the twin's results (afpg.charz.twin)."""
 import json
 import pathlib
 import time
 
 from ..spec import parse_name
 from ..topology import build
-from . import arcs, bench, constraints, netlist as nl, pincap
-from .grid import CONSTRAINT_LOAD, LOADS, SLEWS
+from . import arcs, bench, constraints, netlist as nl, pincap, twin as tw
+from .grid import CONSTRAINT_LOAD, DATA_SLEWS, LOADS, SLEWS
+
+
+def from_twin(spec, twin, corner, netlist_path, root) -> dict:
+    src = root / twin.name / "char" / corner / "results.json"
+    if not src.exists():
+        raise FileNotFoundError(f"{src} not found (characterize {twin.name} first)")
+    tw.check_same_circuit(spec, pathlib.Path(netlist_path), twin, nl.extracted_path(twin.name, root))
+    return tw.rename_results(json.loads(src.read_text()), spec, twin)
 
 
 def characterize(cell: str, corner: str, netlist_path, root=pathlib.Path("build")) -> dict:
     spec = parse_name(cell)
     top = build(spec)
+    run_root = root / cell / "char" / corner
+    run_root.mkdir(parents=True, exist_ok=True)
+    twin = tw.twin_of(spec)
+    if twin is not None:
+        res = from_twin(spec, twin, corner, netlist_path, root)
+        (run_root / "results.json").write_text(json.dumps(res, indent=1, sort_keys=True))
+        return res
     text = bench.dut_netlist(cell, netlist_path)
     ports = nl.subckt_ports(text, cell)
-    run_root = root / cell / "char" / corner
     t0 = time.monotonic()
     res = {"cell": cell, "corner": corner, "slews": list(SLEWS), "loads": list(LOADS),
+           "data_slews": list(DATA_SLEWS),
            "constraint_load": CONSTRAINT_LOAD,
            "arcs": arcs.delay_tables(cell, top, spec, corner, text, ports, run_root),
            "pincap": pincap.pin_caps(cell, top, spec, corner, text, ports, run_root)}

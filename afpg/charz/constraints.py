@@ -25,21 +25,24 @@ setup_fall  setup_falling fall_constraint: an input (all were 1) falls x before
             because fb starts charging there: this check does not depend on
             the width of the precharge phase.
 
-Table layout as in the kit: index_1 the data (constrained pin) slew, index_2
-the clock (related pin) slew.
+Table layout as in the kit: index_1 the data (constrained pin) slew
+(grid.DATA_SLEWS), index_2 the clock (related pin) slew (grid.SLEWS).
 """
 import math
 
 from .. import tech
 from . import bench
 from .arcs import clock_nets, edges
-from .grid import CONSTRAINT_LOAD, SLEWS, phases
+from .grid import CONSTRAINT_LOAD, DATA_SLEWS, SLEWS, phases
 from .stimulus import phase_roles, pwl
 
 PUSHOUT = 0.10      # relative increase of the clock-to-X fall delay
 GLITCH = 0.90       # fraction of VDD X must keep when it is to stay high
-STEPS = 10          # bisection steps (fixed, so runs are reproducible)
-MAXSTEP = 0.05      # ns; pass/fail decisions need less resolution than delays
+STEPS = 9           # bisection steps (fixed, so runs are reproducible): the
+                    # search range / 512, 12 ps at the NAND9's 4 ns phases
+MAXSTEP = 0.1       # ns; pass/fail decisions need less resolution than delays
+                    # (delays within 4 ps of a 0.05 ns step at NAND9, slow)
+NI, NJ = len(DATA_SLEWS), len(SLEWS)
 
 # kind -> (timing_type, constraint, initial level, related clock role and
 #          edge, sign of x (-1: data before the edge), criterion, search range
@@ -79,7 +82,7 @@ def _deck(kind, xs, ctx, step):
         ck = clock_nets(rigs, top, spec.gate_type, vdd, 3, cs, fp)
         rigs.add(f"r{j}", ck | ones, ports, load)
         for a in top.inputs:
-            for i, ds in enumerate(SLEWS):
+            for i, ds in enumerate(DATA_SLEWS):
                 t = t_edge + sign * xs[a][i][j]
                 net = rigs.source(pwl(init, [(t, 1 - init)], vdd, ds), a.lower())
                 name = f"{a}_{i}{j}".lower()
@@ -88,15 +91,15 @@ def _deck(kind, xs, ctx, step):
     t_next = edges(spec.gate_type, fp, cycle=2)[0]
     deck = bench.Deck(f"{cell} {kind} step {step} {corner}", corner, text, rigs.lines,
                       tstop=t_next, save=[f"X_{n}" for n in names]
-                      + [f"X_r{j}" for j in range(3)], maxstep=MAXSTEP)
+                      + [f"X_r{j}" for j in range(NJ)], maxstep=MAXSTEP)
     return deck, root / "constraints" / f"{kind}_{step:02d}", t_re, t_next
 
 
 def _passes(kind, w, t_re, t_next, vdd):
-    """pin -> 3x3 booleans."""
+    """pin -> NI x NJ booleans."""
     crit = KINDS[kind][5]
     ref = [bench.crossing(w, f"x_r{j}", vdd / 2, False, t_re - 1, t_next) - t_re
-           for j in range(3)]
+           for j in range(NJ)]
     def ok(name, j):
         if crit == "pushout":
             d = bench.crossing(w, f"x_{name}", vdd / 2, False, t_re - 1, t_next) - t_re
@@ -106,10 +109,10 @@ def _passes(kind, w, t_re, t_next, vdd):
 
 
 def search(ctx) -> dict:
-    """kind -> pin -> 3x3 constraint values (ns)."""
+    """kind -> pin -> NI x NJ constraint values (ns)."""
     cell, top, spec, corner, text, ports, root = ctx
     vdd = tech.CORNERS[corner][1]
-    grid = lambda v: {a: [[v] * 3 for _ in range(3)] for a in top.inputs}
+    grid = lambda v: {a: [[v] * NJ for _ in range(NI)] for a in top.inputs}
     ranges = {k: KINDS[k][6](phases(spec).width) for k in KINDS}
     state = {k: (grid(ranges[k][0]), grid(ranges[k][1])) for k in KINDS}
     # ends of the ranges first: lo must fail, hi must pass
@@ -122,8 +125,8 @@ def search(ctx) -> dict:
     for w, (k, end, t_re, t_next) in zip(bench.run_many(jobs), meta):
         ok = _passes(k, w, t_re, t_next, vdd)
         for a in top.inputs:
-            for i in range(3):
-                for j in range(3):
+            for i in range(NI):
+                for j in range(NJ):
                     if end == "hi" and not ok(a, i, j):
                         raise bench.SimError(f"{k} {a} slews {i},{j}: fails even at x={state[k][1][a][i][j]} ns")
                     if end == "lo" and ok(a, i, j):
@@ -132,16 +135,16 @@ def search(ctx) -> dict:
         jobs, meta, mids = [], [], {}
         for k in KINDS:
             lo, hi = state[k]
-            mids[k] = {a: [[(lo[a][i][j] + hi[a][i][j]) / 2 for j in range(3)]
-                           for i in range(3)] for a in top.inputs}
+            mids[k] = {a: [[(lo[a][i][j] + hi[a][i][j]) / 2 for j in range(NJ)]
+                           for i in range(NI)] for a in top.inputs}
             deck, folder, t_re, t_next = _deck(k, mids[k], ctx, step + 2)
             jobs.append((deck, folder)); meta.append((k, t_re, t_next))
         for w, (k, t_re, t_next) in zip(bench.run_many(jobs), meta):
             ok = _passes(k, w, t_re, t_next, vdd)
             lo, hi = state[k]
             for a in top.inputs:
-                for i in range(3):
-                    for j in range(3):
+                for i in range(NI):
+                    for j in range(NJ):
                         (hi if ok(a, i, j) else lo)[a][i][j] = mids[k][a][i][j]
     out = {k: state[k][1] for k in KINDS}  # the passing end: conservative
     for k, a, i, j in clamped:

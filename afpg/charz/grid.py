@@ -8,6 +8,12 @@ from .stimulus import FourPhase
 
 SLEWS = (0.0186, 0.174, 0.6408)      # ns, input transition (20-80 %)
 LOADS = (0.001, 0.005, 0.010)        # pF, output load; LOADS[-1] is max_capacitance
+# Setup/hold tables: the data (constrained pin) slew at the two ends of the
+# range, the clock (related pin) slew at all three points. The searched
+# constraints are close to linear in the data slew (NAND3: the middle point
+# within 5 ps of the ends' interpolation) but not in the clock slew, and a
+# third data slew would make each search 1.5 times as long.
+DATA_SLEWS = (SLEWS[0], SLEWS[-1])
 CONSTRAINT_LOAD = LOADS[1]           # pF, load while setup/hold are searched
 GAP = 0.2                            # ns, non-overlap gap before each phase
 CLOCK_SLEW = 0.05                    # ns, clock edges of the benches (20-80 %)

@@ -1,4 +1,4 @@
-# Topology of the HS-PDCMOS second-version NAND (type 3)
+# Topology of the HS-PDCMOS second-version NAND (types 1 and 3)
 
 Derived from Wu, Cheng and Wang, JSSC 1993, Sections II-A/B/C (Figs. 1-3), and
 written down device by device as `afpg/topology.py` builds it. The figures are
@@ -14,11 +14,30 @@ Four non-overlapping phases T1..T4 repeat. A gate takes three clock signals:
 | `PH12` | φ12 | T1, T2 | discharge of the function node |
 | `PH34` | φ34 | T3, T4 | hold switch of the evaluation path |
 
-A type-1 gate uses `PH1N`, `PH34`, `PH12` in the same roles, two phases later,
-so type-1 and type-3 gates alternate in a pipeline (each one's inputs are the
-other's held outputs).
-
 Type 3 phases: charge/evaluate in T3, evaluation in T4, discharge/hold in T1+T2.
+
+A type-1 gate is the same circuit two phases earlier: the same devices take
+`PH1N`, `PH34`, `PH12` in the roles that `PH3N`, `PH12`, `PH34` have in type 3.
+
+| pin | paper | high during | type 1 role |
+|---|---|---|---|
+| `PH1N` | φ̄1 | T2, T3, T4 (low in T1) | precharge-bar of both units; foot of the driver |
+| `PH34` | φ34 | T3, T4 | discharge of the function node |
+| `PH12` | φ12 | T1, T2 | hold switch of the evaluation path |
+
+Type 1 phases: charge/evaluate in T1, evaluation in T2, discharge/hold in T3+T4.
+
+| phase | type 1 | type 3 |
+|---|---|---|
+| T1 | charge/evaluate: X precharged, fb charged through the tree | hold: X valid, fb discharged |
+| T2 | evaluation: X falls iff fb is high | hold: X valid, fb discharged |
+| T3 | hold: X valid, fb discharged | charge/evaluate |
+| T4 | hold: X valid, fb discharged | evaluation |
+
+Every cell states one phase width (`afpg.spec.PHASE_NS`: 2.5 ns for NAND3,
+3.5 ns for NAND6, 4.0 ns for NAND9, phases 0.2 ns apart); its functional runs
+and its characterization use exactly that width. A pipeline runs at the
+widest phase any of its cells states.
 
 ## Devices (depth n = 3)
 
@@ -50,8 +69,27 @@ Ne1/Ne2; ME3 is the second version's clocked foot.
 - The evaluation stack is short and fixed (ME1..ME3) whatever the depth of the
   tree; only the charge time of `fb` grows with depth.
 
+## Why type 1 and type 3 alternate without a race
+A type-t gate reads its inputs in its charge/evaluate and evaluation phases
+and holds its output in the two phases after them; its precharge disturbs its
+output only in its own charge/evaluate phase.
+- Type 3 fed by type 1: a type-1 output is valid (held) in T3+T4, exactly the
+  phases in which the type-3 tree charges fb (T3) and fb drives the
+  evaluation (T4). The type-1 gate precharges in T1, when the type-3 gate's
+  hold switch (PH34) is off and its fb is being discharged by PH12: the rising
+  inputs reach no output.
+- Type 1 fed by type 3: a type-3 output is valid in T1+T2, exactly when the
+  type-1 tree charges fb (T1) and evaluates (T2). The type-3 gate precharges
+  in T3, when the type-1 gate's hold switch (PH12) is off and its fb is being
+  discharged by PH34.
+- Two gates of the same type in a row do not work: the first precharges its
+  output in the very phase in which the second charges its tree from it.
+  Kit inverters between ranks (as in the paper's Fig. 5) only change the
+  sense; they do not change which phases a value is valid in.
+
 ## Output timing
-X is valid from the end of T4 through T1 and T2 (the hold window); it is
-precharged high in T3. Data inputs must be stable from the start of T3 (setup
-against the rising edge of `PH3N`, which ends charge/evaluate) until the end
-of T4.
+Type 3: X is valid from the end of T4 through T1 and T2 (the hold window); it
+is precharged high in T3. Data inputs must be stable from the start of T3
+(setup against the rising edge of `PH3N`, which ends charge/evaluate) until the
+end of T4. Type 1: the same, two phases earlier (valid T3+T4, precharged in
+T1, inputs stable T1+T2).
