@@ -218,7 +218,8 @@ def main(argv=None):
         return 0
     out = cell_lib_path(a.cell, a.corner)
     out.write_text(text)
-    print(f"[liberty] {a.cell} {a.corner}: {out} ({res['runtime_s']} s of simulation)")
+    how = f"from {res['from_twin']}" if "from_twin" in res else f"{res['runtime_s']} s of simulation"
+    print(f"[liberty] {a.cell} {a.corner}: {out} ({how})")
     return 0
 
 

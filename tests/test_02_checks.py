@@ -52,3 +52,25 @@ def test_stage_without_kit_fails_loudly_and_writes_nothing(stage, tmp_path):
     assert r.returncode == 1 and "nokit" in r.stderr, (r.returncode, r.stderr[-400:])
     assert "Traceback" not in r.stderr
     assert not any(work.iterdir()) and not any(root.iterdir())
+
+
+@pytest.mark.parametrize("case,same", [("afpg_nand1_v2t1_1", True), ("afpg_nand1_v2t1_1_other", False)])
+def test_twin_netlists(case, same):
+    from afpg.charz import twin
+    from afpg.spec import CellSpec
+    t1, t3 = CellSpec("nand", 1, 1, "v2"), CellSpec("nand", 1, 3, "v2")
+    d = CASES / "twin"
+    if same:
+        twin.check_same_circuit(t1, d / f"{case}.spice", t3, d / "afpg_nand1_v2t3_1.spice")
+    else:
+        with pytest.raises(twin.TwinMismatch):
+            twin.check_same_circuit(t1, d / f"{case}.spice", t3, d / "afpg_nand1_v2t3_1.spice")
+
+
+def test_twin_results_take_the_type1_pin_names():
+    from afpg.charz import twin
+    from afpg.spec import CellSpec
+    t1, t3 = CellSpec("nand", 3, 1, "v2"), CellSpec("nand", 3, 3, "v2")
+    res = {"cell": t3.name, "pincap": {"A1": 1, "PH3N": 2, "PH12": 3, "PH34": 4}}
+    got = twin.rename_results(res, t1, t3)
+    assert got["cell"] == t1.name and got["pincap"] == {"A1": 1, "PH1N": 2, "PH34": 3, "PH12": 4}

@@ -14,5 +14,15 @@ def test_block_netlist_uses_every_cell():
     assert not missing, f"library cells missing from the block: {missing}"
 
 
+def test_block_names_differ_beyond_case():
+    """The LVS schematic is SPICE, which is blind to case: d1 and D1 would be
+    one net there and two in the layout."""
+    text = (ROOT / "tests/cases/block/afpg_pipe.v").read_text()
+    code = re.sub(r"\.\w+\s*\(", "(", re.sub(r"//.*", "", text))   # drop pin names
+    names = set(re.findall(r"\b[A-Za-z_]\w*\b", code))
+    clash = sorted(n for n in names if n != n.lower() and n.lower() in names)
+    assert not clash, f"names equal but for case: {clash}"
+
+
 def test_routed_block():
     make("build/block/block.ok")

@@ -16,69 +16,71 @@
 //
 // Every port passes through a kit buffer, so the ports see kit drivers and
 // loads; each clock port drives one kit buffer (a one-buffer clock tree per
-// phase), and all four phases are used.
+// phase), and all four phases are used. A buffered net is named after its
+// port in lower case with _b: SPICE (the LVS schematic) is blind to case,
+// so d1 would be the port D1.
 module afpg_pipe (
     input  D1, D2, D3, D4, D5, D6, D7, D8, D9,
     input  E1, E2, E3, E4, E5, E6,
     input  PH1N, PH3N, PH12, PH34,
     output Y
 );
-    wire d1, d2, d3, d4, d5, d6, d7, d8, d9;
-    wire e1, e2, e3, e4, e5, e6;
-    wire ph1n, ph3n, ph12, ph34;
+    wire d1_b, d2_b, d3_b, d4_b, d5_b, d6_b, d7_b, d8_b, d9_b;
+    wire e1_b, e2_b, e3_b, e4_b, e5_b, e6_b;
+    wire ph1n_b, ph3n_b, ph12_b, ph34_b;
     wire a3, a6, a9, a3_n, a6_n, a9_n;
     wire b3, b6, b9, b3_n, b6_n;
     wire c3;
 
     // input buffers
-    sg13g2_buf_1 ib_d1 (.A(D1), .X(d1));
-    sg13g2_buf_1 ib_d2 (.A(D2), .X(d2));
-    sg13g2_buf_1 ib_d3 (.A(D3), .X(d3));
-    sg13g2_buf_1 ib_d4 (.A(D4), .X(d4));
-    sg13g2_buf_1 ib_d5 (.A(D5), .X(d5));
-    sg13g2_buf_1 ib_d6 (.A(D6), .X(d6));
-    sg13g2_buf_1 ib_d7 (.A(D7), .X(d7));
-    sg13g2_buf_1 ib_d8 (.A(D8), .X(d8));
-    sg13g2_buf_1 ib_d9 (.A(D9), .X(d9));
-    sg13g2_buf_1 ib_e1 (.A(E1), .X(e1));
-    sg13g2_buf_1 ib_e2 (.A(E2), .X(e2));
-    sg13g2_buf_1 ib_e3 (.A(E3), .X(e3));
-    sg13g2_buf_1 ib_e4 (.A(E4), .X(e4));
-    sg13g2_buf_1 ib_e5 (.A(E5), .X(e5));
-    sg13g2_buf_1 ib_e6 (.A(E6), .X(e6));
+    sg13g2_buf_1 ib_d1 (.A(D1), .X(d1_b));
+    sg13g2_buf_1 ib_d2 (.A(D2), .X(d2_b));
+    sg13g2_buf_1 ib_d3 (.A(D3), .X(d3_b));
+    sg13g2_buf_1 ib_d4 (.A(D4), .X(d4_b));
+    sg13g2_buf_1 ib_d5 (.A(D5), .X(d5_b));
+    sg13g2_buf_1 ib_d6 (.A(D6), .X(d6_b));
+    sg13g2_buf_1 ib_d7 (.A(D7), .X(d7_b));
+    sg13g2_buf_1 ib_d8 (.A(D8), .X(d8_b));
+    sg13g2_buf_1 ib_d9 (.A(D9), .X(d9_b));
+    sg13g2_buf_1 ib_e1 (.A(E1), .X(e1_b));
+    sg13g2_buf_1 ib_e2 (.A(E2), .X(e2_b));
+    sg13g2_buf_1 ib_e3 (.A(E3), .X(e3_b));
+    sg13g2_buf_1 ib_e4 (.A(E4), .X(e4_b));
+    sg13g2_buf_1 ib_e5 (.A(E5), .X(e5_b));
+    sg13g2_buf_1 ib_e6 (.A(E6), .X(e6_b));
 
     // clock buffers
-    sg13g2_buf_1 cb_ph1n (.A(PH1N), .X(ph1n));
-    sg13g2_buf_1 cb_ph3n (.A(PH3N), .X(ph3n));
-    sg13g2_buf_1 cb_ph12 (.A(PH12), .X(ph12));
-    sg13g2_buf_1 cb_ph34 (.A(PH34), .X(ph34));
+    sg13g2_buf_1 cb_ph1n (.A(PH1N), .X(ph1n_b));
+    sg13g2_buf_1 cb_ph3n (.A(PH3N), .X(ph3n_b));
+    sg13g2_buf_1 cb_ph12 (.A(PH12), .X(ph12_b));
+    sg13g2_buf_1 cb_ph34 (.A(PH34), .X(ph34_b));
 
     // rank A: type 1
-    afpg_nand3_v2t1_1 ua3 (.A1(d1), .A2(d2), .A3(d3),
-                           .PH1N(ph1n), .PH34(ph34), .PH12(ph12), .X(a3));
-    afpg_nand6_v2t1_1 ua6 (.A1(d1), .A2(d2), .A3(d3), .A4(d4), .A5(d5), .A6(d6),
-                           .PH1N(ph1n), .PH34(ph34), .PH12(ph12), .X(a6));
-    afpg_nand9_v2t1_1 ua9 (.A1(d1), .A2(d2), .A3(d3), .A4(d4), .A5(d5), .A6(d6),
-                           .A7(d7), .A8(d8), .A9(d9),
-                           .PH1N(ph1n), .PH34(ph34), .PH12(ph12), .X(a9));
+    afpg_nand3_v2t1_1 ua3 (.A1(d1_b), .A2(d2_b), .A3(d3_b),
+                           .PH1N(ph1n_b), .PH34(ph34_b), .PH12(ph12_b), .X(a3));
+    afpg_nand6_v2t1_1 ua6 (.A1(d1_b), .A2(d2_b), .A3(d3_b), .A4(d4_b), .A5(d5_b), .A6(d6_b),
+                           .PH1N(ph1n_b), .PH34(ph34_b), .PH12(ph12_b), .X(a6));
+    afpg_nand9_v2t1_1 ua9 (.A1(d1_b), .A2(d2_b), .A3(d3_b), .A4(d4_b), .A5(d5_b), .A6(d6_b),
+                           .A7(d7_b), .A8(d8_b), .A9(d9_b),
+                           .PH1N(ph1n_b), .PH34(ph34_b), .PH12(ph12_b), .X(a9));
     sg13g2_inv_1 ia3 (.A(a3), .Y(a3_n));
     sg13g2_inv_1 ia6 (.A(a6), .Y(a6_n));
     sg13g2_inv_1 ia9 (.A(a9), .Y(a9_n));
 
     // rank B: type 3
     afpg_nand3_v2t3_1 ub3 (.A1(a3_n), .A2(a6_n), .A3(a9_n),
-                           .PH3N(ph3n), .PH12(ph12), .PH34(ph34), .X(b3));
-    afpg_nand6_v2t3_1 ub6 (.A1(a3_n), .A2(a6_n), .A3(a9), .A4(e1), .A5(e2), .A6(e3),
-                           .PH3N(ph3n), .PH12(ph12), .PH34(ph34), .X(b6));
-    afpg_nand9_v2t3_1 ub9 (.A1(a3), .A2(a6), .A3(a9_n), .A4(e1), .A5(e2), .A6(e3),
-                           .A7(e4), .A8(e5), .A9(e6),
-                           .PH3N(ph3n), .PH12(ph12), .PH34(ph34), .X(b9));
+                           .PH3N(ph3n_b), .PH12(ph12_b), .PH34(ph34_b), .X(b3));
+    afpg_nand6_v2t3_1 ub6 (.A1(a3_n), .A2(a6_n), .A3(a9), .A4(e1_b), .A5(e2_b), .A6(e3_b),
+                           .PH3N(ph3n_b), .PH12(ph12_b), .PH34(ph34_b), .X(b6));
+    afpg_nand9_v2t3_1 ub9 (.A1(a3), .A2(a6), .A3(a9_n), .A4(e1_b), .A5(e2_b), .A6(e3_b),
+                           .A7(e4_b), .A8(e5_b), .A9(e6_b),
+                           .PH3N(ph3n_b), .PH12(ph12_b), .PH34(ph34_b), .X(b9));
     sg13g2_inv_1 ib3 (.A(b3), .Y(b3_n));
     sg13g2_inv_1 ib6 (.A(b6), .Y(b6_n));
 
     // rank C: type 1
     afpg_nand3_v2t1_1 uc3 (.A1(b3_n), .A2(b6_n), .A3(b9),
-                           .PH1N(ph1n), .PH34(ph34), .PH12(ph12), .X(c3));
+                           .PH1N(ph1n_b), .PH34(ph34_b), .PH12(ph12_b), .X(c3));
 
     // output buffer
     sg13g2_buf_1 ob_y (.A(c3), .X(Y));

@@ -6,10 +6,24 @@ Four-Phase CMOS Logic*, JSSC 1993) for IHP SG13G2 at 1.2 V with `sg13_lv`
 devices. Cells are double height (7.56 um: VSS / VDD / VSS rails) and sit in
 the kit's 3.78 um `sg13g2_stdcell` rows next to kit cells.
 
-Today the library holds one cell, `afpg_nand3_v2t3_1`: a second-version
-HS-PDCMOS NAND3, gate type 3 (charge/evaluate in phase 3, evaluate in phase 4,
-discharge/hold in phases 1+2). Its topology and why it is race-free:
-[docs/topology.md](docs/topology.md). How the code is laid out:
+The library holds the six second-version HS-PDCMOS NAND gates, both gate
+types at stack depths 3, 6 and 9:
+
+| cell | inputs | type | phase width |
+|---|---|---|---|
+| `afpg_nand3_v2t1_1`, `afpg_nand3_v2t3_1` | A1..A3 | 1, 3 | 2.5 ns |
+| `afpg_nand6_v2t1_1`, `afpg_nand6_v2t3_1` | A1..A6 | 1, 3 | 3.5 ns |
+| `afpg_nand9_v2t1_1`, `afpg_nand9_v2t3_1` | A1..A9 | 1, 3 | 4.0 ns |
+
+A type-3 gate charge/evaluates in phase 3, evaluates in phase 4 and
+discharges/holds in phases 1+2; a type-1 gate is the same two phases earlier.
+Type-1 and type-3 gates alternate in a pipeline. Each cell states the width
+of each of the four phases (0.2 ns apart) that it is characterized and
+checked at; a pipeline runs at the widest of its cells. Outputs drive up to
+10 fF (about four kit inverters and a short wire). Sizes, devices and area
+per input against the kit's chained `sg13g2_nand4_1`:
+[reports/cells.md](reports/cells.md). Topology, clocking and why it is
+race-free: [docs/topology.md](docs/topology.md). How the code is laid out:
 [docs/architecture.md](docs/architecture.md). What is not met yet:
 [UNMET.md](UNMET.md).
 
@@ -25,28 +39,34 @@ pytest (`python3 -m pip install pytest`, done by `.ci/run` when missing).
 
    For each cell: schematic CDL from the topology, Magic layout (Tcl written by
    the generator, run in batch) and GDS, LEF, kit KLayout DRC on the cell and
-   on an abutment array, kit KLayout LVS, KLayout XOR against every kit cell,
-   Magic extraction with parasitics, ngspice functional runs at typ and slow
-   compared with the Verilog model in Icarus, Liberty characterization and an
-   arc re-simulation; then the routed pipeline block (OpenROAD, kit DRC and
-   LVS on the merged GDS); then the release views in `lib/`. Everything lands
-   in `build/<cell>/` and `build/block/`; the release tree is `lib/`.
+   on an abutment array, kit KLayout LVS (strict) and Netgen, KLayout XOR
+   against every kit cell, LEF against GDS, pin access (two on-grid Via1
+   positions per signal pin in every orientation), Magic extraction with
+   parasitics, ngspice functional runs at typ and slow compared with the
+   Verilog model in Icarus, Liberty characterization and an arc
+   re-simulation; then every cell abutting every other cell, the cell report,
+   the release tree against `lib/`, the routed pipeline block (OpenROAD, kit
+   DRC and LVS on the merged GDS) and the damaged copies. Everything lands in
+   `build/<cell>/`, `build/abutment/` and `build/block/`; the release tree is
+   `lib/`. `make report` and `make release` refresh the committed
+   `reports/cells.md` and `lib/`.
 
 2. **Run the tests** (what CI runs, `bash .ci/run`):
 
        make test
 
    pytest over `tests/`, ordered by level so the first failure points at the
-   lowest broken layer: kit present (`nokit` otherwise), description, cell
-   DRC/LVS/views, extracted simulation and Liberty, release consistency, the
-   routed block, damaged copies. Each test asks Make for the gate's rule, so it
-   builds what it needs and rebuilds only what changed.
+   lowest broken layer: kit present (`nokit` otherwise), description and the
+   checks' own boundary cases, the central cells (both NAND3s) through every
+   per-cell gate, the routed block, the deeper cells, the library abutment,
+   report and release, then the damaged copies. Each test asks Make for the
+   gate's rule, so it builds what it needs and rebuilds only what changed.
 
 ## Release tree
 
 `lib/` drops into a kit-style `libs.ref/afpg_stdcell/`:
 `lef/afpg_stdcell.lef` (SITE `afpg_DoubleSite` and the macros),
-`lib/afpg_stdcell_typ_1p20V_25C.lib`, `verilog/afpg_stdcell.v`,
+`lib/afpg_stdcell_{typ_1p20V_25C,slow_1p08V_125C}.lib`, `verilog/afpg_stdcell.v`,
 `cdl/afpg_stdcell.cdl`. GDS is built (`make signoff`), never committed.
 
 ## Using the cells in a block
@@ -55,4 +75,8 @@ Read the LEF after the kit's, then
 `initialize_floorplan -site CoreSite -additional_sites afpg_DoubleSite ...`
 with a core height that is a whole number of double rows. Clock pins are
 named after the paper's phases: a type-3 gate takes `PH3N` (φ̄3), `PH12`
-(φ12) and `PH34` (φ34). See `afpg/block/` for a complete example.
+(φ12) and `PH34` (φ34), a type-1 gate `PH1N` (φ̄1), `PH34` and `PH12`. Feed
+each type-t gate only from type-(t+2 mod 4) gates (through kit inverters
+where the sense needs it) or from inputs timed as such. See `afpg/block/`
+and `tests/cases/block/` for a complete example: a three-rank pipeline of
+every cell with its four-phase SDC.

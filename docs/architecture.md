@@ -11,9 +11,11 @@ One Python module per stage, the cell description as data, outputs per cell in
 | layout | `afpg/layout.py` (geometry as data) + `afpg/magic_tcl.py` (writer) | `layout/<cell>.tcl`, `<cell>.mag`, `<cell>.gds` |
 | extraction | `afpg/extract.py` (Magic) | `ext/<cell>.lvs.spice`, `ext/<cell>.pex.spice` |
 | views | `afpg/lef.py`, `afpg/liberty.py`, `afpg/verilog.py` | `<cell>.lef`, `<cell>__<corner>.lib`, `<cell>.v` |
-| characterization | `afpg/charz/` (ngspice benches) | `char/<corner>/...` |
-| sign-off | `afpg/signoff/` (drc, lvs, xor, lefcheck) | `drc/`, `lvs/`, `xor/` |
-| block | `afpg/block/` (OpenROAD pipeline block) | `build/block/` |
+| characterization | `afpg/charz/` (ngspice benches at the cell's stated phases, `grid.phases`; `twin`: a type-1 cell takes its type-3 twin's results once their extractions are one circuit) | `char/<corner>/...` |
+| sign-off | `afpg/signoff/` (drc, abutment, lvs, xor, lefcheck, pinaccess, damage) | `drc/`, `abutment/`, `lvs/`, `xor/` |
+| library abutment | `afpg/signoff/abutment.py --library` | `build/abutment/` |
+| report | `afpg/report.py` | `build/report/cells.md` (committed as `reports/cells.md`) |
+| block | `afpg/block/` (OpenROAD pipeline block of every cell) | `build/block/` |
 
 Every stage module runs as `python3 -m afpg.<module> <cell> [...]` and is driven
 by the Makefile; stage outputs depend only on their inputs (deterministic, no
@@ -23,10 +25,13 @@ Release tree (drops into a kit-style `libs.ref/afpg_stdcell/`):
 `lib/lef/afpg_stdcell.lef`, `lib/lib/afpg_stdcell_<corner>.lib`,
 `lib/verilog/afpg_stdcell.v`, `lib/cdl/afpg_stdcell.cdl`. GDS is built, never committed.
 
-Tests in `tests/` are ordered by level (OpenRAM style): `test_0*` description and
-views without tools, `test_1*` cell layout sign-off, `test_2*` extracted
-simulation, characterization and release consistency, `test_3*` block,
-`test_5*` damaged copies. Inputs the project writes live in `tests/cases/`,
+Tests in `tests/` are ordered by level (OpenRAM style), in the order CI
+needs them: `test_0*` the kit, the description and the checks' own boundary
+cases (no tools), `test_10` the central cells (both NAND3s) through every
+per-cell gate, `test_20` the routed block, `test_30` the deeper cells, the
+library abutment, the report and the release tree, `test_50` the damaged
+copies. A group is first built in one parallel `make -k`, then each gate is
+asked for in level order. Inputs the project writes live in `tests/cases/`,
 files from elsewhere in `tests/fixtures/`.
 
 Conventions for runs: one run folder per worker, `ngspice` with one thread
