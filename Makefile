@@ -72,7 +72,7 @@ $(B)/report/cells.md: $(CORE) afpg/layout.py afpg/report.py
 $(B)/report.ok: $(B)/report/cells.md reports/cells.md
 	diff -u reports/cells.md $(B)/report/cells.md && touch $@
 report: $(B)/report/cells.md
-	cp $< reports/cells.md
+	mkdir -p reports && cp $< reports/cells.md
 
 # ---- block, release, damage --------------------------------------------------
 $(B)/block/block.ok: $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds $(B)/$(c)/$(c).lef $(B)/$(c)/$(c).cdl $(B)/$(c)/$(c)__typ_1p20V_25C.lib) \

@@ -25,9 +25,10 @@ def text_diff(a: pathlib.Path, b: pathlib.Path) -> list:
     return list(d)[:20]
 
 
-def verilog_from_liberty(committed: pathlib.Path) -> str:
+def verilog_from_liberty(committed: pathlib.Path) -> list:
+    """The model of each library cell, written from the committed typ Liberty."""
     lib = libread.read(committed / "lib" / f"{LIBNAME}_typ_1p20V_25C.lib")
-    return "".join(verilog.model_text(s.name, lib) for s in LIBRARY)
+    return [verilog.model_text(s.name, lib) for s in LIBRARY]
 
 
 def sta_reads(libs) -> list:
@@ -52,7 +53,7 @@ def check(committed: pathlib.Path, fresh: pathlib.Path) -> list:
                    libcompare.compare(lib, fresh / "lib" / lib.name)]
     v = committed / "verilog" / f"{LIBNAME}.v"
     models = verilog_from_liberty(committed)
-    if not v.exists() or not all(m in v.read_text() for m in [models]):
+    if not v.exists() or not all(m in v.read_text() for m in models):
         misses.append(f"{v}: not the model written from the committed typ Liberty")
     misses += [f"sta: {l}" for l in sta_reads([p for p in libs if p.exists()])]
     return misses

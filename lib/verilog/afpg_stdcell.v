@@ -14,19 +14,246 @@ module afpg_nand3_v2t3_1 (A1, A2, A3, PH3N, PH12, PH34, X);
   always @(posedge PH3N) if (PH34) state <= ~(A1 & A2 & A3);
   buf (X, state);
   specify
-    (PH3N => X) = (0.154, 0.800);
+    (PH3N => X) = (0.088, 0.333);
     $setuphold (negedge PH34, posedge A1, 0.000, 0.000);
-    $setuphold (posedge PH3N, negedge A1, 0.000, 0.879);
+    $setuphold (posedge PH3N, negedge A1, 0.000, 0.693);
     $setuphold (negedge PH3N, negedge A1, 0.000, 0.000);
-    $setuphold (posedge PH3N, posedge A1, 1.014, 0.000);
+    $setuphold (posedge PH3N, posedge A1, 1.533, 0.000);
     $setuphold (negedge PH34, posedge A2, 0.000, 0.000);
-    $setuphold (posedge PH3N, negedge A2, 0.000, 0.809);
+    $setuphold (posedge PH3N, negedge A2, 0.000, 0.566);
     $setuphold (negedge PH3N, negedge A2, 0.000, 0.000);
-    $setuphold (posedge PH3N, posedge A2, 1.128, 0.000);
+    $setuphold (posedge PH3N, posedge A2, 1.643, 0.000);
     $setuphold (negedge PH34, posedge A3, 0.000, 0.000);
-    $setuphold (posedge PH3N, negedge A3, 0.000, 0.686);
+    $setuphold (posedge PH3N, negedge A3, 0.000, 0.273);
     $setuphold (negedge PH3N, negedge A3, 0.000, 0.000);
-    $setuphold (posedge PH3N, posedge A3, 1.146, 0.000);
+    $setuphold (posedge PH3N, posedge A3, 1.650, 0.000);
+  endspecify
+endmodule
+`endcelldefine
+
+// afpg_nand3_v2t1_1: four-phase dynamic NAND3 (v2, type 1), behavioural model.
+// Written by afpg.verilog; delays from afpg_stdcell_typ_1p20V_25C (middle slew and load).
+`timescale 1ns/1ps
+`celldefine
+module afpg_nand3_v2t1_1 (A1, A2, A3, PH1N, PH34, PH12, X);
+  input A1, A2, A3, PH1N, PH34, PH12;
+  output X;
+  reg state;
+  // precharge: X goes high when PH1N falls
+  always @(negedge PH1N) state <= 1'b1;
+  // evaluation: at the end of precharge, the hold switch (PH12) on
+  always @(posedge PH1N) if (PH12) state <= ~(A1 & A2 & A3);
+  buf (X, state);
+  specify
+    (PH1N => X) = (0.088, 0.333);
+    $setuphold (negedge PH12, posedge A1, 0.000, 0.000);
+    $setuphold (posedge PH1N, negedge A1, 0.000, 0.693);
+    $setuphold (negedge PH1N, negedge A1, 0.000, 0.000);
+    $setuphold (posedge PH1N, posedge A1, 1.533, 0.000);
+    $setuphold (negedge PH12, posedge A2, 0.000, 0.000);
+    $setuphold (posedge PH1N, negedge A2, 0.000, 0.566);
+    $setuphold (negedge PH1N, negedge A2, 0.000, 0.000);
+    $setuphold (posedge PH1N, posedge A2, 1.643, 0.000);
+    $setuphold (negedge PH12, posedge A3, 0.000, 0.000);
+    $setuphold (posedge PH1N, negedge A3, 0.000, 0.273);
+    $setuphold (negedge PH1N, negedge A3, 0.000, 0.000);
+    $setuphold (posedge PH1N, posedge A3, 1.650, 0.000);
+  endspecify
+endmodule
+`endcelldefine
+
+// afpg_nand6_v2t3_1: four-phase dynamic NAND6 (v2, type 3), behavioural model.
+// Written by afpg.verilog; delays from afpg_stdcell_typ_1p20V_25C (middle slew and load).
+`timescale 1ns/1ps
+`celldefine
+module afpg_nand6_v2t3_1 (A1, A2, A3, A4, A5, A6, PH3N, PH12, PH34, X);
+  input A1, A2, A3, A4, A5, A6, PH3N, PH12, PH34;
+  output X;
+  reg state;
+  // precharge: X goes high when PH3N falls
+  always @(negedge PH3N) state <= 1'b1;
+  // evaluation: at the end of precharge, the hold switch (PH34) on
+  always @(posedge PH3N) if (PH34) state <= ~(A1 & A2 & A3 & A4 & A5 & A6);
+  buf (X, state);
+  specify
+    (PH3N => X) = (0.088, 0.384);
+    $setuphold (negedge PH34, posedge A1, 0.000, 0.000);
+    $setuphold (posedge PH3N, negedge A1, 0.000, 0.738);
+    $setuphold (negedge PH3N, negedge A1, 0.000, 0.000);
+    $setuphold (posedge PH3N, posedge A1, 1.049, 0.000);
+    $setuphold (negedge PH34, posedge A2, 0.000, 0.000);
+    $setuphold (posedge PH3N, negedge A2, 0.000, 0.656);
+    $setuphold (negedge PH3N, negedge A2, 0.000, 0.000);
+    $setuphold (posedge PH3N, posedge A2, 2.208, 0.000);
+    $setuphold (negedge PH34, posedge A3, 0.000, 0.000);
+    $setuphold (posedge PH3N, negedge A3, 0.000, 0.520);
+    $setuphold (negedge PH3N, negedge A3, 0.000, 0.000);
+    $setuphold (posedge PH3N, posedge A3, 2.444, 0.000);
+    $setuphold (negedge PH34, posedge A4, 0.000, 0.000);
+    $setuphold (posedge PH3N, negedge A4, 0.000, 0.342);
+    $setuphold (negedge PH3N, negedge A4, 0.000, 0.000);
+    $setuphold (posedge PH3N, posedge A4, 2.526, 0.000);
+    $setuphold (negedge PH34, posedge A5, 0.000, 0.000);
+    $setuphold (posedge PH3N, negedge A5, 0.000, 0.137);
+    $setuphold (negedge PH3N, negedge A5, 0.000, 0.000);
+    $setuphold (posedge PH3N, posedge A5, 2.536, 0.000);
+    $setuphold (negedge PH34, posedge A6, 0.000, 0.000);
+    $setuphold (posedge PH3N, negedge A6, 0.000, 0.000);
+    $setuphold (negedge PH3N, negedge A6, 0.000, 0.000);
+    $setuphold (posedge PH3N, posedge A6, 2.546, 0.000);
+  endspecify
+endmodule
+`endcelldefine
+
+// afpg_nand6_v2t1_1: four-phase dynamic NAND6 (v2, type 1), behavioural model.
+// Written by afpg.verilog; delays from afpg_stdcell_typ_1p20V_25C (middle slew and load).
+`timescale 1ns/1ps
+`celldefine
+module afpg_nand6_v2t1_1 (A1, A2, A3, A4, A5, A6, PH1N, PH34, PH12, X);
+  input A1, A2, A3, A4, A5, A6, PH1N, PH34, PH12;
+  output X;
+  reg state;
+  // precharge: X goes high when PH1N falls
+  always @(negedge PH1N) state <= 1'b1;
+  // evaluation: at the end of precharge, the hold switch (PH12) on
+  always @(posedge PH1N) if (PH12) state <= ~(A1 & A2 & A3 & A4 & A5 & A6);
+  buf (X, state);
+  specify
+    (PH1N => X) = (0.088, 0.384);
+    $setuphold (negedge PH12, posedge A1, 0.000, 0.000);
+    $setuphold (posedge PH1N, negedge A1, 0.000, 0.738);
+    $setuphold (negedge PH1N, negedge A1, 0.000, 0.000);
+    $setuphold (posedge PH1N, posedge A1, 1.049, 0.000);
+    $setuphold (negedge PH12, posedge A2, 0.000, 0.000);
+    $setuphold (posedge PH1N, negedge A2, 0.000, 0.656);
+    $setuphold (negedge PH1N, negedge A2, 0.000, 0.000);
+    $setuphold (posedge PH1N, posedge A2, 2.208, 0.000);
+    $setuphold (negedge PH12, posedge A3, 0.000, 0.000);
+    $setuphold (posedge PH1N, negedge A3, 0.000, 0.520);
+    $setuphold (negedge PH1N, negedge A3, 0.000, 0.000);
+    $setuphold (posedge PH1N, posedge A3, 2.444, 0.000);
+    $setuphold (negedge PH12, posedge A4, 0.000, 0.000);
+    $setuphold (posedge PH1N, negedge A4, 0.000, 0.342);
+    $setuphold (negedge PH1N, negedge A4, 0.000, 0.000);
+    $setuphold (posedge PH1N, posedge A4, 2.526, 0.000);
+    $setuphold (negedge PH12, posedge A5, 0.000, 0.000);
+    $setuphold (posedge PH1N, negedge A5, 0.000, 0.137);
+    $setuphold (negedge PH1N, negedge A5, 0.000, 0.000);
+    $setuphold (posedge PH1N, posedge A5, 2.536, 0.000);
+    $setuphold (negedge PH12, posedge A6, 0.000, 0.000);
+    $setuphold (posedge PH1N, negedge A6, 0.000, 0.000);
+    $setuphold (negedge PH1N, negedge A6, 0.000, 0.000);
+    $setuphold (posedge PH1N, posedge A6, 2.546, 0.000);
+  endspecify
+endmodule
+`endcelldefine
+
+// afpg_nand9_v2t3_1: four-phase dynamic NAND9 (v2, type 3), behavioural model.
+// Written by afpg.verilog; delays from afpg_stdcell_typ_1p20V_25C (middle slew and load).
+`timescale 1ns/1ps
+`celldefine
+module afpg_nand9_v2t3_1 (A1, A2, A3, A4, A5, A6, A7, A8, A9, PH3N, PH12, PH34, X);
+  input A1, A2, A3, A4, A5, A6, A7, A8, A9, PH3N, PH12, PH34;
+  output X;
+  reg state;
+  // precharge: X goes high when PH3N falls
+  always @(negedge PH3N) state <= 1'b1;
+  // evaluation: at the end of precharge, the hold switch (PH34) on
+  always @(posedge PH3N) if (PH34) state <= ~(A1 & A2 & A3 & A4 & A5 & A6 & A7 & A8 & A9);
+  buf (X, state);
+  specify
+    (PH3N => X) = (0.088, 0.441);
+    $setuphold (negedge PH34, posedge A1, 0.000, 0.000);
+    $setuphold (posedge PH3N, negedge A1, 0.000, 0.781);
+    $setuphold (negedge PH3N, negedge A1, 0.000, 0.000);
+    $setuphold (posedge PH3N, posedge A1, 0.660, 0.000);
+    $setuphold (negedge PH34, posedge A2, 0.000, 0.000);
+    $setuphold (posedge PH3N, negedge A2, 0.000, 0.719);
+    $setuphold (negedge PH3N, negedge A2, 0.000, 0.000);
+    $setuphold (posedge PH3N, posedge A2, 1.492, 0.000);
+    $setuphold (negedge PH34, posedge A3, 0.000, 0.000);
+    $setuphold (posedge PH3N, negedge A3, 0.000, 0.625);
+    $setuphold (negedge PH3N, negedge A3, 0.000, 0.000);
+    $setuphold (posedge PH3N, posedge A3, 2.617, 0.000);
+    $setuphold (negedge PH34, posedge A4, 0.000, 0.000);
+    $setuphold (posedge PH3N, negedge A4, 0.000, 0.500);
+    $setuphold (negedge PH3N, negedge A4, 0.000, 0.000);
+    $setuphold (posedge PH3N, posedge A4, 2.969, 0.000);
+    $setuphold (negedge PH34, posedge A5, 0.000, 0.000);
+    $setuphold (posedge PH3N, negedge A5, 0.000, 0.375);
+    $setuphold (negedge PH3N, negedge A5, 0.000, 0.000);
+    $setuphold (posedge PH3N, posedge A5, 3.109, 0.000);
+    $setuphold (negedge PH34, posedge A6, 0.000, 0.000);
+    $setuphold (posedge PH3N, negedge A6, 0.000, 0.234);
+    $setuphold (negedge PH3N, negedge A6, 0.000, 0.000);
+    $setuphold (posedge PH3N, posedge A6, 3.156, 0.000);
+    $setuphold (negedge PH34, posedge A7, 0.000, 0.000);
+    $setuphold (posedge PH3N, negedge A7, 0.000, 0.078);
+    $setuphold (negedge PH3N, negedge A7, 0.000, 0.000);
+    $setuphold (posedge PH3N, posedge A7, 3.203, 0.000);
+    $setuphold (negedge PH34, posedge A8, 0.000, 0.000);
+    $setuphold (posedge PH3N, negedge A8, 0.000, 0.000);
+    $setuphold (negedge PH3N, negedge A8, 0.000, 0.000);
+    $setuphold (posedge PH3N, posedge A8, 3.203, 0.000);
+    $setuphold (negedge PH34, posedge A9, 0.000, 0.000);
+    $setuphold (posedge PH3N, negedge A9, 0.000, 0.000);
+    $setuphold (negedge PH3N, negedge A9, 0.000, 0.000);
+    $setuphold (posedge PH3N, posedge A9, 3.227, 0.000);
+  endspecify
+endmodule
+`endcelldefine
+
+// afpg_nand9_v2t1_1: four-phase dynamic NAND9 (v2, type 1), behavioural model.
+// Written by afpg.verilog; delays from afpg_stdcell_typ_1p20V_25C (middle slew and load).
+`timescale 1ns/1ps
+`celldefine
+module afpg_nand9_v2t1_1 (A1, A2, A3, A4, A5, A6, A7, A8, A9, PH1N, PH34, PH12, X);
+  input A1, A2, A3, A4, A5, A6, A7, A8, A9, PH1N, PH34, PH12;
+  output X;
+  reg state;
+  // precharge: X goes high when PH1N falls
+  always @(negedge PH1N) state <= 1'b1;
+  // evaluation: at the end of precharge, the hold switch (PH12) on
+  always @(posedge PH1N) if (PH12) state <= ~(A1 & A2 & A3 & A4 & A5 & A6 & A7 & A8 & A9);
+  buf (X, state);
+  specify
+    (PH1N => X) = (0.088, 0.441);
+    $setuphold (negedge PH12, posedge A1, 0.000, 0.000);
+    $setuphold (posedge PH1N, negedge A1, 0.000, 0.781);
+    $setuphold (negedge PH1N, negedge A1, 0.000, 0.000);
+    $setuphold (posedge PH1N, posedge A1, 0.660, 0.000);
+    $setuphold (negedge PH12, posedge A2, 0.000, 0.000);
+    $setuphold (posedge PH1N, negedge A2, 0.000, 0.719);
+    $setuphold (negedge PH1N, negedge A2, 0.000, 0.000);
+    $setuphold (posedge PH1N, posedge A2, 1.492, 0.000);
+    $setuphold (negedge PH12, posedge A3, 0.000, 0.000);
+    $setuphold (posedge PH1N, negedge A3, 0.000, 0.625);
+    $setuphold (negedge PH1N, negedge A3, 0.000, 0.000);
+    $setuphold (posedge PH1N, posedge A3, 2.617, 0.000);
+    $setuphold (negedge PH12, posedge A4, 0.000, 0.000);
+    $setuphold (posedge PH1N, negedge A4, 0.000, 0.500);
+    $setuphold (negedge PH1N, negedge A4, 0.000, 0.000);
+    $setuphold (posedge PH1N, posedge A4, 2.969, 0.000);
+    $setuphold (negedge PH12, posedge A5, 0.000, 0.000);
+    $setuphold (posedge PH1N, negedge A5, 0.000, 0.375);
+    $setuphold (negedge PH1N, negedge A5, 0.000, 0.000);
+    $setuphold (posedge PH1N, posedge A5, 3.109, 0.000);
+    $setuphold (negedge PH12, posedge A6, 0.000, 0.000);
+    $setuphold (posedge PH1N, negedge A6, 0.000, 0.234);
+    $setuphold (negedge PH1N, negedge A6, 0.000, 0.000);
+    $setuphold (posedge PH1N, posedge A6, 3.156, 0.000);
+    $setuphold (negedge PH12, posedge A7, 0.000, 0.000);
+    $setuphold (posedge PH1N, negedge A7, 0.000, 0.078);
+    $setuphold (negedge PH1N, negedge A7, 0.000, 0.000);
+    $setuphold (posedge PH1N, posedge A7, 3.203, 0.000);
+    $setuphold (negedge PH12, posedge A8, 0.000, 0.000);
+    $setuphold (posedge PH1N, negedge A8, 0.000, 0.000);
+    $setuphold (negedge PH1N, negedge A8, 0.000, 0.000);
+    $setuphold (posedge PH1N, posedge A8, 3.203, 0.000);
+    $setuphold (negedge PH12, posedge A9, 0.000, 0.000);
+    $setuphold (posedge PH1N, negedge A9, 0.000, 0.000);
+    $setuphold (negedge PH1N, negedge A9, 0.000, 0.000);
+    $setuphold (posedge PH1N, posedge A9, 3.227, 0.000);
   endspecify
 endmodule
 `endcelldefine
