@@ -2,7 +2,9 @@
 
 The cell is double height (VSS / VDD / VSS, 7.56 um) on two kit rows:
   lower row  - function unit: NMOS tree + MND near VSS (y=0), MPF near VDD;
-  upper row  - driver unit (mirrored): MPX near VDD, ME1..ME3 near VSS (7.56).
+  upper row  - driver unit (mirrored): MPX near VDD, ME1..ME3 near VSS (7.56);
+               for deep trees also MND, in a strip of its own right of the
+               driver, where the row is otherwise empty (a narrower cell).
 One vertical poly (PH3N) gates MPF, MPX and ME3 and crosses the VDD rail in a
 gap of the n-tap; a second one carries fb from the lower row to ME1.
 
@@ -51,6 +53,8 @@ X_FA = 480            # tree-top contact column (fa)
 X_PRE = 1000          # PH3N column: MPF, MPX, ME3 share one poly
 FB_PAD_Y = 2700       # lower-row poly contact of the fb poly (row coordinate)
 X_BAR_Y = 2520        # upper-row X pin bar centre, row coordinate (= 5.04 = 12*0.42)
+FB_BRANCH_Y = 2450    # upper-row poly branch of fb to an upper MND, above the pins
+ACT_SPACE = 210       # Activ space (Act.b)
 
 
 @dataclass(frozen=True)
@@ -190,6 +194,33 @@ def _taps(geo: Geometry, W: int, y: int, kind: str, gaps: list):
             geo.add(cont, cx, y - CUT // 2, cx + CUT, y + CUT // 2)
 
 
+def _gate_pin(row: _Row, x: int) -> Rect:
+    """Poly pad over a gate column at x with its Metal1 pin, which covers the
+    Metal1 tracks 1.68 and 2.10 of the row (two Via1 positions)."""
+    x1, x2 = _pin_m1(x)
+    y1, y2 = PIN_Y - 180, PIN_Y + 620
+    _pad(row, x, PIN_Y, (x1, x2, y1, y2))
+    return row.rect("m1", x1, y1, x2, y2)
+
+
+def _discharge_up(up: _Row, xg: int, x_fb_poly: int, w: int) -> Rect:
+    """MND in the upper row: VSS contact | gate at xg | fb contact one pitch
+    on (as the tree's last gate and fb contact, so pin and pad keep apart).
+    fb comes as a poly branch off the fb poly at x_fb_poly, above the pins.
+    Returns the gate's pin."""
+    xs, xf = xg - CG, xg + PITCH
+    _, c_hi = _strip(up, NMOS, N_Y0, w, [("c", xs), ("g", xg), ("c", xf)])
+    up.add("m1", xs - 80, 0, xs + 80, c_hi)                         # to VSS rail
+    up.add("poly", xg - GATE_L // 2, N_Y0 - ENDCAP, xg + GATE_L // 2, N_Y0)
+    up.add("poly", xg - GATE_L // 2, N_Y0 + w, xg + GATE_L // 2, PIN_Y - PAD // 2)
+    pin = _gate_pin(up, xg)
+    up.add("poly", x_fb_poly - GATE_L // 2, FB_BRANCH_Y, xf + GATE_L // 2, FB_BRANCH_Y + GATE_L)
+    up.add("poly", xf - GATE_L // 2, PIN_Y + PAD // 2, xf + GATE_L // 2, FB_BRANCH_Y + GATE_L)
+    m = _pad(up, xf, PIN_Y)
+    up.add("m1", xf - 80, N_Y0 + 120, xf + 80, m[3])                 # pad down to fb contact
+    return pin
+
+
 def _dev(top, name):
     for d in top.devices:
         if d.name == name:
@@ -217,8 +248,15 @@ def geometry(spec) -> Geometry:
     has_me3 = _dev(top, "ME3") is not None
     x_vss_up = X_PRE - CG if has_me3 else x_me2 - CG
 
-    right = max(x_vss_lo, x_x) + 150 + EDGE
-    W = -(-right // SITE) * SITE
+    # MND either ends the tree strip (lower row) or, where that makes the cell
+    # narrower (deep trees), sits in its own strip right of the driver in the
+    # upper row, which is empty there; fb then reaches it by a poly branch.
+    x_mnd_up = -(-(x_x + 150 + ACT_SPACE + 150 + CG) // PITCH) * PITCH
+    sites = lambda right: -(-(right + EDGE) // SITE) * SITE
+    w_down = sites(max(x_vss_lo, x_x) + 150)
+    w_up = sites(max(x_fb, x_mnd_up + PITCH) + 150)
+    mnd_up = w_up < w_down
+    W = w_up if mnd_up else w_down
     geo = Geometry(top.cell, W, H, top.ports)
     lo, up = _Row(geo, False), _Row(geo, True)
     ck = top.clocks            # (pre_n, dis, hold)
@@ -233,19 +271,19 @@ def geometry(spec) -> Geometry:
 
     # -- lower row: tree + discharge (function unit) ----------------------------
     n_y1 = N_Y0 + w_tree
-    cols = [("c", X_FA)] + [("g", x_mt[i]) for i in range(n, 0, -1)] \
-        + [("c", x_fb), ("g", x_mnd), ("c", x_vss_lo)]
+    cols = [("c", X_FA)] + [("g", x_mt[i]) for i in range(n, 0, -1)] + [("c", x_fb)]
+    gates_lo = [(x_mt[i], top.inputs[i - 1]) for i in range(1, n + 1)]
+    if not mnd_up:
+        cols += [("g", x_mnd), ("c", x_vss_lo)]
+        gates_lo.append((x_mnd, ck[1]))
     c_lo, c_hi = _strip(lo, NMOS, N_Y0, w_tree, cols)
-    lo.add("m1", x_vss_lo - 80, 0, x_vss_lo + 80, c_hi)             # to VSS rail
-    pin_y = (PIN_Y - 180, PIN_Y + 620)   # covers M1 tracks 1.68 and 2.10
+    if not mnd_up:
+        lo.add("m1", x_vss_lo - 80, 0, x_vss_lo + 80, c_hi)         # to VSS rail
     pins_lo = []
-    gates_lo = [(x_mt[i], top.inputs[i - 1]) for i in range(1, n + 1)] + [(x_mnd, ck[1])]
     for x, net in gates_lo:
         lo.add("poly", x - GATE_L // 2, N_Y0 - ENDCAP, x + GATE_L // 2, N_Y0)
         lo.add("poly", x - GATE_L // 2, n_y1, x + GATE_L // 2, PIN_Y - PAD // 2)
-        x1, x2 = _pin_m1(x)
-        _pad(lo, x, PIN_Y, (x1, x2) + pin_y)
-        pins_lo.append((net, lo.rect("m1", x1, pin_y[0], x2, pin_y[1])))
+        pins_lo.append((net, _gate_pin(lo, x)))
 
     # MPF: fa | PH3N | VDD, top-aligned under the VDD rail
     p_y0 = P_Y1 - w_mpf
@@ -300,6 +338,8 @@ def geometry(spec) -> Geometry:
             x1, y1 = _track(x) - V1_LONG, PIN_Y - M1_PITCH - V1_SHORT
         _pad(up, x, PIN_Y, (x1, x2, y1, y2))
         pins_up.append((net, up.rect("m1", x1, y1, x2, y2)))
+    if mnd_up:
+        pins_up.append((ck[1], _discharge_up(up, x_mnd_up, x_me1, w_tree)))
     # X: NMOS drain contact down to a bar at the MPX drain level (the X pin)
     bar = (X_BAR_Y - 190, X_BAR_Y + 190)     # 0.38 high about M1 track 5.04
     up.add("m1", X_PRE + CG - 80, bar[0], x_x + 80, bar[1])

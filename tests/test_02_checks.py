@@ -34,6 +34,15 @@ def test_block_sdc_follows_the_stated_phases():
     assert val("G") == pytest.approx(GAP / 2)
 
 
+def test_nand9_area_per_input_at_or_below_the_static_chain():
+    """The report's target (reports/cells.md): a NAND9 no larger per input
+    than three kit nand4_1 and an or3_1."""
+    from afpg import report
+    for r in report.rows():
+        if r["depth"] == report.TARGET_DEPTH:
+            assert r["per_input"] <= r["chain_per_input"], r
+
+
 KIT_STAGES = [["afpg.layout"], ["afpg.extract"], ["afpg.signoff.drc"], ["afpg.signoff.lvs"],
               ["afpg.signoff.xor"], ["afpg.charz.functional"], ["afpg.liberty"],
               ["afpg.signoff.abutment"], ["afpg.report"]]

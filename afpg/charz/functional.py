@@ -52,6 +52,10 @@ def level(v: float, vdd: float) -> int:
     return 1 if v >= (1 - VALID) * vdd else 0 if v <= VALID * vdd else -1
 
 
+def levels_text(samples) -> str:
+    return "".join("x" if s < 0 else str(s) for s in samples)
+
+
 def stimulus_events(spec, vectors, fp):
     cycles = len(vectors) + 1
     ev = clock_events(fp, spec.gate_type, cycles)
@@ -114,12 +118,12 @@ def main(argv=None):
         if vmodel is not None:
             okv = vmodel[c] == samples[c]
             ok = ok and okv
-            vm = f" verilog={''.join('x' if s < 0 else str(s) for s in vmodel[c])}"
+            vm = f" verilog={levels_text(vmodel[c])}"
         bad += not ok
         bits = format(v, f"0{spec.depth}b")[::-1]  # A1 first
         volts = " ".join(f"{m:.3f}" for m in margins[c])
         print(f"  cycle {c:2d} A1..A{spec.depth}={bits} want X={want} "
-              f"spice={''.join('x' if s < 0 else str(s) for s in samples[c])} ({volts} V){vm} "
+              f"spice={levels_text(samples[c])} ({volts} V){vm} "
               f"{'ok' if ok else 'MISMATCH'}")
     print(f"functional {a.corner}: {'PASS' if not bad else f'FAIL ({bad} cycles)'}")
     return 1 if bad else 0

@@ -234,7 +234,7 @@ MACRO afpg_nand6_v2t3_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN afpg_nand6_v2t3_1 0 0 ;
-  SIZE 5.28 BY 7.56 ;
+  SIZE 4.32 BY 7.56 ;
   SYMMETRY X Y ;
   SITE afpg_DoubleSite ;
   PIN A1
@@ -314,7 +314,7 @@ MACRO afpg_nand6_v2t3_1
       ANTENNAGATEAREA 0.0962 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 4.19 1.5 4.45 2.3 ;
+        RECT 3.23 5.26 3.49 6.06 ;
     END
   END PH12
   PIN PH34
@@ -341,7 +341,7 @@ MACRO afpg_nand6_v2t3_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 5.28 4 ;
+        RECT 0 3.56 4.32 4 ;
     END
   END VDD
   PIN VSS
@@ -350,8 +350,8 @@ MACRO afpg_nand6_v2t3_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 5.28 0.22 ;
-        RECT 0 7.34 5.28 7.78 ;
+        RECT 0 -0.22 4.32 0.22 ;
+        RECT 0 7.34 4.32 7.78 ;
     END
   END VSS
   OBS
@@ -365,8 +365,10 @@ MACRO afpg_nand6_v2t3_1
         RECT 1.18 5.23 1.34 5.395 ;
         RECT 1.83 2.57 3.76 2.83 ;
         RECT 2.14 5.23 2.3 6.9 ;
+        RECT 3.02 6.3 3.18 7.34 ;
+        RECT 3.71 5.75 3.97 6.01 ;
         RECT 3.76 0.66 3.92 2.83 ;
-        RECT 4.5 0.22 4.66 1.26 ;
+        RECT 3.76 6.01 3.92 6.9 ;
   END
 END afpg_nand6_v2t3_1
 
@@ -374,7 +376,7 @@ MACRO afpg_nand6_v2t1_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN afpg_nand6_v2t1_1 0 0 ;
-  SIZE 5.28 BY 7.56 ;
+  SIZE 4.32 BY 7.56 ;
   SYMMETRY X Y ;
   SITE afpg_DoubleSite ;
   PIN A1
@@ -454,7 +456,7 @@ MACRO afpg_nand6_v2t1_1
       ANTENNAGATEAREA 0.0962 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 4.19 1.5 4.45 2.3 ;
+        RECT 3.23 5.26 3.49 6.06 ;
     END
   END PH34
   PIN PH12
@@ -481,7 +483,7 @@ MACRO afpg_nand6_v2t1_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 5.28 4 ;
+        RECT 0 3.56 4.32 4 ;
     END
   END VDD
   PIN VSS
@@ -490,8 +492,8 @@ MACRO afpg_nand6_v2t1_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 5.28 0.22 ;
-        RECT 0 7.34 5.28 7.78 ;
+        RECT 0 -0.22 4.32 0.22 ;
+        RECT 0 7.34 4.32 7.78 ;
     END
   END VSS
   OBS
@@ -505,8 +507,10 @@ MACRO afpg_nand6_v2t1_1
         RECT 1.18 5.23 1.34 5.395 ;
         RECT 1.83 2.57 3.76 2.83 ;
         RECT 2.14 5.23 2.3 6.9 ;
+        RECT 3.02 6.3 3.18 7.34 ;
+        RECT 3.71 5.75 3.97 6.01 ;
         RECT 3.76 0.66 3.92 2.83 ;
-        RECT 4.5 0.22 4.66 1.26 ;
+        RECT 3.76 6.01 3.92 6.9 ;
   END
 END afpg_nand6_v2t1_1
 
@@ -514,7 +518,7 @@ MACRO afpg_nand9_v2t3_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN afpg_nand9_v2t3_1 0 0 ;
-  SIZE 6.72 BY 7.56 ;
+  SIZE 5.76 BY 7.56 ;
   SYMMETRY X Y ;
   SITE afpg_DoubleSite ;
   PIN A1
@@ -624,7 +628,7 @@ MACRO afpg_nand9_v2t3_1
       ANTENNAGATEAREA 0.0962 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 5.63 1.5 5.89 2.3 ;
+        RECT 3.23 5.26 3.49 6.06 ;
     END
   END PH12
   PIN PH34
@@ -651,7 +655,7 @@ MACRO afpg_nand9_v2t3_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 6.72 4 ;
+        RECT 0 3.56 5.76 4 ;
     END
   END VDD
   PIN VSS
@@ -660,8 +664,8 @@ MACRO afpg_nand9_v2t3_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 6.72 0.22 ;
-        RECT 0 7.34 6.72 7.78 ;
+        RECT 0 -0.22 5.76 0.22 ;
+        RECT 0 7.34 5.76 7.78 ;
     END
   END VSS
   OBS
@@ -675,8 +679,10 @@ MACRO afpg_nand9_v2t3_1
         RECT 1.18 5.23 1.34 5.395 ;
         RECT 1.83 2.57 5.2 2.83 ;
         RECT 2.14 5.23 2.3 6.9 ;
+        RECT 3.02 6.3 3.18 7.34 ;
+        RECT 3.71 5.75 3.97 6.01 ;
+        RECT 3.76 6.01 3.92 6.9 ;
         RECT 5.2 0.66 5.36 2.83 ;
-        RECT 5.94 0.22 6.1 1.26 ;
   END
 END afpg_nand9_v2t3_1
 
@@ -684,7 +690,7 @@ MACRO afpg_nand9_v2t1_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN afpg_nand9_v2t1_1 0 0 ;
-  SIZE 6.72 BY 7.56 ;
+  SIZE 5.76 BY 7.56 ;
   SYMMETRY X Y ;
   SITE afpg_DoubleSite ;
   PIN A1
@@ -794,7 +800,7 @@ MACRO afpg_nand9_v2t1_1
       ANTENNAGATEAREA 0.0962 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 5.63 1.5 5.89 2.3 ;
+        RECT 3.23 5.26 3.49 6.06 ;
     END
   END PH34
   PIN PH12
@@ -821,7 +827,7 @@ MACRO afpg_nand9_v2t1_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 6.72 4 ;
+        RECT 0 3.56 5.76 4 ;
     END
   END VDD
   PIN VSS
@@ -830,8 +836,8 @@ MACRO afpg_nand9_v2t1_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 6.72 0.22 ;
-        RECT 0 7.34 6.72 7.78 ;
+        RECT 0 -0.22 5.76 0.22 ;
+        RECT 0 7.34 5.76 7.78 ;
     END
   END VSS
   OBS
@@ -845,8 +851,10 @@ MACRO afpg_nand9_v2t1_1
         RECT 1.18 5.23 1.34 5.395 ;
         RECT 1.83 2.57 5.2 2.83 ;
         RECT 2.14 5.23 2.3 6.9 ;
+        RECT 3.02 6.3 3.18 7.34 ;
+        RECT 3.71 5.75 3.97 6.01 ;
+        RECT 3.76 6.01 3.92 6.9 ;
         RECT 5.2 0.66 5.36 2.83 ;
-        RECT 5.94 0.22 6.1 1.26 ;
   END
 END afpg_nand9_v2t1_1
 

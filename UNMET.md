@@ -9,4 +9,3 @@ release is cut while it holds a row.
 | 4 | t_ce, t_dis, f_max = 1/(2(t_ce+t_dis)) at typ and slow | charge/discharge benches of Figs. 4-5 |
 | 5 | Outputs under skewed phases (also the simulation catch of the A1<->PH34 swap damage, which only LVS catches now: at nominal timing that swap still computes NAND) | skew bench on the extracted netlist |
 | 6 | Deepest stack that still evaluates | depth sweep at typ and slow |
-| 7 | NAND9 area per input at or below the chained sg13g2_nand4_1 static equivalent (<= 5.04 um2/input, width <= 5.76 um): now 5.64 um2/input at 6.72 um (reports/cells.md) | fold the tree into the empty right half of the driver row |
