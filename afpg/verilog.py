@@ -4,9 +4,11 @@ figures are read from the cell's Liberty view (never retyped).
     python3 -m afpg.verilog <cell> [--lib PATH]
 
 Writes build/<cell>/<cell>.v and the release lib/verilog/afpg_stdcell.v (every
-library cell whose build view exists). Delays: the typ-corner tables at the
-middle slew and load. Negative constraint limits are written as 0 (Verilog
-timing checks take none).
+library cell whose build view exists). Figures: each typ-corner table at its
+index len//2 in both directions: the middle slew and load of the 3x3 delay
+tables; for the 2x3 constraint tables the larger data slew (the larger, safer
+figure) and the middle clock slew. Negative constraint limits are written as 0
+(Verilog timing checks take none).
 """
 import argparse
 import pathlib

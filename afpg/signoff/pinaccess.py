@@ -60,24 +60,29 @@ def positions(rects, w, h, orientation) -> list:
     return out
 
 
-def check(lef_text: str, cell: str) -> list:
-    """Problems (empty when every signal pin has enough positions everywhere)."""
+def counts(lef_text: str, cell: str) -> dict:
+    """signal pin -> orientation -> number of on-grid Via1 positions."""
     macros = parse_lef(lef_text)
     if cell not in macros:
-        return [f"no MACRO {cell} in the LEF"]
+        raise ValueError(f"no MACRO {cell} in the LEF")
     m = macros[cell]
     w, h = _nm(m.size[0]), _nm(m.size[1])
-    problems = []
+    out = {}
     for pin, shapes in sorted(m.pins.items()):
-        if pin in SUPPLY:
-            continue
-        rects = [tuple(_nm(v) for v in r) for layer, r in shapes if layer == "Metal1"]
-        for o in ORIENTATIONS:
-            n = len(positions(rects, w, h, o))
-            if n < MIN_POSITIONS:
-                problems.append(f"{cell}/{pin} {o}: {n} on-grid Via1 position(s), "
-                                f"need {MIN_POSITIONS}")
-    return problems
+        if pin not in SUPPLY:
+            rects = [tuple(_nm(v) for v in r) for layer, r in shapes if layer == "Metal1"]
+            out[pin] = {o: len(positions(rects, w, h, o)) for o in ORIENTATIONS}
+    return out
+
+
+def check(lef_text: str, cell: str) -> list:
+    """Problems (empty when every signal pin has enough positions everywhere)."""
+    try:
+        found = counts(lef_text, cell)
+    except ValueError as e:
+        return [str(e)]
+    return [f"{cell}/{pin} {o}: {n} on-grid Via1 position(s), need {MIN_POSITIONS}"
+            for pin, per in found.items() for o, n in per.items() if n < MIN_POSITIONS]
 
 
 def main(argv=None):
@@ -87,15 +92,14 @@ def main(argv=None):
     ap.add_argument("--lef", help="LEF to check (default build/<cell>/<cell>.lef)")
     a = ap.parse_args(argv)
     parse_name(a.cell)
-    lef = pathlib.Path(a.lef or f"build/{a.cell}/{a.cell}.lef")
-    problems = check(lef.read_text(), a.cell)
+    text = pathlib.Path(a.lef or f"build/{a.cell}/{a.cell}.lef").read_text()
+    problems = check(text, a.cell)
     for p in problems:
         print(f"[pinaccess] MISS {p}")
-    m = parse_lef(lef.read_text())[a.cell]
-    w, h = _nm(m.size[0]), _nm(m.size[1])
-    counts = {p: len(positions([tuple(_nm(v) for v in r) for l, r in s if l == "Metal1"], w, h, "R0"))
-              for p, s in sorted(m.pins.items()) if p not in SUPPLY}
-    print(f"[pinaccess] {a.cell}: R0 positions {counts}: {'PASS' if not problems else 'FAIL'}")
+    if not problems:
+        least = {pin: min(per.values()) for pin, per in counts(text, a.cell).items()}
+        print(f"[pinaccess] {a.cell}: fewest positions over the orientations {least}")
+    print(f"[pinaccess] {a.cell}: {'PASS' if not problems else 'FAIL'}")
     return 1 if problems else 0
 
 
