@@ -9,7 +9,7 @@ export PDK_ROOT ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python3
 
 CORE     := afpg/spec.py afpg/topology.py afpg/tech.py
-LAYOUT   := $(CORE) afpg/layout.py afpg/magic_tcl.py
+LAYOUT   := $(CORE) $(wildcard afpg/layout/*.py) afpg/magic_tcl.py
 CHARZ    := $(CORE) $(wildcard afpg/charz/*.py)
 
 .PHONY: all signoff test release report clean kit block damage
@@ -66,13 +66,23 @@ $(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
 $(B)/abutment/library.ok: $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds) afpg/signoff/abutment.py afpg/signoff/drc.py
 	$(PY) -m afpg.signoff.abutment --library && touch $@
 
-# reports/cells.md is committed: a fresh copy must equal it (make report refreshes it)
-$(B)/report/cells.md: $(CORE) afpg/layout.py afpg/report.py
+# The paper's Fig. 8 vector through the NAND3s of both families (afpg.charz.sharing)
+SHARING := afpg_nand3_c4t1_1 afpg_nand3_c4t3_1 afpg_nand3_v2t1_1 afpg_nand3_v2t3_1
+CONVENTIONAL := $(filter %_c4t3_1 %_c4t1_1,$(CELLS))
+$(B)/sharing/%.json: $(foreach c,$(SHARING),$(B)/$(c)/ext/$(c).pex.spice) $(CHARZ)
+	$(PY) -m afpg.charz.sharing --corner $*
+
+# reports/*.md are committed: a fresh copy must equal each (make report refreshes them)
+$(B)/report/cells.md: $(LAYOUT) afpg/report.py
 	$(PY) -m afpg.report --out $@
-$(B)/report.ok: $(B)/report/cells.md reports/cells.md
-	diff -u reports/cells.md $(B)/report/cells.md && touch $@
-report: $(B)/report/cells.md
-	mkdir -p reports && cp $< reports/cells.md
+$(B)/report/conventional.md: afpg/conventional_report.py \
+        $(foreach k,$(CORNERS),$(B)/sharing/$(k).json $(foreach c,$(CONVENTIONAL),$(B)/$(c)/$(c)__$(k).lib))
+	$(PY) -m afpg.conventional_report --out $@
+$(B)/report.ok: $(B)/report/cells.md reports/cells.md $(B)/report/conventional.md reports/conventional.md
+	diff -u reports/cells.md $(B)/report/cells.md
+	diff -u reports/conventional.md $(B)/report/conventional.md && touch $@
+report: $(B)/report/cells.md $(B)/report/conventional.md
+	mkdir -p reports && cp $^ reports/
 
 # ---- block, release, damage --------------------------------------------------
 $(B)/block/block.ok: $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds $(B)/$(c)/$(c).lef $(B)/$(c)/$(c).cdl $(B)/$(c)/$(c)__typ_1p20V_25C.lib) \

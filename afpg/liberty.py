@@ -15,7 +15,8 @@ from . import tech
 from .charz import constraints, libread, netlist as nl
 from .charz.characterize import characterize
 from .spec import LIBRARY, parse_name
-from .topology import CLOCKS, build
+from .charz.stimulus import eval_clock
+from .topology import build, clocks
 
 DELAY_T, CONSTR_T = "afpg_delay_3x3", "afpg_constraint_2x3"
 
@@ -123,16 +124,17 @@ def cell_group(res: dict, area: float) -> list:
     cell = res["cell"]
     spec = parse_name(cell)
     top = build(spec)
-    ck = CLOCKS[spec.gate_type]
+    ck = clocks(spec)
+    ev = eval_clock(spec)
     slews, loads = res["slews"], res["loads"]
     I = "    "
     out = [f"  cell ({cell}) {{", f"{I}area : {area:.4f};",
            f'{I}pg_pin (VDD) {{', f'{I}  pg_type : primary_power;', f'{I}  voltage_name : "VDD";', f"{I}}}",
            f'{I}pg_pin (VSS) {{', f'{I}  pg_type : primary_ground;', f'{I}  voltage_name : "VSS";', f"{I}}}"]
-    # The state X holds between evaluations, as a register clocked by the end
-    # of precharge (the evaluation); the precharge itself is the falling_edge arc.
+    # The state X holds between evaluations, as a register clocked by the start
+    # of evaluation; the precharge itself is the falling_edge arc of pre_n.
     fn = "&".join(top.inputs)
-    out += [f"{I}ff (IQ, IQN) {{", f'{I}  clocked_on : "{ck["pre_n"]}";',
+    out += [f"{I}ff (IQ, IQN) {{", f'{I}  clocked_on : "{ev}";',
             f'{I}  next_state : "!({fn})";', f"{I}}}"]
     for a in top.inputs:
         rc, fc = res["pincap"][a]
@@ -140,7 +142,7 @@ def cell_group(res: dict, area: float) -> list:
                 f'{I}  related_power_pin : "VDD";', f'{I}  related_ground_pin : "VSS";']
         out += _cap_attrs(rc, fc, I + "  ")
         out.append(f"{I}  max_transition : {_n(slews[-1])};")
-        for kind, (ttype, cons, _, (role, _edge), *_rest) in constraints.KINDS.items():
+        for kind, (ttype, cons, _, (role, _edge), *_rest) in constraints.kinds(spec).items():
             out += [f"{I}  timing () {{", f'{I}    related_pin : "{ck[role]}";',
                     f"{I}    timing_type : {ttype};"]
             out += _table(cons, CONSTR_T, res["constraints"][kind][a], I + "    ")
@@ -156,7 +158,7 @@ def cell_group(res: dict, area: float) -> list:
     out += [f"{I}pin ({top.output}) {{", f"{I}  direction : output;", f'{I}  function : "IQ";',
             f'{I}  related_power_pin : "VDD";', f'{I}  related_ground_pin : "VSS";',
             f"{I}  min_capacitance : {_n(loads[0])};", f"{I}  max_capacitance : {_n(loads[-1])};",
-            f"{I}  timing () {{", f'{I}    related_pin : "{ck["pre_n"]}";',
+            f"{I}  timing () {{", f'{I}    related_pin : "{ev}";',
             f"{I}    timing_sense : non_unate;", f"{I}    timing_type : rising_edge;"]
     out += _table("cell_fall", DELAY_T, a["cell_fall"], I + "    ")
     out += _table("fall_transition", DELAY_T, a["fall_transition"], I + "    ")

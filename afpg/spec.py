@@ -70,5 +70,7 @@ def parse_name(name: str) -> CellSpec:
 
 
 # The cells the library builds today, in CI order: the central NAND3s first
-# (the two gate types of a pipeline), then the deeper trees.
-LIBRARY = tuple(CellSpec("nand", d, t, "v2") for d in (3, 6, 9) for t in (3, 1))
+# (the two gate types of a pipeline), then the deeper trees, then the
+# conventional four-phase NAND3s every HS figure is compared with.
+LIBRARY = (tuple(CellSpec("nand", d, t, "v2") for d in (3, 6, 9) for t in (3, 1))
+           + tuple(CellSpec("nand", 3, t, "c4") for t in (3, 1)))

@@ -10,13 +10,25 @@ from .spec import CellSpec, SpecError
 NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 L_MIN = 0.13  # um, sg13_lv minimum gate length
 
-# Clock set of each gate type: (precharge-bar, discharge, hold) phases.
-# A type-3 gate charge/evaluates in T3, evaluates in T4 and discharges/holds in
-# T1+T2; a type-1 gate is the same shifted by two phases.
+# Clock set of each HS-PDCMOS gate type: role -> pin (precharge-bar,
+# discharge, hold). A type-3 gate charge/evaluates in T3, evaluates in T4 and
+# discharges/holds in T1+T2; a type-1 gate is the same shifted by two phases.
 CLOCKS = {
     3: {"pre_n": "PH3N", "dis": "PH12", "hold": "PH34"},
     1: {"pre_n": "PH1N", "dis": "PH34", "hold": "PH12"},
 }
+# The conventional four-phase gate (version c4): precharge-bar and the
+# single-phase clock of its evaluation foot (the paper's N_h), high only in the
+# evaluation phase, so the foot and the precharge PMOS never conduct together.
+CONVENTIONAL_CLOCKS = {
+    3: {"pre_n": "PH3N", "eval": "PH4"},
+    1: {"pre_n": "PH1N", "eval": "PH2"},
+}
+
+
+def clocks(spec) -> dict:
+    """role -> clock pin of a cell, in port order."""
+    return (CONVENTIONAL_CLOCKS if spec.version == "c4" else CLOCKS)[spec.gate_type]
 
 
 @dataclass(frozen=True)
@@ -55,15 +67,29 @@ W = {"tree": 0.74, "dis": 0.74, "pre_fn": 0.74, "pre_drv": 1.12, "eval": 0.74}
 
 def nand_tree(depth: int, top: str, bottom: str):
     """Series NMOS chain from node `top` down to `bottom`; input A1 sits next to
-    `bottom` (the paper's X1, next to the discharge device)."""
+    `bottom` (the paper's X1, next to the discharge device or the foot)."""
     nodes = [bottom] + [f"t{i}" for i in range(1, depth)] + [top]
     return [Device(f"MT{i}", NMOS, nodes[i], f"A{i}", nodes[i - 1], W["tree"])
             for i in range(1, depth + 1)]
 
 
+def conventional(spec: CellSpec) -> Topology:
+    """The conventional four-phase gate (the paper's Figs. 6, 7, 9): precharge
+    PMOS on X, the NMOS tree hanging on X, the clocked foot at the bottom. The
+    precharge PMOS drives the output load, so it is sized as the HS driver's."""
+    ck = clocks(spec)
+    devs = [Device("MP", PMOS, "X", ck["pre_n"], "VDD", W["pre_drv"])]
+    devs += nand_tree(spec.depth, "X", "f")
+    devs.append(Device("MF", NMOS, "f", ck["eval"], "VSS", W["eval"]))
+    inputs = tuple(f"A{i}" for i in range(1, spec.depth + 1))
+    return Topology(spec.name, inputs, (ck["pre_n"], ck["eval"]), "X", tuple(devs))
+
+
 def build(spec: CellSpec) -> Topology:
     if spec.function != "nand":
         raise SpecError(f"function {spec.function!r} has no topology yet (see UNMET.md)")
+    if spec.version == "c4":
+        return conventional(spec)
     if spec.version not in ("v2", "v3"):
         raise SpecError(f"version {spec.version!r} has no topology yet (see UNMET.md)")
     ck = CLOCKS[spec.gate_type]

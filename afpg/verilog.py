@@ -9,6 +9,11 @@ index len//2 in both directions: the middle slew and load of the 3x3 delay
 tables; for the 2x3 constraint tables the larger data slew (the larger, safer
 figure) and the middle clock slew. Negative constraint limits are written as 0
 (Verilog timing checks take none).
+
+The conventional gate's model also acts on its windows (simulators ignore
+$setuphold, and its X is lost in silicon, not merely late): an input that
+changes inside a window its Liberty states makes X unknown, above all an
+input rising while X is held high (charge sharing, docs/topology.md).
 """
 import argparse
 import pathlib
@@ -16,7 +21,8 @@ import pathlib
 from .charz import libread
 from .liberty import cell_lib_path
 from .spec import LIBRARY, parse_name
-from .topology import CLOCKS, build
+from .charz.stimulus import eval_clock
+from .topology import build, clocks
 
 CORNER = "typ_1p20V_25C"
 
@@ -26,11 +32,17 @@ def _mid(timing, kind) -> float:
     return t[len(t) // 2][len(t[0]) // 2]
 
 
+def _max(timing, kind) -> float:
+    return max(v for row in libread.table(timing.one(kind))["values"] for v in row)
+
+
 def figures(lib: libread.Group, cell: str) -> dict:
-    """{'rise','fall'} clock-to-X delays and per input {(type, constraint): v}."""
+    """{'rise','fall'} clock-to-X delays, per input {(type, constraint):
+    (related pin, middle value)} and, in 'windows', the same keys with the
+    largest value of the table (the safe bound a behavioural window takes)."""
     c = lib.one("cell", cell)
     top = build(parse_name(cell))
-    out = {"inputs": {}}
+    out = {"inputs": {}, "windows": {}}
     for t in c.one("pin", top.output).find("timing"):
         tt = t.attr("timing_type")
         if tt == "rising_edge":
@@ -38,12 +50,13 @@ def figures(lib: libread.Group, cell: str) -> dict:
         elif tt == "falling_edge":
             out["rise"] = _mid(t, "cell_rise")
     for a in top.inputs:
-        fig = {}
+        fig, win = {}, {}
         for t in c.one("pin", a).find("timing"):
             for cons in ("rise_constraint", "fall_constraint"):
                 if t.find(cons):
                     fig[(t.attr("timing_type"), cons)] = (t.attr("related_pin"), _mid(t, cons))
-        out["inputs"][a] = fig
+                    win[(t.attr("timing_type"), cons)] = _max(t, cons)
+        out["inputs"][a], out["windows"][a] = fig, win
     if "rise" not in out or "fall" not in out:
         raise ValueError(f"{cell}: Liberty lacks the clock-to-{top.output} arcs")
     return out
@@ -53,24 +66,71 @@ def _t(v: float) -> str:
     return f"{max(v, 0.0):.3f}"
 
 
+def _hs_body(top, ck, fn) -> list:
+    pre, hold = ck["pre_n"], ck["hold"]
+    return [f"  // precharge: {top.output} goes high when {pre} falls",
+            f"  always @(negedge {pre}) state <= 1'b1;",
+            f"  // evaluation: at the end of precharge, the hold switch ({hold}) on",
+            f"  always @(posedge {pre}) if ({hold}) state <= ~({fn});"]
+
+
+def _conventional_body(top, ck, fn, fig) -> list:
+    """Evaluation on the foot's clock; an input change inside a window its
+    Liberty states (the largest figure of the table, when positive) makes X
+    unknown."""
+    pre, ev = ck["pre_n"], ck["eval"]
+    win = lambda a, ttype, cons: max(fig["windows"][a].get((ttype, cons), 0.0), 0.0)
+    last = ", ".join(f"t_r_{a}, t_f_{a}" for a in top.inputs)
+    L = ["  realtime t_eval, t_held;   // last rise / fall of the foot's clock",
+         f"  realtime {last};   // last rise / fall of each input",
+         "  initial begin",
+         "    t_eval = -1.0e9; t_held = -1.0e9;"]
+    L += [f"    t_r_{a} = -1.0e9; t_f_{a} = -1.0e9;" for a in top.inputs]
+    L += ["  end",
+         f"  // precharge: {top.output} goes high when {pre} falls",
+         f"  always @(negedge {pre}) state <= 1'b1;",
+         f"  // evaluation: the foot ({ev}) conducts; inputs that changed within their setup make X unknown",
+         f"  always @(posedge {ev}) begin",
+         "    t_eval = $realtime;",
+         f"    if ({pre}) state <= ~({fn});"]
+    for a in top.inputs:
+        su_r, su_f = win(a, "setup_rising", "rise_constraint"), win(a, "setup_rising", "fall_constraint")
+        L.append(f"    if ($realtime - t_r_{a} < {su_r:.3f} || $realtime - t_f_{a} < {su_f:.3f}) state <= 1'bx;")
+    L += ["  end", f"  always @(negedge {ev}) t_held = $realtime;"]
+    for a in top.inputs:
+        h_r, h_f = win(a, "hold_falling", "rise_constraint"), win(a, "hold_rising", "fall_constraint")
+        L += [f"  // {a} rising while {top.output} is held high shares its charge into the tree",
+              f"  always @(posedge {a}) begin",
+              f"    t_r_{a} = $realtime;",
+              f"    if (state === 1'b1 && {pre} && !{ev} && $realtime - t_held < {h_r:.3f}) state <= 1'bx;",
+              "  end",
+              f"  always @(negedge {a}) begin",
+              f"    t_f_{a} = $realtime;",
+              f"    if ({ev} && $realtime - t_eval < {h_f:.3f}) state <= 1'bx;",
+              "  end"]
+    return L
+
+
 def model_text(cell: str, lib: libread.Group) -> str:
     spec = parse_name(cell)
     top = build(spec)
-    ck = CLOCKS[spec.gate_type]
+    ck = clocks(spec)
     fig = figures(lib, cell)
-    pre, hold = ck["pre_n"], ck["hold"]
-    L = [f"// {cell}: four-phase dynamic NAND{spec.depth} ({spec.version}, type {spec.gate_type}), behavioural model.",
+    fn = " & ".join(top.inputs)
+    kind = "conventional four-phase" if spec.version == "c4" else "four-phase"
+    L = [f"// {cell}: {kind} dynamic NAND{spec.depth} ({spec.version}, type {spec.gate_type}), behavioural model.",
          f"// Written by afpg.verilog; delays from {lib.args[0]} (middle slew and load).",
          "`timescale 1ns/1ps", "`celldefine",
          f"module {cell} ({', '.join(top.inputs + top.clocks + (top.output,))});",
          f"  input {', '.join(top.inputs + top.clocks)};", f"  output {top.output};",
-         "  reg state;",
-         f"  // precharge: {top.output} goes high when {pre} falls",
-         f"  always @(negedge {pre}) state <= 1'b1;",
-         f"  // evaluation: at the end of precharge, the hold switch ({hold}) on",
-         f"  always @(posedge {pre}) if ({hold}) state <= ~({' & '.join(top.inputs)});",
-         f"  buf ({top.output}, state);", "  specify",
-         f"    ({pre} => {top.output}) = ({fig['rise']:.3f}, {fig['fall']:.3f});"]
+         "  reg state;"]
+    L += _conventional_body(top, ck, fn, fig) if spec.version == "c4" else _hs_body(top, ck, fn)
+    L += [f"  buf ({top.output}, state);", "  specify"]
+    if spec.version == "c4":   # precharge-bar only raises X, the foot's clock only lowers it
+        L += [f"    ({ck['pre_n']} => {top.output}) = {fig['rise']:.3f};",
+              f"    ({eval_clock(spec)} => {top.output}) = {fig['fall']:.3f};"]
+    else:
+        L.append(f"    ({ck['pre_n']} => {top.output}) = ({fig['rise']:.3f}, {fig['fall']:.3f});")
     edge = {"rising": "posedge", "falling": "negedge"}
     for a in top.inputs:
         for (ttype, cons), (rel, v) in sorted(fig["inputs"][a].items()):

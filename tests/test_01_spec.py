@@ -56,3 +56,53 @@ def test_cdl_is_m_cards_and_deterministic():
     assert a == b
     assert all(l.startswith(("M", "*", ".")) for l in a.splitlines())
     assert a.count("sg13_lv_") == len(top.devices)
+
+
+def test_conventional_nand3_topology():
+    top = topology.build(spec.CellSpec("nand", 3, 3, "c4"))
+    assert top.ports == ("A1", "A2", "A3", "PH3N", "PH4", "X", "VDD", "VSS")
+    by = {d.name: d for d in top.devices}
+    assert by["MP"].d == "X" and by["MP"].g == "PH3N" and by["MP"].w == 1.12
+    assert by["MT3"].d == "X" and by["MT1"].s == "f" and by["MT1"].g == "A1"
+    assert (by["MF"].d, by["MF"].g, by["MF"].s) == ("f", "PH4", "VSS")
+    assert topology.build(spec.CellSpec("nand", 3, 1, "c4")).clocks == ("PH1N", "PH2")
+
+
+def _conducting_path(top, levels) -> bool:
+    """VDD joined to VSS through devices that are on, inputs all 1 and every
+    internal gate net taken at whichever level turns its device on."""
+    parent = {}
+    find = lambda n: n if parent.setdefault(n, n) == n else find(parent[n])
+    for d in top.devices:
+        g = levels.get(d.g)
+        on = g is None or (g == 1) == (d.model == topology.NMOS)
+        if on:
+            parent[find(d.d)] = find(d.s)
+    return find("VDD") == find("VSS")
+
+
+def _dc_phases(cell) -> list:
+    from afpg.charz.stimulus import clock_spans
+    top = topology.build(cell)
+    bad = []
+    for phase in (1, 2, 3, 4, None):          # None: a non-overlap gap
+        levels = {a: 1 for a in top.inputs}
+        for pin, (act, first, last) in clock_spans(cell).items():
+            inside = phase is not None and first <= phase <= last
+            levels[pin] = act if inside else 1 - act
+        if _conducting_path(top, levels):
+            bad.append(phase)
+    return bad
+
+
+@pytest.mark.parametrize("cell", spec.LIBRARY, ids=lambda s: s.name)
+def test_no_dc_path_in_any_phase(cell):
+    """No device pair conducts VDD to VSS in any phase or gap (the paper's
+    Table I designs burn no DC power), even with every input at 1."""
+    assert _dc_phases(cell) == [], cell.name
+
+
+def test_dc_path_check_sees_the_third_version():
+    """The paper's third version drops Ne3 and draws current while X
+    precharges (T3 for type 3): the check must see it."""
+    assert _dc_phases(spec.CellSpec("nand", 3, 3, "v3")) == [3]

@@ -45,7 +45,9 @@ def test_nand9_area_per_input_at_or_below_the_static_chain():
 
 KIT_STAGES = [["afpg.layout"], ["afpg.extract"], ["afpg.signoff.drc"], ["afpg.signoff.lvs"],
               ["afpg.signoff.xor"], ["afpg.charz.functional"], ["afpg.liberty"],
-              ["afpg.signoff.abutment"], ["afpg.report"]]
+              ["afpg.signoff.abutment"], ["afpg.report"], ["afpg.conventional_report"],
+              ["afpg.charz.sharing"]]
+NO_CELL_ARG = ("afpg.report", "afpg.conventional_report", "afpg.charz.sharing")
 
 
 @pytest.mark.parametrize("stage", KIT_STAGES, ids=lambda s: s[0])
@@ -54,7 +56,7 @@ def test_stage_without_kit_fails_loudly_and_writes_nothing(stage, tmp_path):
     root.mkdir()
     work = tmp_path / "work"
     work.mkdir()
-    args = stage + ([] if stage[0] == "afpg.report" else ["afpg_nand3_v2t3_1"])
+    args = stage + ([] if stage[0] in NO_CELL_ARG else ["afpg_nand3_v2t3_1"])
     r = subprocess.run([sys.executable, "-m", *args], cwd=work, capture_output=True, text=True,
                        env={"PYTHONPATH": str(ROOT), "PATH": "/usr/bin:/bin",
                             "PDK_ROOT": str(root)})

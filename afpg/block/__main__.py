@@ -13,11 +13,13 @@ import sys
 import time
 
 from .. import spec, tech
+from ..topology import build
 from . import gds, pnr, signoff, views
 
 TOP = "afpg_pipe"
 OUT = pathlib.Path("build/block")
-CLOCKS = ("PH1N", "PH3N", "PH12", "PH34")
+# every clock pin of the library: the block uses them all, each is timed
+CLOCKS = tuple(sorted({p for s in spec.LIBRARY for p in build(s).clocks}))
 
 
 def say(msg: str) -> None:
@@ -49,7 +51,7 @@ def main(argv=None) -> int:
         say(f"  {k}: {' '.join(p.name for p in v[k])}")
 
     say("[2/5] place and route (OpenROAD)")
-    m = pnr.run(v, out, say)
+    m = pnr.run(v, out, say, CLOCKS)
     counts = {c: int(m.get(f"count_{c}", 0)) for c in cells}
     say("  placed: " + ", ".join(f"{n} x {c}" for c, n in counts.items()))
     lost = [c for c, n in counts.items() if n == 0]

@@ -11,7 +11,7 @@ PLATFORM = FLOW_HOME / "platforms" / "ihp-sg13g2"
 THREADS = 2          # the machine is shared: at most two cores
 
 
-def run(views: dict, out: pathlib.Path, echo) -> dict:
+def run(views: dict, out: pathlib.Path, echo, clocks) -> dict:
     """Run the flow; echo each STEP line as it comes; return metrics.txt as a dict."""
     paths = lambda k: " ".join(str(p) for p in views[k])
     env = dict(os.environ,
@@ -22,7 +22,7 @@ def run(views: dict, out: pathlib.Path, echo) -> dict:
                SDC=str(CASES / "afpg_pipe.sdc"), KIT_CDL=str(tech.KIT_CDL),
                CELL_CDLS=paths("cdl"), DOUBLE_SITE=tech.SITE_NAME,
                SETRC=str(PLATFORM / "setRC.tcl"), RCX_RULES=str(PLATFORM / "rcx_patterns.rules"),
-               CORE_W="36.0", DOUBLE_ROWS="4", DENSITY="0.5")
+               CLOCKS=" ".join(clocks), CORE_W="36.0", DOUBLE_ROWS="4", DENSITY="0.5")
     (out / "metrics.txt").unlink(missing_ok=True)
     with open(out / "pnr.log", "w") as log:
         p = subprocess.Popen(["openroad", "-no_init", "-no_splash", "-exit",

@@ -2,7 +2,7 @@
 
     python3 -m afpg.charz.arccheck <cell> [--lib PATH] [--corner C] [--netlist PATH]
 
-The arc: precharge-bar clock rise -> X fall (the evaluation) at the middle
+The arc: evaluation clock rise -> X fall (the evaluation) at the middle
 slew and load of the table, simulated in a deck of its own (one instance).
 Pass: |sim - table| <= max(5 %, 2 ps), the table bilinearly interpolated.
 """
@@ -12,9 +12,10 @@ import pathlib
 from .. import tech
 from ..liberty import cell_lib_path
 from ..spec import parse_name
-from ..topology import CLOCKS, build
+from ..topology import build
 from . import bench, libread, netlist as nl
-from .arcs import clock_nets, edges
+from .arcs import clock_nets
+from .stimulus import edges, eval_clock
 from .grid import phases
 
 REL_TOL, ABS_TOL = 0.05, 0.002  # ns
@@ -39,10 +40,10 @@ def simulate_fall(cell, corner, netlist_path, slew, load, folder) -> float:
     vdd = tech.CORNERS[corner][1]
     fp = phases(spec)
     rigs = bench.Rigs(top)
-    ck = clock_nets(rigs, top, spec.gate_type, vdd, 2, slew, fp)
+    ck = clock_nets(rigs, spec, vdd, 2, slew, fp)
     rigs.add("arc", ck | {a: "VDD" for a in top.inputs}, nl.subckt_ports(text, cell),
              load=f"CL{{name}} {{x}} 0 {load:g}p")
-    _, t_re = edges(spec.gate_type, fp)
+    _, t_re = edges(spec, fp)
     deck = bench.Deck(f"{cell} arc re-simulation {corner}", corner, text, rigs.lines,
                       tstop=t_re + fp.width, save=["X_arc"], maxstep=0.01)
     w = bench.run(deck, folder)
@@ -60,7 +61,7 @@ def main(argv=None):
     top = build(spec)
     lib = libread.read(a.lib or cell_lib_path(a.cell, a.corner))
     pin = lib.one("cell", a.cell).one("pin", top.output)
-    pre = CLOCKS[spec.gate_type]["pre_n"]
+    pre = eval_clock(spec)
     timing = [t for t in pin.find("timing") if t.attr("related_pin") == pre
               and t.attr("timing_type") == "rising_edge"]
     if len(timing) != 1:

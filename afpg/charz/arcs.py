@@ -1,27 +1,26 @@
-"""Clock-to-output arcs: X falls on the rising edge of the precharge-bar clock
-(end of precharge, evaluation with all inputs 1) and rises on its falling edge
+"""Clock-to-output arcs: X falls on the rising edge of the evaluation clock
+(precharge-bar for HS-PDCMOS, the foot's clock for the conventional gate;
+evaluation with all inputs 1) and rises on the falling edge of precharge-bar
 (precharge). cell_* at 50 % of VDD, transitions 20-80 %, for every
 (clock slew, load) of the grid; all grid points in one deck, clocked at the
 phase widths the cell states (grid.phases)."""
 
 from .. import tech
-from ..topology import CLOCKS
+from ..topology import clocks
 from . import bench
 from .grid import SLEWS, LOADS, phases
-from .stimulus import clock_events, phase_roles, pwl
+from .stimulus import clock_events, edges, eval_clock, pwl
 
 
-def edges(gate_type: int, fp, cycle: int = 1):
-    """50 % times of the precharge start (clock falls) and end (clock rises)."""
-    p = phase_roles(gate_type)["pre"]
-    return fp.start(cycle, p), fp.end(cycle, p)
+def arc_pins(spec) -> set:
+    """The related pins of the clock-to-X arcs: their slew is the table index."""
+    return {clocks(spec)["pre_n"], eval_clock(spec)}
 
 
-def clock_nets(rigs, top, gate_type, vdd, cycles, pre_slew, fp) -> dict:
-    ck = CLOCKS[gate_type]
+def clock_nets(rigs, spec, vdd, cycles, arc_slew, fp) -> dict:
     nets = {}
-    for pin, (init, ev) in clock_events(fp, gate_type, cycles).items():
-        slew = pre_slew if pin == ck["pre_n"] else fp.slew
+    for pin, (init, ev) in clock_events(fp, spec, cycles).items():
+        slew = arc_slew if pin in arc_pins(spec) else fp.slew
         nets[pin] = rigs.source(pwl(init, ev, vdd, slew), pin.lower())
     return nets
 
@@ -43,11 +42,11 @@ def delay_tables(cell, top, spec, corner, netlist_text, ports, run_root) -> dict
     rigs = bench.Rigs(top)
     ones = {a: "VDD" for a in top.inputs}
     for i, s in enumerate(SLEWS):
-        ck = clock_nets(rigs, top, spec.gate_type, vdd, 2, s, fp)
+        ck = clock_nets(rigs, spec, vdd, 2, s, fp)
         for j, c in enumerate(LOADS):
             rigs.add(f"d{i}{j}", ck | ones, ports,
                      load=f"CL{{name}} {{x}} 0 {c:g}p")
-    t_fall_ck, t_rise_ck = edges(spec.gate_type, fp)
+    t_fall_ck, t_rise_ck = edges(spec, fp)
     deck = bench.Deck(f"{cell} clock-to-X arcs {corner}", corner, netlist_text,
                       rigs.lines, tstop=t_rise_ck + fp.width + fp.gap,
                       save=[f"X_d{i}{j}" for i in range(3) for j in range(3)])

@@ -8,7 +8,7 @@ import time
 from ..spec import parse_name
 from ..topology import build
 from . import arcs, bench, constraints, netlist as nl, pincap, twin as tw
-from .grid import CONSTRAINT_LOAD, DATA_SLEWS, LOADS, SLEWS
+from .grid import DATA_SLEWS, LOADS, SLEWS, constraint_load
 
 
 def from_twin(spec, twin, corner, netlist_path, root) -> dict:
@@ -34,7 +34,7 @@ def characterize(cell: str, corner: str, netlist_path, root=pathlib.Path("build"
     t0 = time.monotonic()
     res = {"cell": cell, "corner": corner, "slews": list(SLEWS), "loads": list(LOADS),
            "data_slews": list(DATA_SLEWS),
-           "constraint_load": CONSTRAINT_LOAD,
+           "constraint_load": constraint_load(spec),
            "arcs": arcs.delay_tables(cell, top, spec, corner, text, ports, run_root),
            "pincap": pincap.pin_caps(cell, top, spec, corner, text, ports, run_root)}
     cons, clamped = constraints.search((cell, top, spec, corner, text, ports, run_root))

@@ -58,8 +58,8 @@ def levels_text(samples) -> str:
 
 def stimulus_events(spec, vectors, fp):
     cycles = len(vectors) + 1
-    ev = clock_events(fp, spec.gate_type, cycles)
-    ev.update(data_events(fp, spec.gate_type, spec.depth, vectors))
+    ev = clock_events(fp, spec, cycles)
+    ev.update(data_events(fp, spec, spec.depth, vectors))
     return ev, cycles
 
 

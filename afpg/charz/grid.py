@@ -19,6 +19,13 @@ GAP = 0.2                            # ns, non-overlap gap before each phase
 CLOCK_SLEW = 0.05                    # ns, clock edges of the benches (20-80 %)
 
 
+def constraint_load(spec) -> float:
+    """pF on X while setup/hold are searched. The conventional gate's held X
+    shares its charge with the tree, which costs it the most at the smallest
+    load: its windows are searched there (the HS gates' X is not on the tree)."""
+    return LOADS[0] if spec.version == "c4" else CONSTRAINT_LOAD
+
+
 def phases(spec) -> FourPhase:
     """The four-phase clock at the widths the cell states (spec.phase_ns):
     every bench of a cell runs at exactly these, never longer."""

@@ -1,7 +1,9 @@
 """Input pin capacitances from simulation: the charge a pin's source delivers
-over one edge, divided by VDD. Data pins switch where they do in use (rise in
-the first hold phase, fall in the second, other inputs at 1); clock pins are
-measured on their own edges of one cycle, the other clocks running."""
+over one edge, divided by VDD. Data pins switch where they do in use, other
+inputs at 1: an HS-PDCMOS input rises in the first hold phase and falls in the
+second; a conventional gate's input rises and falls within its precharge
+phase (its only data window). Clock pins are measured on their own edges of
+one cycle, the other clocks running."""
 import numpy as np
 
 from .. import tech
@@ -25,11 +27,16 @@ def pin_caps(cell, top, spec, corner, netlist_text, ports, run_root) -> dict:
     vdd = tech.CORNERS[corner][1]
     fp = phases(spec)
     rigs = bench.Rigs(top)
-    clocks = clock_events(fp, spec.gate_type, 2)
+    clocks = clock_events(fp, spec, 2)
     shared = {p: rigs.source(pwl(i, e, vdd, fp.slew), p.lower())
               for p, (i, e) in clocks.items()}
-    h1, h2 = phase_roles(spec.gate_type)["hold_window"]
-    d_ev = [(fp.start(1, h1), 1), (fp.start(1, h2), 0)]
+    roles = phase_roles(spec.gate_type)
+    if spec.version == "c4":
+        pre = fp.start(1, roles["pre"])
+        d_ev = [(pre + fp.width / 4, 1), (pre + 3 * fp.width / 4, 0)]
+    else:
+        h1, h2 = roles["hold_window"]
+        d_ev = [(fp.start(1, h1), 1), (fp.start(1, h2), 0)]
     load = f"CL{{name}} {{x}} 0 {CONSTRAINT_LOAD:g}p"
     edges, srcs = {}, []
     for a in top.inputs:

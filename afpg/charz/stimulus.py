@@ -7,7 +7,7 @@ the given 20-80 % slew, centred (50 % point) on the phase boundary.
 """
 from dataclasses import dataclass
 
-from ..topology import CLOCKS
+from ..topology import clocks
 
 SLEW_TO_RAMP = 1 / 0.6  # a linear ramp's 0-100 % time is its 20-80 % time / 0.6
 
@@ -39,36 +39,77 @@ def phase_roles(gate_type: int) -> dict:
             "hold_window": (nxt(2), nxt(3))}
 
 
-def clock_events(fp: FourPhase, gate_type: int, cycles: int) -> dict:
+def clock_spans(spec) -> dict:
+    """pin -> (level while active, first phase, last phase) within a cycle.
+    HS-PDCMOS: precharge-bar low in the precharge phase, the hold switch on
+    from precharge through evaluation, the discharge in the two hold phases.
+    Conventional (c4): precharge-bar as HS, the foot's clock high in the
+    evaluation phase only."""
+    ck, r = clocks(spec), phase_roles(spec.gate_type)
+    spans = {ck["pre_n"]: (0, r["pre"], r["pre"])}
+    if spec.version == "c4":
+        spans[ck["eval"]] = (1, r["eval"], r["eval"])
+    else:
+        spans[ck["hold"]] = (1, r["pre"], r["eval"])
+        spans[ck["dis"]] = (1, *r["dis"])
+    return spans
+
+
+def clock_events(fp: FourPhase, spec, cycles: int) -> dict:
     """pin -> (initial level 0/1, [(t50, new level 0/1), ...])."""
-    ck, roles = CLOCKS[gate_type], phase_roles(gate_type)
-    p, e = roles["pre"], roles["eval"]
-    d1, d2 = roles["dis"]
-    ev = {ck["pre_n"]: (1, []), ck["hold"]: (0, []), ck["dis"]: (0, [])}
-    # (lists inside the tuples are filled in place)
-    for c in range(cycles):
-        ev[ck["pre_n"]][1].extend([(fp.start(c, p), 0), (fp.end(c, p), 1)])
-        ev[ck["hold"]][1].extend([(fp.start(c, p), 1), (fp.end(c, e), 0)])
-        ev[ck["dis"]][1].extend([(fp.start(c, d1), 1), (fp.end(c, d2), 0)])
-    for pin, (init, lst) in ev.items():
-        lst.sort()
+    ev = {}
+    for pin, (act, first, last) in clock_spans(spec).items():
+        lst = []
+        for c in range(cycles):
+            lst += [(fp.start(c, first), act), (fp.end(c, last), 1 - act)]
+        ev[pin] = (1 - act, sorted(lst))
     return ev
 
 
-def data_events(fp: FourPhase, gate_type: int, n_inputs: int, vectors) -> dict:
-    """Input A_i takes bit i-1 of vectors[c] at the start of the data phase
-    that precedes the precharge of cycle c, and keeps it through the precharge
-    and evaluation phases."""
-    roles = phase_roles(gate_type)
-    ph = roles["data"]
-    back = 1 if ph > roles["pre"] else 0  # type 1: data phase lies in the cycle before
+def edge_time(spec, pin: str, edge: str, fp: FourPhase, cycle: int = 1) -> float:
+    """50 % time of the rising or falling edge of a clock pin in a cycle."""
+    act, first, last = clock_spans(spec)[pin]
+    to_active = (edge == "rise") == (act == 1)
+    return fp.start(cycle, first) if to_active else fp.end(cycle, last)
+
+
+def eval_clock(spec) -> str:
+    """The clock whose rising edge starts the evaluation (X falls after it):
+    precharge-bar for HS-PDCMOS, the foot's clock for the conventional gate."""
+    ck = clocks(spec)
+    return ck["eval"] if spec.version == "c4" else ck["pre_n"]
+
+
+def edges(spec, fp: FourPhase, cycle: int = 1):
+    """50 % times of the precharge start (precharge-bar falls) and of the
+    evaluation start (the evaluation clock rises)."""
+    return (edge_time(spec, clocks(spec)["pre_n"], "fall", fp, cycle),
+            edge_time(spec, eval_clock(spec), "rise", fp, cycle))
+
+
+def data_time(spec, fp: FourPhase, cycle: int) -> float:
+    """When the vector of a cycle is applied. HS-PDCMOS: at the start of the
+    data phase before its precharge (its inputs come from gates of the other
+    type, which precharge and evaluate then). Conventional: in the middle of
+    its own precharge phase, the only time its inputs may change (a rising
+    input while X is held shares X's charge into the tree: docs/topology.md)."""
+    roles = phase_roles(spec.gate_type)
+    if spec.version == "c4":
+        return fp.start(cycle, roles["pre"]) + fp.width / 2
+    back = 1 if roles["data"] > roles["pre"] else 0  # type 1: data phase lies in the cycle before
+    return fp.start(cycle - back, roles["data"])
+
+
+def data_events(fp: FourPhase, spec, n_inputs: int, vectors) -> dict:
+    """Input A_i takes bit i-1 of vectors[c] at data_time(c) and keeps it
+    through the precharge and evaluation phases."""
     ev = {}
     for i in range(n_inputs):
         bits = [(v >> i) & 1 for v in vectors]
         lst, level = [], bits[0]
         for c, b in enumerate(bits[1:], start=1):
             if b != level:
-                lst.append((fp.start(c - back, ph), b))
+                lst.append((data_time(spec, fp, c), b))
                 level = b
         ev[f"A{i + 1}"] = (bits[0], lst)
     return ev

@@ -10,7 +10,7 @@ from collections import Counter
 from dataclasses import replace
 
 from ..spec import LIBRARY
-from ..topology import CLOCKS
+from ..topology import clocks
 
 
 class TwinMismatch(RuntimeError):
@@ -27,7 +27,7 @@ def twin_of(spec):
 
 def pin_map(spec_from, spec_to) -> dict:
     """Clock pin of spec_from -> clock pin of spec_to with the same role."""
-    a, b = CLOCKS[spec_from.gate_type], CLOCKS[spec_to.gate_type]
+    a, b = clocks(spec_from), clocks(spec_to)
     return {a[role]: b[role] for role in a}
 
 

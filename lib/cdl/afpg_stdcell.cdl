@@ -99,3 +99,23 @@ ME1 X fb e1 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 ME2 e1 PH12 e2 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 ME3 e2 PH1N VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 .ENDS
+
+* afpg_nand3_c4t3_1: schematic written from afpg.topology (never from layout)
+.SUBCKT afpg_nand3_c4t3_1 A1 A2 A3 PH3N PH4 X VDD VSS
+*.PININFO A1:I A2:I A3:I PH3N:I PH4:I X:O VDD:B VSS:B
+MP X PH3N VDD VDD sg13_lv_pmos m=1 w=1120.00n l=130.00n ng=1
+MT1 t1 A1 f VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MT2 t2 A2 t1 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MT3 X A3 t2 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MF f PH4 VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+.ENDS
+
+* afpg_nand3_c4t1_1: schematic written from afpg.topology (never from layout)
+.SUBCKT afpg_nand3_c4t1_1 A1 A2 A3 PH1N PH2 X VDD VSS
+*.PININFO A1:I A2:I A3:I PH1N:I PH2:I X:O VDD:B VSS:B
+MP X PH1N VDD VDD sg13_lv_pmos m=1 w=1120.00n l=130.00n ng=1
+MT1 t1 A1 f VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MT2 t2 A2 t1 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MT3 X A3 t2 VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+MF f PH2 VSS VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
+.ENDS

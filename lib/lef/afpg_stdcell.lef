@@ -858,4 +858,190 @@ MACRO afpg_nand9_v2t1_1
   END
 END afpg_nand9_v2t1_1
 
+MACRO afpg_nand3_c4t3_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN afpg_nand3_c4t3_1 0 0 ;
+  SIZE 2.88 BY 7.56 ;
+  SYMMETRY X Y ;
+  SITE afpg_DoubleSite ;
+  PIN A1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.0962 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.855 1.115 1.125 1.825 ;
+    END
+  END A1
+  PIN A2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.0962 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.335 1.115 1.605 1.825 ;
+    END
+  END A2
+  PIN A3
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.0962 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.815 1.115 2.085 1.825 ;
+    END
+  END A3
+  PIN PH3N
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1456 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.815 2.415 1.105 3.045 ;
+    END
+  END PH3N
+  PIN PH4
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.0962 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.335 1.5 0.645 2.205 ;
+    END
+  END PH4
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.295 0.66 2.515 2.325 ;
+    END
+  END X
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 2.88 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 2.88 0.22 ;
+        RECT 0 7.34 2.88 7.78 ;
+    END
+  END VSS
+  OBS
+      LAYER Metal1 ;
+        RECT 0.175 0.22 0.335 1.26 ;
+        RECT 1.57 2.165 1.73 3.56 ;
+        RECT 2.09 2.165 2.295 2.325 ;
+        RECT 2.09 2.325 2.25 3.105 ;
+  END
+END afpg_nand3_c4t3_1
+
+MACRO afpg_nand3_c4t1_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN afpg_nand3_c4t1_1 0 0 ;
+  SIZE 2.88 BY 7.56 ;
+  SYMMETRY X Y ;
+  SITE afpg_DoubleSite ;
+  PIN A1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.0962 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.855 1.115 1.125 1.825 ;
+    END
+  END A1
+  PIN A2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.0962 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.335 1.115 1.605 1.825 ;
+    END
+  END A2
+  PIN A3
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.0962 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.815 1.115 2.085 1.825 ;
+    END
+  END A3
+  PIN PH1N
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.1456 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.815 2.415 1.105 3.045 ;
+    END
+  END PH1N
+  PIN PH2
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.0962 LAYER Metal1 ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.335 1.5 0.645 2.205 ;
+    END
+  END PH2
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.295 0.66 2.515 2.325 ;
+    END
+  END X
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 2.88 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 2.88 0.22 ;
+        RECT 0 7.34 2.88 7.78 ;
+    END
+  END VSS
+  OBS
+      LAYER Metal1 ;
+        RECT 0.175 0.22 0.335 1.26 ;
+        RECT 1.57 2.165 1.73 3.56 ;
+        RECT 2.09 2.165 2.295 2.325 ;
+        RECT 2.09 2.325 2.25 3.105 ;
+  END
+END afpg_nand3_c4t1_1
+
 END LIBRARY

@@ -257,3 +257,151 @@ module afpg_nand9_v2t1_1 (A1, A2, A3, A4, A5, A6, A7, A8, A9, PH1N, PH34, PH12, 
   endspecify
 endmodule
 `endcelldefine
+
+// afpg_nand3_c4t3_1: conventional four-phase dynamic NAND3 (c4, type 3), behavioural model.
+// Written by afpg.verilog; delays from afpg_stdcell_typ_1p20V_25C (middle slew and load).
+`timescale 1ns/1ps
+`celldefine
+module afpg_nand3_c4t3_1 (A1, A2, A3, PH3N, PH4, X);
+  input A1, A2, A3, PH3N, PH4;
+  output X;
+  reg state;
+  realtime t_eval, t_held;   // last rise / fall of the foot's clock
+  realtime t_r_A1, t_f_A1, t_r_A2, t_f_A2, t_r_A3, t_f_A3;   // last rise / fall of each input
+  initial begin
+    t_eval = -1.0e9; t_held = -1.0e9;
+    t_r_A1 = -1.0e9; t_f_A1 = -1.0e9;
+    t_r_A2 = -1.0e9; t_f_A2 = -1.0e9;
+    t_r_A3 = -1.0e9; t_f_A3 = -1.0e9;
+  end
+  // precharge: X goes high when PH3N falls
+  always @(negedge PH3N) state <= 1'b1;
+  // evaluation: the foot (PH4) conducts; inputs that changed within their setup make X unknown
+  always @(posedge PH4) begin
+    t_eval = $realtime;
+    if (PH3N) state <= ~(A1 & A2 & A3);
+    if ($realtime - t_r_A1 < 0.376 || $realtime - t_f_A1 < 0.229) state <= 1'bx;
+    if ($realtime - t_r_A2 < 0.288 || $realtime - t_f_A2 < 0.090) state <= 1'bx;
+    if ($realtime - t_r_A3 < 0.596 || $realtime - t_f_A3 < 0.164) state <= 1'bx;
+  end
+  always @(negedge PH4) t_held = $realtime;
+  // A1 rising while X is held high shares its charge into the tree
+  always @(posedge A1) begin
+    t_r_A1 = $realtime;
+    if (state === 1'b1 && PH3N && !PH4 && $realtime - t_held < 0.055) state <= 1'bx;
+  end
+  always @(negedge A1) begin
+    t_f_A1 = $realtime;
+    if (PH4 && $realtime - t_eval < 0.430) state <= 1'bx;
+  end
+  // A2 rising while X is held high shares its charge into the tree
+  always @(posedge A2) begin
+    t_r_A2 = $realtime;
+    if (state === 1'b1 && PH3N && !PH4 && $realtime - t_held < 5.283) state <= 1'bx;
+  end
+  always @(negedge A2) begin
+    t_f_A2 = $realtime;
+    if (PH4 && $realtime - t_eval < 0.449) state <= 1'bx;
+  end
+  // A3 rising while X is held high shares its charge into the tree
+  always @(posedge A3) begin
+    t_r_A3 = $realtime;
+    if (state === 1'b1 && PH3N && !PH4 && $realtime - t_held < 5.532) state <= 1'bx;
+  end
+  always @(negedge A3) begin
+    t_f_A3 = $realtime;
+    if (PH4 && $realtime - t_eval < 0.498) state <= 1'bx;
+  end
+  buf (X, state);
+  specify
+    (PH3N => X) = 0.102;
+    (PH4 => X) = 0.141;
+    $setuphold (negedge PH4, posedge A1, 0.000, 0.000);
+    $setuphold (posedge PH4, negedge A1, 0.000, 0.430);
+    $setuphold (posedge PH4, negedge A1, 0.032, 0.000);
+    $setuphold (posedge PH4, posedge A1, 0.376, 0.000);
+    $setuphold (negedge PH4, posedge A2, 0.000, 4.104);
+    $setuphold (posedge PH4, negedge A2, 0.000, 0.449);
+    $setuphold (posedge PH4, negedge A2, 0.002, 0.000);
+    $setuphold (posedge PH4, posedge A2, 0.288, 0.000);
+    $setuphold (negedge PH4, posedge A3, 0.000, 5.366);
+    $setuphold (posedge PH4, negedge A3, 0.000, 0.479);
+    $setuphold (posedge PH4, negedge A3, 0.002, 0.000);
+    $setuphold (posedge PH4, posedge A3, 0.391, 0.000);
+  endspecify
+endmodule
+`endcelldefine
+
+// afpg_nand3_c4t1_1: conventional four-phase dynamic NAND3 (c4, type 1), behavioural model.
+// Written by afpg.verilog; delays from afpg_stdcell_typ_1p20V_25C (middle slew and load).
+`timescale 1ns/1ps
+`celldefine
+module afpg_nand3_c4t1_1 (A1, A2, A3, PH1N, PH2, X);
+  input A1, A2, A3, PH1N, PH2;
+  output X;
+  reg state;
+  realtime t_eval, t_held;   // last rise / fall of the foot's clock
+  realtime t_r_A1, t_f_A1, t_r_A2, t_f_A2, t_r_A3, t_f_A3;   // last rise / fall of each input
+  initial begin
+    t_eval = -1.0e9; t_held = -1.0e9;
+    t_r_A1 = -1.0e9; t_f_A1 = -1.0e9;
+    t_r_A2 = -1.0e9; t_f_A2 = -1.0e9;
+    t_r_A3 = -1.0e9; t_f_A3 = -1.0e9;
+  end
+  // precharge: X goes high when PH1N falls
+  always @(negedge PH1N) state <= 1'b1;
+  // evaluation: the foot (PH2) conducts; inputs that changed within their setup make X unknown
+  always @(posedge PH2) begin
+    t_eval = $realtime;
+    if (PH1N) state <= ~(A1 & A2 & A3);
+    if ($realtime - t_r_A1 < 0.376 || $realtime - t_f_A1 < 0.229) state <= 1'bx;
+    if ($realtime - t_r_A2 < 0.288 || $realtime - t_f_A2 < 0.090) state <= 1'bx;
+    if ($realtime - t_r_A3 < 0.596 || $realtime - t_f_A3 < 0.164) state <= 1'bx;
+  end
+  always @(negedge PH2) t_held = $realtime;
+  // A1 rising while X is held high shares its charge into the tree
+  always @(posedge A1) begin
+    t_r_A1 = $realtime;
+    if (state === 1'b1 && PH1N && !PH2 && $realtime - t_held < 0.055) state <= 1'bx;
+  end
+  always @(negedge A1) begin
+    t_f_A1 = $realtime;
+    if (PH2 && $realtime - t_eval < 0.430) state <= 1'bx;
+  end
+  // A2 rising while X is held high shares its charge into the tree
+  always @(posedge A2) begin
+    t_r_A2 = $realtime;
+    if (state === 1'b1 && PH1N && !PH2 && $realtime - t_held < 5.283) state <= 1'bx;
+  end
+  always @(negedge A2) begin
+    t_f_A2 = $realtime;
+    if (PH2 && $realtime - t_eval < 0.449) state <= 1'bx;
+  end
+  // A3 rising while X is held high shares its charge into the tree
+  always @(posedge A3) begin
+    t_r_A3 = $realtime;
+    if (state === 1'b1 && PH1N && !PH2 && $realtime - t_held < 5.532) state <= 1'bx;
+  end
+  always @(negedge A3) begin
+    t_f_A3 = $realtime;
+    if (PH2 && $realtime - t_eval < 0.498) state <= 1'bx;
+  end
+  buf (X, state);
+  specify
+    (PH1N => X) = 0.102;
+    (PH2 => X) = 0.141;
+    $setuphold (negedge PH2, posedge A1, 0.000, 0.000);
+    $setuphold (posedge PH2, negedge A1, 0.000, 0.430);
+    $setuphold (posedge PH2, negedge A1, 0.032, 0.000);
+    $setuphold (posedge PH2, posedge A1, 0.376, 0.000);
+    $setuphold (negedge PH2, posedge A2, 0.000, 4.104);
+    $setuphold (posedge PH2, negedge A2, 0.000, 0.449);
+    $setuphold (posedge PH2, negedge A2, 0.002, 0.000);
+    $setuphold (posedge PH2, posedge A2, 0.288, 0.000);
+    $setuphold (negedge PH2, posedge A3, 0.000, 5.366);
+    $setuphold (posedge PH2, negedge A3, 0.000, 0.479);
+    $setuphold (posedge PH2, negedge A3, 0.002, 0.000);
+    $setuphold (posedge PH2, posedge A3, 0.391, 0.000);
+  endspecify
+endmodule
+`endcelldefine

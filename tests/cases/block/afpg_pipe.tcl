@@ -129,9 +129,9 @@ set_propagated_clock [all_clocks]
 report_checks -path_delay min_max -group_path_count 5 -format full_clock_expanded \
     -fields {slew cap input_pins} -digits 3 > $out/timing.rpt
 report_clock_properties >> $out/timing.rpt
-# Worst slack per clock: over every path that the clock launches or captures
-# (PH12 and PH34 launch only: the cells' outputs; PH3N and PH1N capture).
-foreach clk {PH1N PH3N PH12 PH34} {
+# Worst slack per clock (every clock pin of the library, from the driver):
+# over every path that the clock launches or captures.
+foreach clk [env CLOCKS] {
     foreach {kind delay} {setup max hold min} {
         set worst none
         foreach dir {-from -to} {

@@ -10,9 +10,17 @@
 //       b6 = NAND6(~a3, ~a6, a9, E1, E2, E3)
 //       b9 = NAND9(a3, a6, ~a9, E1..E6)
 //   rank C, type 1, fed by rank B:  c3 = NAND3(~b3, ~b6, b9) -> Y
+// and beside it a conventional four-phase segment (docs/topology.md):
+//   k1, conventional type 1:  NAND3(b9, F1, F2)
+//   k3, conventional type 3:  NAND3(k1, F3, F4) -> Z
+// A conventional gate holds X on its tree: only its A1 (next to the foot)
+// may come from a gate that precharges during its hold (b9 precharges in T3,
+// k1 in T1); its A2, A3 take inputs that change only in its own precharge
+// phase: F1, F2 timed on PH1N falling (T1), F3, F4 on PH3N falling (T3).
 // Every data input of a type-t gate comes from a type-(t+2 mod 4) gate or a
 // primary input: D1..D9 are timed as outputs of type-3 gates (PH3N), E1..E6
-// as outputs of type-1 gates (PH1N), and Y is captured by a type-3 gate.
+// as outputs of type-1 gates (PH1N); Y is captured by a type-3 gate and Z by
+// a type-1 gate.
 //
 // Every port passes through a kit buffer, so the ports see kit drivers and
 // loads; each clock port drives one kit buffer (a one-buffer clock tree per
@@ -22,15 +30,17 @@
 module afpg_pipe (
     input  D1, D2, D3, D4, D5, D6, D7, D8, D9,
     input  E1, E2, E3, E4, E5, E6,
-    input  PH1N, PH3N, PH12, PH34,
-    output Y
+    input  F1, F2, F3, F4,
+    input  PH1N, PH3N, PH12, PH34, PH2, PH4,
+    output Y, Z
 );
     wire d1_b, d2_b, d3_b, d4_b, d5_b, d6_b, d7_b, d8_b, d9_b;
     wire e1_b, e2_b, e3_b, e4_b, e5_b, e6_b;
-    wire ph1n_b, ph3n_b, ph12_b, ph34_b;
+    wire f1_b, f2_b, f3_b, f4_b;
+    wire ph1n_b, ph3n_b, ph12_b, ph34_b, ph2_b, ph4_b;
     wire a3, a6, a9, a3_n, a6_n, a9_n;
     wire b3, b6, b9, b3_n, b6_n;
-    wire c3;
+    wire c3, k1, k3;
 
     // input buffers
     sg13g2_buf_1 ib_d1 (.A(D1), .X(d1_b));
@@ -48,12 +58,18 @@ module afpg_pipe (
     sg13g2_buf_1 ib_e4 (.A(E4), .X(e4_b));
     sg13g2_buf_1 ib_e5 (.A(E5), .X(e5_b));
     sg13g2_buf_1 ib_e6 (.A(E6), .X(e6_b));
+    sg13g2_buf_1 ib_f1 (.A(F1), .X(f1_b));
+    sg13g2_buf_1 ib_f2 (.A(F2), .X(f2_b));
+    sg13g2_buf_1 ib_f3 (.A(F3), .X(f3_b));
+    sg13g2_buf_1 ib_f4 (.A(F4), .X(f4_b));
 
     // clock buffers
     sg13g2_buf_1 cb_ph1n (.A(PH1N), .X(ph1n_b));
     sg13g2_buf_1 cb_ph3n (.A(PH3N), .X(ph3n_b));
     sg13g2_buf_1 cb_ph12 (.A(PH12), .X(ph12_b));
     sg13g2_buf_1 cb_ph34 (.A(PH34), .X(ph34_b));
+    sg13g2_buf_1 cb_ph2 (.A(PH2), .X(ph2_b));
+    sg13g2_buf_1 cb_ph4 (.A(PH4), .X(ph4_b));
 
     // rank A: type 1
     afpg_nand3_v2t1_1 ua3 (.A1(d1_b), .A2(d2_b), .A3(d3_b),
@@ -82,6 +98,13 @@ module afpg_pipe (
     afpg_nand3_v2t1_1 uc3 (.A1(b3_n), .A2(b6_n), .A3(b9),
                            .PH1N(ph1n_b), .PH34(ph34_b), .PH12(ph12_b), .X(c3));
 
-    // output buffer
+    // conventional segment: type 1, then type 3
+    afpg_nand3_c4t1_1 uk1 (.A1(b9), .A2(f1_b), .A3(f2_b),
+                           .PH1N(ph1n_b), .PH2(ph2_b), .X(k1));
+    afpg_nand3_c4t3_1 uk3 (.A1(k1), .A2(f3_b), .A3(f4_b),
+                           .PH3N(ph3n_b), .PH4(ph4_b), .X(k3));
+
+    // output buffers
     sg13g2_buf_1 ob_y (.A(c3), .X(Y));
+    sg13g2_buf_1 ob_z (.A(k3), .X(Z));
 endmodule

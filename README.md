@@ -7,13 +7,15 @@ devices. Cells are double height (7.56 um: VSS / VDD / VSS rails) and sit in
 the kit's 3.78 um `sg13g2_stdcell` rows next to kit cells.
 
 The library holds the six second-version HS-PDCMOS NAND gates, both gate
-types at stack depths 3, 6 and 9:
+types at stack depths 3, 6 and 9, and the conventional four-phase NAND3 of
+the paper's Figs. 6-9 as the reference every HS figure is compared with:
 
 | cell | inputs | type | phase width |
 |---|---|---|---|
 | `afpg_nand3_v2t1_1`, `afpg_nand3_v2t3_1` | A1..A3 | 1, 3 | 2.5 ns |
 | `afpg_nand6_v2t1_1`, `afpg_nand6_v2t3_1` | A1..A6 | 1, 3 | 3.5 ns |
 | `afpg_nand9_v2t1_1`, `afpg_nand9_v2t3_1` | A1..A9 | 1, 3 | 4.0 ns |
+| `afpg_nand3_c4t1_1`, `afpg_nand3_c4t3_1` (conventional) | A1..A3 | 1, 3 | 2.5 ns |
 
 A type-3 gate charge/evaluates in phase 3, evaluates in phase 4 and
 discharges/holds in phases 1+2; a type-1 gate is the same two phases earlier.
@@ -22,7 +24,11 @@ of each of the four phases (0.2 ns apart) that it is characterized and
 checked at; a pipeline runs at the widest of its cells. Outputs drive up to
 10 fF (about four kit inverters and a short wire). Sizes, devices and area
 per input against the kit's chained `sg13g2_nand4_1`:
-[reports/cells.md](reports/cells.md). Topology, clocking and why it is
+[reports/cells.md](reports/cells.md). The conventional cells hold X on their
+logic tree and lose a held 1 when an input rises during the hold (the paper's
+Fig. 8 effect): their Liberty states the input windows they need, and
+[reports/conventional.md](reports/conventional.md) says under which input
+timing they work. Topology, clocking and why it is
 race-free: [docs/topology.md](docs/topology.md). How the code is laid out:
 [docs/architecture.md](docs/architecture.md). What is not met yet:
 [UNMET.md](UNMET.md).
@@ -44,12 +50,13 @@ pytest (`python3 -m pip install pytest`, done by `.ci/run` when missing).
    positions per signal pin in every orientation), Magic extraction with
    parasitics, ngspice functional runs at typ and slow compared with the
    Verilog model in Icarus, Liberty characterization and an arc
-   re-simulation; then every cell abutting every other cell, the cell report,
+   re-simulation; the paper's Fig. 8 vector through the conventional and
+   the HS NAND3; then every cell abutting every other cell, the cell reports,
    the release tree against `lib/`, the routed pipeline block (OpenROAD, kit
    DRC and LVS on the merged GDS) and the damaged copies. Everything lands in
    `build/<cell>/`, `build/abutment/` and `build/block/`; the release tree is
    `lib/`. `make report` and `make release` refresh the committed
-   `reports/cells.md` and `lib/`.
+   `reports/cells.md`, `reports/conventional.md` and `lib/`.
 
 2. **Run the tests** (what CI runs, `bash .ci/run`):
 
@@ -57,8 +64,9 @@ pytest (`python3 -m pip install pytest`, done by `.ci/run` when missing).
 
    pytest over `tests/`, ordered by level so the first failure points at the
    lowest broken layer: kit present (`nokit` otherwise), description and the
-   checks' own boundary cases, the central cells (both NAND3s) through every
-   per-cell gate, the routed block, the deeper cells, the library abutment,
+   checks' own boundary cases, the central cells (the HS and the conventional
+   NAND3s, both types) through every per-cell gate, the Fig. 8 charge-sharing
+   bench, the routed block, the deeper cells, the library abutment,
    report and release, then the damaged copies. Each test asks Make for the
    gate's rule, so it builds what it needs and rebuilds only what changed.
 
@@ -75,8 +83,11 @@ Read the LEF after the kit's, then
 `initialize_floorplan -site CoreSite -additional_sites afpg_DoubleSite ...`
 with a core height that is a whole number of double rows. Clock pins are
 named after the paper's phases: a type-3 gate takes `PH3N` (φ̄3), `PH12`
-(φ12) and `PH34` (φ34), a type-1 gate `PH1N` (φ̄1), `PH34` and `PH12`. Feed
+(φ12) and `PH34` (φ34), a type-1 gate `PH1N` (φ̄1), `PH34` and `PH12`; the
+conventional cells take `PH3N` and `PH4` (φ4), or `PH1N` and `PH2` (φ2). Feed
 each type-t gate only from type-(t+2 mod 4) gates (through kit inverters
-where the sense needs it) or from inputs timed as such. See `afpg/block/`
+where the sense needs it) or from inputs timed as such; a conventional cell
+takes such a gate on A1 only, and on A2..An inputs that change only in its
+precharge phase (reports/conventional.md). See `afpg/block/`
 and `tests/cases/block/` for a complete example: a three-rank pipeline of
 every cell with its four-phase SDC.

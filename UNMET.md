@@ -5,7 +5,6 @@ release is cut while it holds a row.
 
 | # | figure | where it will come from |
 |---|---|---|
-| 3 | Conventional four-phase NAND3 (`c4`) as reference | topology of Fig. 6, layout, characterization |
 | 4 | t_ce, t_dis, f_max = 1/(2(t_ce+t_dis)) at typ and slow | charge/discharge benches of Figs. 4-5 |
 | 5 | Outputs under skewed phases (also the simulation catch of the A1<->PH34 swap damage, which only LVS catches now: at nominal timing that swap still computes NAND) | skew bench on the extracted netlist |
 | 6 | Deepest stack that still evaluates | depth sweep at typ and slow |

@@ -8,13 +8,14 @@ One Python module per stage, the cell description as data, outputs per cell in
 | description | `afpg/spec.py` (CellSpec, LIBRARY) | – |
 | topology | `afpg/topology.py` | – |
 | schematic | `afpg/cdl.py` | `<cell>.cdl` (M-cards, kit style) |
-| layout | `afpg/layout.py` (geometry as data) + `afpg/magic_tcl.py` (writer) | `layout/<cell>.tcl`, `<cell>.mag`, `<cell>.gds` |
+| layout | `afpg/layout/` (geometry as data: shared primitives, the HS placement, the conventional placement) + `afpg/magic_tcl.py` (writer) | `layout/<cell>.tcl`, `<cell>.mag`, `<cell>.gds` |
 | extraction | `afpg/extract.py` (Magic) | `ext/<cell>.lvs.spice`, `ext/<cell>.pex.spice` |
 | views | `afpg/lef.py`, `afpg/liberty.py`, `afpg/verilog.py` | `<cell>.lef`, `<cell>__<corner>.lib`, `<cell>.v` |
 | characterization | `afpg/charz/` (ngspice benches at the cell's stated phases, `grid.phases`; `twin`: a type-1 cell takes its type-3 twin's results once their extractions are one circuit) | `char/<corner>/...` |
 | sign-off | `afpg/signoff/` (drc, abutment, lvs, xor, lefcheck, pinaccess, damage) | `drc/`, `abutment/`, `lvs/`, `xor/` |
 | library abutment | `afpg/signoff/abutment.py --library` | `build/abutment/` |
-| report | `afpg/report.py` | `build/report/cells.md` (committed as `reports/cells.md`) |
+| charge sharing | `afpg/charz/sharing.py` (the paper's Fig. 8 vector through the conventional and the HS NAND3) | `build/sharing/<corner>.json` |
+| report | `afpg/report.py`, `afpg/conventional_report.py` | `build/report/{cells,conventional}.md` (committed in `reports/`) |
 | block | `afpg/block/` (OpenROAD pipeline block of every cell) | `build/block/` |
 
 Every stage module runs as `python3 -m afpg.<module> <cell> [...]` and is driven
@@ -27,8 +28,9 @@ Release tree (drops into a kit-style `libs.ref/afpg_stdcell/`):
 
 Tests in `tests/` are ordered by level (OpenRAM style), in the order CI
 needs them: `test_0*` the kit, the description and the checks' own boundary
-cases (no tools), `test_10` the central cells (both NAND3s) through every
-per-cell gate, `test_20` the routed block, `test_30` the deeper cells, the
+cases (no tools), `test_10` the central cells (the HS and the conventional
+NAND3s) through every per-cell gate, `test_15` the Fig. 8 charge-sharing
+bench (a hand-written deck against `afpg.charz.sharing`), `test_20` the routed block, `test_30` the deeper cells, the
 library abutment, the report and the release tree, `test_50` the damaged
 copies. A group is first built in one parallel `make -k`, then each gate is
 asked for in level order. Inputs the project writes live in `tests/cases/`,

@@ -93,3 +93,66 @@ is precharged high in T3. Data inputs must be stable from the start of T3
 (setup against the rising edge of `PH3N`, which ends charge/evaluate) until the
 end of T4. Type 1: the same, two phases earlier (valid T3+T4, precharged in
 T1, inputs stable T1+T2).
+
+# The conventional four-phase NAND (reference, `c4`)
+
+Every claim of the paper is made against the conventional four-phase dynamic
+gate of its Figs. 6, 7 and 9 (ref. [4], Myers and Ivey). The library builds it
+as `afpg_nand3_c4t3_1` and `afpg_nand3_c4t1_1`, in the HS cells' layout style
+and device sizes, so that every comparison is like for like. The figures are
+not in our text copy; the topology below is argued from the paper's prose.
+
+## Devices (type 3; depth n = 3)
+
+| device | type | d / g / s | paper | clock and why |
+|---|---|---|---|---|
+| MP | pmos 1.12 | X / PH3N / VDD | P_p | precharges X, and through the tree every internal node an on input joins to X, in T3 only ("the PMOS transistor P_p has to precharge the output node X and those internal nodes connected to the output node", Fig. 7); sized as the HS driver's Pp2, since it too drives the output load |
+| MT3..MT1 | nmos 0.74 | series X → f, gate A3..A1 (A1 next to f) | logic tree | hangs on X itself: the paper's Fig. 9 removes the internal nodes' charge "through the very long signal path to ground" |
+| MF | nmos 0.74 | f / PH4 / VSS | N_h | the clocked foot: "in the evaluation phase, P_p is turned off while N_h is on". PH4 is high in T4 only |
+
+A type-1 gate is the same circuit with `PH1N` and `PH2` (precharge in T1,
+evaluation in T2, hold in T3 + T4). New pins are named after the paper's
+single-phase clocks: `PH2` (φ2) and `PH4` (φ4).
+
+No device pair conducts VDD to VSS in any phase: MP conducts only in T3 and MF
+only in T4, and the phases never overlap (gaps of 0.2 ns), as the paper's
+Table I designs, which burn no DC power. The foot cannot take a longer clock:
+on in T3 (PH34) it would fight the precharge whenever the inputs are all 1;
+on in T1 or T2 it would discharge the held X as soon as the inputs rise.
+
+| phase | type 3 | X |
+|---|---|---|
+| T3 | precharge: MP on, MF off; X and the nodes joined to it charge | high |
+| T4 | evaluation: MP off, MF on; X falls iff every input is 1 | valid |
+| T1, T2 | hold: MP and MF off, X floats on the tree | valid, if the inputs let it |
+
+## Why it loses a held 1 (the paper's Fig. 8 effect)
+X is isolated only by the off foot, not from the tree. Suppose X evaluated
+high in T4 with A3 low and A1 = A2 = 1: the foot emptied f, t1 and t2. In the
+next T1 the type-1 gate driving A3 precharges its output, so A3 rises while X
+is held, and X shares its charge with t2, t1 and f. Measured on the extracted
+cells (`reports/conventional.md`), a held 1 drops well below 0.9 VDD; the
+HS-PDCMOS gate, whose X sits behind its hold switch ME2, keeps it. The paper's
+Fig. 8 shows the same redistribution within one evaluation, when internal
+nodes the precharge did not reach join X: a rise late in the precharge does
+that here.
+
+So the conventional cell works only under the input timing its Liberty states:
+- every input settles before the foot's clock rises, by its setup figure,
+  which for rising inputs includes the time the precharge needs to reach the
+  nodes the input joins to X;
+- no input falls early in the evaluation (hold after the foot's clock rises);
+- an input whose hold figure spans the hold window (A2..An: nodes below them
+  the foot emptied) must not rise while X is held, that is from the end of the
+  evaluation until the next precharge; only A1, with just the foot node below
+  it, may. Its inputs may therefore change only in its own precharge phase,
+  except A1.
+
+In a conventional pipeline the type-1 driver of a type-3 gate precharges in
+T1, inside the type-3 gate's hold: the honest Liberty makes STA report that as
+a hold violation on A2..An. The routed block (`tests/cases/block/`) feeds each
+conventional gate from a gate of the other type on A1 only, and A2, A3 from
+inputs timed to change in its precharge phase. The conventional functional
+bench and Verilog model follow these windows: the bench changes inputs in the
+middle of the precharge phase, and the model makes X unknown when an input
+changes inside a window (`afpg/verilog.py`).
