@@ -12,8 +12,9 @@ import pathlib
 from . import tech
 from .charz import libread
 from .charz.constraints import GLITCH
-from .charz.grid import GAP
+from .charz.grid import GAP, phases
 from .charz.sharing import FAMILIES
+from .charz.stimulus import phase_roles
 from .liberty import cell_lib_path
 from .spec import LIBRARY, parse_name
 from .topology import build, clocks
@@ -28,33 +29,25 @@ COLUMNS = (("setup_rising", "rise_constraint", "rise: setup to {ev} rising"),
 
 def windows(cell: str, corner: str) -> dict:
     """pin -> (timing_type, constraint) -> largest figure of its table (ns)."""
-    lib = libread.read(cell_lib_path(cell, corner, BUILD))
-    c = lib.one("cell", cell)
-    out = {}
-    for a in build(parse_name(cell)).inputs:
-        out[a] = {}
-        for t in c.one("pin", a).find("timing"):
-            for cons in ("rise_constraint", "fall_constraint"):
-                if t.find(cons):
-                    vals = libread.table(t.one(cons))["values"]
-                    out[a][(t.attr("timing_type"), cons)] = max(v for r in vals for v in r)
-    return out
+    c = libread.read(cell_lib_path(cell, corner, BUILD)).one("cell", cell)
+    return {a: {k: libread.table_max(tab) for k, (_, tab) in libread.constraint_tables(c, a).items()}
+            for a in build(parse_name(cell)).inputs}
 
 
 def cell_section(spec) -> list:
     ck = clocks(spec)
     pre, ev = ck["pre_n"], ck["eval"]
-    t = spec.gate_type
-    L = [f"### {spec.name} (type {t})", "",
-         f"Precharges in T{t} ({pre} low), evaluates in T{t % 4 + 1} ({ev} high), "
-         f"holds X in T{(t + 1) % 4 + 1} and T{(t + 2) % 4 + 1}. "
+    r = phase_roles(spec.gate_type)
+    window = phases(spec).hold_length
+    L = [f"### {spec.name} (type {spec.gate_type})", "",
+         f"Precharges in T{r['pre']} ({pre} low), evaluates in T{r['eval']} ({ev} high), "
+         f"holds X in T{r['hold_window'][0]} and T{r['hold_window'][1]}. "
          f"Stated phase width {spec.phase_ns:.1f} ns, {GAP:g} ns apart; "
          f"the hold window (end of evaluation to the next precharge) is "
-         f"{2 * spec.phase_ns + 3 * GAP:.1f} ns. Largest figure of each Liberty table, ns:", "",
+         f"{window:.1f} ns. Largest figure of each Liberty table, ns:", "",
          "| corner | pin | " + " | ".join(h.format(ev=ev) for _, _, h in COLUMNS) + " |",
          "|---|---|" + "---|" * len(COLUMNS)]
     free, bound, late = set(), set(), []
-    window = 2 * spec.phase_ns + 3 * GAP
     for corner in tech.CORNERS:
         win = windows(spec.name, corner)
         for a, w in win.items():

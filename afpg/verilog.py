@@ -27,13 +27,13 @@ from .topology import build, clocks
 CORNER = "typ_1p20V_25C"
 
 
-def _mid(timing, kind) -> float:
-    t = libread.table(timing.one(kind))["values"]
+def _middle(tab: dict) -> float:
+    t = tab["values"]
     return t[len(t) // 2][len(t[0]) // 2]
 
 
-def _max(timing, kind) -> float:
-    return max(v for row in libread.table(timing.one(kind))["values"] for v in row)
+def _mid(timing, kind) -> float:
+    return _middle(libread.table(timing.one(kind)))
 
 
 def figures(lib: libread.Group, cell: str) -> dict:
@@ -50,13 +50,9 @@ def figures(lib: libread.Group, cell: str) -> dict:
         elif tt == "falling_edge":
             out["rise"] = _mid(t, "cell_rise")
     for a in top.inputs:
-        fig, win = {}, {}
-        for t in c.one("pin", a).find("timing"):
-            for cons in ("rise_constraint", "fall_constraint"):
-                if t.find(cons):
-                    fig[(t.attr("timing_type"), cons)] = (t.attr("related_pin"), _mid(t, cons))
-                    win[(t.attr("timing_type"), cons)] = _max(t, cons)
-        out["inputs"][a], out["windows"][a] = fig, win
+        tabs = libread.constraint_tables(c, a)
+        out["inputs"][a] = {k: (rel, _middle(tab)) for k, (rel, tab) in tabs.items()}
+        out["windows"][a] = {k: libread.table_max(tab) for k, (_, tab) in tabs.items()}
     if "rise" not in out or "fall" not in out:
         raise ValueError(f"{cell}: Liberty lacks the clock-to-{top.output} arcs")
     return out

@@ -28,9 +28,19 @@ def agree(a: float, b: float) -> bool:
     return abs(a - b) <= AGREE_V
 
 
+def kept(v: float, vdd: float) -> bool:
+    """A held 1 survives at or above LOST * VDD."""
+    return v >= LOST * vdd
+
+
 @pytest.mark.parametrize("delta,ok", [(0.029, True), (0.031, False), (-0.031, False)])
 def test_agreement_boundary(delta, ok):
     assert agree(0.700, 0.700 + delta) == ok
+
+
+@pytest.mark.parametrize("v,ok", [(1.080, True), (1.079, False)])
+def test_kept_boundary(v, ok):
+    assert kept(v, 1.2) == ok
 
 
 def run_hand_deck(corner: str, folder) -> dict:
@@ -59,9 +69,9 @@ def test_conventional_loses_held_x_hs_keeps_it(corner, tmp_path):
     m = run_hand_deck(corner, tmp_path / corner)
     vdd = m["vdd"]
     assert m["c_a3"] > 0.9 * vdd and m["h_a3"] > 0.9 * vdd, "A3 did not rise during the hold"
-    assert m["c_eval"] >= LOST * vdd and m["h_eval"] >= LOST * vdd, "X did not evaluate high"
-    assert m["c_held"] < LOST * vdd, f"conventional X held at {m['c_held']:.3f} V"
-    assert m["h_held"] >= LOST * vdd, f"HS-PDCMOS X held at {m['h_held']:.3f} V"
+    assert kept(m["c_eval"], vdd) and kept(m["h_eval"], vdd), "X did not evaluate high"
+    assert not kept(m["c_held"], vdd), f"conventional X held at {m['c_held']:.3f} V"
+    assert kept(m["h_held"], vdd), f"HS-PDCMOS X held at {m['h_held']:.3f} V"
     for fam, key in (("c4", "c_held"), ("v2", "h_held")):
         assert agree(reported[fam]["x_held"], m[key]), (fam, reported[fam]["x_held"], m[key])
 
@@ -97,9 +107,8 @@ def _hold_window(cell: str, pin: str) -> float:
     """Largest hold_falling rise_constraint figure of the cell's typ Liberty."""
     from afpg.charz import libread
     lib = libread.read(ROOT / "build" / cell / f"{cell}__typ_1p20V_25C.lib")
-    t = [t for t in lib.one("cell", cell).one("pin", pin).find("timing")
-         if t.attr("timing_type") == "hold_falling"][0]
-    return max(v for r in libread.table(t.one("rise_constraint"))["values"] for v in r)
+    tabs = libread.constraint_tables(lib.one("cell", cell), pin)
+    return libread.table_max(tabs[("hold_falling", "rise_constraint")][1])
 
 
 @pytest.mark.parametrize("cell,pin,at,want", [

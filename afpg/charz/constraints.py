@@ -55,7 +55,7 @@ from .. import tech
 from ..topology import clocks
 from . import bench
 from .arcs import clock_nets
-from .grid import DATA_SLEWS, GAP, SLEWS, constraint_load, phases
+from .grid import DATA_SLEWS, SLEWS, constraint_load, phases
 from .stimulus import edge_time, edges, pwl
 
 PUSHOUT = 0.10      # relative increase of the clock-to-X fall delay
@@ -68,18 +68,18 @@ NI, NJ = len(DATA_SLEWS), len(SLEWS)
 
 # kind -> (timing_type, constraint, initial level, related clock role and
 #          edge, sign of x (-1: data before the edge), criterion, search range
-#          (lo, hi) in ns as a function of the phase width W the cell states)
+#          (lo, hi) in ns as a function of the four-phase clock fp the cell states)
 KINDS = {
-    "setup_rise": ("setup_rising", "rise_constraint", 0, ("pre_n", "rise"), -1, "pushout", lambda W: (-W / 2, W)),
-    "hold_rise": ("hold_falling", "rise_constraint", 0, ("hold", "fall"), +1, "glitch", lambda W: (-0.5, W / 2)),
-    "hold_fall": ("hold_rising", "fall_constraint", 1, ("pre_n", "rise"), +1, "pushout", lambda W: (-W, W)),
-    "setup_fall": ("setup_falling", "fall_constraint", 1, ("pre_n", "fall"), -1, "glitch", lambda W: (-W, W / 2)),
+    "setup_rise": ("setup_rising", "rise_constraint", 0, ("pre_n", "rise"), -1, "pushout", lambda fp: (-fp.width / 2, fp.width)),
+    "hold_rise": ("hold_falling", "rise_constraint", 0, ("hold", "fall"), +1, "glitch", lambda fp: (-0.5, fp.width / 2)),
+    "hold_fall": ("hold_rising", "fall_constraint", 1, ("pre_n", "rise"), +1, "pushout", lambda fp: (-fp.width, fp.width)),
+    "setup_fall": ("setup_falling", "fall_constraint", 1, ("pre_n", "fall"), -1, "glitch", lambda fp: (-fp.width, fp.width / 2)),
 }
 CONVENTIONAL_KINDS = {
-    "setup_rise": ("setup_rising", "rise_constraint", 0, ("eval", "rise"), -1, "pushout+glitch", lambda W: (-W / 2, W)),
-    "hold_rise": ("hold_falling", "rise_constraint", 0, ("eval", "fall"), +1, "glitch", lambda W: (-0.5, 2 * W + 3 * GAP + 1.0)),
-    "hold_fall": ("hold_rising", "fall_constraint", 1, ("eval", "rise"), +1, "pushout", lambda W: (-W, W)),
-    "setup_fall": ("setup_rising", "fall_constraint", 1, ("eval", "rise"), -1, "glitch", lambda W: (-W / 2, W)),
+    "setup_rise": ("setup_rising", "rise_constraint", 0, ("eval", "rise"), -1, "pushout+glitch", lambda fp: (-fp.width / 2, fp.width)),
+    "hold_rise": ("hold_falling", "rise_constraint", 0, ("eval", "fall"), +1, "glitch", lambda fp: (-0.5, fp.hold_length + 1.0)),
+    "hold_fall": ("hold_rising", "fall_constraint", 1, ("eval", "rise"), +1, "pushout", lambda fp: (-fp.width, fp.width)),
+    "setup_fall": ("setup_rising", "fall_constraint", 1, ("eval", "rise"), -1, "glitch", lambda fp: (-fp.width / 2, fp.width)),
 }
 
 
@@ -164,7 +164,7 @@ def search(ctx) -> dict:
     vdd = tech.CORNERS[corner][1]
     kk = kinds(spec)
     grid = lambda v: {a: [[v] * NJ for _ in range(NI)] for a in top.inputs}
-    ranges = {k: kk[k][6](phases(spec).width) for k in kk}
+    ranges = {k: kk[k][6](phases(spec)) for k in kk}
     state = {k: (grid(ranges[k][0]), grid(ranges[k][1])) for k in kk}
     # ends of the ranges first: lo must fail, hi must pass. The conventional
     # gate's evaluation delay depends on how long its input has been settled

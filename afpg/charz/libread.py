@@ -100,6 +100,20 @@ def table(g: Group, lib: Group = None) -> dict:
     return {"index_1": idx1, "index_2": idx2, "values": rows}
 
 
+def constraint_tables(cell: Group, pin: str) -> dict:
+    """(timing_type, rise/fall_constraint) -> (related pin, table) of an input pin."""
+    out = {}
+    for t in cell.one("pin", pin).find("timing"):
+        for cons in ("rise_constraint", "fall_constraint"):
+            if t.find(cons):
+                out[(t.attr("timing_type"), cons)] = (t.attr("related_pin"), table(t.one(cons)))
+    return out
+
+
+def table_max(tab: dict) -> float:
+    return max(v for row in tab["values"] for v in row)
+
+
 def read(path) -> Group:
     with open(path) as f:
         return parse(f.read())

@@ -19,7 +19,7 @@ from .. import tech
 from ..spec import CellSpec
 from ..topology import build
 from . import bench, netlist as nl
-from .functional import WIRE_CAP
+from .functional import WIRE_CAP, instance
 from .grid import phases
 from .stimulus import clock_events, pwl
 
@@ -30,10 +30,6 @@ OUT = pathlib.Path("build/sharing")
 def pair(version: str):
     """(driver type-1 spec, victim type-3 spec) of a family, NAND3."""
     return CellSpec("nand", 3, 1, version), CellSpec("nand", 3, 3, version)
-
-
-def _instance(top, ports, nets, name):
-    return f"X{name} " + " ".join(nets.get(p, p) for p in ports) + f" {top.cell}"
 
 
 def deck(version: str, corner: str, root=pathlib.Path("build")) -> bench.Deck:
@@ -57,8 +53,8 @@ def deck(version: str, corner: str, root=pathlib.Path("build")) -> bench.Deck:
     # d3 has all inputs 1 (X low after T2, precharged in T1); d1, d2 have A1 = 0 (X high)
     for k, a in enumerate(vtop.inputs, start=1):
         ins = {b: "VDD" for b in dtop.inputs} | ({} if k == 3 else {"A1": "VSS"})
-        body.append(_instance(dtop, dports, ins | {"X": f"a{k}"}, f"D{k}"))
-    body.append(_instance(vtop, vports, {f"A{k}": f"a{k}" for k in (1, 2, 3)} | {"X": "xv"}, "V"))
+        body.append(instance(dtop, dports, f"XD{k}", ins | {"X": f"a{k}"}))
+    body.append(instance(vtop, vports, "XV", {f"A{k}": f"a{k}" for k in (1, 2, 3)} | {"X": "xv"}))
     body += ["XLOAD yv xv VDD VSS sg13g2_inv_1", f"CW xv 0 {WIRE_CAP:g}"]
     return bench.Deck(f"Fig. 8 vector, {FAMILIES[version]} {corner}", corner,
                       "".join(texts), body, tstop=3 * fp.period, kit_cells=True,

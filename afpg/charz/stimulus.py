@@ -29,6 +29,12 @@ class FourPhase:
     def end(self, cycle: int, phase: int) -> float:
         return self.start(cycle, phase) + self.width
 
+    @property
+    def hold_length(self) -> float:
+        """From the end of a gate's evaluation phase to its next precharge:
+        the two hold phases and the three gaps around them."""
+        return 2 * self.width + 3 * self.gap
+
 
 def phase_roles(gate_type: int) -> dict:
     """Which phases each role covers: a type-t gate precharges in T_t, evaluates
