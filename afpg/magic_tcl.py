@@ -42,6 +42,12 @@ def tcl_text(geo) -> str:
         out += [_box(r.x1, r.y1, r.x2, r.y2), f"paint {r.layer}"]
     # Placement box: cifoutput writes it as prBoundary (189/4)
     out += [_box(0, 0, geo.width, geo.height), "property FIXED_BBOX [box values]"]
+    # Mask hints: cifoutput ORs them into its layer (`mask-hints PSD` in the
+    # kit's cifout style). Magic 8.3 reads the values in the current units
+    # (here microns, not internal units): spell them out in um.
+    for layer in sorted({r.layer for r in geo.hints}):
+        vals = [_um(v) for r in geo.hints if r.layer == layer for v in (r.x1, r.y1, r.x2, r.y2)]
+        out += [f"property MASKHINTS_{layer} {' '.join(vals)}"]
     index = {p: i + 1 for i, p in enumerate(geo.ports)}
     for p in geo.pins:
         r = p.rect
@@ -78,9 +84,11 @@ def marker(log: str, name: str) -> str:
     raise RuntimeError(f"magic log has no AFPG {name} marker")
 
 
-def check_gds(gds: pathlib.Path, geo) -> list:
-    """What the GDS must carry for the flow: prBoundary = cell box, and every
-    pin as Metal1.pin (8/2) with a Metal1.text (8/25) label inside it."""
+def check_gds(gds: pathlib.Path, geo, psd_reach: bool = True) -> list:
+    """What the GDS must carry for the flow: prBoundary = cell box, every
+    pin as Metal1.pin (8/2) with a Metal1.text (8/25) label inside it, and
+    (psd_reach) no pSD island within reach of a kit neighbour's that does
+    not reach the side (afpg.layout.prims.psd_to_sides, read back)."""
     import klayout.db as db
     ly = db.Layout()
     ly.read(str(gds))
@@ -103,10 +111,20 @@ def check_gds(gds: pathlib.Path, geo) -> list:
             problems.append(f"pin {p.name}: no Metal1.pin box {r}")
         if not any(t == p.name and r[0] <= x <= r[2] and r[1] <= y <= r[3] for t, x, y in texts):
             problems.append(f"pin {p.name}: no Metal1.text label inside {r}")
+    if psd_reach:
+        from .layout.prims import KIT_PSD_REACH, PSD_SPACE
+        reach = KIT_PSD_REACH + PSD_SPACE
+        psd = db.Region(top.shapes(ly.layer(*tech.LAYERS["pSD"]))).merged()
+        for poly in psd.each():
+            b = poly.bbox()
+            x1, x2 = nm(b.left), nm(b.right)
+            if (0 < x1 < reach) or (geo.width - reach < x2 < geo.width):
+                problems.append(f"pSD {poly} stops {min(x1, geo.width - x2)} nm from a side "
+                                f"(reach it or keep {reach} nm)")
     return problems
 
 
-def make_layout(geo, build="build") -> dict:
+def make_layout(geo, build="build", psd_reach: bool = True) -> dict:
     """Write Tcl, run Magic, check, and move .mag/.gds/Tcl to build/<cell>/."""
     t0 = time.time()
     dest = pathlib.Path(build) / geo.cell
@@ -118,7 +136,7 @@ def make_layout(geo, build="build") -> dict:
         log = run_magic(script, tmp)
         drc = int(marker(log, "magic_drc"))
         gds = tmp / f"{geo.cell}.gds"
-        problems = check_gds(gds, geo)
+        problems = check_gds(gds, geo, psd_reach)
         if problems:
             raise RuntimeError("GDS check failed:\n  " + "\n  ".join(problems))
         (dest / "layout").mkdir(exist_ok=True)

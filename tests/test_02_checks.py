@@ -85,3 +85,17 @@ def test_twin_results_take_the_type1_pin_names():
     res = {"cell": t3.name, "pincap": {"A1": 1, "PH3N": 2, "PH12": 3, "PH34": 4}}
     got = twin.rename_results(res, t1, t3)
     assert got["cell"] == t1.name and got["pincap"] == {"A1": 1, "PH1N": 2, "PH34": 3, "PH12": 4}
+
+
+@pytest.mark.parametrize("gap,reaches", [(465, True), (470, False)])
+def test_psd_reach_boundary(gap, reaches):
+    """A pSD island `gap` nm from the left side (a pdiff grown by its 0.18)
+    is extended to the side under 0.47 um (kit reach 0.16 + pSD.b 0.31) and
+    left alone at 0.47, over its own y range."""
+    from afpg.layout import prims
+    geo = prims.Geometry("afpg_case", 4800, prims.H, ())
+    geo.add("pdiff", gap + prims.PSD_PDIFF, 2200, 2000, 3000)
+    prims.psd_to_sides(geo)
+    want = [prims.Rect("PSD", 0, 2200 - prims.PSD_PDIFF, gap, 3000 + prims.PSD_PDIFF)]
+    assert geo.hints == (want if reaches else [])
+

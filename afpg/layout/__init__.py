@@ -12,11 +12,14 @@ Magic is run by afpg.magic_tcl; this package only computes.
     python3 -m afpg.layout <cell>      -> build/<cell>/{<cell>.mag,<cell>.gds,layout/<cell>.tcl}
 """
 from .prims import Geometry, Pin, Rect
-from . import conventional, hs
+from . import conventional, hs, prims
 
 __all__ = ["Geometry", "Pin", "Rect", "geometry"]
 
 
-def geometry(spec) -> Geometry:
-    """The layout of a cell, placed from its topology."""
-    return (conventional if spec.version == "c4" else hs).geometry(spec)
+def geometry(spec, psd_reach: bool = True) -> Geometry:
+    """The layout of a cell, placed from its topology; pSD islands near a
+    side reach it (prims.psd_to_sides; psd_reach=False only to show the
+    abutment check what it catches)."""
+    geo = (conventional if spec.version == "c4" else hs).geometry(spec)
+    return prims.psd_to_sides(geo) if psd_reach else geo

@@ -8,9 +8,10 @@ taps and well, so the cell stays on the library's double-height site.
     PMOS MP             VDD | PH3N | X'               over the last tree gates
 
 The tree's X contact rises as one Metal1 column (the X pin) and turns into
-MP's drain X', which stays in from the cell side: kit cells draw pSD 0.07 past
-their sides, and MP's pSD (Magic grows it 0.18 round the pdiff) must keep
-pSD.b (0.31) to it. MP (1.12 um) hangs over the tree gates' poly pads: those
+MP's drain X', which stays in from the cell side (PDIFF_EDGE). MP's pSD still
+ends 0.38 from the side, nearer than a kit neighbour's reach (up to 0.16) plus
+pSD.b (0.31): prims.psd_to_sides extends it to the side, where it merges with
+the neighbour's. MP (1.12 um) hangs over the tree gates' poly pads: those
 pads sit low, just clear of the NMOS Activ, so MP's end cap keeps poly space
 to them, and the input pins reach their second Via1 position one Metal1 track
 down over the contact-free channels. MP's gate gets its pad (the PH3N pin)
@@ -26,8 +27,10 @@ POLY_SP = 180         # GatPoly space (Gat.b)
 CNT_POLY_ACT = 140    # poly contact space to Activ (Cnt.e)
 M1_SP = 180           # Metal1 space (M1.b)
 X_VSS = EDGE + 150    # VSS contact column: its Activ edge on the keep-in
-# PMOS Activ keep-in from the cell side: kit pSD 0.07 over the side + pSD.b
-# 0.31 + Magic's pSD enclosure of pdiff 0.18
+# PMOS Activ keep-in from the cell side, as first planned for the kit pSD
+# reach of sg13g2_inv_1 (0.07) + pSD.b 0.31 + Magic's pSD round pdiff 0.18.
+# Other kit cells reach 0.16, so MP's pSD now reaches the side instead
+# (prims.psd_to_sides); MP stays where it is, so its extraction is unchanged.
 PDIFF_EDGE = 70 + 310 + 180
 PP_Y = 2940           # PH3N pad centre = Metal1 track 7 x 0.42 (pin: 2.52, 2.94)
 

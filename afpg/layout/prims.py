@@ -39,6 +39,17 @@ PIN_Y = 1680          # poly-contact centre of input pads = Metal1 track 4*0.42
 NWELL_Y0 = 1750       # NWell bottom (as kit cells), mirrored for the top
 NWELL_X = 240         # NWell overhang beyond the cell sides (as kit cells)
 
+# pSD (GDS 14/0) is not painted: Magic's cifoutput grows it round the PMOS
+# (ihp-sg13g2-cifout.tech, layer PSD: pdiff by 0.18, the channel by 0.30,
+# then closes gaps under 2 x 0.185) and ORs in the cell's mask hints
+# (property MASKHINTS_PSD, written by afpg.magic_tcl from Geometry.hints).
+PSD_PDIFF = 180       # pSD grown round pdiff
+PSD_PMOS = 300        # pSD grown round a PMOS channel
+PSD_CLOSE = 370       # islands closer than this merge (grow / shrink 185)
+PSD_SPACE = 310       # pSD.b
+KIT_PSD_REACH = 160   # kit PMOS-band pSD past a cell side (buf_2, buf_8, slgcp_1;
+                      # most kit cells 0.07)
+
 
 @dataclass(frozen=True)
 class Rect:
@@ -71,6 +82,7 @@ class Geometry:
     ports: tuple
     rects: list = field(default_factory=list)
     pins: list = field(default_factory=list)   # port order; VSS may appear twice
+    hints: list = field(default_factory=list)  # Rects on cifoutput layers (mask hints)
 
     def add(self, layer, x1, y1, x2, y2):
         self.rects.append(Rect(layer, x1, y1, x2, y2))
@@ -232,3 +244,47 @@ def port_pins(geo: Geometry, top, by_name: dict) -> list:
         else:
             pins.append(Pin(p, by_name[p], direction[p], use.get(p, "SIGNAL")))
     return pins
+
+
+def psd_islands(geo: Geometry) -> list:
+    """pSD islands as cifoutput grows them round the PMOS: lists of Rects
+    (pdiff grown by PSD_PDIFF, channels by PSD_PMOS), merged where closer
+    than PSD_CLOSE."""
+    grown = [Rect("PSD", r.x1 - g, r.y1 - g, r.x2 + g, r.y2 + g)
+             for r in geo.rects for g in [{"pdiff": PSD_PDIFF, "pmos": PSD_PMOS}.get(r.layer)] if g]
+    islands = []
+    for r in grown:
+        near = [i for i in islands if any(max(q.x1 - r.x2, r.x1 - q.x2) < PSD_CLOSE and
+                                          max(q.y1 - r.y2, r.y1 - q.y2) < PSD_CLOSE for q in i)]
+        for i in near:
+            islands.remove(i)
+        islands.append(sum(near, []) + [r])
+    return islands
+
+
+def psd_to_sides(geo: Geometry):
+    """Extend to the cell side every pSD island that comes within
+    KIT_PSD_REACH + PSD_SPACE (0.47 um) of it, over the island's own y range.
+
+    Kit cells draw their PMOS-band pSD past their sides, up to 0.16 um
+    (sg13g2_buf_2 right, buf_8, slgcp_1): an island of ours nearer than 0.47
+    keeps less than pSD.b (0.31) to it. Reaching the side, the island merges
+    with a kit neighbour's pSD (which covers the whole PMOS band, 1.76..3.60
+    um of the row) as kit cells' islands merge with each other, and with an
+    island of ours that reaches the same side from the other cell. The
+    extension fills the space between the side and the nearest part of the
+    island that spans the island's whole y range, so it leaves no notch
+    (pSD.b limits notches too). Only implant is added (a mask hint): no
+    device moves, and the extraction stays as it was."""
+    reach = KIT_PSD_REACH + PSD_SPACE
+    W = geo.width
+    for isl in psd_islands(geo):
+        y1, y2 = min(r.y1 for r in isl), max(r.y2 for r in isl)
+        full = [r for r in isl if r.y1 <= y1 and r.y2 >= y2]   # span the whole y range
+        if min(r.x1 for r in isl) < reach:
+            geo.hints.append(Rect("PSD", 0, y1, min((r.x1 for r in full),
+                                                    default=max(r.x2 for r in isl)), y2))
+        if W - max(r.x2 for r in isl) < reach:
+            geo.hints.append(Rect("PSD", max((r.x2 for r in full),
+                                             default=min(r.x1 for r in isl)), y1, W, y2))
+    return geo

@@ -8,7 +8,7 @@ One Python module per stage, the cell description as data, outputs per cell in
 | description | `afpg/spec.py` (CellSpec, LIBRARY) | – |
 | topology | `afpg/topology.py` | – |
 | schematic | `afpg/cdl.py` | `<cell>.cdl` (M-cards, kit style) |
-| layout | `afpg/layout/` (geometry as data: shared primitives, the HS placement, the conventional placement) + `afpg/magic_tcl.py` (writer) | `layout/<cell>.tcl`, `<cell>.mag`, `<cell>.gds` |
+| layout | `afpg/layout/` (geometry as data: shared primitives, the HS placement, the conventional placement; pSD islands near a side extended to it as mask hints, `prims.psd_to_sides`) + `afpg/magic_tcl.py` (writer) | `layout/<cell>.tcl`, `<cell>.mag`, `<cell>.gds` |
 | extraction | `afpg/extract.py` (Magic) | `ext/<cell>.lvs.spice`, `ext/<cell>.pex.spice` |
 | views | `afpg/lef.py`, `afpg/liberty.py`, `afpg/verilog.py` | `<cell>.lef`, `<cell>__<corner>.lib`, `<cell>.v` |
 | characterization | `afpg/charz/` (ngspice benches at the cell's stated phases, `grid.phases`; `twin`: a type-1 cell takes its type-3 twin's results once their extractions are one circuit) | `char/<corner>/...` |
