@@ -11,7 +11,13 @@ under and over the array, so the outer VSS rails also meet kit rails.
 
 One cell: three double rows of the cell three times, twice as placed
 (abutted to itself) and once flipped in x (MY), so both left/right and
-left/left edges meet.
+left/left edges meet; then the cell beside every kit edge: the kit cells'
+edges are told apart by their signature (every shape within EDGE_WINDOW of
+the side, read from the kit GDS at run time) and one kit cell is kept per
+distinct edge. Each kept kit cell stands twice (R0 and MY) in rows
+`cell | kit | cell | kit | ... | cell`, in both single rows of its column,
+so each distinct kit edge meets both sides of the cell in both of its
+halves (lower row R0, upper row MX). `--kit-edges` lists them.
 
 The library: every cell meets every cell (itself too) on every pair of
 edges, each arrangement once in an R0 and once in an MX double row:
@@ -33,16 +39,82 @@ from .drc import run_drc
 KIT_CELL = "sg13g2_inv_1"
 KIT_FILL = "sg13g2_fill_1"
 
+# What a neighbour can see of a cell edge. Kit shapes reach at most 0.30 um
+# past a cell side (NWell of sg13g2_slgcp_1; ours 0.24), and the widest
+# spacing the kit rules set between shapes that can face each other across a
+# side is NWell space NW.b, 0.62 um (NW.b1, 1.8 um, is for wells on different
+# nets, and every stdcell well is VDD, merged with its neighbours'; pSD.b,
+# Act.b, Gat.b, M1.b and the rest are smaller). Two shapes on either side of
+# a side interact only when each lies within 0.30 + 0.62 = 0.92 um of it, so
+# the 1.0 um window holds all of an edge that can matter (kit_edges checks
+# the reach it assumes).
+EDGE_WINDOW = 1000        # nm
+MAX_REACH = 300           # nm past the side
+NW_B = 620                # nm
+assert MAX_REACH + NW_B <= EDGE_WINDOW
+
 
 def _copy_cell(ly: db.Layout, gds, name: str) -> db.Cell:
-    src = db.Layout()
-    src.read(str(gds))
+    src = gds if isinstance(gds, db.Layout) else _read(gds)
     c = src.cell(name)
     if c is None:
         raise RuntimeError(f"no cell {name} in {gds}")
     new = ly.create_cell(name)
     new.copy_tree(c)
     return new
+
+
+def _read(gds) -> db.Layout:
+    ly = db.Layout()
+    ly.read(str(gds))
+    return ly
+
+
+def _boundary(ly: db.Layout, cell: db.Cell) -> db.Box:
+    return db.Region(cell.begin_shapes_rec(ly.layer(*tech.LAYERS["prBoundary"]))).bbox()
+
+
+def _widths(gds, names) -> dict:
+    ly = _read(gds)
+    return {n: _boundary(ly, ly.cell(n)).width() for n in names}
+
+
+def edge_signature(ly: db.Layout, cell: db.Cell, side: str) -> tuple:
+    """Every shape (all layers, texts aside) within EDGE_WINDOW of one side of
+    a cell's placement box, in the frame of the side: the side on x = 0 and
+    the cell at x < 0 (a left side is mirrored), so a left and a right edge
+    that look alike to the cell beside them are one signature."""
+    b = _boundary(ly, cell)
+    t = (db.Trans(-b.right, 0) if side == "right"
+         else db.Trans(db.Trans.M90, b.left, 0))
+    win = db.Region(db.Box(-EDGE_WINDOW, -b.height(), EDGE_WINDOW, 2 * b.height()))
+    sig = []
+    for li in ly.layer_indexes():
+        info = ly.get_info(li)
+        region = (db.Region(cell.begin_shapes_rec(li)).merged().transformed(t) & win).merged()
+        sig += [(info.layer, info.datatype, str(p)) for p in region.each()]
+    return tuple(sorted(sig))
+
+
+def kit_edges(gds=None) -> list:
+    """One (kit cell, side) per distinct edge signature among the kit's
+    row cells (one row high), the first by name; in name order."""
+    ly = _read(gds or tech.KIT_GDS)
+    height = round(tech.ROW_HEIGHT * 1000)
+    seen = {}
+    for cell in sorted(ly.each_cell(), key=lambda c: c.name):
+        b = _boundary(ly, cell)
+        if b.height() != height:
+            continue
+        reach = max(max(b.left - r.left, r.right - b.right) for r in
+                    (db.Region(cell.begin_shapes_rec(li)).bbox() for li in ly.layer_indexes())
+                    if not r.empty())
+        if reach > MAX_REACH:
+            raise RuntimeError(f"{cell.name} reaches {reach} nm past its side, more than the "
+                               f"{MAX_REACH} nm EDGE_WINDOW allows for")
+        for side in ("left", "right"):
+            seen.setdefault(edge_signature(ly, cell, side), (cell.name, side))
+    return sorted(seen.values())
 
 
 def _place(top, cell, x, y, w, h, mirror_x=False, mirror_y=False):
@@ -83,32 +155,55 @@ def library_rows(names: list) -> list:
     return [r for r in (right_left, right_right, left_left) for _ in range(2)]
 
 
-def cell_rows(cell: str) -> list:
-    return [[(cell, False), (cell, False), (cell, True)]] * 3
+def cell_rows(cell: str, edges=None, width_of=None) -> list:
+    """The cell abutted to itself, then (edges given) beside every kit edge.
+    width_of: cell name -> width (nm), for all of them."""
+    rows = [[(cell, False), (cell, False), (cell, True)]] * 3
+    if not edges:
+        return rows
+    # Each kit cell holding a kept edge, as placed and flipped: placed, its
+    # left edge meets the cell's right side and its right edge the next
+    # cell's left side; flipped (MY), the other way round.
+    cols = [(k, my) for k in sorted({k for k, _ in edges}) for my in (False, True)]
+    w = width_of[cell]
+    length = sum(width_of[k] for k, _ in cols) + w * (len(cols) + 1)
+    n = max(1, round((length / (2 * tech.ROW_HEIGHT * 1000)) ** 0.5))  # about square
+    kit = [[] for _ in range(n)]
+    for col in sorted(cols, key=lambda c: (-width_of[c[0]], c)):       # widest first,
+        min(kit, key=lambda r: sum(width_of[k] for k, _ in r)).append(col)  # to the shortest
+    for r in kit:
+        row = [(cell, False)]
+        for col in r:
+            row += [col, (cell, False)]
+        rows.append(row)
+    return rows
 
 
 def build_array(gds_of: dict, rows: list, top_name: str, out_gds) -> str:
-    """gds_of: cell -> GDS path; rows: [[(cell, mirror_y), ...], ...], bottom up."""
+    """gds_of: cell -> GDS path; rows: [[(cell, mirror_y), ...], ...], bottom up.
+    A row entry that is not in gds_of is a kit cell: one in each single row."""
     ly = db.Layout()
     ly.dbu = 0.001
     cells = {c: _copy_cell(ly, g, c) for c, g in gds_of.items()}
-    inv = _copy_cell(ly, tech.KIT_GDS, KIT_CELL)
-    fill = _copy_cell(ly, tech.KIT_GDS, KIT_FILL)
+    kit = _read(tech.KIT_GDS)
+    for name in sorted({c for row in rows for c, _ in row} - set(cells) | {KIT_CELL, KIT_FILL}):
+        cells[name] = _copy_cell(ly, kit, name)
+    inv, fill = cells[KIT_CELL], cells[KIT_FILL]
     top = ly.create_cell(top_name)
     bnd = ly.layer(*tech.LAYERS["prBoundary"])
     size = lambda c: next(s.box for s in c.shapes(bnd).each() if s.is_box())
     iw, ih = size(inv).width(), size(inv).height()
     fw = size(fill).width()
-    for name, c in cells.items():
-        if size(c).height() != 2 * ih:
-            raise RuntimeError(f"{name} is {size(c).height()} nm high, not two kit rows ({ih} nm)")
+    for name in gds_of:
+        if size(cells[name]).height() != 2 * ih:
+            raise RuntimeError(f"{name} is {size(cells[name]).height()} nm high, not two kit rows ({ih} nm)")
     dh = 2 * ih
     widths = [sum(size(cells[c]).width() for c, _ in row) for row in rows]
     end = 2 * iw + max(widths)
 
-    def kit_pair(x, y, j, cell, w):                  # one kit cell per single row
+    def kit_pair(x, y, j, cell, w, my=False):        # one kit cell per single row
         for k in range(2):
-            _place(top, cell, x, y + k * ih, w, ih, mirror_x=(2 * j + k) % 2 == 1)
+            _place(top, cell, x, y + k * ih, w, ih, mirror_x=(2 * j + k) % 2 == 1, mirror_y=my)
 
     for j, row in enumerate(rows):
         y, mx = j * dh, j % 2 == 1
@@ -116,7 +211,10 @@ def build_array(gds_of: dict, rows: list, top_name: str, out_gds) -> str:
         x = iw
         for name, my in row:
             w = size(cells[name]).width()
-            _place(top, cells[name], x, y, w, dh, mirror_x=mx, mirror_y=my)
+            if name in gds_of:
+                _place(top, cells[name], x, y, w, dh, mirror_x=mx, mirror_y=my)
+            else:
+                kit_pair(x, y, j, cells[name], w, my)
             x += w
         while x < end - iw:
             kit_pair(x, y, j, fill, fw)
@@ -141,22 +239,40 @@ def main(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m afpg.signoff.abutment")
     ap.add_argument("cell", nargs="?")
     ap.add_argument("--library", action="store_true", help="every library cell against every other")
+    ap.add_argument("--kit-edges", action="store_true", help="list the kit edges a cell is put beside")
     ap.add_argument("--gds", help="cell GDS (default build/<cell>/<cell>.gds)")
+    ap.add_argument("--out", help="run folder (default build/<cell>/abutment, build/abutment)")
+    ap.add_argument("--expect", metavar="RULE",
+                    help="pass only when the kit DRC reports RULE (the check's own boundary case)")
     ap.add_argument("--build", default="build")
     a = ap.parse_args(argv)
+    if a.kit_edges:
+        edges = kit_edges()
+        for side in ("left", "right"):
+            names = [k for k, s in edges if s == side]
+            print(f"{side} edges: {len(names)}: {' '.join(names)}")
+        print(f"kit cells placed: {len({k for k, _ in edges})}, edges: {len(edges)}")
+        return 0
     if a.library == bool(a.cell):
         ap.error("give a cell name or --library")
     if a.library:
         names = [s.name for s in LIBRARY]
         gds_of = {c: pathlib.Path(a.build) / c / f"{c}.gds" for c in names}
-        rows, name, out = library_rows(names), "afpg_library_array", pathlib.Path(a.build) / "abutment"
+        rows, name = library_rows(names), "afpg_library_array"
+        out = pathlib.Path(a.out or pathlib.Path(a.build) / "abutment")
     else:
         parse_name(a.cell)
         gds_of = {a.cell: pathlib.Path(a.gds or f"{a.build}/{a.cell}/{a.cell}.gds")}
-        rows, name, out = cell_rows(a.cell), f"{a.cell}_array", pathlib.Path(a.build) / a.cell / "abutment"
+        name = f"{a.cell}_array"
+        out = pathlib.Path(a.out or pathlib.Path(a.build) / a.cell / "abutment")
     for g in gds_of.values():
         if not g.exists():
             raise FileNotFoundError(f"{g} not found")
+    if not a.library:
+        edges = kit_edges()
+        width_of = _widths(tech.KIT_GDS, {k for k, _ in edges})
+        width_of.update(_widths(gds_of[a.cell], [a.cell]))
+        rows = cell_rows(a.cell, edges, width_of)
     arr = out / f"{name}.gds"
     top = build_array(gds_of, rows, name, arr)
     r = run_drc(arr, top, out / "drc")
@@ -164,6 +280,10 @@ def main(argv=None):
     n = sum(len(row) for row in rows)
     print(f"abutment {top}: {n} cells in {len(rows)} double rows, {r['count']} violations "
           f"({detail}), {r['seconds']:.0f} s -> {arr}")
+    if a.expect:
+        caught = a.expect in r["rules"]
+        print(f"abutment {top}: {a.expect} {'reported' if caught else 'NOT reported'}")
+        return 0 if caught else 1
     return 0 if r["count"] == 0 else 1
 
 

@@ -45,7 +45,8 @@ pytest (`python3 -m pip install pytest`, done by `.ci/run` when missing).
 
    For each cell: schematic CDL from the topology, Magic layout (Tcl written by
    the generator, run in batch) and GDS, LEF, kit KLayout DRC on the cell and
-   on an abutment array, kit KLayout LVS (strict) and Netgen, KLayout XOR
+   on an abutment array (the cell beside itself and beside every distinct
+   kit cell edge, read from the kit GDS), kit KLayout LVS (strict) and Netgen, KLayout XOR
    against every kit cell, LEF against GDS, pin access (two on-grid Via1
    positions per signal pin in every orientation), Magic extraction with
    parasitics, ngspice functional runs at typ and slow compared with the

@@ -13,6 +13,7 @@ One Python module per stage, the cell description as data, outputs per cell in
 | views | `afpg/lef.py`, `afpg/liberty.py`, `afpg/verilog.py` | `<cell>.lef`, `<cell>__<corner>.lib`, `<cell>.v` |
 | characterization | `afpg/charz/` (ngspice benches at the cell's stated phases, `grid.phases`; `twin`: a type-1 cell takes its type-3 twin's results once their extractions are one circuit) | `char/<corner>/...` |
 | sign-off | `afpg/signoff/` (drc, abutment, lvs, xor, lefcheck, pinaccess, damage) | `drc/`, `abutment/`, `lvs/`, `xor/` |
+| abutment beside the kit | `afpg/signoff/abutment.py <cell>` (one kit cell per distinct edge signature, `--kit-edges` lists them) | `build/<cell>/abutment/` |
 | library abutment | `afpg/signoff/abutment.py --library` | `build/abutment/` |
 | charge sharing | `afpg/charz/sharing.py` (the paper's Fig. 8 vector through the conventional and the HS NAND3) | `build/sharing/<corner>.json` |
 | report | `afpg/report.py`, `afpg/conventional_report.py` | `build/report/{cells,conventional}.md` (committed in `reports/`) |
