@@ -35,6 +35,12 @@ $(B)/$(1)/drc.ok: $(B)/$(1)/$(1).gds afpg/signoff/drc.py
 	$(PY) -m afpg.signoff.drc $(1) && touch $$@
 $(B)/$(1)/abutment.ok: $(B)/$(1)/$(1).gds afpg/signoff/abutment.py afpg/signoff/drc.py
 	$(PY) -m afpg.signoff.abutment $(1) && touch $$@
+# The abutment check on its boundary: the cell built without its pSD reach
+# (afpg.layout --no-psd-reach) must meet pSD.b beside the kit edges.
+$(B)/$(1)/abutment_red.ok: $(LAYOUT) afpg/signoff/abutment.py afpg/signoff/drc.py
+	$(PY) -m afpg.layout $(1) --no-psd-reach --build $(B)/$(1)/psd_short
+	$(PY) -m afpg.signoff.abutment $(1) --gds $(B)/$(1)/psd_short/$(1)/$(1).gds \
+	    --out $(B)/$(1)/psd_short/abutment --expect pSD.b && touch $$@
 $(B)/$(1)/ext/$(1).lvs.spice: $(B)/$(1)/ext/$(1).pex.spice
 $(B)/$(1)/lvs.ok: $(B)/$(1)/$(1).gds $(B)/$(1)/$(1).cdl $(B)/$(1)/ext/$(1).lvs.spice afpg/signoff/lvs.py
 	$(PY) -m afpg.signoff.lvs $(1) --netgen && touch $$@

@@ -30,7 +30,9 @@ Release tree (drops into a kit-style `libs.ref/afpg_stdcell/`):
 Tests in `tests/` are ordered by level (OpenRAM style), in the order CI
 needs them: `test_0*` the kit, the description and the checks' own boundary
 cases (no tools), `test_10` the central cells (the HS and the conventional
-NAND3s) through every per-cell gate, `test_15` the Fig. 8 charge-sharing
+NAND3s) through every per-cell gate, then the abutment gate on its boundary
+(an HS and a conventional NAND3 built without their pSD reach must fail it
+with pSD.b, `abutment_red.ok`), `test_15` the Fig. 8 charge-sharing
 bench (a hand-written deck against `afpg.charz.sharing`), `test_20` the routed block, `test_30` the deeper cells, the
 library abutment, the report and the release tree, `test_50` the damaged
 copies. A group is first built in one parallel `make -k`, then each gate is
