@@ -90,20 +90,23 @@ $(B)/report.ok: $(B)/report/cells.md reports/cells.md $(B)/report/conventional.m
 report: $(B)/report/cells.md $(B)/report/conventional.md
 	mkdir -p reports && cp $^ reports/
 
-# ---- block, release, damage --------------------------------------------------
-$(B)/block/block.ok: $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds $(B)/$(c)/$(c).lef $(B)/$(c)/$(c).cdl $(B)/$(c)/$(c)__typ_1p20V_25C.lib) \
-                     $(wildcard afpg/block/*.py tests/cases/block/*) afpg/signoff/drc.py afpg/signoff/lvs.py
+# ---- release tree, block, damage ---------------------------------------------
+# A fresh release tree from this build (GDS too), checked against the committed lib/.
+VIEWS := $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(B)/$(c)/$(c)__$(k).lib) $(B)/$(c)/$(c).v \
+           $(B)/$(c)/$(c).lef $(B)/$(c)/$(c).cdl $(B)/$(c)/$(c).gds)
+$(B)/release/release.stamp: $(VIEWS) afpg/release.py
+	$(PY) -m afpg.release --out $(B)/release && touch $@
+$(B)/release.ok: $(B)/release/release.stamp afpg/signoff/release_check.py $(wildcard lib/*/*)
+	$(PY) -m afpg.signoff.release_check --committed lib --fresh $(B)/release && touch $@
+
+# The block through OpenROAD-flow-scripts from the fresh release tree, signed off.
+$(B)/block/block.ok: $(B)/release/release.stamp $(wildcard afpg/block/*.py afpg/block/*.tcl tests/cases/block/*) \
+                     afpg/phasecheck.py afpg/netlist_v.py afpg/signoff/drc.py afpg/signoff/lvs.py
 	$(PY) -m afpg.block && touch $@
 block: $(B)/block/block.ok
 
-# A fresh release tree from this build, checked against the committed lib/.
-$(B)/release.ok: $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(B)/$(c)/$(c)__$(k).lib) $(B)/$(c)/$(c).v \
-                 $(B)/$(c)/$(c).lef $(B)/$(c)/$(c).cdl) afpg/release.py afpg/signoff/release_check.py $(wildcard lib/*/*)
-	$(PY) -m afpg.release --out $(B)/release
-	$(PY) -m afpg.signoff.release_check --committed lib --fresh $(B)/release && touch $@
-
 # Refresh the committed release tree (a deliberate act: review the diff).
-release: $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(B)/$(c)/$(c)__$(k).lib) $(B)/$(c)/$(c).v)
+release: $(VIEWS)
 	$(PY) -m afpg.release --out lib
 
 # Every damage class on the central cell; the mission's two planted faults

@@ -1,11 +1,12 @@
 """The release tree: the views of every library cell gathered per view, as a
-kit's libs.ref/<library>/<view>/ holds them (GDS excepted: built, not committed).
+kit's libs.ref/<library>/<view>/ holds them.
 
     python3 -m afpg.release --out lib            refresh the committed tree
     python3 -m afpg.release --out build/release  a fresh tree for the checks
 
 LEF and CDL are written from the description; Liberty and Verilog are gathered
-from the characterized build views (build/<cell>/).
+from the characterized build views (build/<cell>/), the GDS from the cells'
+layouts (gds/ is ignored by git: a tree for the flow, never committed).
 """
 import argparse
 import pathlib
@@ -20,6 +21,22 @@ def cdl_library() -> str:
     return "\n".join(cdl.cdl_text(topology.build(s)) for s in LIBRARY)
 
 
+def write_gds(path: pathlib.Path, build: pathlib.Path) -> pathlib.Path:
+    """One GDS of every library cell, without timestamps (deterministic)."""
+    import klayout.db as db
+    lib = db.Layout()
+    lib.dbu = 0.001
+    for s in LIBRARY:
+        src = db.Layout()
+        src.read(str(build / s.name / f"{s.name}.gds"))
+        lib.create_cell(s.name).copy_tree(src.cell(s.name))
+    opt = db.SaveLayoutOptions()
+    opt.gds2_write_timestamps = False
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lib.write(str(path), opt)
+    return path
+
+
 def write(out: pathlib.Path, build=pathlib.Path("build")) -> list:
     (out / "lef").mkdir(parents=True, exist_ok=True)
     (out / "cdl").mkdir(parents=True, exist_ok=True)
@@ -29,6 +46,7 @@ def write(out: pathlib.Path, build=pathlib.Path("build")) -> list:
     for corner in tech.CORNERS:
         written.append(liberty.write_release(corner, out / "lib", build))
     written.append(verilog.write_release(out / "verilog" / f"{LIBNAME}.v", build))
+    written.append(write_gds(out / "gds" / f"{LIBNAME}.gds", build))
     return written
 
 

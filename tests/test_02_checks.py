@@ -1,16 +1,13 @@
 """Level 0: the checks themselves, on hand-made cases (tests/cases/), each
-just inside and just past its limit; the stated timing against the SDC; a
-run without the kit."""
+just inside and just past its limit; a run without the kit (the stated
+timing against the block's SDC is in test_03_block_spec)."""
 import pathlib
-import re
 import subprocess
 import sys
 
 import pytest
 
-from afpg.charz.grid import GAP
 from afpg.signoff import pinaccess
-from afpg.spec import LIBRARY
 from conftest import ROOT
 
 CASES = ROOT / "tests" / "cases"
@@ -22,16 +19,6 @@ def test_pin_access_boundary(case, ok):
     # Via1 loses its enclosure
     problems = pinaccess.check((CASES / "pinaccess" / f"{case}.lef").read_text(), "afpg_case")
     assert (not problems) == ok, problems
-
-
-def test_block_sdc_follows_the_stated_phases():
-    """P = 4 (phase + gap) for the longest phase a block cell states; the
-    clocks are shrunk by half the gap at each edge."""
-    sdc = (CASES / "block" / "afpg_pipe.sdc").read_text()
-    val = lambda name: float(re.search(rf"^set {name} ([\d.]+)$", sdc, re.M).group(1))
-    phase = max(s.phase_ns for s in LIBRARY)
-    assert val("P") == pytest.approx(4 * (phase + GAP))
-    assert val("G") == pytest.approx(GAP / 2)
 
 
 def test_nand9_area_per_input_at_or_below_the_static_chain():

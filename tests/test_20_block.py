@@ -1,14 +1,26 @@
 """Level 2: the routed block, a legal four-phase pipeline of every library
-cell, places and routes in OpenROAD with zero violations; the merged GDS
-passes kit DRC and LVS."""
+cell, built by OpenROAD-flow-scripts from the release tree, with zero router
+violations; the four-phase discipline check passes on its synthesized and
+routed netlists; the flow's GDS passes kit DRC and LVS; OpenSTA meets setup
+and hold at typ and slow and times every arc of every dynamic cell. Then the
+STA gate's own boundary, on the routed block: a slack just below zero fails
+and just above passes; an SDC without one clock leaves arcs untimed."""
 import re
+import subprocess
+import sys
+import tomllib
 
+import pytest
+
+from afpg.block import __main__ as block, flow, sta
 from afpg.spec import LIBRARY
 from conftest import ROOT, make
 
+CASES = ROOT / "tests/cases/block"
+
 
 def test_block_netlist_uses_every_cell():
-    text = (ROOT / "tests/cases/block/afpg_pipe.v").read_text()
+    text = (CASES / "afpg_pipe.v").read_text()
     used = set(re.findall(r"^\s*(afpg_\w+)\s+\w+\s*\(", text, re.M))
     missing = [s.name for s in LIBRARY if s.name not in used]
     assert not missing, f"library cells missing from the block: {missing}"
@@ -17,7 +29,7 @@ def test_block_netlist_uses_every_cell():
 def test_block_names_differ_beyond_case():
     """The LVS schematic is SPICE, which is blind to case: d1 and D1 would be
     one net there and two in the layout."""
-    text = (ROOT / "tests/cases/block/afpg_pipe.v").read_text()
+    text = (CASES / "afpg_pipe.v").read_text()
     code = re.sub(r"\.\w+\s*\(", "(", re.sub(r"//.*", "", text))   # drop pin names
     names = set(re.findall(r"\b[A-Za-z_]\w*\b", code))
     clash = sorted(n for n in names if n != n.lower() and n.lower() in names)
@@ -26,3 +38,74 @@ def test_block_names_differ_beyond_case():
 
 def test_routed_block():
     make("build/block/block.ok")
+
+
+def _phasecheck(netlist):
+    return subprocess.run([sys.executable, "-m", "afpg.phasecheck", str(netlist),
+                           "--spec", str(CASES / "spec.toml")], cwd=ROOT, capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("stage", ["synth_v", "final_v"])
+def test_phasecheck_command_on_flow_netlists(stage):
+    make("build/block/block.ok")
+    r = _phasecheck(getattr(flow.Flow(ROOT / "build/block/orfs"), stage))
+    assert r.returncode == 0 and "PASS" in r.stdout, r.stdout + r.stderr
+
+
+def test_phasecheck_catches_swapped_clocks_in_routed_netlist(tmp_path):
+    """ub3's PH12 and PH34 nets swapped in the flow's own netlist: exit 1,
+    both pins named."""
+    make("build/block/block.ok")
+    text = flow.Flow(ROOT / "build/block/orfs").final_v.read_text()
+    inst = re.search(r"afpg_nand3_v2t3_1 ub3 \((.*?)\);", text, re.S)
+    pins = dict(re.findall(r"\.(\w+)\(([^)]*)\)", inst.group(1)))
+    swapped = inst.group(0).replace(f".PH12({pins['PH12']})", ".PH12(@)") \
+                           .replace(f".PH34({pins['PH34']})", f".PH34({pins['PH12']})") \
+                           .replace(".PH12(@)", f".PH12({pins['PH34']})")
+    (tmp_path / "bad.v").write_text(text.replace(inst.group(0), swapped))
+    r = _phasecheck(tmp_path / "bad.v")
+    assert r.returncode == 1, r.stdout + r.stderr
+    assert "ub3/PH12" in r.stdout and "ub3/PH34" in r.stdout, r.stdout
+
+
+def _sta(tmp_path, sdc_extra="", drop_clock=None):
+    """STA of the routed block with the block's SDC, changed as asked."""
+    sdc = (CASES / "afpg_pipe.sdc").read_text()
+    if drop_clock:
+        sdc = re.sub(rf"^create_clock -name {drop_clock} .*$", "", sdc, flags=re.M)
+        sdc = re.sub(rf"^.*-clock {drop_clock}\b.*$", "", sdc, flags=re.M)
+    (tmp_path / "b.sdc").write_text(sdc + sdc_extra)
+    spec = tomllib.loads((CASES / "spec.toml").read_text())
+    f = flow.Flow(ROOT / "build/block/orfs")
+    corners = {n: c["liberty"] for n, c in spec["corners"].items()}
+    res = sta.run(f.final_v, {c: f.final_spef for c in corners}, tmp_path / "b.sdc",
+                  ROOT / "build/release", corners, block.masters(f.final_v), block.TOP,
+                  tmp_path / "sta")
+    return res, sta.misses(res, corners)
+
+
+@pytest.fixture(scope="module")
+def worst(tmp_path_factory):
+    make("build/block/block.ok")
+    res, miss = _sta(tmp_path_factory.mktemp("sta"))
+    assert not miss, miss
+    return res["slack"]
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+@pytest.mark.parametrize("margin,fails", [(-0.002, False), (0.002, True)])
+def test_slack_gate_boundary(tmp_path, worst, kind, margin, fails):
+    """A clock uncertainty of the worst slack at typ +- 2 ps moves that slack
+    to -+ 2 ps: only the negative one is a miss."""
+    u = worst[("typ", kind)] + margin
+    res, miss = _sta(tmp_path, f"\nset_clock_uncertainty -{kind} {u:.4f} [all_clocks]\n")
+    assert res["slack"][("typ", kind)] == pytest.approx(-margin, abs=1e-3)
+    assert any(m.startswith(f"{kind} slack at typ") for m in miss) == fails, miss
+
+
+def test_untimed_arc_fails(tmp_path, worst):
+    """Without PH34 the type-3 cells' hold_falling arcs (and the type-1
+    cells' PH34 arcs) have no clock: the gate names them."""
+    _, miss = _sta(tmp_path, drop_clock="PH34")
+    untimed = [m for m in miss if m.startswith("untimed arcs")]
+    assert untimed and "ub3 A1 PH34 hold_falling" in untimed[0], miss

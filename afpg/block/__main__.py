@@ -1,29 +1,66 @@
 """The routed pipeline block: python3 -m afpg.block
 
-Place and route afpg_pipe (tests/cases/block/), a four-phase pipeline that
-uses every library cell, in OpenROAD; merge the GDS, run the kit's KLayout DRC
-and LVS, and write build/block/report.txt. Prints a line per step; exits
-non-zero on any miss (a library cell missing from the placed block, router
-violations, negative slack, DRC items, LVS mismatch, a tool that failed).
+Builds afpg_pipe (tests/cases/block/), a four-phase pipeline that uses every
+library cell, with OpenROAD-flow-scripts from the fresh release tree
+(build/release), then signs it off: the four-phase discipline check on the
+synthesized and the routed netlist, the kit's KLayout DRC (no density) on the
+flow's GDS, the kit's KLayout LVS (strict ports) against OpenROAD's CDL, and
+OpenSTA at every corner of the block spec with the flow's parasitics. Prints a
+line per step, writes build/block/report.txt, exits non-zero on any miss.
 """
 import argparse
+import os
 import pathlib
-import shutil
+import re
 import sys
 import time
+import tomllib
 
-from .. import spec, tech
-from ..topology import build
-from . import gds, pnr, signoff, views
+from .. import netlist_v, phasecheck, spec, tech
+from . import flow, gds, signoff, sta
 
 TOP = "afpg_pipe"
 OUT = pathlib.Path("build/block")
-# every clock pin of the library: the block uses them all, each is timed
-CLOCKS = tuple(sorted({p for s in spec.LIBRARY for p in build(s).clocks}))
+RELEASE = pathlib.Path("build/release")
+CASES = pathlib.Path("tests/cases/block")
+SPEC = CASES / "spec.toml"
 
 
 def say(msg: str) -> None:
     print(msg, flush=True)
+
+
+def masters(netlist: pathlib.Path) -> dict:
+    """instance -> master of the netlist's top module."""
+    mod = netlist_v.read(netlist.read_text())[TOP]
+    return {i.name: i.cell for i in mod.instances}
+
+
+def spef_of(block_spec: dict, f: flow.Flow) -> dict:
+    """Device corner -> SPEF: the flow extracts with the platform's one RC
+    corner (its RCX_RULES, model 0); a corner paired with another has none."""
+    out = {}
+    for name, c in block_spec["corners"].items():
+        if c["rc"] != "rcx_patterns.rules:0":
+            raise SystemExit(f"block: no SPEF for RC corner {c['rc']} of corner {name}")
+        out[name] = f.final_spef
+    return out
+
+
+def timing(block_spec, f, misses) -> list:
+    corners = {n: c["liberty"] for n, c in block_spec["corners"].items()}
+    res = sta.run(f.final_v, spef_of(block_spec, f), CASES / "afpg_pipe.sdc", RELEASE,
+                  corners, masters(f.final_v), TOP, OUT / "sta")
+    misses += sta.misses(res, corners)
+    lines = [f"worst {kind} slack {c}: {res['slack'].get((c, kind))} ns"
+             for c in corners for kind in ("setup", "hold")]
+    cs = res["clock_slack"]
+    lines += [f"  {c} {clk}: setup {cs[(c, 'setup', clk)]} hold {cs.get((c, 'hold', clk))} ns"
+              for c in corners for clk in sorted({k[2] for k in cs}) if (c, "setup", clk) in cs]
+    timed = sum(1 for s in res["arcs"].values() if s is not None)
+    lines.append(f"dynamic-cell arcs timed: {timed} of {res['arc_count']} x {len(corners)} corners")
+    lines.append(f"max slew / max capacitance violations: {len(res['limits'])} (UNMET.md)")
+    return lines + [f"  {l}" for l in res["limits"]]
 
 
 def main(argv=None) -> int:
@@ -33,85 +70,66 @@ def main(argv=None) -> int:
     if tech.kit_missing():
         say(tech.kit_missing())
         return 1
-    cells = [s.name for s in spec.LIBRARY]
-    if shutil.which("openroad") is None:
-        say("block: openroad not found on PATH")
-        return 1
-    out = OUT.resolve()
-    out.mkdir(parents=True, exist_ok=True)
-    misses = []
+    block_spec = tomllib.loads(SPEC.read_text())
+    OUT.mkdir(parents=True, exist_ok=True)
+    misses, rep = [], [f"block {TOP}"]
 
-    say(f"[1/5] views of {len(cells)} library cells")
-    try:
-        v = views.resolve(cells)
-    except views.MissingView as e:
-        say(f"  {e}")
-        return 1
-    for k in views.KINDS:
-        say(f"  {k}: {' '.join(p.name for p in v[k])}")
-
-    say("[2/5] place and route (OpenROAD)")
-    m = pnr.run(v, out, say, CLOCKS)
-    counts = {c: int(m.get(f"count_{c}", 0)) for c in cells}
-    say("  placed: " + ", ".join(f"{n} x {c}" for c, n in counts.items()))
+    say(f"[1/5] OpenROAD-flow-scripts ({flow.FLOW_HOME}), library from {RELEASE}/")
+    f, rc = flow.run(OUT / "orfs", RELEASE, say, len(os.sched_getaffinity(0)))
+    if rc or not f.final_gds.exists() or not f.final_cdl.exists():
+        misses.append(f"flow failed (make exit {rc}; see {f.work}/flow.log)")
+        return finish(rep, misses, t0)
+    placed = masters(f.final_v)
+    counts = {s.name: sum(1 for m in placed.values() if m == s.name) for s in spec.LIBRARY}
     lost = [c for c, n in counts.items() if n == 0]
     if lost:
         misses.append(f"library cells missing from the block: {', '.join(lost)}")
-    if m.get("openroad_rc") != "0":
-        misses.append(f"openroad failed ({m.get('openroad_rc')}; see {OUT}/pnr.log)")
-    viol = m.get("router_violations")
-    say(f"  router violations: {viol}")
-    if viol != "0":
+    viol = f.router_violations()
+    die = re.search(r"DIEAREA \( (\d+) (\d+) \) \( (\d+) (\d+) \)", f.final_def.read_text())
+    rep += [f"cells: {len(placed)} (fillers left out); ours: "
+            + ", ".join(f"{n} x {c}" for c, n in counts.items()),
+            f"die: {int(die[3]) / 1000} x {int(die[4]) / 1000} um",
+            f"router violations: {viol}"]
+    say("  " + "\n  ".join(rep[1:]))
+    if viol != 0:
         misses.append(f"router violations: {viol}")
-    slack = {}
-    for clk in CLOCKS:
-        s, h = m.get(f"slack_setup_{clk}", "missing"), m.get(f"slack_hold_{clk}", "missing")
-        slack[clk] = (s, h)
-        say(f"  slack {clk}: setup {s} hold {h}")
-        for kind, val in (("setup", s), ("hold", h)):
-            if val == "missing" or (val != "none" and float(val) < 0):
-                misses.append(f"{kind} slack {clk}: {val}")
 
-    drc_items, rules, lvs_ok = None, {}, False
-    if m.get("done") == "1":
-        say("[3/5] merge GDS (KLayout LEF/DEF reader, kit and cell GDS)")
-        merged, lvs_gds = out / f"{TOP}.gds", out / f"{TOP}_lvs.gds"
-        empty = gds.merge(out / f"{TOP}.def", [tech.KIT_TECH_LEF, tech.KIT_LEF, *v["lef"]],
-                          [tech.KIT_GDS, *v["gds"]], TOP, merged)
-        if empty:
-            misses.append(f"cells without layout in the merged GDS: {', '.join(empty)}")
-        gds.lvs_copy(merged, TOP, lvs_gds)
-        say(f"  {merged.name}, {lvs_gds.name} (texts below the top removed)")
+    say("[2/5] four-phase discipline check (synthesized and routed netlists)")
+    for net in (f.synth_v, f.final_v):
+        found = phasecheck.check(net.read_text(), block_spec, TOP)
+        rep.append(f"phasecheck {net.name}: {len(found)} violations")
+        say(f"  {rep[-1]}")
+        misses += [f"phasecheck {net.name}: {v}" for v in found]
 
-        say("[4/5] kit DRC (full deck, no density)")
-        drc_items, rules = signoff.drc(merged, TOP, out / "drc")
-        say(f"  DRC items: {drc_items} {rules if rules else ''}")
-        if drc_items:
-            misses.append(f"DRC items: {drc_items} {rules}")
+    say("[3/5] kit DRC (full deck, no density) on the flow's GDS")
+    drc_items, rules = signoff.drc(f.final_gds, TOP, OUT / "drc")
+    rep.append(f"DRC items: {drc_items} {rules if rules else ''}")
+    say(f"  {rep[-1]}")
+    if drc_items:
+        misses.append(rep[-1])
 
-        say("[5/5] kit LVS (strict top ports)")
-        netlist = out / f"{TOP}_lvs.cdl"
-        signoff.schematic(out / f"{TOP}.cdl", v["cdl"], netlist)
-        lvs_ok, why = signoff.lvs(lvs_gds, netlist, TOP, out / "lvs")
-        say(f"  LVS: {'match' if lvs_ok else 'MISMATCH'}")
-        if not lvs_ok:
-            misses.append("LVS: netlists do not match: " + "; ".join(why[:5]))
-    else:
-        misses.append("no routed design: GDS, DRC and LVS not run")
+    say("[4/5] kit LVS (strict top ports) against OpenROAD's CDL")
+    lvs_gds, netlist = OUT / f"{TOP}_lvs.gds", OUT / f"{TOP}_lvs.cdl"
+    gds.lvs_copy(f.final_gds, TOP, lvs_gds)
+    signoff.schematic(f.final_cdl, [RELEASE / "cdl" / "afpg_stdcell.cdl"], netlist)
+    lvs_ok, why = signoff.lvs(lvs_gds, netlist, TOP, OUT / "lvs")
+    rep.append(f"LVS: {'match' if lvs_ok else 'MISMATCH'}")
+    say(f"  {rep[-1]}")
+    if not lvs_ok:
+        misses.append("LVS: netlists do not match: " + "; ".join(why[:5]))
 
+    say("[5/5] OpenSTA at every corner of the block spec, flow parasitics")
+    lines = timing(block_spec, f, misses)
+    rep += lines
+    say("  " + "\n  ".join(lines))
+    return finish(rep, misses, t0)
+
+
+def finish(rep, misses, t0) -> int:
     seconds = time.monotonic() - t0
-    rep = [f"block {TOP}",
-           f"cells: {m.get('cells')} + {m.get('fillers')} fillers; ours: "
-           + ", ".join(f"{n} x {c}" for c, n in counts.items()),
-           f"cell area um2: {m.get('cell_area_um2')}  core um2: {m.get('core_area_um2')}  "
-           f"die um2: {m.get('die_area_um2')}",
-           f"router violations: {viol}"]
-    rep += [f"worst slack {clk}: setup {s} hold {h} ns" for clk, (s, h) in slack.items()]
-    rep.append("(none: no timing check or arc of the design uses that clock edge kind)")
-    rep += [f"DRC items: {drc_items}", f"LVS: {'match' if lvs_ok else 'MISMATCH'}",
-            f"run time s: {seconds:.0f}",
-            f"verdict: {'PASS' if not misses else 'FAIL'}"] + [f"miss: {x}" for x in misses]
-    (out / "report.txt").write_text("\n".join(rep) + "\n")
+    rep += [f"run time s: {seconds:.0f}", f"verdict: {'PASS' if not misses else 'FAIL'}"]
+    rep += [f"miss: {x}" for x in misses]
+    (OUT / "report.txt").write_text("\n".join(rep) + "\n")
     say(f"report: {OUT}/report.txt ({seconds:.0f} s) -> {'PASS' if not misses else 'FAIL'}")
     for x in misses:
         say(f"  miss: {x}")

@@ -9,7 +9,10 @@
 # across the period boundary (PH1N, PH3N).
 # The block holds NAND9 cells, which state 4.0 ns phases 0.2 ns apart
 # (afpg.spec.PHASE_NS, afpg.charz.grid.GAP): P = 4 x (4.0 + 0.2), G = 0.1.
-set P 16.8
+# The period is spelled `set clk_period`: OpenROAD-flow-scripts reads it from
+# the SDC with that pattern (another name gave period 0 in synthesis).
+set clk_period 16.8
+set P $clk_period
 set Q [expr {$P / 4.0}]
 set G 0.1
 
@@ -44,3 +47,9 @@ set_output_delay 0.3 -clock PH3N -clock_fall [get_ports Y]
 # Z (the conventional type-3 gate) feeds a type-1 gate: stable from T1, when PH1N falls.
 set_output_delay 0.3 -clock PH1N -clock_fall [get_ports Z]
 set_load 0.005 [get_ports {Y Z}]
+
+# Limits: the library's slew index top, on the whole design (its outputs'
+# max_capacitance stays per pin, in the Liberty). No derating, stated so.
+set_max_transition 0.6408 [current_design]
+set_timing_derate -early 1.0
+set_timing_derate -late 1.0

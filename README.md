@@ -36,7 +36,8 @@ race-free: [docs/topology.md](docs/topology.md). How the code is laid out:
 ## Set-up on a fresh machine
 
 The machine provides Magic 8.3, Netgen, KLayout, ngspice, OpenROAD/OpenSTA,
-Icarus Verilog and the IHP kit in `$PDK_ROOT` (`/opt/pdk`). The only extra is
+Yosys, OpenROAD-flow-scripts in `$FLOW_HOME` (`/opt/orfs/flow`), Icarus
+Verilog and the IHP kit in `$PDK_ROOT` (`/opt/pdk`). The only extra is
 pytest (`python3 -m pip install pytest`, done by `.ci/run` when missing).
 
 1. **Build and sign off the library** (main job):
@@ -53,8 +54,9 @@ pytest (`python3 -m pip install pytest`, done by `.ci/run` when missing).
    Verilog model in Icarus, Liberty characterization and an arc
    re-simulation; the paper's Fig. 8 vector through the conventional and
    the HS NAND3; then every cell abutting every other cell, the cell reports,
-   the release tree against `lib/`, the routed pipeline block (OpenROAD, kit
-   DRC and LVS on the merged GDS) and the damaged copies. Everything lands in
+   the release tree against `lib/`, the routed pipeline block
+   (OpenROAD-flow-scripts, the four-phase discipline check, kit DRC and LVS
+   on the flow's GDS, OpenSTA at typ and slow) and the damaged copies. Everything lands in
    `build/<cell>/`, `build/abutment/` and `build/block/`; the release tree is
    `lib/`. `make report` and `make release` refresh the committed
    `reports/cells.md`, `reports/conventional.md` and `lib/`.
@@ -65,7 +67,8 @@ pytest (`python3 -m pip install pytest`, done by `.ci/run` when missing).
 
    pytest over `tests/`, ordered by level so the first failure points at the
    lowest broken layer: kit present (`nokit` otherwise), description and the
-   checks' own boundary cases, the central cells (the HS and the conventional
+   checks' own boundary cases (the block spec against its SDC, flow config
+   and Liberty headers; the four-phase discipline check), the central cells (the HS and the conventional
    NAND3s, both types) through every per-cell gate, the Fig. 8 charge-sharing
    bench, the routed block, the deeper cells, the library abutment,
    report and release, then the damaged copies. Each test asks Make for the
@@ -76,19 +79,75 @@ pytest (`python3 -m pip install pytest`, done by `.ci/run` when missing).
 `lib/` drops into a kit-style `libs.ref/afpg_stdcell/`:
 `lef/afpg_stdcell.lef` (SITE `afpg_DoubleSite` and the macros),
 `lib/afpg_stdcell_{typ_1p20V_25C,slow_1p08V_125C}.lib`, `verilog/afpg_stdcell.v`,
-`cdl/afpg_stdcell.cdl`. GDS is built (`make signoff`), never committed.
+`cdl/afpg_stdcell.cdl`, and `gds/afpg_stdcell.gds`, which is built (`make
+release`, `make signoff`) and never committed.
+
+## Use in OpenROAD-flow-scripts
+
+The flow as installed (`$FLOW_HOME`, platform `ihp-sg13g2`) takes the library
+as additional inputs; nothing of the flow is edited. With `AFPG_LIB` a release
+tree (`lib/` after `make release`, or `build/release/`; both carry
+`gds/afpg_stdcell.gds`, built and never committed), a design config needs:
+
+    export PLATFORM             = ihp-sg13g2
+    export ADDITIONAL_LEFS      = $(AFPG_LIB)/lef/afpg_stdcell.lef
+    export ADDITIONAL_TYP_LIBS  = $(AFPG_LIB)/lib/afpg_stdcell_typ_1p20V_25C.lib
+    export ADDITIONAL_SLOW_LIBS = $(AFPG_LIB)/lib/afpg_stdcell_slow_1p08V_125C.lib
+    export ADDITIONAL_GDS       = $(AFPG_LIB)/gds/afpg_stdcell.gds
+    export ADDITIONAL_SITES     = afpg_DoubleSite
+    export CDL_FILE  = $(PLATFORM_DIR)/cdl/sg13g2_stdcell.cdl $(AFPG_LIB)/cdl/afpg_stdcell.cdl
+    export CORE_AREA = 20.16 18.9 80.64 79.38
+    export DIE_AREA  = 0 0 100.8 98.28
+    export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
+
+and runs as `make -C $FLOW_HOME DESIGN_CONFIG=<config.mk> WORK_HOME=<run folder>
+finish <run folder>/results/ihp-sg13g2/<design>/base/6_final.cdl`. Why each:
+
+- `ADDITIONAL_TYP_LIBS` / `ADDITIONAL_SLOW_LIBS`, not `ADDITIONAL_LIBS`: the
+  platform builds its Liberty lists from these; `ADDITIONAL_LIBS` alone leaves
+  the cells unknown to synthesis.
+- `ADDITIONAL_SITES`: the floorplan adds `afpg_DoubleSite` rows on every second
+  `CoreSite` row from the core bottom, so each double row is VSS / VDD / VSS.
+  The core height must be a whole number of double rows (7.56 um).
+- `CORE_AREA` / `DIE_AREA`: the platform's TopMetal power ring and straps need
+  a core of more than about 54 um each way and 17.5 um around it; the default
+  utilization-based core of a small block is too narrow.
+- `FILL_CELLS` without the platform's decap cells (they break rule M1.b).
+- The SDC spells its period `set clk_period <ns>`: the flow reads the period
+  for synthesis with that pattern (another variable name gave period 0).
+  Four phases are four `create_clock`s on one period
+  ([tests/cases/block/afpg_pipe.sdc](tests/cases/block/afpg_pipe.sdc)).
+
+Sign-off outside the flow, and why: the flow's `make drc` runs a minimal deck
+with density rules, so the block is checked with the kit's
+`run_drc.py --no_density`; the flow's `make lvs` has no deck on this platform,
+so the kit's `run_lvs.py` (strict ports) compares `6_final.gds` (texts below
+the top removed: the deck extracts flat) with OpenROAD's `6_final.cdl` plus the
+kit and library CDL. Timing: OpenSTA with the block's SDC on `6_final.v` and
+`6_final.spef`, typ and slow. A four-phase pipeline needs one more check that
+single-cycle STA cannot make (a precharge edge is not data):
+
+    python3 -m afpg.phasecheck 6_final.v --spec spec.toml
+
+traces every data input of a type-t cell back through static kit cells and
+refuses any source that changes while the cell evaluates (anything but a
+type-(t+2 mod 4) output or an input declared with such phases), and every
+clock pin not fed, through buffers only, by the clock port of its role. It
+names each violating path by instance and pin and exits 1. The block's spec
+([tests/cases/block/spec.toml](tests/cases/block/spec.toml)) declares the
+ports' phases and every timing value; `tests/test_03_block_spec.py` holds the
+SDC, the config and the Liberty headers to it. `make block` runs all of this
+on the library's test block (`tests/cases/block/`).
 
 ## Using the cells in a block
 
-Read the LEF after the kit's, then
-`initialize_floorplan -site CoreSite -additional_sites afpg_DoubleSite ...`
-with a core height that is a whole number of double rows. Clock pins are
+Clock pins are
 named after the paper's phases: a type-3 gate takes `PH3N` (φ̄3), `PH12`
 (φ12) and `PH34` (φ34), a type-1 gate `PH1N` (φ̄1), `PH34` and `PH12`; the
 conventional cells take `PH3N` and `PH4` (φ4), or `PH1N` and `PH2` (φ2). Feed
 each type-t gate only from type-(t+2 mod 4) gates (through kit inverters
 where the sense needs it) or from inputs timed as such; a conventional cell
 takes such a gate on A1 only, and on A2..An inputs that change only in its
-precharge phase (reports/conventional.md). See `afpg/block/`
-and `tests/cases/block/` for a complete example: a three-rank pipeline of
-every cell with its four-phase SDC.
+precharge phase (reports/conventional.md); `afpg.phasecheck` checks all of
+this. See `tests/cases/block/` for a complete example: a three-rank pipeline
+of every cell with its four-phase SDC, flow config and spec.

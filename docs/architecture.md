@@ -17,7 +17,8 @@ One Python module per stage, the cell description as data, outputs per cell in
 | library abutment | `afpg/signoff/abutment.py --library` | `build/abutment/` |
 | charge sharing | `afpg/charz/sharing.py` (the paper's Fig. 8 vector through the conventional and the HS NAND3) | `build/sharing/<corner>.json` |
 | report | `afpg/report.py`, `afpg/conventional_report.py` | `build/report/{cells,conventional}.md` (committed in `reports/`) |
-| block | `afpg/block/` (OpenROAD pipeline block of every cell) | `build/block/` |
+| block | `afpg/block/` (the pipeline block of every cell through OpenROAD-flow-scripts from the release tree; kit DRC, LVS; OpenSTA at every corner of `tests/cases/block/spec.toml`) | `build/block/` (`orfs/` is the flow's work folder) |
+| four-phase discipline | `afpg/phasecheck.py` (+ `afpg/netlist_v.py`, a gate-level Verilog reader) | – (run on the block's netlists) |
 
 Every stage module runs as `python3 -m afpg.<module> <cell> [...]` and is driven
 by the Makefile; stage outputs depend only on their inputs (deterministic, no
@@ -25,14 +26,16 @@ timestamps in files), so Make rebuilds only what changed.
 
 Release tree (drops into a kit-style `libs.ref/afpg_stdcell/`):
 `lib/lef/afpg_stdcell.lef`, `lib/lib/afpg_stdcell_<corner>.lib`,
-`lib/verilog/afpg_stdcell.v`, `lib/cdl/afpg_stdcell.cdl`. GDS is built, never committed.
+`lib/verilog/afpg_stdcell.v`, `lib/cdl/afpg_stdcell.cdl`; `gds/afpg_stdcell.gds` is built, never committed. `build/release/` is a fresh tree of this build: the release check compares it with `lib/`, and the block's flow takes it.
 
 Tests in `tests/` are ordered by level (OpenRAM style), in the order CI
 needs them: `test_0*` the kit, the description and the checks' own boundary
-cases (no tools), `test_10` the central cells (the HS and the conventional
-NAND3s) through every per-cell gate, then the abutment gate on its boundary
-(an HS and a conventional NAND3 built without their pSD reach must fail it
-with pSD.b, `abutment_red.ok`), `test_15` the Fig. 8 charge-sharing
+cases (no heavy tools: the block spec against its SDC, config and Liberty
+headers, the four-phase discipline check on its cases), `test_10` the
+central cells (the HS and the conventional NAND3s) through every per-cell
+gate, then the abutment gate on its boundary (an HS and a conventional NAND3
+built without their pSD reach must fail it with pSD.b, `abutment_red.ok`),
+`test_15` the Fig. 8 charge-sharing
 bench (a hand-written deck against `afpg.charz.sharing`), `test_20` the routed block, `test_30` the deeper cells, the
 library abutment, the report and the release tree, `test_50` the damaged
 copies. A group is first built in one parallel `make -k`, then each gate is
