@@ -58,7 +58,8 @@ def timing(block_spec, f, misses) -> list:
     lines += [f"  {c} {clk}: setup {cs[(c, 'setup', clk)]} hold {cs.get((c, 'hold', clk))} ns"
               for c in corners for clk in sorted({k[2] for k in cs}) if (c, "setup", clk) in cs]
     timed = sum(1 for s in res["arcs"].values() if s is not None)
-    lines.append(f"dynamic-cell arcs timed: {timed} of {res['arc_count']} x {len(corners)} corners")
+    lines.append(f"dynamic-cell arcs timed: {timed} of {res['arc_count'] * len(corners)} "
+                 f"({res['arc_count']} arcs x {len(corners)} corners)")
     lines.append(f"max slew / max capacitance violations: {len(res['limits'])} (UNMET.md)")
     return lines + [f"  {l}" for l in res["limits"]]
 
