@@ -4,7 +4,8 @@ violations; the four-phase discipline check passes on its synthesized and
 routed netlists; the flow's GDS passes kit DRC and LVS; OpenSTA meets setup
 and hold at typ and slow and times every arc of every dynamic cell. Then the
 STA gate's own boundary, on the routed block: a slack just below zero fails
-and just above passes; an SDC without one clock leaves arcs untimed."""
+and just above passes, a load just past an output's max_capacitance fails
+and just inside passes; an SDC without one clock leaves arcs untimed."""
 import re
 import subprocess
 import sys
@@ -89,7 +90,7 @@ def worst(tmp_path_factory):
     make("build/block/block.ok")
     res, miss = _sta(tmp_path_factory.mktemp("sta"))
     assert not miss, miss
-    return res["slack"]
+    return res["slack"] | {"cap": res["cap_worst"]}
 
 
 @pytest.mark.parametrize("kind", ["setup", "hold"])
@@ -101,6 +102,17 @@ def test_slack_gate_boundary(tmp_path, worst, kind, margin, fails):
     res, miss = _sta(tmp_path, f"\nset_clock_uncertainty -{kind} {u:.4f} [all_clocks]\n")
     assert res["slack"][("typ", kind)] == pytest.approx(-margin, abs=1e-3)
     assert any(m.startswith(f"{kind} slack at typ") for m in miss) == fails, miss
+
+
+@pytest.mark.parametrize("margin,fails", [(-0.0001, False), (0.0001, True)])
+def test_capacitance_gate_boundary(tmp_path, worst, margin, fails):
+    """The output nearest its max_capacitance (the spec's), its net loaded to
+    that limit -+ 0.1 fF in all."""
+    pin, _ = worst["cap"]
+    limit = tomllib.loads((CASES / "spec.toml").read_text())["limits"]["max_capacitance"]
+    net = f"[get_nets -of_objects [get_pins {pin}]]"
+    _, miss = _sta(tmp_path, f"\nset_load -subtract_pin_load {limit + margin:.5f} {net}\n")
+    assert any(m.startswith("max capacitance") for m in miss) == fails, miss
 
 
 def test_untimed_arc_fails(tmp_path, worst):

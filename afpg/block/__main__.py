@@ -60,8 +60,9 @@ def timing(block_spec, f, misses) -> list:
     timed = sum(1 for s in res["arcs"].values() if s is not None)
     lines.append(f"dynamic-cell arcs timed: {timed} of {res['arc_count'] * len(corners)} "
                  f"({res['arc_count']} arcs x {len(corners)} corners)")
-    lines.append(f"max slew / max capacitance violations: {len(res['limits'])} (UNMET.md)")
-    return lines + [f"  {l}" for l in res["limits"]]
+    lines.append(f"max capacitance violations: {len(res['cap'])}")
+    lines.append(f"max slew violations: {len(res['slew'])} (UNMET.md row 8)")
+    return lines + [f"  {l}" for l in res["slew"]]
 
 
 def main(argv=None) -> int:

@@ -9,6 +9,7 @@ library at that corner, and the SPEF of the RC corner the spec pairs with it.
 """
 import os
 import pathlib
+import re
 import subprocess
 
 from .. import tech
@@ -37,7 +38,7 @@ def run(netlist: pathlib.Path, spef_of: dict, sdc: pathlib.Path, release: pathli
     """corners: name -> Liberty corner (e.g. typ -> typ_1p20V_25C); spef_of:
     name -> SPEF file. Returns {"slack": {(corner, kind): ns|None},
     "clock_slack": {(corner, kind, clock): ns|None}, "arcs": {(corner, inst, pin,
-    related, type): ns|None}, "limits": [violation lines], "rc": sta exit code}."""
+    related, type): ns|None}, "slew" / "cap": [violating pins], "rc": sta exit code}."""
     out.mkdir(parents=True, exist_ok=True)
     lib_of = lambda lc: [KIT_LIB / f"sg13g2_stdcell_{lc}.lib", release / "lib" / f"afpg_stdcell_{lc}.lib"]
     arc_list = arcs(netlist_cells, lib_of(next(iter(corners.values())))[1])
@@ -51,7 +52,7 @@ def run(netlist: pathlib.Path, spef_of: dict, sdc: pathlib.Path, release: pathli
     with open(out / "sta.log", "w") as log:
         rc = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(TCL)], env=env,
                             stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL).returncode
-    res = {"slack": {}, "clock_slack": {}, "arcs": {}, "limits": [], "rc": rc,
+    res = {"slack": {}, "clock_slack": {}, "arcs": {}, "slew": [], "cap": [], "rc": rc,
            "arc_count": len(arc_list)}
     num = lambda v: None if v == "none" else float(v)
     if (out / "metrics.txt").exists():
@@ -63,15 +64,27 @@ def run(netlist: pathlib.Path, spef_of: dict, sdc: pathlib.Path, release: pathli
                 res["clock_slack"][(f[0], f[1], f[2])] = num(f[3])
             elif k == "arc":
                 res["arcs"][tuple(f[:5])] = num(f[5])
-    if (out / "limits.rpt").exists():
-        res["limits"] = [l for l in (out / "limits.rpt").read_text().splitlines()
-                         if l.startswith("Pin ")]
+    if (out / "limits.rpt").exists():       # "max slew" / "max capacitance" sections
+        section = None
+        for line in (out / "limits.rpt").read_text().splitlines():
+            if line in ("max slew", "max capacitance"):
+                section = "slew" if line == "max slew" else "cap"
+            elif line.startswith("Pin ") and section:
+                res[section].append(line)
+    worst = pathlib.Path(f"{out / 'limits.rpt'}.worst")
+    if worst.exists():                      # "Pin ub3/X ^ (corner typ)" ... "Slack 0.00392"
+        text = worst.read_text()
+        pin, slack = re.search(r"^Pin (\S+)", text, re.M), re.search(r"^Slack\s+(\S+)", text, re.M)
+        if pin and slack:
+            res["cap_worst"] = (pin.group(1), float(slack.group(1)))
     return res
 
 
 def misses(res: dict, corners) -> list:
     """What fails the block: a negative or missing worst slack at a corner,
-    an arc of a dynamic cell that no path times, STA itself failing."""
+    an arc of a dynamic cell that no path times, a max capacitance violated,
+    STA itself failing. (Max slew is UNMET.md row 8: the HS outputs' fall at
+    slow is slower than the library's own max_transition.)"""
     out = [f"sta failed (exit {res['rc']})"] if res["rc"] else []
     for c in corners:
         for kind in ("setup", "hold"):
@@ -82,4 +95,9 @@ def misses(res: dict, corners) -> list:
     missing = res["arc_count"] * len(corners) - len(res["arcs"])
     if untimed or missing:
         out.append(f"untimed arcs ({len(untimed) + missing}): " + "; ".join(untimed[:6]))
+    # judged on the worst pin's slack itself: OpenSTA's -violators list
+    # leaves out an overshoot under about 1 fF (its fuzzy compare)
+    pin, slack = res.get("cap_worst", (None, None))
+    if slack is None or slack < 0:
+        out.append(f"max capacitance at {pin}: slack {slack} pF; " + "; ".join(res["cap"][:6]))
     return out

@@ -17,10 +17,11 @@ foreach line [split [string trim [env CORNERS]] "\n"] {
 }
 read_verilog [env NETLIST]
 link_design [env TOP]
-read_sdc [env SDC]
 foreach line [split [string trim [env CORNERS]] "\n"] {
     read_spef -corner [lindex $line 0] [lindex $line 1]
 }
+# after the parasitics, so that a load the SDC puts on a net adds to them
+read_sdc [env SDC]
 set_propagated_clock [all_clocks]
 
 proc worst {paths} {
@@ -80,4 +81,6 @@ foreach c $corners {
     set redirect >>
 }
 report_check_types -max_slew -max_capacitance -violators -verbose > [env LIMITS]
+# the pin nearest its max capacitance (the gate's boundary is measured from it)
+report_check_types -max_capacitance -verbose -digits 5 > [env LIMITS].worst
 close $metrics
