@@ -36,7 +36,7 @@ $(B)/$(1)/drc.ok: $(B)/$(1)/$(1).gds afpg/signoff/drc.py
 $(B)/$(1)/abutment.ok: $(B)/$(1)/$(1).gds afpg/signoff/abutment.py afpg/signoff/drc.py
 	$(PY) -m afpg.signoff.abutment $(1) && touch $$@
 # The abutment check on its boundary: the cell built without its pSD reach
-# (afpg.layout --no-psd-reach) must meet pSD.b beside the kit edges.
+# (afpg.layout --no-psd-reach) must violate pSD.b beside the kit cells.
 $(B)/$(1)/abutment_red.ok: $(LAYOUT) afpg/signoff/abutment.py afpg/signoff/drc.py
 	$(PY) -m afpg.layout $(1) --no-psd-reach --build $(B)/$(1)/psd_short
 	$(PY) -m afpg.signoff.abutment $(1) --gds $(B)/$(1)/psd_short/$(1)/$(1).gds \
@@ -101,7 +101,8 @@ $(B)/release.ok: $(B)/release/release.stamp afpg/signoff/release_check.py $(wild
 
 # The block through OpenROAD-flow-scripts from the fresh release tree, signed off.
 $(B)/block/block.ok: $(B)/release/release.stamp $(wildcard afpg/block/*.py afpg/block/*.tcl tests/cases/block/*) \
-                     afpg/phasecheck.py afpg/netlist_v.py afpg/signoff/drc.py afpg/signoff/lvs.py
+                     afpg/phasecheck.py afpg/netlist_v.py afpg/charz/libread.py afpg/signoff/drc.py \
+                     afpg/signoff/lvs.py
 	$(PY) -m afpg.block && touch $@
 block: $(B)/block/block.ok
 

@@ -84,11 +84,9 @@ def marker(log: str, name: str) -> str:
     raise RuntimeError(f"magic log has no AFPG {name} marker")
 
 
-def check_gds(gds: pathlib.Path, geo, psd_reach: bool = True) -> list:
-    """What the GDS must carry for the flow: prBoundary = cell box, every
-    pin as Metal1.pin (8/2) with a Metal1.text (8/25) label inside it, and
-    (psd_reach) no pSD island within reach of a kit neighbour's that does
-    not reach the side (afpg.layout.prims.psd_to_sides, read back)."""
+def check_gds(gds: pathlib.Path, geo) -> list:
+    """What the GDS must carry for the flow: prBoundary = cell box, and every
+    pin as Metal1.pin (8/2) with a Metal1.text (8/25) label inside it."""
     import klayout.db as db
     ly = db.Layout()
     ly.read(str(gds))
@@ -111,20 +109,10 @@ def check_gds(gds: pathlib.Path, geo, psd_reach: bool = True) -> list:
             problems.append(f"pin {p.name}: no Metal1.pin box {r}")
         if not any(t == p.name and r[0] <= x <= r[2] and r[1] <= y <= r[3] for t, x, y in texts):
             problems.append(f"pin {p.name}: no Metal1.text label inside {r}")
-    if psd_reach:
-        from .layout.prims import KIT_PSD_REACH, PSD_SPACE
-        reach = KIT_PSD_REACH + PSD_SPACE
-        psd = db.Region(top.shapes(ly.layer(*tech.LAYERS["pSD"]))).merged()
-        for poly in psd.each():
-            b = poly.bbox()
-            x1, x2 = nm(b.left), nm(b.right)
-            if (0 < x1 < reach) or (geo.width - reach < x2 < geo.width):
-                problems.append(f"pSD {poly} stops {min(x1, geo.width - x2)} nm from a side "
-                                f"(reach it or keep {reach} nm)")
     return problems
 
 
-def make_layout(geo, build="build", psd_reach: bool = True) -> dict:
+def make_layout(geo, build="build") -> dict:
     """Write Tcl, run Magic, check, and move .mag/.gds/Tcl to build/<cell>/."""
     t0 = time.time()
     dest = pathlib.Path(build) / geo.cell
@@ -136,7 +124,7 @@ def make_layout(geo, build="build", psd_reach: bool = True) -> dict:
         log = run_magic(script, tmp)
         drc = int(marker(log, "magic_drc"))
         gds = tmp / f"{geo.cell}.gds"
-        problems = check_gds(gds, geo, psd_reach)
+        problems = check_gds(gds, geo)
         if problems:
             raise RuntimeError("GDS check failed:\n  " + "\n  ".join(problems))
         (dest / "layout").mkdir(exist_ok=True)

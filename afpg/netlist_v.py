@@ -1,5 +1,5 @@
-"""Reader for flat structural gate-level Verilog, as Yosys `write_verilog
--noattr` (ORFS 1_synth.v) and OpenROAD `write_verilog` (6_final.v) write it.
+"""Reader for flat structural gate-level Verilog, as Yosys `write_verilog`
+(the flow's 1_2_yosys.v) and OpenROAD `write_verilog` (6_final.v) write it.
 
 Only what those writers emit is understood: modules, input/output/wire
 declarations (with or without a range, ANSI or not), instances with named
@@ -10,8 +10,9 @@ guessed at, since a net read wrongly would make the phase check silently
 wrong.
 
 Every signal is reduced to single bits: a net bit is its name (`n`, `bus[3]`;
-an escaped identifier loses its backslash, as Verilog equates `\\n ` with `n`),
-a constant bit is a Const."""
+an escaped identifier that is a plain one loses its backslash, as Verilog
+equates `\\n ` with `n`; `\\a[0] ` keeps it: it is not bit 0 of `a`), a
+constant bit is a Const."""
 import re
 from dataclasses import dataclass, field
 
@@ -77,8 +78,9 @@ def tokens(text):
         if not m:
             raise NetlistError(f"line {line}: cannot read {text[pos:pos + 20].split()[0]!r}")
         kind = m.lastgroup
-        if kind == "escaped":
-            out.append(("ident", m.group()[1:], line))
+        if kind == "escaped":        # \n equals n; \a[0] is a name, not bit 0 of a
+            name = m.group()[1:]
+            out.append(("ident", name if re.fullmatch(r"[A-Za-z_][\w$]*", name) else m.group(), line))
         elif kind not in ("space", "comment"):
             out.append((kind, m.group(), line))
         line += m.group().count("\n")

@@ -26,12 +26,12 @@ neither ours nor in the kit Liberty) is a violation too."""
 import argparse
 import functools
 import pathlib
-import re
 import sys
 import tomllib
 from collections import defaultdict
 from dataclasses import dataclass
 
+from .charz import libread
 from .cli import run
 from .netlist_v import Const, NetlistError, read
 from .spec import SpecError, parse_name
@@ -65,37 +65,18 @@ class KitCell:
                 list(self.outputs.values()) == [self.inputs[0]])
 
 
-# Group openings `name (args) {`, closings, and simple attributes `name : value ;`.
-# Complex attributes (tables) match none of them and are skipped.
-LIB_TOKEN = re.compile(r'(\w+)\s*\(([^(){}]*)\)\s*\{|(\})|(\w+)\s*:\s*("[^"]*"|[^;{}]*);')
-
-
 @functools.lru_cache(maxsize=None)
 def kit_cells(path=KIT_LIB_TYP) -> dict:
-    """cell -> KitCell, read from the kit Liberty. Pins are taken only at
-    library/cell/pin depth: a scan cell's test_cell repeats them."""
-    text = re.sub(r"/\*.*?\*/", " ", pathlib.Path(path).read_text(), flags=re.S)
-    cells, stack = {}, []
-    for m in LIB_TOKEN.finditer(text):
-        group, arg, close, attr, value = m.groups()
-        if group:
-            stack.append(group)
-            arg = arg.strip().strip('"')
-            if stack == ["library", "cell"]:
-                cell = cells[arg] = {"pins": {}, "seq": False}
-            elif stack == ["library", "cell", "pin"]:
-                pin = cell["pins"][arg] = {}
-            elif len(stack) == 3 and group in ("ff", "latch", "statetable"):
-                cell["seq"] = True
-        elif close:
-            stack.pop()
-        elif stack == ["library", "cell", "pin"]:
-            pin[attr] = value.strip().strip('"').strip()
-    return {name: KitCell(tuple(sorted(p for p, a in c["pins"].items() if a.get("direction") == "input")),
-                          {p: a.get("function", "") for p, a in c["pins"].items()
-                           if a.get("direction") == "output"}, c["seq"],
-                          tuple(p for p, a in c["pins"].items() if a.get("direction") != "internal"))
-            for name, c in cells.items()}
+    """cell -> KitCell, read from the kit Liberty."""
+    out = {}
+    for c in libread.read(path).find("cell"):
+        pins = {p.args[0]: p for p in c.find("pin")}
+        out[c.args[0]] = KitCell(
+            tuple(sorted(n for n, p in pins.items() if p.attr("direction") == "input")),
+            {n: p.attr("function", "") for n, p in pins.items() if p.attr("direction") == "output"},
+            any(c.find(k) for k in ("ff", "latch", "statetable")),
+            tuple(n for n, p in pins.items() if p.attr("direction") != "internal"))
+    return out
 
 
 # ---- library gates --------------------------------------------------------------------
@@ -359,7 +340,7 @@ class _Parser(argparse.ArgumentParser):
 
 def main(argv=None) -> int:
     ap = _Parser(prog="python3 -m afpg.phasecheck", description=__doc__.splitlines()[0])
-    ap.add_argument("netlist", help="flat gate-level Verilog (1_synth.v, 6_final.v, ...)")
+    ap.add_argument("netlist", help="flat gate-level Verilog (the flow's 1_2_yosys.v, 6_final.v, ...)")
     ap.add_argument("--spec", required=True, help="block spec TOML (ports' clocks and phases)")
     ap.add_argument("--top", help="module to check (default: the only one, or the spec's design)")
     a = ap.parse_args(argv)

@@ -26,6 +26,12 @@ CONVENTIONAL_CLOCKS = {
 }
 
 
+# Each library clock: the level at which it turns its devices on and the
+# phases (T1..T4) it holds that level; a block's clock waveforms must agree.
+CLOCK_ACTIVE = {"PH12": (1, {1, 2}), "PH34": (1, {3, 4}), "PH1N": (0, {1}), "PH3N": (0, {3}),
+                "PH2": (1, {2}), "PH4": (1, {4})}
+
+
 def clocks(spec) -> dict:
     """role -> clock pin of a cell, in port order."""
     return (CONVENTIONAL_CLOCKS if spec.version == "c4" else CLOCKS)[spec.gate_type]

@@ -85,26 +85,3 @@ def test_psd_reach_boundary(gap, reaches):
     prims.psd_to_sides(geo)
     want = [prims.Rect("PSD", 0, 2200 - prims.PSD_PDIFF, gap, 3000 + prims.PSD_PDIFF)]
     assert geo.hints == (want if reaches else [])
-
-
-@pytest.mark.parametrize("depth,same", [(1005, True), (995, False)])
-def test_edge_signature_window(depth, same):
-    """Two cells alike but for a Metal1 box `depth` nm inside their right
-    side: one edge beyond the 1.0 um window, two within it."""
-    import klayout.db as db
-    from afpg import tech
-    from afpg.signoff.abutment import edge_signature
-    ly = db.Layout()
-    ly.dbu = 0.001
-    cells = []
-    for extra in (False, True):
-        c = ly.create_cell(f"case{int(extra)}")
-        c.shapes(ly.layer(*tech.LAYERS["prBoundary"])).insert(db.Box(0, 0, 3000, 3780))
-        m1 = c.shapes(ly.layer(*tech.LAYERS["Metal1"]))
-        m1.insert(db.Box(0, -220, 3000, 220))
-        if extra:
-            m1.insert(db.Box(3000 - depth - 300, 1000, 3000 - depth, 1300))
-        cells.append(c)
-    sig = [edge_signature(ly, c, "right") for c in cells]
-    assert (sig[0] == sig[1]) == same
-    assert edge_signature(ly, cells[0], "left") == edge_signature(ly, cells[1], "left")

@@ -18,16 +18,18 @@ from typing import NamedTuple
 import pytest
 
 from afpg import tech
+from afpg.block import flow
 from afpg.charz import libread
 from afpg.charz.grid import GAP
 from afpg.spec import LIBRARY
+from afpg.topology import CLOCK_ACTIVE
 from conftest import ROOT
 
 BLOCK = ROOT / "tests" / "cases" / "block"
 SDC, NETLIST = "afpg_pipe.sdc", "afpg_pipe.v"
 RELEASE = ROOT / "lib"                    # the committed release tree (AFPG_LIB)
 KIT_LIBS = tech.STDCELL / "lib"
-PLATFORM = pathlib.Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "ihp-sg13g2"
+PLATFORM = flow.FLOW_HOME / "platforms" / flow.PLATFORM
 TOL = 1e-6     # ns (and pF, V, C): floats agree to this
 
 
@@ -82,13 +84,13 @@ def _words(tok: str) -> list:
 
 
 @functools.cache
-def read_sdc(block: pathlib.Path) -> dict:
+def read_sdc(block: pathlib.Path, release: pathlib.Path) -> dict:
     """The SDC as OpenSTA understood it: netlist ports, clocks, per-port
     delays / transitions / loads, design limits, derates, anything else."""
     with tempfile.TemporaryDirectory() as tmp:
         out = pathlib.Path(tmp) / "normalized.sdc"
         (pathlib.Path(tmp) / "run.tcl").write_text(STA_SCRIPT.format(
-            kit_lib=tech.KIT_LIB_TYP, lib=RELEASE / "lib" / "afpg_stdcell_typ_1p20V_25C.lib",
+            kit_lib=tech.KIT_LIB_TYP, lib=release / "lib" / "afpg_stdcell_typ_1p20V_25C.lib",
             block=block, netlist=NETLIST, sdc=SDC, top=NETLIST.removesuffix(".v"), out=out))
         r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "run.tcl"],
                            cwd=tmp, capture_output=True, text=True)
@@ -144,8 +146,8 @@ def derate_factors(derates, which: str) -> list:
     return sorted(factors)
 
 
-def sdc_mismatches(spec, block) -> list:
-    s, out = read_sdc(block), []
+def sdc_mismatches(spec, block, release) -> list:
+    s, out = read_sdc(block, release), []
     c = spec["clock"]
     compare(out, "design", "sdc current_design", spec["design"], s["design"])
     out += [Mismatch("sdc", "sta log", "", l) for l in s["log"]]
@@ -204,7 +206,7 @@ def phase_of(spec, t) -> int:
     return int((t % period) // (period / 4)) + 1
 
 
-def spec_mismatches(spec, block) -> list:
+def spec_mismatches(spec, block, release) -> list:
     c, out = spec["clock"], []
     compare(out, "clock.period", "4 x (clock.phase + clock.gap)", c["period"],
             4 * (c["phase"] + c["gap"]))
@@ -218,39 +220,57 @@ def spec_mismatches(spec, block) -> list:
     dist = [b - a for a, b in zip(edges, edges[1:] + [edges[0] + c["period"]])]
     dist = sorted({round(d, 6) for d in dist if d > TOL})
     compare(out, "clock.gap", "distances between clock edges", [c["gap"], c["phase"]], dist)
+    # each clock is active in the phases of the library clock it carries
+    for name, port in c["ports"].items():
+        level, phases = CLOCK_ACTIVE[port["carries"]]
+        rise, fall = port["waveform"]
+        high = lambda t: (t - rise) % c["period"] < fall - rise
+        got = [k for k in range(1, 5) if high((k - 0.5) * c["period"] / 4) == bool(level)]
+        compare(out, f"clock.ports.{name}.waveform", f"phases {port['carries']} is active in",
+                sorted(phases), got)
     # an input changes where its launch edges + delay fall; an output is
-    # required (capture edge - delay) in the last phase it may change in
+    # required (capture edge - delay) in the last phase it may change in,
+    # in ring order (after 4 comes 1)
     for g in spec["inputs"]:
         got = sorted({phase_of(spec, edge_time(spec, g["clock"], e) + g["delay"]) for e in g["edges"]})
         compare(out, f"inputs[{','.join(g['ports'])}].changes_in", "launch edges + delay",
                 sorted(g["changes_in"]), got)
     for g in spec["outputs"]:
         got = sorted({phase_of(spec, edge_time(spec, g["clock"], e) - g["delay"]) for e in g["edges"]})
+        last = [p for p in g["may_change_in"] if p % 4 + 1 not in g["may_change_in"]]
         compare(out, f"outputs[{','.join(g['ports'])}].may_change_in", "capture edges - delay",
-                [g["may_change_in"][-1]], got)
+                last, got)
     return out
 
 
 # -- 3. the flow config, evaluated by Make ----------------------------------
 
-def config_mismatches(spec, block) -> list:
-    want = {c["flow_variable"]: (f"corners.{n}.flow_variable",
-                                 str(RELEASE / "lib" / f"afpg_stdcell_{c['liberty']}.lib"))
+def config_mismatches(spec, block, release) -> list:
+    """The design config and the platform's, as Make evaluates them for the flow."""
+    want = {c["flow_variable"]: [(f"corners.{n}.flow_variable",
+                                  str(release / "lib" / f"afpg_stdcell_{c['liberty']}.lib"))]
             for n, c in spec["corners"].items()}
-    want |= {"SDC_FILE": ("SDC_FILE", str(block.resolve() / SDC)),
-             "VERILOG_FILES": ("VERILOG_FILES", str(block.resolve() / NETLIST)),
-             "DESIGN_NAME": ("design", spec["design"]),
-             "ADDITIONAL_SITES": ("ADDITIONAL_SITES", tech.SITE_NAME)}
+    want |= {"SDC_FILE": [("SDC_FILE", str(block.resolve() / SDC))],
+             "VERILOG_FILES": [("VERILOG_FILES", str(block.resolve() / NETLIST))],
+             "DESIGN_NAME": [("design", spec["design"])],
+             "ADDITIONAL_SITES": [("ADDITIONAL_SITES", tech.SITE_NAME)],
+             # the RC corner each device corner is timed with is the one the flow extracts
+             "RCX_RULES": [(f"corners.{n}.rc", str(PLATFORM / c["rc"].rsplit(":", 1)[0]))
+                           for n, c in spec["corners"].items()]}
     env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
-    r = subprocess.run(["make", "-s", "--no-print-directory", "-f", str(block / "config.mk"), "-f", "-",
-                        f"AFPG_LIB={RELEASE}", f"PLATFORM_DIR={PLATFORM}",
+    r = subprocess.run(["make", "-s", "--no-print-directory", "-f", str(block / "config.mk"),
+                        "-f", str(PLATFORM / "config.mk"), "-f", "-",
+                        f"AFPG_LIB={release}", f"PLATFORM_DIR={PLATFORM}",
                         *(f"print-{v}" for v in want)],
                        input="print-%: ; @echo '$*=$($*)'\n", capture_output=True, text=True, env=env)
     assert r.returncode == 0, r.stderr
     got = dict(l.split("=", 1) for l in r.stdout.splitlines())
     out = []
-    for var, (key, value) in want.items():
-        compare(out, key, f"config.mk {var}", [value], got.get(var, "").split())
+    for var, pairs in want.items():
+        for key, value in pairs:
+            compare(out, key, f"config.mk {var}", [value], got.get(var, "").split())
+    for n, c in spec["corners"].items():     # and the model the flow extracts with
+        compare(out, f"corners.{n}.rc", "afpg.block.flow.RC_CORNER", c["rc"], flow.RC_CORNER)
     return out
 
 
@@ -268,10 +288,10 @@ def liberty_header(path: pathlib.Path):
     return libread.parse("".join(lines) + "}")
 
 
-def liberty_mismatches(spec, block) -> list:
+def liberty_mismatches(spec, block, release) -> list:
     out, lim = [], spec["limits"]
     for n, c in spec["corners"].items():
-        ours = RELEASE / "lib" / f"afpg_stdcell_{c['liberty']}.lib"
+        ours = release / "lib" / f"afpg_stdcell_{c['liberty']}.lib"
         for path in (ours, KIT_LIBS / f"sg13g2_stdcell_{c['liberty']}.lib"):
             h = liberty_header(path)
             op = h.one("operating_conditions", h.attr("default_operating_conditions"))
@@ -294,7 +314,7 @@ def liberty_mismatches(spec, block) -> list:
 
 # -- 5. RC corners: a rules file of the platform and a model it holds -------
 
-def rc_mismatches(spec, block) -> list:
+def rc_mismatches(spec, block, release) -> list:
     out = []
     for n, c in spec["corners"].items():
         name, model = c["rc"].rsplit(":", 1)
@@ -319,15 +339,15 @@ CHECKS = {"sdc": sdc_mismatches, "spec": spec_mismatches, "config": config_misma
           "liberty": liberty_mismatches, "rc": rc_mismatches}
 
 
-def mismatches(block: pathlib.Path) -> list:
+def mismatches(block: pathlib.Path, release=RELEASE) -> list:
     spec = load_spec(block)
-    return [m for check in CHECKS.values() for m in check(spec, block)]
+    return [m for check in CHECKS.values() for m in check(spec, block, release)]
 
 
 @pytest.mark.parametrize("check", CHECKS)
 def test_block_spec_agrees_with(check):
     """The committed spec and each place that spells it again: no mismatch."""
-    assert CHECKS[check](load_spec(BLOCK), BLOCK) == []
+    assert CHECKS[check](load_spec(BLOCK), BLOCK, RELEASE) == []
 
 
 # One value changed in one place only -> exactly the mismatches named (by spec
@@ -352,8 +372,17 @@ BOUNDARY = {
                            ["clock.gap", "clock.ports.PH4.waveform"]),
     "spec-port-dropped": ("spec.toml", 'ports = ["F3", "F4"]', 'ports = ["F3"]',
                           ["inputs[F4]", "inputs[F4].transition", "ports[F4]"]),
+    # a model the rules file lacks (and not the flow's), another rules file (not the flow's)
     "spec-rc-model": ("spec.toml", '125.0\nrc = "rcx_patterns.rules:0"',
-                      '125.0\nrc = "rcx_patterns.rules:1"', ["corners.slow.rc"]),
+                      '125.0\nrc = "rcx_patterns.rules:1"', ["corners.slow.rc"] * 2),
+    "spec-rc-file": ("spec.toml", '125.0\nrc = "rcx_patterns.rules:0"',
+                     '125.0\nrc = "IHP_rcx_patterns.rules:0"', ["corners.slow.rc"] * 2),
+    # a clock port said to carry another clock: its waveform is not that clock's
+    "spec-clock-role": ("spec.toml", 'carries = "PH2"', 'carries = "PH4"',
+                        ["clock.ports.PH2.waveform"]),
+    # the library's own Liberty (the release tree) with another limit
+    "lib-limit": ("lib/lib/afpg_stdcell_slow_1p08V_125C.lib", "default_max_transition : 0.640800;",
+                  "default_max_transition : 0.650000;", ["limits.max_transition"]),
     "config-corner-lib": ("config.mk", SLOW_LIB, SLOW_LIB.replace("slow_1p08V_125C", "typ_1p20V_25C"),
                           ["corners.slow.flow_variable"]),
 }
@@ -362,10 +391,27 @@ BOUNDARY = {
 @pytest.mark.parametrize("case", BOUNDARY)
 def test_one_value_changed_in_one_place_fails(case, tmp_path):
     file, old, new, expected = BOUNDARY[case]
-    block = tmp_path / "block"
+    block, release = tmp_path / "block", tmp_path / "release"
     shutil.copytree(BLOCK, block)
-    text = (block / file).read_text()
+    shutil.copytree(RELEASE, release)
+    path = release / file.removeprefix("lib/") if file.startswith("lib/") else block / file
+    text = path.read_text()
     assert text.count(old) == 1, f"{old!r} is not one place in {file}"
-    (block / file).write_text(text.replace(old, new))
-    found = mismatches(block)
+    path.write_text(text.replace(old, new))
+    found = mismatches(block, release)
     assert sorted(m.key for m in found) == expected, found
+
+
+def exports(text: str) -> dict:
+    """`export VAR = value` lines (indented or not), whitespace normalised."""
+    return {m[0]: " ".join(m[1].split())
+            for m in re.findall(r"^\s*export\s+(\w+)\s*[:?]?=\s*(.*)$", text, re.M)}
+
+
+def test_readme_flow_variables_are_the_block_config():
+    """The README's "Use in OpenROAD-flow-scripts" variables are the ones the
+    CI's flow run takes, to the letter."""
+    readme = (ROOT / "README.md").read_text()
+    section = readme.split("## Use in OpenROAD-flow-scripts", 1)[1].split("\n## ", 1)[0]
+    shown, used = exports(section), exports((BLOCK / "config.mk").read_text())
+    assert shown and {k: used.get(k) for k in shown} == shown

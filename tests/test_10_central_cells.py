@@ -10,7 +10,7 @@ from conftest import gate_cases, make, prebuild
 
 CENTRAL = [s.name for s in LIBRARY if s.depth == 3]
 # One cell of each placement (HS, conventional) built without its pSD reach
-# (afpg.layout.prims.psd_to_sides): beside the kit edges the abutment gate
+# (afpg.layout.prims.psd_to_sides): beside the kit cells the abutment gate
 # must turn red with pSD.b.
 RED = [next(c for c in CENTRAL if f"_{v}" in c) for v in ("v2", "c4")]
 

@@ -49,7 +49,7 @@ def _phasecheck(netlist):
 @pytest.mark.parametrize("stage", ["synth_v", "final_v"])
 def test_phasecheck_command_on_flow_netlists(stage):
     make("build/block/block.ok")
-    r = _phasecheck(getattr(flow.Flow(ROOT / "build/block/orfs"), stage))
+    r = _phasecheck(getattr(flow.Flow(ROOT / "build/block/orfs", block.TOP), stage))
     assert r.returncode == 0 and "PASS" in r.stdout, r.stdout + r.stderr
 
 
@@ -57,7 +57,7 @@ def test_phasecheck_catches_swapped_clocks_in_routed_netlist(tmp_path):
     """ub3's PH12 and PH34 nets swapped in the flow's own netlist: exit 1,
     both pins named."""
     make("build/block/block.ok")
-    text = flow.Flow(ROOT / "build/block/orfs").final_v.read_text()
+    text = flow.Flow(ROOT / "build/block/orfs", block.TOP).final_v.read_text()
     inst = re.search(r"afpg_nand3_v2t3_1 ub3 \((.*?)\);", text, re.S)
     pins = dict(re.findall(r"\.(\w+)\(([^)]*)\)", inst.group(1)))
     swapped = inst.group(0).replace(f".PH12({pins['PH12']})", ".PH12(@)") \
@@ -77,11 +77,10 @@ def _sta(tmp_path, sdc_extra="", drop_clock=None):
         sdc = re.sub(rf"^.*-clock {drop_clock}\b.*$", "", sdc, flags=re.M)
     (tmp_path / "b.sdc").write_text(sdc + sdc_extra)
     spec = tomllib.loads((CASES / "spec.toml").read_text())
-    f = flow.Flow(ROOT / "build/block/orfs")
+    f = flow.Flow(ROOT / "build/block/orfs", block.TOP)
     corners = {n: c["liberty"] for n, c in spec["corners"].items()}
-    res = sta.run(f.final_v, {c: f.final_spef for c in corners}, tmp_path / "b.sdc",
-                  ROOT / "build/release", corners, block.masters(f.final_v), block.TOP,
-                  tmp_path / "sta")
+    res = sta.run(f.final_v, block.spef_of(spec, f), tmp_path / "b.sdc", ROOT / "build/release",
+                  corners, block.masters(f.final_v), block.TOP, tmp_path / "sta")
     return res, sta.misses(res, corners)
 
 
@@ -115,9 +114,12 @@ def test_capacitance_gate_boundary(tmp_path, worst, margin, fails):
     assert any(m.startswith("max capacitance") for m in miss) == fails, miss
 
 
-def test_untimed_arc_fails(tmp_path, worst):
-    """Without PH34 the type-3 cells' hold_falling arcs (and the type-1
-    cells' PH34 arcs) have no clock: the gate names them."""
-    _, miss = _sta(tmp_path, drop_clock="PH34")
-    untimed = [m for m in miss if m.startswith("untimed arcs")]
-    assert untimed and "ub3 A1 PH34 hold_falling" in untimed[0], miss
+@pytest.mark.parametrize("clock,arc", [
+    ("PH34", ("typ", "ub3", "A1", "PH34", "hold_falling")),      # a constraint arc
+    ("PH3N", ("typ", "ub3", "X", "PH3N", "rising_edge"))])       # a clock-to-X arc
+def test_untimed_arc_fails(tmp_path, worst, clock, arc):
+    """Without one clock, the arcs related to its pins have no path: the gate
+    names them."""
+    res, miss = _sta(tmp_path, drop_clock=clock)
+    assert res["arcs"][arc] is None
+    assert any(m.startswith("untimed arcs") for m in miss), miss

@@ -19,11 +19,11 @@ import tomllib
 from .. import netlist_v, phasecheck, spec, tech
 from . import flow, gds, signoff, sta
 
-TOP = "afpg_pipe"
 OUT = pathlib.Path("build/block")
 RELEASE = pathlib.Path("build/release")
 CASES = pathlib.Path("tests/cases/block")
 SPEC = CASES / "spec.toml"
+TOP = tomllib.loads(SPEC.read_text())["design"]
 
 
 def say(msg: str) -> None:
@@ -37,11 +37,11 @@ def masters(netlist: pathlib.Path) -> dict:
 
 
 def spef_of(block_spec: dict, f: flow.Flow) -> dict:
-    """Device corner -> SPEF: the flow extracts with the platform's one RC
-    corner (its RCX_RULES, model 0); a corner paired with another has none."""
+    """Device corner -> SPEF: the flow extracts its one RC corner
+    (flow.RC_CORNER); a device corner paired with another has none."""
     out = {}
     for name, c in block_spec["corners"].items():
-        if c["rc"] != "rcx_patterns.rules:0":
+        if c["rc"] != flow.RC_CORNER:
             raise SystemExit(f"block: no SPEF for RC corner {c['rc']} of corner {name}")
         out[name] = f.final_spef
     return out
@@ -54,13 +54,15 @@ def timing(block_spec, f, misses) -> list:
     misses += sta.misses(res, corners)
     lines = [f"worst {kind} slack {c}: {res['slack'].get((c, kind))} ns"
              for c in corners for kind in ("setup", "hold")]
-    cs = res["clock_slack"]
-    lines += [f"  {c} {clk}: setup {cs[(c, 'setup', clk)]} hold {cs.get((c, 'hold', clk))} ns"
-              for c in corners for clk in sorted({k[2] for k in cs}) if (c, "setup", clk) in cs]
+    cs = res["clock_slack"]             # None: no check of that kind on that clock
+    fmt = lambda v: "no check" if v is None else f"{v} ns"
+    lines += [f"  {c} {clk}: setup {fmt(cs.get((c, 'setup', clk)))}, hold {fmt(cs.get((c, 'hold', clk)))}"
+              for c in corners for clk in sorted({k[2] for k in cs})]
     timed = sum(1 for s in res["arcs"].values() if s is not None)
     lines.append(f"dynamic-cell arcs timed: {timed} of {res['arc_count'] * len(corners)} "
                  f"({res['arc_count']} arcs x {len(corners)} corners)")
-    lines.append(f"max capacitance violations: {len(res['cap'])}")
+    pin, slack = res.get("cap_worst", (None, None))
+    lines.append(f"max capacitance: nearest {pin}, slack {slack} pF")
     lines.append(f"max slew violations: {len(res['slew'])} (UNMET.md row 8)")
     return lines + [f"  {l}" for l in res["slew"]]
 
@@ -77,7 +79,7 @@ def main(argv=None) -> int:
     misses, rep = [], [f"block {TOP}"]
 
     say(f"[1/5] OpenROAD-flow-scripts ({flow.FLOW_HOME}), library from {RELEASE}/")
-    f, rc = flow.run(OUT / "orfs", RELEASE, say, len(os.sched_getaffinity(0)))
+    f, rc = flow.run(OUT / "orfs", TOP, RELEASE, say, len(os.sched_getaffinity(0)))
     if rc or not f.final_gds.exists() or not f.final_cdl.exists():
         misses.append(f"flow failed (make exit {rc}; see {f.work}/flow.log)")
         return finish(rep, misses, t0)

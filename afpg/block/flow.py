@@ -15,15 +15,18 @@ import subprocess
 
 FLOW_HOME = pathlib.Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 CONFIG = pathlib.Path("tests/cases/block/config.mk").resolve()
-PLATFORM, DESIGN = "ihp-sg13g2", "afpg_pipe"
+PLATFORM = "ihp-sg13g2"
+# The flow's one RC corner: the platform's RCX_RULES (its config.mk), model 0
+# (final_report.tcl extracts 6_final.spef with -ext_model_index 0).
+RC_CORNER = "rcx_patterns.rules:0"
 
 
 class Flow:
     """Where one run of the flow keeps its results, reports and logs."""
 
-    def __init__(self, work: pathlib.Path):
+    def __init__(self, work: pathlib.Path, design: str):
         self.work = work.resolve()
-        tail = pathlib.Path(PLATFORM) / DESIGN / "base"
+        tail = pathlib.Path(PLATFORM) / design / "base"
         self.results = self.work / "results" / tail
         self.reports = self.work / "reports" / tail
         self.synth_v = self.results / "1_2_yosys.v"     # Yosys, after synthesis
@@ -41,10 +44,10 @@ class Flow:
         return sum(1 for l in rpt.read_text().splitlines() if l.strip().startswith("violation type:"))
 
 
-def run(work: pathlib.Path, release: pathlib.Path, echo, cores: int) -> tuple:
+def run(work: pathlib.Path, design: str, release: pathlib.Path, echo, cores: int) -> tuple:
     """Run the flow to the final GDS and OpenROAD's CDL; echo each stage as it
     starts. Returns (Flow, make exit code)."""
-    flow = Flow(work)
+    flow = Flow(work, design)
     shutil.rmtree(flow.work, ignore_errors=True)
     flow.work.mkdir(parents=True)
     cmd = ["make", "--no-print-directory", "-C", str(FLOW_HOME), f"DESIGN_CONFIG={CONFIG}",

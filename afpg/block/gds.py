@@ -1,6 +1,6 @@
 """The LVS-only copy of the flow's GDS: every text below the top cell removed.
 The kit deck extracts flat, and a sub-cell's pin labels would rename the top
-nets (kit-notes), so strict port checking needs them gone; the devices and
+nets (../shared/kit-notes.md), so strict port checking needs them gone; the devices and
 every shape stay as the flow wrote them."""
 import pathlib
 

@@ -38,7 +38,8 @@ def run(netlist: pathlib.Path, spef_of: dict, sdc: pathlib.Path, release: pathli
     """corners: name -> Liberty corner (e.g. typ -> typ_1p20V_25C); spef_of:
     name -> SPEF file. Returns {"slack": {(corner, kind): ns|None},
     "clock_slack": {(corner, kind, clock): ns|None}, "arcs": {(corner, inst, pin,
-    related, type): ns|None}, "slew" / "cap": [violating pins], "rc": sta exit code}."""
+    related, type): ns|None}, "arc_count": arcs per corner, "slew" / "cap":
+    [violating pins], "cap_worst": (pin, slack pF), "rc": sta exit code}."""
     out.mkdir(parents=True, exist_ok=True)
     lib_of = lambda lc: [KIT_LIB / f"sg13g2_stdcell_{lc}.lib", release / "lib" / f"afpg_stdcell_{lc}.lib"]
     arc_list = arcs(netlist_cells, lib_of(next(iter(corners.values())))[1])

@@ -1,7 +1,7 @@
 # OpenSTA on the routed block (sta -exit this.tcl), at every device corner of
 # the block spec, each with the flow's SPEF of its RC corner. Every path comes
-# from the environment (python3 -m afpg.block.sta sets it); writes "key value"
-# lines to $METRICS and the full reports beside it.
+# from the environment (afpg.block.sta.run sets it); writes "key value" lines
+# to $METRICS and the full reports beside it.
 proc env {name} { return $::env($name) }
 set metrics [open [env METRICS] w]
 proc metric {args} { puts $::metrics [join $args " "] }
@@ -20,7 +20,8 @@ link_design [env TOP]
 foreach line [split [string trim [env CORNERS]] "\n"] {
     read_spef -corner [lindex $line 0] [lindex $line 1]
 }
-# after the parasitics, so that a load the SDC puts on a net adds to them
+# after the parasitics: a set_load on a net then stands for that net's whole
+# wire load (the capacitance gate's boundary case loads a net so)
 read_sdc [env SDC]
 set_propagated_clock [all_clocks]
 

@@ -12,9 +12,8 @@ def main(argv=None):
     ap.add_argument("--no-psd-reach", action="store_true",
                     help="leave pSD islands short of the sides (to show the abutment check red)")
     a = ap.parse_args(argv)
-    reach = not a.no_psd_reach
-    geo = geometry(parse_name(a.cell), reach)   # raises SpecError before anything is written
-    res = magic_tcl.make_layout(geo, a.build, reach)
+    geo = geometry(parse_name(a.cell), not a.no_psd_reach)   # SpecError before anything is written
+    res = magic_tcl.make_layout(geo, a.build)
     print(f"layout {geo.cell}: {geo.width / 1000:.2f} x {geo.height / 1000:.2f} um, "
           f"magic drc {res['magic_drc']}, {res['seconds']:.1f} s -> {res['gds']}")
 

@@ -47,8 +47,9 @@ PSD_PDIFF = 180       # pSD grown round pdiff
 PSD_PMOS = 300        # pSD grown round a PMOS channel
 PSD_CLOSE = 370       # islands closer than this merge (grow / shrink 185)
 PSD_SPACE = 310       # pSD.b
-KIT_PSD_REACH = 160   # kit PMOS-band pSD past a cell side (buf_2, buf_8, slgcp_1;
-                      # most kit cells 0.07)
+KIT_PSD_REACH = 160   # kit PMOS-band pSD past a cell side (buf_2, buf_8, slgcp_1,
+                      # decap_4; most kit cells 0.07); the abutment check places
+                      # every kit cell beside ours, so a larger reach shows there
 
 
 @dataclass(frozen=True)

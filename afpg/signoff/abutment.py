@@ -11,13 +11,14 @@ under and over the array, so the outer VSS rails also meet kit rails.
 
 One cell: three double rows of the cell three times, twice as placed
 (abutted to itself) and once flipped in x (MY), so both left/right and
-left/left edges meet; then the cell beside every kit edge: the kit cells'
-edges are told apart by their signature (every shape within EDGE_WINDOW of
-the side, read from the kit GDS at run time) and one kit cell is kept per
-distinct edge. Each kept kit cell stands twice (R0 and MY) in rows
+left/left edges meet; then the cell beside every kit cell one row high, as
+a block would place them: each kit cell stands twice (R0 and MY) in rows
 `cell | kit | cell | kit | ... | cell`, in both single rows of its column,
-so each distinct kit edge meets both sides of the cell in both of its
-halves (lower row R0, upper row MX). `--kit-edges` lists them.
+so both edges of every kit cell meet both sides of the cell in both of its
+halves (lower row R0, upper row MX). Kit cells reach past their sides (pSD
+up to 0.16 um, NWell 0.30 um), so an edge of ours that suits inv_1 need not
+suit them all; nearly every kit edge differs from the others near the side,
+so all of them are placed.
 
 The library: every cell meets every cell (itself too) on every pair of
 edges, each arrangement once in an R0 and once in an MX double row:
@@ -38,21 +39,6 @@ from .drc import run_drc
 
 KIT_CELL = "sg13g2_inv_1"
 KIT_FILL = "sg13g2_fill_1"
-
-# What a neighbour can see of a cell edge. Kit shapes reach at most 0.30 um
-# past a cell side (NWell of sg13g2_slgcp_1; ours 0.24), and the widest
-# spacing the kit rules set between shapes that can face each other across a
-# side is NWell space NW.b, 0.62 um (NW.b1, 1.8 um, is for wells on different
-# nets, and every stdcell well is VDD, merged with its neighbours'; pSD.b,
-# Act.b, Gat.b, M1.b and the rest are smaller). Two shapes on either side of
-# a side interact only when each lies within 0.30 + 0.62 = 0.92 um of it, so
-# the 1.0 um window holds all of an edge that can matter (kit_edges checks
-# the reach it assumes).
-EDGE_WINDOW = 1000        # nm
-MAX_REACH = 300           # nm past the side
-NW_B = 620                # nm
-assert MAX_REACH + NW_B <= EDGE_WINDOW
-
 
 def _copy_cell(ly: db.Layout, gds, name: str) -> db.Cell:
     src = gds if isinstance(gds, db.Layout) else _read(gds)
@@ -79,42 +65,11 @@ def _widths(gds, names) -> dict:
     return {n: _boundary(ly, ly.cell(n)).width() for n in names}
 
 
-def edge_signature(ly: db.Layout, cell: db.Cell, side: str) -> tuple:
-    """Every shape (all layers, texts aside) within EDGE_WINDOW of one side of
-    a cell's placement box, in the frame of the side: the side on x = 0 and
-    the cell at x < 0 (a left side is mirrored), so a left and a right edge
-    that look alike to the cell beside them are one signature."""
-    b = _boundary(ly, cell)
-    t = (db.Trans(-b.right, 0) if side == "right"
-         else db.Trans(db.Trans.M90, b.left, 0))
-    win = db.Region(db.Box(-EDGE_WINDOW, -b.height(), EDGE_WINDOW, 2 * b.height()))
-    sig = []
-    for li in ly.layer_indexes():
-        info = ly.get_info(li)
-        region = (db.Region(cell.begin_shapes_rec(li)).merged().transformed(t) & win).merged()
-        sig += [(info.layer, info.datatype, str(p)) for p in region.each()]
-    return tuple(sorted(sig))
-
-
-def kit_edges(gds=None) -> list:
-    """One (kit cell, side) per distinct edge signature among the kit's
-    row cells (one row high), the first by name; in name order."""
+def kit_row_cells(gds=None) -> list:
+    """The kit's cells one row high (every stdcell but the tall ones), by name."""
     ly = _read(gds or tech.KIT_GDS)
     height = round(tech.ROW_HEIGHT * 1000)
-    seen = {}
-    for cell in sorted(ly.each_cell(), key=lambda c: c.name):
-        b = _boundary(ly, cell)
-        if b.height() != height:
-            continue
-        reach = max(max(b.left - r.left, r.right - b.right) for r in
-                    (db.Region(cell.begin_shapes_rec(li)).bbox() for li in ly.layer_indexes())
-                    if not r.empty())
-        if reach > MAX_REACH:
-            raise RuntimeError(f"{cell.name} reaches {reach} nm past its side, more than the "
-                               f"{MAX_REACH} nm EDGE_WINDOW allows for")
-        for side in ("left", "right"):
-            seen.setdefault(edge_signature(ly, cell, side), (cell.name, side))
-    return sorted(seen.values())
+    return sorted(c.name for c in ly.each_cell() if _boundary(ly, c).height() == height)
 
 
 def _place(top, cell, x, y, w, h, mirror_x=False, mirror_y=False):
@@ -155,16 +110,16 @@ def library_rows(names: list) -> list:
     return [r for r in (right_left, right_right, left_left) for _ in range(2)]
 
 
-def cell_rows(cell: str, edges=None, width_of=None) -> list:
-    """The cell abutted to itself, then (edges given) beside every kit edge.
+def cell_rows(cell: str, kit_cells=(), width_of=None) -> list:
+    """The cell abutted to itself, then beside every kit cell given.
     width_of: cell name -> width (nm), for all of them."""
     rows = [[(cell, False), (cell, False), (cell, True)]] * 3
-    if not edges:
+    if not kit_cells:
         return rows
-    # Each kit cell holding a kept edge, as placed and flipped: placed, its
-    # left edge meets the cell's right side and its right edge the next
-    # cell's left side; flipped (MY), the other way round.
-    cols = [(k, my) for k in sorted({k for k, _ in edges}) for my in (False, True)]
+    # Each kit cell as placed and flipped: placed, its left edge meets the
+    # cell's right side and its right edge the next cell's left side;
+    # flipped (MY), the other way round.
+    cols = [(k, my) for k in kit_cells for my in (False, True)]
     w = width_of[cell]
     length = sum(width_of[k] for k, _ in cols) + w * (len(cols) + 1)
     n = max(1, round((length / (2 * tech.ROW_HEIGHT * 1000)) ** 0.5))  # about square
@@ -239,20 +194,12 @@ def main(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m afpg.signoff.abutment")
     ap.add_argument("cell", nargs="?")
     ap.add_argument("--library", action="store_true", help="every library cell against every other")
-    ap.add_argument("--kit-edges", action="store_true", help="list the kit edges a cell is put beside")
     ap.add_argument("--gds", help="cell GDS (default build/<cell>/<cell>.gds)")
     ap.add_argument("--out", help="run folder (default build/<cell>/abutment, build/abutment)")
     ap.add_argument("--expect", metavar="RULE",
                     help="pass only when the kit DRC reports RULE (the check's own boundary case)")
     ap.add_argument("--build", default="build")
     a = ap.parse_args(argv)
-    if a.kit_edges:
-        edges = kit_edges()
-        for side in ("left", "right"):
-            names = [k for k, s in edges if s == side]
-            print(f"{side} edges: {len(names)}: {' '.join(names)}")
-        print(f"kit cells placed: {len({k for k, _ in edges})}, edges: {len(edges)}")
-        return 0
     if a.library == bool(a.cell):
         ap.error("give a cell name or --library")
     if a.library:
@@ -269,10 +216,10 @@ def main(argv=None):
         if not g.exists():
             raise FileNotFoundError(f"{g} not found")
     if not a.library:
-        edges = kit_edges()
-        width_of = _widths(tech.KIT_GDS, {k for k, _ in edges})
+        kit_cells = kit_row_cells()
+        width_of = _widths(tech.KIT_GDS, kit_cells)
         width_of.update(_widths(gds_of[a.cell], [a.cell]))
-        rows = cell_rows(a.cell, edges, width_of)
+        rows = cell_rows(a.cell, kit_cells, width_of)
     arr = out / f"{name}.gds"
     top = build_array(gds_of, rows, name, arr)
     r = run_drc(arr, top, out / "drc")

@@ -1,4 +1,5 @@
-// afpg_pipe: the routed test block of the flow (written by hand, no synthesis).
+// afpg_pipe: the routed test block (written by hand as kit and library cells;
+// the flow's Yosys keeps them, the placer may replace the port buffers).
 //
 // A three-rank four-phase pipeline that uses every cell of the library:
 //   rank A, type 1 (charge/evaluate T1, evaluate T2, held T3+T4):

@@ -46,8 +46,8 @@ pytest (`python3 -m pip install pytest`, done by `.ci/run` when missing).
 
    For each cell: schematic CDL from the topology, Magic layout (Tcl written by
    the generator, run in batch) and GDS, LEF, kit KLayout DRC on the cell and
-   on an abutment array (the cell beside itself and beside every distinct
-   kit cell edge, read from the kit GDS), kit KLayout LVS (strict) and Netgen, KLayout XOR
+   on an abutment array (the cell beside itself and beside every kit cell,
+   read from the kit GDS), kit KLayout LVS (strict) and Netgen, KLayout XOR
    against every kit cell, LEF against GDS, pin access (two on-grid Via1
    positions per signal pin in every orientation), Magic extraction with
    parasitics, ngspice functional runs at typ and slow compared with the
@@ -120,12 +120,16 @@ finish <run folder>/results/ihp-sg13g2/<design>/base/6_final.cdl`. Why each:
 
 Sign-off outside the flow, and why: the flow's `make drc` runs a minimal deck
 with density rules, so the block is checked with the kit's
-`run_drc.py --no_density`; the flow's `make lvs` has no deck on this platform,
-so the kit's `run_lvs.py` (strict ports) compares `6_final.gds` (texts below
-the top removed: the deck extracts flat) with OpenROAD's `6_final.cdl` plus the
-kit and library CDL. Timing: OpenSTA with the block's SDC on `6_final.v` and
-`6_final.spef`, typ and slow. A four-phase pipeline needs one more check that
-single-cycle STA cannot make (a precharge edge is not data):
+`run_drc.py --no_density`; the flow's `make lvs` checks nothing as installed
+(the platform leaves `KLAYOUT_LVS_FILE` unset, and its `lvs/sg13g2.lvs`
+reads `$input` / `$schematic`, not the `in_gds` / `cdl_file` the flow
+passes), so the kit's `run_lvs.py` (strict ports) compares `6_final.gds`
+(texts below the top removed: the deck extracts flat) with OpenROAD's
+`6_final.cdl` plus the kit and library CDL. Timing: the flow times one
+corner (typ) and counts no untimed arc, so OpenSTA runs again on `6_final.v`
+and `6_final.spef` with the block's SDC at typ and slow, and every Liberty
+arc of every dynamic cell must have a path. A four-phase pipeline needs one
+more check that single-cycle STA cannot make (a precharge edge is not data):
 
     python3 -m afpg.phasecheck 6_final.v --spec spec.toml
 

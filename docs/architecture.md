@@ -13,7 +13,7 @@ One Python module per stage, the cell description as data, outputs per cell in
 | views | `afpg/lef.py`, `afpg/liberty.py`, `afpg/verilog.py` | `<cell>.lef`, `<cell>__<corner>.lib`, `<cell>.v` |
 | characterization | `afpg/charz/` (ngspice benches at the cell's stated phases, `grid.phases`; `twin`: a type-1 cell takes its type-3 twin's results once their extractions are one circuit) | `char/<corner>/...` |
 | sign-off | `afpg/signoff/` (drc, abutment, lvs, xor, lefcheck, pinaccess, damage) | `drc/`, `abutment/`, `lvs/`, `xor/` |
-| abutment beside the kit | `afpg/signoff/abutment.py <cell>` (one kit cell per distinct edge signature, `--kit-edges` lists them) | `build/<cell>/abutment/` |
+| abutment beside the kit | `afpg/signoff/abutment.py <cell>` (the cell beside itself and beside every kit cell one row high, each as placed and flipped) | `build/<cell>/abutment/` |
 | library abutment | `afpg/signoff/abutment.py --library` | `build/abutment/` |
 | charge sharing | `afpg/charz/sharing.py` (the paper's Fig. 8 vector through the conventional and the HS NAND3) | `build/sharing/<corner>.json` |
 | report | `afpg/report.py`, `afpg/conventional_report.py` | `build/report/{cells,conventional}.md` (committed in `reports/`) |
@@ -30,8 +30,8 @@ Release tree (drops into a kit-style `libs.ref/afpg_stdcell/`):
 
 Tests in `tests/` are ordered by level (OpenRAM style), in the order CI
 needs them: `test_0*` the kit, the description and the checks' own boundary
-cases (no heavy tools: the block spec against its SDC, config and Liberty
-headers, the four-phase discipline check on its cases), `test_10` the
+cases (no flow, no simulation: the block spec against its SDC, config and
+Liberty headers, the four-phase discipline check on its cases), `test_10` the
 central cells (the HS and the conventional NAND3s) through every per-cell
 gate, then the abutment gate on its boundary (an HS and a conventional NAND3
 built without their pSD reach must fail it with pSD.b, `abutment_red.ok`),
