@@ -33,7 +33,8 @@ $(B)/$(1)/ext/$(1).pex.spice: $(B)/$(1)/$(1).gds afpg/extract.py
 	$(PY) -m afpg.extract $(1)
 $(B)/$(1)/drc.ok: $(B)/$(1)/$(1).gds afpg/signoff/drc.py
 	$(PY) -m afpg.signoff.drc $(1) && touch $$@
-$(B)/$(1)/abutment.ok: $(B)/$(1)/$(1).gds afpg/signoff/abutment.py afpg/signoff/drc.py
+$(B)/$(1)/abutment.ok: $(B)/$(1)/$(1).gds afpg/signoff/abutment.py afpg/signoff/drc.py \
+                       $(foreach t,$(call twin,$(1)),$(B)/$(t)/abutment.ok $(B)/$(t)/$(t).gds)
 	$(PY) -m afpg.signoff.abutment $(1) && touch $$@
 # The abutment check on its boundary: the cell built without its pSD reach
 # (afpg.layout --no-psd-reach) must violate pSD.b beside the kit cells.

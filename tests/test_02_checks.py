@@ -85,3 +85,24 @@ def test_psd_reach_boundary(gap, reaches):
     prims.psd_to_sides(geo)
     want = [prims.Rect("PSD", 0, 2200 - prims.PSD_PDIFF, gap, 3000 + prims.PSD_PDIFF)]
     assert geo.hints == (want if reaches else [])
+
+
+@pytest.mark.parametrize("shift,differs", [(0, False), (5, True)])
+def test_twin_geometry_boundary(tmp_path, shift, differs):
+    """A type-1 cell takes its twin's abutment result only when every shape
+    matches: a Metal1 box 5 nm off is a difference, a text of another name
+    is not (the DRC deck reads none)."""
+    import klayout.db as db
+    from afpg import tech
+    from afpg.signoff.abutment import geometry_differs
+    paths = []
+    for name, dx, label in (("a", 0, "PH3N"), ("b", shift, "PH1N")):
+        ly = db.Layout()
+        ly.dbu = 0.001
+        c = ly.create_cell(name)
+        c.shapes(ly.layer(*tech.LAYERS["Metal1"])).insert(db.Box(100 + dx, 100, 400, 900))
+        c.shapes(ly.layer(*tech.LAYERS["Metal1.text"])).insert(db.Text(label, 200, 200))
+        paths.append(tmp_path / f"{name}.gds")
+        ly.write(str(paths[-1]))
+    diff = geometry_differs(paths[0], "a", paths[1], "b")
+    assert diff == ([tech.LAYERS["Metal1"]] if differs else [])

@@ -18,7 +18,10 @@ so both edges of every kit cell meet both sides of the cell in both of its
 halves (lower row R0, upper row MX). Kit cells reach past their sides (pSD
 up to 0.16 um, NWell 0.30 um), so an edge of ours that suits inv_1 need not
 suit them all; nearly every kit edge differs from the others near the side,
-so all of them are placed.
+so all of them are placed. A type-1 cell whose layout is its type-3 twin's,
+shape for shape (`geometry_differs`, texts aside: the deck reads no text),
+takes the twin's result instead of a run of its own, as its
+characterization does (afpg.charz.twin); Make builds the twin's first.
 
 The library: every cell meets every cell (itself too) on every pair of
 edges, each arrangement once in an R0 and once in an MX double row:
@@ -34,6 +37,7 @@ import pathlib
 import klayout.db as db
 
 from .. import tech
+from ..charz.twin import twin_of
 from ..spec import LIBRARY, parse_name
 from .drc import run_drc
 
@@ -63,6 +67,18 @@ def _boundary(ly: db.Layout, cell: db.Cell) -> db.Box:
 def _widths(gds, names) -> dict:
     ly = _read(gds)
     return {n: _boundary(ly, ly.cell(n)).width() for n in names}
+
+
+def geometry_differs(gds_a, cell_a: str, gds_b, cell_b: str) -> list:
+    """(layer, datatype) pairs on which two cells' shapes differ, texts aside."""
+    a, b = _read(gds_a), _read(gds_b)
+    out = []
+    for info in sorted({(i.layer, i.datatype) for ly in (a, b) for i in ly.layer_infos()}):
+        ra, rb = (db.Region(ly.cell(c).begin_shapes_rec(ly.layer(*info)))
+                  for ly, c in ((a, cell_a), (b, cell_b)))
+        if not (ra ^ rb).is_empty():
+            out.append(info)
+    return out
 
 
 def kit_row_cells(gds=None) -> list:
@@ -215,6 +231,15 @@ def main(argv=None):
     for g in gds_of.values():
         if not g.exists():
             raise FileNotFoundError(f"{g} not found")
+    if not a.library and not a.gds and (twin := twin_of(parse_name(a.cell))):
+        t = twin.name
+        stamp = pathlib.Path(a.build) / t / "abutment.ok"
+        diff = geometry_differs(gds_of[a.cell], a.cell, pathlib.Path(a.build) / t / f"{t}.gds", t)
+        if not diff and stamp.exists():
+            print(f"abutment {a.cell}: the layout of {t} shape for shape; its abutment ({stamp}) "
+                  f"stands for this one")
+            return 0
+        print(f"abutment {a.cell}: own run ({'layers differ from ' + t + ': ' + str(diff) if diff else t + ' not checked yet'})")
     if not a.library:
         kit_cells = kit_row_cells()
         width_of = _widths(tech.KIT_GDS, kit_cells)
