@@ -6,7 +6,6 @@ returns its mismatches, so the boundary cases change one value in one place
 (a copy in a tmp dir) and see exactly that mismatch."""
 import functools
 import math
-import os
 import pathlib
 import re
 import shutil
@@ -257,12 +256,11 @@ def config_mismatches(spec, block, release) -> list:
              # the RC corner each device corner is timed with is the one the flow extracts
              "RCX_RULES": [(f"corners.{n}.rc", str(PLATFORM / c["rc"].rsplit(":", 1)[0]))
                            for n, c in spec["corners"].items()]}
-    env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     r = subprocess.run(["make", "-s", "--no-print-directory", "-f", str(block / "config.mk"),
                         "-f", str(PLATFORM / "config.mk"), "-f", "-",
                         f"AFPG_LIB={release}", f"PLATFORM_DIR={PLATFORM}",
                         *(f"print-{v}" for v in want)],
-                       input="print-%: ; @echo '$*=$($*)'\n", capture_output=True, text=True, env=env)
+                       input="print-%: ; @echo '$*=$($*)'\n", capture_output=True, text=True, env=flow.make_env())
     assert r.returncode == 0, r.stderr
     got = dict(l.split("=", 1) for l in r.stdout.splitlines())
     out = []
@@ -276,16 +274,7 @@ def config_mismatches(spec, block, release) -> list:
 
 # -- 4. Liberty headers of the library and the kit --------------------------
 
-@functools.cache
-def liberty_header(path: pathlib.Path):
-    """The library group up to its first cell (the kit files are large)."""
-    lines = []
-    with open(path) as f:
-        for line in f:
-            if re.match(r"\s*cell\s*\(", line):
-                break
-            lines.append(line)
-    return libread.parse("".join(lines) + "}")
+liberty = functools.cache(libread.read)      # each file read once (kit: 0.2 s)
 
 
 def liberty_mismatches(spec, block, release) -> list:
@@ -293,18 +282,18 @@ def liberty_mismatches(spec, block, release) -> list:
     for n, c in spec["corners"].items():
         ours = release / "lib" / f"afpg_stdcell_{c['liberty']}.lib"
         for path in (ours, KIT_LIBS / f"sg13g2_stdcell_{c['liberty']}.lib"):
-            h = liberty_header(path)
+            h = liberty(path)
             op = h.one("operating_conditions", h.attr("default_operating_conditions"))
             for q, nom in (("voltage", "nom_voltage"), ("temperature", "nom_temperature")):
                 compare(out, f"corners.{n}.{q}", f"{path.name} {nom}", c[q], float(h.attr(nom)))
                 compare(out, f"corners.{n}.{q}", f"{path.name} operating_conditions", c[q],
                         float(op.attr(q)))
-        h = liberty_header(ours)
+        h = liberty(ours)
         compare(out, "limits.max_transition", f"{ours.name} default_max_transition",
                 lim["max_transition"], float(h.attr("default_max_transition")))
         compare(out, "limits.max_capacitance", f"{ours.name} default_max_capacitance",
                 lim["max_capacitance"], float(h.attr("default_max_capacitance")))
-        for cell in libread.read(ours).find("cell"):
+        for cell in h.find("cell"):
             for pin in cell.find("pin"):
                 if pin.attr("direction") == "output":
                     compare(out, "limits.max_capacitance", f"{ours.name} {cell.args[0]}/{pin.args[0]}",

@@ -13,7 +13,7 @@ import tomllib
 
 import pytest
 
-from afpg.block import __main__ as block, flow, sta
+from afpg.block import __main__ as block, flow
 from afpg.spec import LIBRARY
 from conftest import ROOT, make
 
@@ -21,8 +21,7 @@ CASES = ROOT / "tests/cases/block"
 
 
 def test_block_netlist_uses_every_cell():
-    text = (CASES / "afpg_pipe.v").read_text()
-    used = set(re.findall(r"^\s*(afpg_\w+)\s+\w+\s*\(", text, re.M))
+    used = set(block.masters(CASES / "afpg_pipe.v").values())
     missing = [s.name for s in LIBRARY if s.name not in used]
     assert not missing, f"library cells missing from the block: {missing}"
 
@@ -77,11 +76,9 @@ def _sta(tmp_path, sdc_extra="", drop_clock=None):
         sdc = re.sub(rf"^.*-clock {drop_clock}\b.*$", "", sdc, flags=re.M)
     (tmp_path / "b.sdc").write_text(sdc + sdc_extra)
     spec = tomllib.loads((CASES / "spec.toml").read_text())
-    f = flow.Flow(ROOT / "build/block/orfs", block.TOP)
-    corners = {n: c["liberty"] for n, c in spec["corners"].items()}
-    res = sta.run(f.final_v, block.spef_of(spec, f), tmp_path / "b.sdc", ROOT / "build/release",
-                  corners, block.masters(f.final_v), block.TOP, tmp_path / "sta")
-    return res, sta.misses(res, corners)
+    res, _, miss = block.run_sta(spec, flow.Flow(ROOT / "build/block/orfs", block.TOP),
+                                 tmp_path / "b.sdc", tmp_path / "sta", ROOT / "build/release")
+    return res, miss
 
 
 @pytest.fixture(scope="module")

@@ -47,11 +47,19 @@ def spef_of(block_spec: dict, f: flow.Flow) -> dict:
     return out
 
 
-def timing(block_spec, f, misses) -> list:
+def run_sta(block_spec, f: flow.Flow, sdc: pathlib.Path, out: pathlib.Path,
+            release=RELEASE) -> tuple:
+    """OpenSTA on the flow's routed block at every corner of the spec with
+    this SDC: (results, corner -> Liberty corner, misses)."""
     corners = {n: c["liberty"] for n, c in block_spec["corners"].items()}
-    res = sta.run(f.final_v, spef_of(block_spec, f), CASES / "afpg_pipe.sdc", RELEASE,
-                  corners, masters(f.final_v), TOP, OUT / "sta")
-    misses += sta.misses(res, corners)
+    res = sta.run(f.final_v, spef_of(block_spec, f), sdc, release, corners,
+                  masters(f.final_v), TOP, out)
+    return res, corners, sta.misses(res, corners)
+
+
+def timing(block_spec, f, misses) -> list:
+    res, corners, missed = run_sta(block_spec, f, CASES / "afpg_pipe.sdc", OUT / "sta")
+    misses += missed
     lines = [f"worst {kind} slack {c}: {res['slack'].get((c, kind))} ns"
              for c in corners for kind in ("setup", "hold")]
     cs = res["clock_slack"]             # None: no check of that kind on that clock

@@ -21,6 +21,13 @@ PLATFORM = "ihp-sg13g2"
 RC_CORNER = "rcx_patterns.rules:0"
 
 
+def make_env() -> dict:
+    """The environment for a Make of another Makefile (the flow's, a config's):
+    without our Make's MAKEFLAGS, whose -j / -k made the flow lose its own
+    intermediate targets (2_1_floorplan.sdc)."""
+    return {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+
+
 class Flow:
     """Where one run of the flow keeps its results, reports and logs."""
 
@@ -53,12 +60,9 @@ def run(work: pathlib.Path, design: str, release: pathlib.Path, echo, cores: int
     cmd = ["make", "--no-print-directory", "-C", str(FLOW_HOME), f"DESIGN_CONFIG={CONFIG}",
            f"WORK_HOME={flow.work}", f"AFPG_LIB={release.resolve()}", f"NUM_CORES={cores}",
            "finish", str(flow.final_cdl)]
-    # The flow's Makefile is run serially: a -j or -k of our own Make, passed
-    # down in MAKEFLAGS, made it lose its own intermediate targets (2_1_floorplan.sdc).
-    env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     with open(flow.work / "flow.log", "w") as log:
         p = subprocess.Popen(cmd, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                             stdin=subprocess.DEVNULL, env=env)
+                             stdin=subprocess.DEVNULL, env=make_env())
         for line in p.stdout:
             log.write(line)
             if line.startswith("Running ") or "[ERROR" in line:

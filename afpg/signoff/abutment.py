@@ -81,11 +81,12 @@ def geometry_differs(gds_a, cell_a: str, gds_b, cell_b: str) -> list:
     return out
 
 
-def kit_row_cells(gds=None) -> list:
-    """The kit's cells one row high (every stdcell but the tall ones), by name."""
+def kit_row_cells(gds=None) -> dict:
+    """name -> width (nm) of the kit's cells one row high, in name order."""
     ly = _read(gds or tech.KIT_GDS)
     height = round(tech.ROW_HEIGHT * 1000)
-    return sorted(c.name for c in ly.each_cell() if _boundary(ly, c).height() == height)
+    boxes = {c.name: _boundary(ly, c) for c in ly.each_cell()}
+    return {n: b.width() for n, b in sorted(boxes.items()) if b.height() == height}
 
 
 def _place(top, cell, x, y, w, h, mirror_x=False, mirror_y=False):
@@ -241,10 +242,8 @@ def main(argv=None):
             return 0
         print(f"abutment {a.cell}: own run ({'layers differ from ' + t + ': ' + str(diff) if diff else t + ' not checked yet'})")
     if not a.library:
-        kit_cells = kit_row_cells()
-        width_of = _widths(tech.KIT_GDS, kit_cells)
-        width_of.update(_widths(gds_of[a.cell], [a.cell]))
-        rows = cell_rows(a.cell, kit_cells, width_of)
+        width_of = kit_row_cells() | _widths(gds_of[a.cell], [a.cell])
+        rows = cell_rows(a.cell, [k for k in width_of if k != a.cell], width_of)
     arr = out / f"{name}.gds"
     top = build_array(gds_of, rows, name, arr)
     r = run_drc(arr, top, out / "drc")
