@@ -12,7 +12,7 @@ CORE     := afpg/spec.py afpg/topology.py afpg/tech.py
 LAYOUT   := $(CORE) $(wildcard afpg/layout/*.py) afpg/magic_tcl.py
 CHARZ    := $(CORE) $(wildcard afpg/charz/*.py)
 
-.PHONY: all signoff test release report clean kit block damage
+.PHONY: all signoff test release report clean kit block
 all: signoff
 
 kit:
@@ -36,15 +36,10 @@ $(B)/$(1)/drc.ok: $(B)/$(1)/$(1).gds afpg/signoff/drc.py
 $(B)/$(1)/abutment.ok: $(B)/$(1)/$(1).gds afpg/signoff/abutment.py afpg/signoff/drc.py \
                        $(foreach t,$(call twin,$(1)),$(B)/$(t)/abutment.ok $(B)/$(t)/$(t).gds)
 	$(PY) -m afpg.signoff.abutment $(1) && touch $$@
-# The abutment check on its boundary: the cell built without its pSD reach
-# (afpg.layout --no-psd-reach) must violate pSD.b beside the kit cells.
-$(B)/$(1)/abutment_red.ok: $(LAYOUT) afpg/signoff/abutment.py afpg/signoff/drc.py
-	$(PY) -m afpg.layout $(1) --no-psd-reach --build $(B)/$(1)/psd_short
-	$(PY) -m afpg.signoff.abutment $(1) --gds $(B)/$(1)/psd_short/$(1)/$(1).gds \
-	    --out $(B)/$(1)/psd_short/abutment --expect pSD.b && touch $$@
 $(B)/$(1)/ext/$(1).lvs.spice: $(B)/$(1)/ext/$(1).pex.spice
-$(B)/$(1)/lvs.ok: $(B)/$(1)/$(1).gds $(B)/$(1)/$(1).cdl $(B)/$(1)/ext/$(1).lvs.spice afpg/signoff/lvs.py
-	$(PY) -m afpg.signoff.lvs $(1) --netgen && touch $$@
+$(B)/$(1)/lvs.ok: $(B)/$(1)/$(1).gds $(B)/$(1)/$(1).cdl $(B)/$(1)/ext/$(1).lvs.spice afpg/signoff/lvs.py \
+                  afpg/verilog.py
+	$(PY) -m afpg.signoff.lvs $(1) && touch $$@
 $(B)/$(1)/xor.ok: $(B)/$(1)/$(1).gds afpg/signoff/xor.py
 	$(PY) -m afpg.signoff.xor $(1) && touch $$@
 $(B)/$(1)/lefcheck.ok: $(B)/$(1)/$(1).gds $(B)/$(1)/$(1).lef afpg/signoff/lefcheck.py
@@ -60,9 +55,6 @@ $(B)/$(1)/$(1).v: $(B)/$(1)/$(1)__typ_1p20V_25C.lib afpg/verilog.py
 	$(PY) -m afpg.verilog $(1)
 $(B)/$(1)/arc_%.ok: $(B)/$(1)/$(1)__%.lib
 	$(PY) -m afpg.charz.arccheck $(1) --corner $$* && touch $$@
-$(B)/$(1)/damage.ok: $(B)/$(1)/drc.ok $(B)/$(1)/lvs.ok $(B)/$(1)/lefcheck.ok $(B)/$(1)/arc_typ_1p20V_25C.ok \
-                     $(B)/$(1)/func_typ_1p20V_25C.ok afpg/signoff/damage.py afpg/signoff/damage_geometry.py
-	$(PY) -m afpg.signoff.damage $(1) && touch $$@
 $(1): $(B)/$(1)/drc.ok $(B)/$(1)/abutment.ok $(B)/$(1)/lvs.ok $(B)/$(1)/xor.ok $(B)/$(1)/lefcheck.ok $(B)/$(1)/pinaccess.ok \
       $(foreach k,$(CORNERS),$(B)/$(1)/func_$(k).ok $(B)/$(1)/arc_$(k).ok)
 .PHONY: $(1)
@@ -111,13 +103,8 @@ block: $(B)/block/block.ok
 release: $(VIEWS)
 	$(PY) -m afpg.release --out lib
 
-# Every damage class on the central cell; the mission's two planted faults
-# (data input <-> evaluate clock, inner tree node cut) also on the deepest type 1.
-DAMAGE_ALL     := afpg_nand3_v2t3_1
-DAMAGE_PLANTED := afpg_nand9_v2t1_1
-$(B)/%/damage_planted.ok: $(B)/%/lvs.ok $(B)/%/func_typ_1p20V_25C.ok afpg/signoff/damage.py afpg/signoff/damage_geometry.py
-	$(PY) -m afpg.signoff.damage $* --planted && touch $@
-damage: $(foreach c,$(DAMAGE_ALL),$(B)/$(c)/damage.ok) $(foreach c,$(DAMAGE_PLANTED),$(B)/$(c)/damage_planted.ok)
+# Test machinery (damaged copies, planted bugs) lives under tests/.
+include tests/damage.mk
 
 signoff: kit $(CELLS) $(B)/abutment/library.ok $(B)/report.ok $(B)/release.ok block damage
 

@@ -107,6 +107,13 @@ def _conventional_body(top, ck, fn, fig) -> list:
     return L
 
 
+def module_ports(top) -> tuple:
+    """The model's port list: data inputs, clocks, output (no supplies). A
+    netlist that instantiates a cell by position follows this order, so the
+    LVS stage holds the CDL's .SUBCKT line to it (afpg.signoff.lvs)."""
+    return top.inputs + top.clocks + (top.output,)
+
+
 def model_text(cell: str, lib: libread.Group) -> str:
     spec = parse_name(cell)
     top = build(spec)
@@ -117,7 +124,7 @@ def model_text(cell: str, lib: libread.Group) -> str:
     L = [f"// {cell}: {kind} dynamic NAND{spec.depth} ({spec.version}, type {spec.gate_type}), behavioural model.",
          f"// Written by afpg.verilog; delays from {lib.args[0]} (middle slew and load).",
          "`timescale 1ns/1ps", "`celldefine",
-         f"module {cell} ({', '.join(top.inputs + top.clocks + (top.output,))});",
+         f"module {cell} ({', '.join(module_ports(top))});",
          f"  input {', '.join(top.inputs + top.clocks)};", f"  output {top.output};",
          "  reg state;"]
     L += _conventional_body(top, ck, fn, fig) if spec.version == "c4" else _hs_body(top, ck, fn)

@@ -106,3 +106,100 @@ def test_twin_geometry_boundary(tmp_path, shift, differs):
         ly.write(str(paths[-1]))
     diff = geometry_differs(paths[0], "a", paths[1], "b")
     assert diff == ([tech.LAYERS["Metal1"]] if differs else [])
+
+
+# The LEF must hold all metal: a box on an edge of an obstruction (Metal1) or
+# of a Metal2 one, flush with the edge, passes; 5 nm past it (the layout
+# grid) fails, on each layer.
+@pytest.mark.parametrize("layer,out_nm,ok", [("Metal1", 0, True), ("Metal1", 5, False),
+                                             ("Metal2", 0, True), ("Metal2", 5, False)])
+def test_lef_holds_all_metal_boundary(tmp_path, layer, out_nm, ok):
+    import klayout.db as db
+    from afpg import tech
+    from afpg.signoff import lefcheck
+    lef = CASES / "lefcheck" / "afpg_case.lef"
+    ly = db.Layout()
+    ly.dbu = 0.001
+    c = ly.create_cell("afpg_case")
+    li = {n: ly.layer(*tech.LAYERS[n]) for n in ("Metal1", "Metal2", "Metal1.text", "prBoundary")}
+    c.shapes(li["prBoundary"]).insert(db.Box(0, 0, 1920, 7560))
+    c.shapes(li["Metal1"]).insert(db.Box(500, 1500, 760, 2300))
+    c.shapes(li["Metal1.text"]).insert(db.Text("A1", 630, 1900))
+    c.shapes(li["Metal1"]).insert(db.Box(1200, 600, 1360, 2600))
+    c.shapes(li["Metal2"]).insert(db.Box(400, 4000, 1600, 4200))
+    # the added box: right edge of the Metal1 strap, top edge of the Metal2 bar
+    box = (db.Box(1200, 1000, 1360 + out_nm, 1200) if layer == "Metal1"
+           else db.Box(1000, 4000, 1200, 4200 + out_nm))
+    c.shapes(li[layer]).insert(box)
+    gds = tmp_path / "afpg_case.gds"
+    ly.write(str(gds))
+    problems = lefcheck.check(gds, lef, "afpg_case")
+    assert (not problems) == ok, problems
+    if not ok:
+        assert any(f"{layer} outside the LEF's pins and obstructions" in p for p in problems), problems
+
+
+def _cdl(header: str) -> str:
+    return (f".SUBCKT afpg_nand3_v2t3_1 {header}\n"
+            "MT1 t1 A1 fb VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1\n.ENDS\n")
+
+
+@pytest.mark.parametrize("header,ok", [
+    ("A1 A2 A3 PH3N PH12 PH34 X VDD VSS", True),
+    ("A2 A1 A3 PH3N PH12 PH34 X VDD VSS", False),        # two data ports
+    ("PH3N A2 A3 A1 PH12 PH34 X VDD VSS", False),        # a data port and a clock
+    ("A1 A2 A3 PH3N PH12 PH34 X VSS VDD", False),        # the supplies
+    ("A1 A2 A3 PH3N PH12 PH34 X VDD", False),            # one port short
+    ("A1 A2 A3 PH3N PH12 PH34 X VDD VSS EXTRA", False)])  # one too many
+def test_cdl_port_order_against_verilog(tmp_path, header, ok):
+    """The LVS stage's text line of defence: the .SUBCKT line in the
+    Verilog model's port order, then VDD VSS."""
+    from afpg.signoff import lvs
+    p = tmp_path / "x.cdl"
+    p.write_text(_cdl(header))
+    r = lvs.check_port_order(p, "afpg_nand3_v2t3_1")
+    assert r.passed == ok and r.compared, r.reasons
+
+
+@pytest.mark.parametrize("text", ["", "* no subcircuit\n", _cdl("A1 A2").replace("afpg_nand3_v2t3_1", "other")])
+def test_cdl_port_order_without_the_subckt_fails(tmp_path, text):
+    from afpg.signoff import lvs
+    p = tmp_path / "x.cdl"
+    p.write_text(text)
+    r = lvs.check_port_order(p, "afpg_nand3_v2t3_1")
+    assert not r.passed and not r.compared and "no .SUBCKT" in r.reasons[0]
+    assert not lvs.check_port_order(tmp_path / "missing.cdl", "afpg_nand3_v2t3_1").passed
+
+
+NETGEN = ROOT / "tests" / "fixtures" / "netgen"
+
+
+@pytest.mark.parametrize("report,reason", [
+    ("match.out", None),
+    ("subcell_property_error.out", "property errors"),   # final result alone says match
+    ("port_swap.out", "failed pin matching")])
+def test_netgen_verdict(report, reason):
+    from afpg.signoff import lvs
+    reasons = lvs.netgen_verdict(NETGEN / report)
+    assert (reasons == []) if reason is None else any(reason in r for r in reasons), reasons
+
+
+@pytest.mark.parametrize("cut", ["Final result", "Subcircuit summary"])
+def test_netgen_verdict_on_a_truncated_report_fails(tmp_path, cut):
+    from afpg.signoff import lvs
+    text = (NETGEN / "match.out").read_text()
+    p = tmp_path / "netgen.out"
+    p.write_text(text[:text.index(cut)])
+    assert lvs.netgen_verdict(p)
+    assert lvs.netgen_verdict(tmp_path / "missing.out") == ["netgen report missing"]
+
+
+def test_lvs_stage_without_its_inputs_compares_nothing_and_fails(tmp_path):
+    """No GDS, no extraction, no CDL: every verdict of the stage is a
+    failure that compared nothing, and no runner is started."""
+    from afpg.signoff import lvs
+    res = lvs.check("afpg_nand3_v2t3_1", tmp_path / "none.gds", tmp_path / "none.spice",
+                    tmp_path / "none.cdl", tmp_path / "run")
+    assert [r.tool for r in res] == ["ports", "klayout", "netgen"]
+    assert all(not r.passed and not r.compared for r in res), [r.line() for r in res]
+    assert all("missing input" in r.reasons[0] for r in res)

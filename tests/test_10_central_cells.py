@@ -9,9 +9,9 @@ from afpg.spec import LIBRARY
 from conftest import gate_cases, make, prebuild
 
 CENTRAL = [s.name for s in LIBRARY if s.depth == 3]
-# One cell of each placement (HS, conventional) built without its pSD reach
-# (afpg.layout.prims.psd_to_sides): beside the kit cells the abutment gate
-# must turn red with pSD.b.
+# One cell of each placement (HS, conventional) built by a copy of afpg/ with
+# the planted bug tests/patches/no_psd_reach.patch (no prims.psd_to_sides):
+# beside the kit cells the abutment gate must turn red with pSD.b.
 RED = [next(c for c in CENTRAL if f"_{v}" in c) for v in ("v2", "c4")]
 
 
@@ -26,5 +26,5 @@ def test_gate(cell, gate):
 
 
 @pytest.mark.parametrize("cell", RED)
-def test_abutment_red_without_psd_reach(cell):
+def test_abutment_red_with_planted_psd_bug(cell):
     make(f"build/{cell}/abutment_red.ok")

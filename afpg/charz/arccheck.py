@@ -1,6 +1,6 @@
 """Re-simulate one arc and check it lies on its Liberty table.
 
-    python3 -m afpg.charz.arccheck <cell> [--lib PATH] [--corner C] [--netlist PATH]
+    python3 -m afpg.charz.arccheck <cell> [--lib PATH] [--corner C] [--netlist PATH] [--run-dir DIR]
 
 The arc: evaluation clock rise -> X fall (the evaluation) at the middle
 slew and load of the table, simulated in a deck of its own (one instance).
@@ -56,6 +56,7 @@ def main(argv=None):
     ap.add_argument("--corner", default="typ_1p20V_25C", choices=sorted(tech.CORNERS))
     ap.add_argument("--lib", help="Liberty to check (default: the cell's build view)")
     ap.add_argument("--netlist", help="netlist to simulate (default: extracted)")
+    ap.add_argument("--run-dir", help="run folder (default build/<cell>/char/<corner>/arccheck)")
     a = ap.parse_args(argv)
     spec = parse_name(a.cell)
     top = build(spec)
@@ -71,7 +72,7 @@ def main(argv=None):
     slew = tab["index_1"][len(tab["index_1"]) // 2]
     load = tab["index_2"][len(tab["index_2"]) // 2]
     want = interp(tab, slew, load)
-    folder = pathlib.Path("build") / a.cell / "char" / a.corner / "arccheck"
+    folder = pathlib.Path(a.run_dir or pathlib.Path("build") / a.cell / "char" / a.corner / "arccheck")
     got = simulate_fall(a.cell, a.corner, nl.choose(a.cell, a.netlist), slew, load, folder)
     tol = max(REL_TOL * abs(want), ABS_TOL)
     ok = abs(got - want) <= tol

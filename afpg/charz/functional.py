@@ -6,7 +6,10 @@ in ngspice and with the Verilog model run in Icarus.
 A sample is a 1 at or above 90 % of VDD, a 0 at or below 10 %, and neither
 (a mismatch) in between.
 
-    python3 -m afpg.charz.functional <cell> --corner typ_1p20V_25C [--netlist PATH]
+    python3 -m afpg.charz.functional <cell> --corner typ_1p20V_25C [--netlist PATH] [--run-dir DIR]
+
+DIR (default build/<cell>/char/<corner>/) receives functional/ (ngspice) and
+verilog/ (Icarus), so a run on another netlist never overwrites the cell's own.
 """
 import argparse
 import pathlib
@@ -71,7 +74,12 @@ def instance(top, ports_in_netlist, name="XDUT", rename=None) -> str:
     return f"{name} " + " ".join(rename.get(p, p) for p in ports_in_netlist) + f" {top.cell}"
 
 
-def spice_run(cell: str, corner: str, netlist_path, root=pathlib.Path("build"), probes=()):
+def run_dir(cell: str, corner: str) -> pathlib.Path:
+    return pathlib.Path("build") / cell / "char" / corner
+
+
+def spice_run(cell: str, corner: str, netlist_path, folder=None, probes=()):
+    """The bench in ngspice; folder (default run_dir()/functional) holds the deck."""
     spec, top = parse_name(cell), build(parse_name(cell))
     vectors = vector_order(spec.depth)
     fp = phases(spec)
@@ -87,7 +95,7 @@ def spice_run(cell: str, corner: str, netlist_path, root=pathlib.Path("build"), 
     deck = bench.Deck(f"{cell} functional {corner}", corner, text, body,
                       tstop=cycles * fp.period, kit_cells=True,
                       save=["X"] + list(top.clocks) + list(top.inputs) + list(probes))
-    w = bench.run(deck, root / cell / "char" / corner / "functional")
+    w = bench.run(deck, folder or run_dir(cell, corner) / "functional")
     times = sample_times(fp, spec.gate_type, len(vectors))
     samples = [[level(bench.value_at(w, "x", t), vdd) for t in ts] for ts in times]
     margins = [[bench.value_at(w, "x", t) for t in ts] for ts in times]
@@ -101,24 +109,19 @@ def main(argv=None):
     ap.add_argument("--netlist", help="netlist to simulate (default: extracted)")
     ap.add_argument("--prelayout", action="store_true",
                     help="allow the pre-layout netlist when no extraction exists")
-    ap.add_argument("--no-verilog", action="store_true",
-                    help="skip the Icarus comparison (development only)")
+    ap.add_argument("--run-dir", help="run folder (default build/<cell>/char/<corner>)")
     a = ap.parse_args(argv)
     parse_name(a.cell)
     path = nl.choose(a.cell, a.netlist, a.prelayout)
-    spec, vectors, times, samples, margins = spice_run(a.cell, a.corner, path)
-    vmodel = None if a.no_verilog else icarus.run_model(
-        a.cell, vectors, times, phases(spec), pathlib.Path("build") / a.cell / "char" / a.corner / "verilog")
+    out = pathlib.Path(a.run_dir) if a.run_dir else run_dir(a.cell, a.corner)
+    spec, vectors, times, samples, margins = spice_run(a.cell, a.corner, path, out / "functional")
+    vmodel = icarus.run_model(a.cell, vectors, times, phases(spec), out / "verilog")
     bad = 0
     print(f"{a.cell} {a.corner} netlist={path} phases {phases(spec).width} ns")
     for c, v in enumerate(vectors):
         want = expected(spec, v)
-        ok = all(s == want for s in samples[c])
-        vm = ""
-        if vmodel is not None:
-            okv = vmodel[c] == samples[c]
-            ok = ok and okv
-            vm = f" verilog={levels_text(vmodel[c])}"
+        ok = all(s == want for s in samples[c]) and vmodel[c] == samples[c]
+        vm = f" verilog={levels_text(vmodel[c])}"
         bad += not ok
         bits = format(v, f"0{spec.depth}b")[::-1]  # A1 first
         volts = " ".join(f"{m:.3f}" for m in margins[c])

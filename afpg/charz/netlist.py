@@ -56,8 +56,9 @@ def adapt(text: str, cell: str) -> str:
     return "\n".join(_fix_card(l) for l in text.splitlines()) + "\n"
 
 
-def subckt_ports(text: str, cell: str) -> list:
-    """Port names of the cell subcircuit (continuation lines joined)."""
+def subckt_ports(text: str, cell: str):
+    """Port names of the cell subcircuit (continuation lines joined), or
+    None when the text holds no such subcircuit."""
     joined = re.sub(r"\n\+", " ", text)
     m = re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s+([^\n]*)", joined, re.I | re.M)
-    return [t for t in m.group(1).split() if "=" not in t]
+    return None if m is None else [t for t in m.group(1).split() if "=" not in t]

@@ -17,9 +17,8 @@ from . import conventional, hs, prims
 __all__ = ["Geometry", "Pin", "Rect", "geometry"]
 
 
-def geometry(spec, psd_reach: bool = True) -> Geometry:
+def geometry(spec) -> Geometry:
     """The layout of a cell, placed from its topology; pSD islands near a
-    side reach it (prims.psd_to_sides; psd_reach=False only to show the
-    abutment check what it catches)."""
+    side reach it (prims.psd_to_sides)."""
     geo = (conventional if spec.version == "c4" else hs).geometry(spec)
-    return prims.psd_to_sides(geo) if psd_reach else geo
+    return prims.psd_to_sides(geo)

@@ -9,10 +9,8 @@ def main(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m afpg.layout", description=_doc.split("\n")[0])
     ap.add_argument("cell")
     ap.add_argument("--build", default="build")
-    ap.add_argument("--no-psd-reach", action="store_true",
-                    help="leave pSD islands short of the sides (to show the abutment check red)")
     a = ap.parse_args(argv)
-    geo = geometry(parse_name(a.cell), not a.no_psd_reach)   # SpecError before anything is written
+    geo = geometry(parse_name(a.cell))   # SpecError before anything is written
     res = magic_tcl.make_layout(geo, a.build)
     print(f"layout {geo.cell}: {geo.width / 1000:.2f} x {geo.height / 1000:.2f} um, "
           f"magic drc {res['magic_drc']}, {res['seconds']:.1f} s -> {res['gds']}")

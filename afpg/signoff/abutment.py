@@ -213,8 +213,6 @@ def main(argv=None):
     ap.add_argument("--library", action="store_true", help="every library cell against every other")
     ap.add_argument("--gds", help="cell GDS (default build/<cell>/<cell>.gds)")
     ap.add_argument("--out", help="run folder (default build/<cell>/abutment, build/abutment)")
-    ap.add_argument("--expect", metavar="RULE",
-                    help="pass only when the kit DRC reports RULE (the check's own boundary case)")
     ap.add_argument("--build", default="build")
     a = ap.parse_args(argv)
     if a.library == bool(a.cell):
@@ -251,10 +249,6 @@ def main(argv=None):
     n = sum(len(row) for row in rows)
     print(f"abutment {top}: {n} cells in {len(rows)} double rows, {r['count']} violations "
           f"({detail}), {r['seconds']:.0f} s -> {arr}")
-    if a.expect:
-        caught = a.expect in r["rules"]
-        print(f"abutment {top}: {a.expect} {'reported' if caught else 'NOT reported'}")
-        return 0 if caught else 1
     return 0 if r["count"] == 0 else 1
 
 

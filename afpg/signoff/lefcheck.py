@@ -5,7 +5,10 @@
 - every pin RECT on Metal1/Metal2 lies wholly on drawn metal of that layer,
   and that metal is the net (by connectivity Metal1-Via1-Metal2, named by the
   8/25 and 10/25 labels) of the pin's name;
-- every pin label of the GDS has a LEF pin.
+- every pin label of the GDS has a LEF pin;
+- all Metal1 and Metal2 of the GDS lies inside the LEF's pins and
+  obstructions of that layer (a router routes through whatever the LEF
+  leaves open).
 
     python3 -m afpg.signoff.lefcheck <cell> [--gds PATH] [--lef PATH]
 """
@@ -28,6 +31,7 @@ class Macro:
     size: tuple = None                           # (w, h) um
     origin: tuple = (0.0, 0.0)
     pins: dict = field(default_factory=dict)     # pin -> [(layer, (x1, y1, x2, y2))]
+    obs: list = field(default_factory=list)      # [(layer, (x1, y1, x2, y2))]
 
 
 def parse_lef(text: str) -> dict:
@@ -62,12 +66,18 @@ def parse_lef(text: str) -> dict:
             in_obs, pin = True, None
         elif key == "LAYER" and len(tok) == 2:
             layer = tok[1]
-        elif key == "RECT" and pin and not in_obs:
+        elif key == "RECT" and (pin or in_obs):
             nums = [float(t) for t in tok[1:] if re.fullmatch(r"-?[\d.]+(e-?\d+)?", t)]
-            cur.pins[pin].append((layer, tuple(nums[:4])))
-        elif key == "POLYGON" and pin and not in_obs:
-            raise ValueError(f"{cur.name}/{pin}: POLYGON pin shapes are not checked; use RECT")
+            if len(nums) != 4:
+                raise ValueError(f"{cur.name}: RECT without four numbers: {raw.strip()!r}")
+            (cur.obs if in_obs else cur.pins[pin]).append((layer, tuple(nums)))
+        elif key == "POLYGON" and (pin or in_obs):
+            raise ValueError(f"{cur.name}: POLYGON shapes are not checked; use RECT")
     return macros
+
+
+def _box(r, dbu) -> kdb.Box:
+    return kdb.Box(*(round(v / dbu) for v in r))
 
 
 def _region(ly, cell, name):
@@ -140,7 +150,7 @@ def check(gds: pathlib.Path, lef: pathlib.Path, cell: str) -> list:
         for layer, r in rects:
             if layer not in PIN_LAYERS:
                 continue                             # via cuts of a port: metal carries the pin
-            box = kdb.Box(round(r[0] / dbu), round(r[1] / dbu), round(r[2] / dbu), round(r[3] / dbu)).moved(shift)
+            box = _box(r, dbu).moved(shift)
             uncovered = kdb.Region(box) - metal[layer]
             if not uncovered.is_empty():
                 bad.append(f"pin {pin}: RECT {r} on {layer} not covered by metal "
@@ -149,6 +159,14 @@ def check(gds: pathlib.Path, lef: pathlib.Path, cell: str) -> list:
             net = l2n.probe_net(lay[layer], box.center())
             if net is None or net.name != pin:
                 bad.append(f"pin {pin}: RECT {r} sits on net {net.name if net else None!r}")
+    for layer in PIN_LAYERS:
+        lef = kdb.Region([_box(r, dbu).moved(shift) for lay_, r in m.obs + [x for rs in m.pins.values() for x in rs]
+                          if lay_ == layer])
+        outside = (metal[layer] - lef).merged()
+        if not outside.is_empty():
+            where = ", ".join(str(p.bbox().to_dtype(dbu)) for p in list(outside.each())[:3])
+            bad.append(f"{layer} outside the LEF's pins and obstructions: {outside.count()} piece(s), "
+                       f"{outside.area() * dbu * dbu:.4f} um2, at {where}")
     for text_layer in ("Metal1.text", "Metal2.text"):
         for name, _ in _labels(ly, top, text_layer):
             if name not in m.pins:

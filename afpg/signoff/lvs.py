@@ -1,19 +1,37 @@
-"""Layout versus schematic: kit KLayout LVS (strict ports) and Netgen on a
-Magic-extracted netlist.
+"""Layout versus schematic of a cell: the kit's KLayout LVS (strict ports) on
+the GDS and Netgen on its Magic extraction, both against one schematic, and
+that schematic's port order held to the Verilog model's.
 
-The schematic is always written from afpg.topology (afpg.cdl), never from the
-layout. Both runners exit 0 on a mismatch, so the verdict is read from what
-they write:
-- KLayout: the deck log must say `Congratulations! Netlists match.` and the
-  .lvsdb cross-reference must pair every circuit, net and pin as Match with
-  equal pin names. The second reading is kept because the .lvsdb alone calls a
-  swapped pin pair a Match (the strict port check lives only in the deck).
-- Netgen: the last `Final result:` is `Circuits match uniquely.` and no
-  `Property errors were found` (a wrong W still "matches uniquely").
-Never run with --ignore_top_ports_mismatch: it lets swapped pins pass.
+The schematic is by default the CDL written from afpg.topology (never from
+the layout); `--cdl` checks any other one (a user's own, a damaged copy)
+through exactly the same stage.
 
-    python3 -m afpg.signoff.lvs <cell> [--gds PATH] [--netgen [EXT.spice]]
-writes build/<cell>/lvs/ (KLayout) and build/<cell>/lvs_netgen/ (Netgen).
+Port order. Both runners pair top-level pins by name and never read the
+order of the .SUBCKT line, yet every netlist that instantiates the cell by
+position (a block's CDL, a SPICE bench) relies on it. So each runner
+compares a wrapper `<cell>_ports` whose one instance is the cell, connected
+by position in the Verilog model's port order then VDD VSS
+(afpg.verilog.module_ports): the layout side connects the cell's pins by
+name, the schematic side by the CDL's positions, so a .SUBCKT line with two
+ports exchanged crosses two nets and both runners fail. The .SUBCKT line is
+also compared with that order as text, a second line of defence that names
+the ports.
+
+Verdicts (both runners exit 0 on a mismatch, so they are read from files):
+- KLayout: the deck log says `Congratulations! Netlists match.` and the
+  .lvsdb cross-reference pairs every circuit, net, device and pin as Match
+  with equal pin names (the .lvsdb alone calls a swapped pin pair a Match;
+  the strict port check lives only in the deck). The deck's
+  --ignore_top_ports_mismatch is never given: it lets swapped pins pass.
+- Netgen: the last `Final result:` is `Circuits match uniquely.` and there
+  are no `Property errors` (a wrong W still "matches uniquely").
+W and L tolerances: docs/lvs.md.
+
+    python3 -m afpg.signoff.lvs <cell> [--gds GDS [--ext EXT.spice]] [--cdl CDL] [--run-dir DIR]
+
+The extracted netlist defaults to build/<cell>/ext/<cell>.lvs.spice, or,
+with --gds, to a Magic extraction of that GDS in DIR/ext. Writes DIR
+(default build/<cell>/lvs/): klayout/, netgen/.
 """
 import argparse
 import pathlib
@@ -23,6 +41,7 @@ import time
 from dataclasses import dataclass, field
 
 from .. import tech
+from ..charz.netlist import subckt_ports
 
 PASS_LINE = "Congratulations! Netlists match."
 
@@ -34,11 +53,21 @@ class LvsResult:
     reasons: list = field(default_factory=list)   # why it failed (empty on pass)
     report: str = ""                              # the file the verdict was read from
     seconds: float = 0.0
+    compared: bool = True                         # False: it never got to a comparison
 
     def line(self) -> str:
-        v = "PASS" if self.passed else "FAIL"
+        v = "PASS" if self.passed else "FAIL" if self.compared else "FAIL (did not compare)"
         why = "" if self.passed else " (" + "; ".join(self.reasons) + ")"
         return f"[lvs:{self.tool}] {v} in {self.seconds:.1f} s{why} -> {self.report}"
+
+
+def port_order(cell: str) -> tuple:
+    """The order a positional instance of the cell follows: the Verilog
+    model's port list, then the supplies."""
+    from ..spec import parse_name
+    from ..topology import build
+    from ..verilog import module_ports
+    return module_ports(build(parse_name(cell))) + ("VDD", "VSS")
 
 
 def write_schematic(cell: str, out: pathlib.Path) -> pathlib.Path:
@@ -53,10 +82,45 @@ def write_schematic(cell: str, out: pathlib.Path) -> pathlib.Path:
     return out
 
 
-def cdl_to_netgen_spice(cdl: str) -> str:
-    """The kit Netgen setup treats sg13_lv_* as four-pin subcircuits (Magic
-    writes X-cards), so M-card devices become X-cards of the same model."""
-    return re.sub(r"(?m)^M", "XM", cdl)
+def check_port_order(cdl: pathlib.Path, cell: str) -> LvsResult:
+    """The CDL's .SUBCKT line against port_order(cell)."""
+    want = list(port_order(cell))
+    if not cdl.exists():
+        return LvsResult("ports", False, [f"missing input {cdl}"], str(cdl), compared=False)
+    got = subckt_ports(cdl.read_text(errors="replace"), cell)
+    if got is None:
+        return LvsResult("ports", False, [f"no .SUBCKT {cell} in {cdl}"], str(cdl), compared=False)
+    if got == want:
+        return LvsResult("ports", True, [], str(cdl))
+    moved = [f"{g} at {i + 1} (Verilog order: {w})" for i, (g, w) in enumerate(zip(got, want)) if g != w]
+    if len(got) != len(want):
+        moved.append(f"{len(got)} ports, Verilog order has {len(want)}")
+    return LvsResult("ports", False, ["CDL .SUBCKT port order differs from the Verilog model's then "
+                                      "VDD VSS: " + ", ".join(moved)], str(cdl))
+
+
+def wrapper_cdl(cdl_text: str, cell: str) -> str:
+    """The schematic and a wrapper that instantiates it by position."""
+    order = " ".join(port_order(cell))
+    return (cdl_text.rstrip("\n") + f"\n\n* positional wrapper (afpg.signoff.lvs)\n"
+            f".SUBCKT {cell}_ports {order}\nX0 {order} {cell}\n.ENDS\n")
+
+
+def wrapper_gds(gds: pathlib.Path, cell: str, out: pathlib.Path) -> str:
+    """A copy of the GDS with a top cell `<cell>_ports` holding one instance
+    of the cell; empty string, or what is wrong."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    c = ly.cell(cell)
+    if c is None:
+        return f"GDS {gds} has no cell {cell}"
+    if ly.cell(f"{cell}_ports") is not None:
+        return f"GDS {gds} already has a cell {cell}_ports"
+    top = ly.create_cell(f"{cell}_ports")
+    top.insert(kdb.CellInstArray(c.cell_index(), kdb.Trans()))
+    ly.write(str(out))
+    return ""
 
 
 def lvsdb_problems(lvsdb: pathlib.Path) -> list:
@@ -96,26 +160,31 @@ def lvsdb_problems(lvsdb: pathlib.Path) -> list:
     return bad
 
 
+def _fresh(run_dir: pathlib.Path) -> pathlib.Path:
+    """An emptied run folder: a stale report must never pass a new run."""
+    run_dir.mkdir(parents=True, exist_ok=True)
+    for old in run_dir.glob("*"):
+        if old.is_file():
+            old.unlink()
+    return run_dir
+
+
 def run_klayout(gds: pathlib.Path, cdl: pathlib.Path, topcell: str,
                 run_dir: pathlib.Path) -> LvsResult:
-    """Kit KLayout LVS in strict port mode (flat)."""
+    """Kit KLayout LVS in strict port mode (flat) of one top cell."""
     gds, cdl, run_dir = (pathlib.Path(p).resolve() for p in (gds, cdl, run_dir))
     for p in (gds, cdl):
         if not p.exists():
-            return LvsResult("klayout", False, [f"missing input {p}"])
-    run_dir.mkdir(parents=True, exist_ok=True)
-    for old in run_dir.glob("*"):               # a stale log must never pass a new run
-        if old.is_file():
-            old.unlink()
+            return LvsResult("klayout", False, [f"missing input {p}"], compared=False)
+    _fresh(run_dir)
     cmd = [tech.PYTHON_EXE, str(tech.KLAYOUT_LVS), f"--layout={gds}", f"--netlist={cdl}",
            f"--topcell={topcell}", f"--run_dir={run_dir}"]
     t0 = time.monotonic()
-    r = subprocess.run(cmd, capture_output=True, text=True)
+    r = subprocess.run(cmd, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     dt = time.monotonic() - t0
     (run_dir / "run.out").write_text(r.stdout + r.stderr)
-    log = run_dir / f"{gds.stem}.log"
-    lvsdb = run_dir / f"{gds.stem}.lvsdb"
-    reasons = []
+    log, lvsdb = run_dir / f"{gds.stem}.log", run_dir / f"{gds.stem}.lvsdb"
+    reasons, compared = [], log.exists() and lvsdb.exists()
     if not log.exists():
         reasons.append(f"deck log missing (runner exit {r.returncode})")
     else:
@@ -128,7 +197,7 @@ def run_klayout(gds: pathlib.Path, cdl: pathlib.Path, topcell: str,
         reasons.append("lvsdb missing")
     else:
         reasons += lvsdb_problems(lvsdb)
-    return LvsResult("klayout", not reasons, reasons, str(log), dt)
+    return LvsResult("klayout", not reasons, reasons, str(log), dt, compared)
 
 
 def netgen_verdict(out_txt: pathlib.Path) -> list:
@@ -141,24 +210,40 @@ def netgen_verdict(out_txt: pathlib.Path) -> list:
     last = finals[-1].strip() if finals else "none"
     if last != "Circuits match uniquely.":
         reasons.append(f"final result: {last}")
-    if "Property errors were found" in text:
+    # Each circuit compared ends in one summary line; in a hierarchy a
+    # subcircuit's "match uniquely with property errors" leaves the final
+    # result at "Circuits match uniquely."
+    summaries = re.findall(r"^Netlists (.+)$", text, re.M)
+    if not summaries:
+        reasons.append("no circuit summary in the report")
+    reasons += [f"netlists {s.strip()}" for s in summaries if s.strip() != "match uniquely."]
+    # each property error: "<model>:<dev1> vs. <model>:<dev2>:" then
+    # " <param> circuit1: <v1>   circuit2: <v2> ..." (circuit1 is the layout)
+    for m in re.finditer(r"^\S+:\S+ vs\. \S+:(\S+):\n\s+(\w+) circuit1: (\S+)\s+circuit2: (\S+)", text, re.M):
+        reasons.append(f"property {m.group(2)} of {m.group(1)}: layout {m.group(3)}, schematic {m.group(4)}")
+    if re.search(r"property errors", text, re.I) and not any("property errors" in r for r in reasons):
         reasons.append("property errors")
     return reasons
 
 
+def cdl_to_netgen_spice(cdl: str) -> str:
+    """The kit Netgen setup treats sg13_lv_* as four-pin subcircuits (Magic
+    writes X-cards), so M-card devices become X-cards of the same model."""
+    return re.sub(r"(?m)^M", "XM", cdl)
+
+
 def run_netgen(ext_spice: pathlib.Path, sch_cdl: pathlib.Path, cell: str,
                out_dir: pathlib.Path, sch_cell: str = None) -> LvsResult:
-    """Netgen LVS of a Magic-extracted netlist against the schematic."""
+    """Netgen LVS of a Magic-extracted netlist against a schematic, circuit
+    `cell` on the layout side and `sch_cell` (default the same) on the other."""
     ext_spice, sch_cdl, out_dir = (pathlib.Path(p).resolve() for p in (ext_spice, sch_cdl, out_dir))
     for p in (ext_spice, sch_cdl):
         if not p.exists():
-            return LvsResult("netgen", False, [f"missing input {p}"])
-    out_dir.mkdir(parents=True, exist_ok=True)
+            return LvsResult("netgen", False, [f"missing input {p}"], compared=False)
+    _fresh(out_dir)
     sch = out_dir / "schematic.spice"            # Netgen wants .spice names
     sch.write_text(cdl_to_netgen_spice(sch_cdl.read_text()))
     out = out_dir / "netgen.out"
-    if out.exists():
-        out.unlink()
     cmd = ["netgen", "-batch", "lvs", f"{ext_spice} {cell}", f"{sch} {sch_cell or cell}",
            str(tech.NETGEN_SETUP), str(out), "-json"]
     t0 = time.monotonic()
@@ -166,26 +251,91 @@ def run_netgen(ext_spice: pathlib.Path, sch_cdl: pathlib.Path, cell: str,
     dt = time.monotonic() - t0
     (out_dir / "run.out").write_text(r.stdout + r.stderr)
     reasons = netgen_verdict(out)
-    return LvsResult("netgen", not reasons, reasons, str(out), dt)
+    compared = out.exists() and "Final result:" in out.read_text(errors="replace")
+    return LvsResult("netgen", not reasons, reasons, str(out), dt, compared)
+
+
+def wrapper_ext(ext_text: str, cell: str):
+    """The extracted netlist and a wrapper that connects its pins by name
+    (their order in the extracted header is Magic's); None if no subckt."""
+    got = subckt_ports(ext_text, cell)
+    if got is None:
+        return None
+    return (ext_text.rstrip("\n") + f"\n\n* positional wrapper (afpg.signoff.lvs)\n"
+            f".subckt {cell}_ports {' '.join(port_order(cell))}\nX0 {' '.join(got)} {cell}\n.ends\n")
+
+
+def _wrapped_schematic(cell: str, cdl: pathlib.Path, run_dir: pathlib.Path) -> pathlib.Path:
+    sch = pathlib.Path(run_dir) / f"{cell}_ports.cdl"
+    sch.parent.mkdir(parents=True, exist_ok=True)
+    if cdl.exists():
+        sch.write_text(wrapper_cdl(cdl.read_text(errors="replace"), cell))
+    elif sch.exists():
+        sch.unlink()
+    return sch
+
+
+def check_klayout(cell: str, gds: pathlib.Path, cdl: pathlib.Path, run_dir: pathlib.Path) -> LvsResult:
+    """The kit KLayout deck on the positional wrapper of the GDS and the CDL."""
+    if not gds.exists():
+        return LvsResult("klayout", False, [f"missing input {gds}"], compared=False)
+    sch = _wrapped_schematic(cell, cdl, run_dir)
+    lay = pathlib.Path(run_dir) / f"{cell}_ports.gds"
+    bad = wrapper_gds(gds, cell, lay)
+    if bad:
+        return LvsResult("klayout", False, [bad], compared=False)
+    return run_klayout(lay, sch, f"{cell}_ports", pathlib.Path(run_dir) / "klayout")
+
+
+def check_netgen(cell: str, ext: pathlib.Path, cdl: pathlib.Path, run_dir: pathlib.Path) -> LvsResult:
+    """Netgen on the positional wrapper of the extracted netlist and the CDL."""
+    if not ext.exists():
+        return LvsResult("netgen", False, [f"missing input {ext}"], compared=False)
+    wrapped = wrapper_ext(ext.read_text(errors="replace"), cell)
+    if wrapped is None:
+        return LvsResult("netgen", False, [f"no .subckt {cell} in {ext}"], compared=False)
+    sch = _wrapped_schematic(cell, cdl, run_dir)
+    lay = pathlib.Path(run_dir) / f"{cell}_ports.ext.spice"
+    lay.write_text(wrapped)
+    return run_netgen(lay, sch, f"{cell}_ports", pathlib.Path(run_dir) / "netgen")
+
+
+def check(cell: str, gds: pathlib.Path, ext: pathlib.Path, cdl: pathlib.Path,
+          run_dir: pathlib.Path) -> list:
+    """The stage: port order, KLayout and Netgen; one LvsResult each."""
+    return [check_port_order(cdl, cell), check_klayout(cell, gds, cdl, run_dir),
+            check_netgen(cell, ext, cdl, run_dir)]
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description="LVS of a cell (kit KLayout deck, strict ports; optional Netgen)")
+    ap = argparse.ArgumentParser(prog="python3 -m afpg.signoff.lvs",
+                                 description="LVS of a cell: port order, kit KLayout deck (strict "
+                                             "ports) and Netgen, through a positional wrapper")
     ap.add_argument("cell")
     ap.add_argument("--gds", help="layout to check (default build/<cell>/<cell>.gds)")
-    ap.add_argument("--netgen", nargs="?", const="", metavar="EXT.spice",
-                    help="also run Netgen on a Magic-extracted netlist "
-                         "(default build/<cell>/ext/<cell>.lvs.spice)")
+    ap.add_argument("--ext", help="Magic-extracted netlist for Netgen (default "
+                                  "build/<cell>/ext/<cell>.lvs.spice; with --gds an extraction of it)")
+    ap.add_argument("--cdl", help="schematic to check against (default build/<cell>/<cell>.cdl, "
+                                  "written from the topology)")
     ap.add_argument("--run-dir", help="output folder (default build/<cell>/lvs)")
     a = ap.parse_args(argv)
+    from ..spec import parse_name
+    parse_name(a.cell)
     base = pathlib.Path("build") / a.cell
-    cdl = write_schematic(a.cell, base / f"{a.cell}.cdl")
+    for given in (a.gds, a.ext, a.cdl):
+        if given and not pathlib.Path(given).exists():
+            raise FileNotFoundError(f"{given} not found")
+    cdl = pathlib.Path(a.cdl) if a.cdl else write_schematic(a.cell, base / f"{a.cell}.cdl")
     gds = pathlib.Path(a.gds) if a.gds else base / f"{a.cell}.gds"
     run_dir = pathlib.Path(a.run_dir) if a.run_dir else base / "lvs"
-    results = [run_klayout(gds, cdl, a.cell, run_dir)]
-    if a.netgen is not None:
-        ext = pathlib.Path(a.netgen) if a.netgen else base / "ext" / f"{a.cell}.lvs.spice"
-        results.append(run_netgen(ext, cdl, a.cell, run_dir.parent / (run_dir.name + "_netgen")))
+    if a.ext:
+        ext = pathlib.Path(a.ext)
+    elif a.gds:
+        from ..extract import extract
+        ext = extract(a.cell, run_dir / "ext", gds)["lvs"]
+    else:
+        ext = base / "ext" / f"{a.cell}.lvs.spice"
+    results = check(a.cell, gds, ext, cdl, run_dir)
     for r in results:
         print(r.line())
     return 0 if all(r.passed for r in results) else 1

@@ -1,10 +1,10 @@
-"""Deliberate damage to a copy of a cell GDS, located from the geometry (labels
-and connectivity), never from hard-coded coordinates. Used by
-afpg.signoff.damage; each function edits a klayout.db Layout in place and
-returns a one-line description of what it changed."""
+"""Deliberate damage to a copy of a cell GDS, located from the geometry (labels,
+connectivity and the cell's LEF), never from hard-coded coordinates. Each
+function edits a klayout.db Layout in place and returns a one-line
+description of what it changed."""
 import klayout.db as kdb
 
-from .. import tech
+from afpg import tech
 
 
 class DamageError(RuntimeError):
@@ -165,3 +165,37 @@ def swap_labels(ly, cell, a: str, b: str) -> str:
     if n < 2:
         raise DamageError(f"found {n} labels of {a}/{b}, expected both")
     return f"swapped {n} labels {a} <-> {b}"
+
+
+def metal_past_lef(ly, cell, lef_boxes: list, target, out_nm=65, size_nm=200, step_nm=5) -> str:
+    """Add a size x size Metal1 box on an edge of `target` (a LEF rectangle,
+    nm, origin at the prBoundary corner), `out_nm` of it outside that edge
+    and the rest inside, where the outside part touches no LEF rectangle:
+    Metal1 a router would route into. Edges bottom, top, left, right; along
+    each, positions from its middle outward in steps of step_nm."""
+    pr = _region(ly, cell, "prBoundary").bbox()
+    shift = kdb.Vector(pr.left, pr.bottom)
+    lef = kdb.Region([kdb.Box(*b).moved(shift) for b in lef_boxes])
+    t = kdb.Box(*target).moved(shift)
+    s, o = size_nm, out_nm
+    inner = s - o
+    for edge in ("bottom", "top", "left", "right"):
+        along = t.width() if edge in ("bottom", "top") else t.height()
+        if along < s:
+            continue
+        mid = (t.left + t.right) // 2 if edge in ("bottom", "top") else (t.bottom + t.top) // 2
+        for k in range(0, along // 2 // step_nm + 1):
+            for c in dict.fromkeys((mid - k * step_nm, mid + k * step_nm)):
+                lo = c - s // 2
+                box = {"bottom": kdb.Box(lo, t.bottom - o, lo + s, t.bottom + inner),
+                       "top": kdb.Box(lo, t.top - inner, lo + s, t.top + o),
+                       "left": kdb.Box(t.left - o, lo, t.left + inner, lo + s),
+                       "right": kdb.Box(t.right - inner, lo, t.right + o, lo + s)}[edge]
+                inside = kdb.Region(box) & kdb.Region(t)
+                outside = kdb.Region(box) - kdb.Region(t)
+                if inside.area() != s * inner or not (outside & lef).is_empty():
+                    continue
+                cell.shapes(_li(ly, "Metal1")).insert(box)
+                return (f"Metal1 box {box.to_dtype(ly.dbu)} on the {edge} edge of "
+                        f"{t.to_dtype(ly.dbu)}, {out_nm} nm of it outside the LEF")
+    raise DamageError(f"no free {size_nm} nm stretch along the edges of {target}")

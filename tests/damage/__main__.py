@@ -1,0 +1,146 @@
+"""Damaged copies of a cell, each of which the gate that exists for it must
+catch, for the damage's reason; and the LVS tolerance on both sides of its
+limit. One fixed list (plan()), the same on every cell, derived from the
+cell's topology only: nothing is drawn at random.
+
+    python3 -m tests.damage <cell> [--only CASE ...]
+writes build/<cell>/damage/<case>/ and build/<cell>/damage/report.txt;
+exit 1 when any expectation is not met.
+
+A damaged copy goes through the product's own stage commands (tests/damage/
+gates.py): the LVS stage with --gds/--ext or --cdl, the kit DRC, the LEF
+check, the functional bench on the extraction of the damaged GDS (one
+extraction per copy, shared with Netgen), the arc re-simulation with --lib.
+A gate "catches" a damage when it ran to its verdict, failed, and its reason
+matches the damage (an LVS mismatch of a device, net or pin; the rule that was
+broken; the halved table); a crash or a missing file never counts. The
+controls (the undamaged GDS and Liberty through the same paths, sizes just
+inside each LVS tolerance) must pass.
+"""
+import argparse
+import pathlib
+import re
+import shutil
+import time
+
+from afpg.signoff import lvs
+from afpg.spec import parse_name
+
+from . import gates, geometry as geo
+from .gates import CORNER
+from .plan import HALVED, KNOWN_MISSES, PASS, RECORD, Case, plan
+
+
+def run_gates(cell: str, case: Case, base: pathlib.Path, damaged: pathlib.Path, work: pathlib.Path) -> list:
+    """Verdicts of the gates this view goes through."""
+    if case.view == "cdl":
+        return gates.lvs(cell, work, cdl=damaged)
+    if case.view == "netgen":
+        r = lvs.check_netgen(cell, base / "ext" / f"{cell}.lvs.spice", damaged, work / "lvs")
+        return [gates.Verdict("lvs:netgen", not r.passed, r.compared, "; ".join(r.reasons))]
+    if case.view == "lef":
+        return [gates.lefcheck(cell, base / f"{cell}.gds", damaged, work)]
+    if case.view == "lef_gds":
+        return [gates.lefcheck(cell, damaged, base / f"{cell}.lef", work)]
+    if case.view == "lib":
+        control, table = gates.arccheck(cell, base / f"{cell}__{CORNER}.lib", work, "arccheck_control")
+        got, halved = gates.arccheck(cell, damaged, work)
+        if control.failed or not control.ran:
+            return [gates.Verdict("arccheck", True, False, f"control (undamaged Liberty): {control.why}")]
+        if got.failed and got.ran and abs(halved - table / 2) <= 1e-4:
+            got.why += f" ({HALVED}: control table {table} ns)"
+        return [got]
+    out = []                                            # gds
+    if "drc" in case.expect:
+        out.append(gates.drc(cell, damaged, work))
+    if any(g.startswith("lvs:") or g == "functional" for g in case.expect):
+        ext = gates.extract(cell, damaged, work)
+        if ext is None:
+            return out + [gates.Verdict(g, True, False, "extraction failed") for g in case.expect if g != "drc"]
+        out += gates.lvs(cell, work, gds=damaged, ext=ext / f"{cell}.lvs.spice")
+        if "functional" in case.expect:
+            out.append(gates.functional(cell, ext / f"{cell}.pex.spice", work))
+    return out
+
+
+def judge(case: Case, verdicts: list) -> list:
+    """Rows (case, gate, expected, got, met, reason); gates run but not
+    expected are rows too (met None: recorded, not judged)."""
+    rows, seen = [], set()
+    for v in verdicts:
+        seen.add(v.gate)
+        got = "PASS" if not v.failed else "FAIL" if v.ran else "ERROR"
+        if v.gate not in case.expect:
+            rows.append((case.name, v.gate, "-", got, None, v.why))
+            continue
+        want = case.expect[v.gate]
+        if want == RECORD:
+            rows.append((case.name, v.gate, "-", got, None, v.why))
+            continue
+        met = (got == "PASS") if want is PASS else (got == "FAIL" and re.search(want, v.why) is not None)
+        known = KNOWN_MISSES.get((case.name, v.gate))
+        if known:
+            met, why = (None, f"known miss, {known}: {v.why}") if not met else \
+                (False, f"known miss now met: drop {known} and its KNOWN_MISSES entry")
+            rows.append((case.name, v.gate, "PASS" if want is PASS else "FAIL", got, met, why))
+            continue
+        rows.append((case.name, v.gate, "PASS" if want is PASS else "FAIL", got, met, v.why))
+    rows += [(case.name, g, "PASS" if w is PASS else "FAIL", "NOT RUN", False, "")
+             for g, w in case.expect.items() if g not in seen]
+    return rows
+
+
+def run(cell: str, only=None) -> list:
+    base = pathlib.Path("build") / cell
+    rows = []
+    for case in plan(cell):
+        if only and case.name not in only:
+            continue
+        work = base / "damage" / case.name
+        if work.exists():
+            shutil.rmtree(work)
+        work.mkdir(parents=True)
+        t0 = time.monotonic()
+        try:
+            damaged, what = case.edit(base, work)
+            verdicts = run_gates(cell, case, base, damaged, work)
+        except (geo.DamageError, FileNotFoundError) as e:
+            what, verdicts = f"could not be made: {e}", []
+        (work / "what.txt").write_text(what + "\n")
+        case_rows = judge(case, verdicts)
+        rows += case_rows
+        bad = [r for r in case_rows if r[4] is False]
+        print(f"[damage] {cell} {case.name}: {what} -> "
+              f"{'ok' if not bad else 'MISSED ' + ', '.join(r[1] for r in bad)} "
+              f"({time.monotonic() - t0:.1f} s)", flush=True)
+    return rows
+
+
+def report(cell: str, rows: list) -> str:
+    lines = [f"# {cell}: damaged copies and LVS tolerance cases (python3 -m tests.damage {cell})",
+             f"{'case':28s} {'gate':12s} {'expect':6s} {'got':6s} {'met':4s} reason"]
+    for name, gate, want, got, met, why in rows:
+        mark = "MISS" if why.startswith("known miss,") else {True: "yes", False: "NO", None: "-"}[met]
+        lines.append(f"{name:28s} {gate:12s} {want:6s} {got:6s} {mark:4s} {why}")
+    missed = [r for r in rows if r[4] is False]
+    lines.append(f"verdict: {'PASS' if not missed else f'FAIL ({len(missed)} expectations not met)'}")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python3 -m tests.damage")
+    ap.add_argument("cell")
+    ap.add_argument("--only", action="append", help="run only this case (development)")
+    a = ap.parse_args(argv)
+    parse_name(a.cell)
+    rows = run(a.cell, a.only)
+    text_ = report(a.cell, rows)
+    if not a.only:
+        (pathlib.Path("build") / a.cell / "damage" / "report.txt").write_text(text_)
+    print(text_, end="")
+    return 0 if all(r[4] is not False for r in rows) else 1
+
+
+if __name__ == "__main__":
+    from afpg.cli import run as cli_run
+    cli_run(main, kit=True)

@@ -47,8 +47,12 @@ pytest (`python3 -m pip install pytest`, done by `.ci/run` when missing).
    For each cell: schematic CDL from the topology, Magic layout (Tcl written by
    the generator, run in batch) and GDS, LEF, kit KLayout DRC on the cell and
    on an abutment array (the cell beside itself and beside every kit cell,
-   read from the kit GDS), kit KLayout LVS (strict) and Netgen, KLayout XOR
-   against every kit cell, LEF against GDS, pin access (two on-grid Via1
+   read from the kit GDS), LVS (the CDL's port order against the Verilog
+   model's, then kit KLayout LVS with strict ports and Netgen, both through a
+   wrapper that instantiates the cell by position: [docs/lvs.md](docs/lvs.md)),
+   KLayout XOR against every kit cell, LEF against GDS (each pin on its net's
+   metal, all Metal1 and Metal2 inside the LEF's pins and obstructions), pin
+   access (two on-grid Via1
    positions per signal pin in every orientation), Magic extraction with
    parasitics, ngspice functional runs at typ and slow compared with the
    Verilog model in Icarus, Liberty characterization and an arc
@@ -56,7 +60,8 @@ pytest (`python3 -m pip install pytest`, done by `.ci/run` when missing).
    the HS NAND3; then every cell abutting every other cell, the cell reports,
    the release tree against `lib/`, the routed pipeline block
    (OpenROAD-flow-scripts, the four-phase discipline check, kit DRC and LVS
-   on the flow's GDS, OpenSTA at typ and slow) and the damaged copies. Everything lands in
+   on the flow's GDS, OpenSTA at typ and slow) and the damaged copies (one
+   fixed list on every cell, `tests/damage/`). Everything lands in
    `build/<cell>/`, `build/abutment/` and `build/block/`; the release tree is
    `lib/`. `make report` and `make release` refresh the committed
    `reports/cells.md`, `reports/conventional.md` and `lib/`.
@@ -67,11 +72,11 @@ pytest (`python3 -m pip install pytest`, done by `.ci/run` when missing).
 
    pytest over `tests/`, ordered by level so the first failure points at the
    lowest broken layer: kit present (`nokit` otherwise), description and the
-   checks' own boundary cases (the block spec against its SDC, flow config
+   checks' own boundary cases (the LEF holding all metal, the CDL port order, Netgen's verdict on its reports, the block spec against its SDC, flow config
    and Liberty headers; the four-phase discipline check), the central cells (the HS and the conventional
    NAND3s, both types) through every per-cell gate, the Fig. 8 charge-sharing
    bench, the routed block, the deeper cells, the library abutment,
-   report and release, then the damaged copies. Each test asks Make for the
+   report and release, then the damaged copies of every cell. Each test asks Make for the
    gate's rule, so it builds what it needs and rebuilds only what changed.
 
 ## Release tree

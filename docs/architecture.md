@@ -12,7 +12,7 @@ One Python module per stage, the cell description as data, outputs per cell in
 | extraction | `afpg/extract.py` (Magic) | `ext/<cell>.lvs.spice`, `ext/<cell>.pex.spice` |
 | views | `afpg/lef.py`, `afpg/liberty.py`, `afpg/verilog.py` | `<cell>.lef`, `<cell>__<corner>.lib`, `<cell>.v` |
 | characterization | `afpg/charz/` (ngspice benches at the cell's stated phases, `grid.phases`; `twin`: a type-1 cell takes its type-3 twin's results once their extractions are one circuit) | `char/<corner>/...` |
-| sign-off | `afpg/signoff/` (drc, abutment, lvs, xor, lefcheck, pinaccess, damage) | `drc/`, `abutment/`, `lvs/`, `xor/` |
+| sign-off | `afpg/signoff/` (drc, abutment, lvs, xor, lefcheck, pinaccess; LVS in docs/lvs.md) | `drc/`, `abutment/`, `lvs/{klayout,netgen}/`, `xor/` |
 | abutment beside the kit | `afpg/signoff/abutment.py <cell>` (the cell beside itself and beside every kit cell one row high, each as placed and flipped) | `build/<cell>/abutment/` |
 | library abutment | `afpg/signoff/abutment.py --library` | `build/abutment/` |
 | charge sharing | `afpg/charz/sharing.py` (the paper's Fig. 8 vector through the conventional and the HS NAND3) | `build/sharing/<corner>.json` |
@@ -34,13 +34,25 @@ cases (no flow, no simulation: the block spec against its SDC, config and
 Liberty headers, the four-phase discipline check on its cases), `test_10` the
 central cells (the HS and the conventional NAND3s) through every per-cell
 gate, then the abutment gate on its boundary (an HS and a conventional NAND3
-built without their pSD reach must fail it with pSD.b, `abutment_red.ok`),
+built by a copy of `afpg/` with the planted bug `tests/patches/no_psd_reach.patch`
+must fail it with pSD.b, `abutment_red.ok`),
 `test_15` the Fig. 8 charge-sharing
 bench (a hand-written deck against `afpg.charz.sharing`), `test_20` the routed block, `test_30` the deeper cells, the
 library abutment, the report and the release tree, `test_50` the damaged
-copies. A group is first built in one parallel `make -k`, then each gate is
+copies of every cell. A group is first built in one parallel `make -k`, then each gate is
 asked for in level order. Inputs the project writes live in `tests/cases/`,
 files from elsewhere in `tests/fixtures/`.
+
+Test machinery stays out of the product: `tests/damage/` makes the damaged
+copies and judges them (`python3 -m tests.damage <cell>`: GDS edits located
+from labels, connectivity and the LEF; CDL, LEF and Liberty text edits; each
+copy through the product's own stage commands; the verdict must give the
+damage's reason), `tests/planted.py` applies a planted bug
+(`tests/patches/*.patch`, each saying in its first lines that it is a
+deliberate test bug) to a copy of `afpg/` and runs the product's gate on what
+the copy builds; `tests/damage.mk` holds their Make rules. The product's
+commands have no switch that plants a fault, skips a comparison or turns a
+verdict round.
 
 Conventions for runs: one run folder per worker, `ngspice` with one thread
 (`set num_threads=1` in the `.spiceinit` beside the deck), `PDK=ihp-sg13g2` in the
