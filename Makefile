@@ -2,7 +2,10 @@
 # `make signoff` builds and signs off the library; `make test` runs the tests
 # (which call the same rules, so a gate is defined once, here).
 PY      ?= python3
-CELLS   ?= $(shell $(PY) -c "from afpg.spec import LIBRARY; print(' '.join(s.name for s in LIBRARY))")
+# Expanded once: a recursive variable would run Python at every reference.
+ifndef CELLS
+CELLS   := $(shell $(PY) -c "from afpg.spec import LIBRARY; print(' '.join(s.name for s in LIBRARY))")
+endif
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 B       := build
 export PDK_ROOT ?= /opt/pdk

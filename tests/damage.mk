@@ -4,10 +4,15 @@
 
 DAMAGE_SRC := $(wildcard tests/damage/*.py) $(wildcard afpg/signoff/*.py) afpg/extract.py $(CHARZ)
 
-# The fixed list of damages on every cell (tests/damage/__main__.py, plan()).
-$(B)/%/damage.ok: $(B)/%/drc.ok $(B)/%/lvs.ok $(B)/%/lefcheck.ok $(B)/%/arc_typ_1p20V_25C.ok \
-                  $(B)/%/func_typ_1p20V_25C.ok $(DAMAGE_SRC)
-	$(PY) -m tests.damage $* && touch $@
+# The fixed list of damages on every cell (tests/damage/plan.py). A type-1
+# cell shown to be its type-3 twin renamed takes the twin's DRC, LVS and LEF
+# verdicts (tests/damage/twin.py): the twin runs first.
+define DAMAGE_RULES
+$(B)/$(1)/damage.ok: $(B)/$(1)/drc.ok $(B)/$(1)/lvs.ok $(B)/$(1)/lefcheck.ok $(B)/$(1)/arc_typ_1p20V_25C.ok \
+                     $(B)/$(1)/func_typ_1p20V_25C.ok $(DAMAGE_SRC) $(foreach t,$(call twin,$(1)),$(B)/$(t)/damage.ok)
+	$(PY) -m tests.damage $(1) && touch $$@
+endef
+$(foreach c,$(CELLS),$(eval $(call DAMAGE_RULES,$(c))))
 damage: $(foreach c,$(CELLS),$(B)/$(c)/damage.ok)
 .PHONY: damage
 

@@ -160,9 +160,9 @@ def check(gds: pathlib.Path, lef: pathlib.Path, cell: str) -> list:
             if net is None or net.name != pin:
                 bad.append(f"pin {pin}: RECT {r} sits on net {net.name if net else None!r}")
     for layer in PIN_LAYERS:
-        lef = kdb.Region([_box(r, dbu).moved(shift) for lay_, r in m.obs + [x for rs in m.pins.values() for x in rs]
+        covered = kdb.Region([_box(r, dbu).moved(shift) for lay_, r in m.obs + [x for rs in m.pins.values() for x in rs]
                           if lay_ == layer])
-        outside = (metal[layer] - lef).merged()
+        outside = (metal[layer] - covered).merged()
         if not outside.is_empty():
             where = ", ".join(str(p.bbox().to_dtype(dbu)) for p in list(outside.each())[:3])
             bad.append(f"{layer} outside the LEF's pins and obstructions: {outside.count()} piece(s), "

@@ -1,6 +1,6 @@
 """Damaged copies of a cell, each of which the gate that exists for it must
 catch, for the damage's reason; and the LVS tolerance on both sides of its
-limit. One fixed list (plan()), the same on every cell, derived from the
+limit. One fixed list (tests/damage/plan.py), the same on every cell, derived from the
 cell's topology only: nothing is drawn at random.
 
     python3 -m tests.damage <cell> [--only CASE ...]
@@ -18,6 +18,7 @@ controls (the undamaged GDS and Liberty through the same paths, sizes just
 inside each LVS tolerance) must pass.
 """
 import argparse
+import json
 import pathlib
 import re
 import shutil
@@ -26,18 +27,25 @@ import time
 from afpg.signoff import lvs
 from afpg.spec import parse_name
 
-from . import gates, geometry as geo
+from . import gates, geometry as geo, twin
 from .gates import CORNER
 from .plan import HALVED, KNOWN_MISSES, PASS, RECORD, Case, plan
 
 
-def run_gates(cell: str, case: Case, base: pathlib.Path, damaged: pathlib.Path, work: pathlib.Path) -> list:
-    """Verdicts of the gates this view goes through."""
+def run_gates(cell: str, case: Case, base: pathlib.Path, damaged: pathlib.Path, work: pathlib.Path,
+              taken=()) -> list:
+    """Verdicts of the gates this view goes through, but those in `taken`
+    (decided by the twin, tests/damage/twin.py)."""
+    lvs_taken = all(g in taken for g in ("lvs:ports", "lvs:klayout", "lvs:netgen"))
     if case.view == "cdl":
-        return gates.lvs(cell, work, cdl=damaged)
+        return [] if lvs_taken else gates.lvs(cell, work, cdl=damaged)
     if case.view == "netgen":
+        if "lvs:netgen" in taken:
+            return []
         r = lvs.check_netgen(cell, base / "ext" / f"{cell}.lvs.spice", damaged, work / "lvs")
         return [gates.Verdict("lvs:netgen", not r.passed, r.compared, "; ".join(r.reasons))]
+    if case.view in ("lef", "lef_gds") and "lefcheck" in taken:
+        return []
     if case.view == "lef":
         return [gates.lefcheck(cell, base / f"{cell}.gds", damaged, work)]
     if case.view == "lef_gds":
@@ -51,22 +59,26 @@ def run_gates(cell: str, case: Case, base: pathlib.Path, damaged: pathlib.Path, 
             got.why += f" ({HALVED}: control table {table} ns)"
         return [got]
     out = []                                            # gds
-    if "drc" in case.expect:
+    if "drc" in case.expect and "drc" not in taken:
         out.append(gates.drc(cell, damaged, work))
-    if any(g.startswith("lvs:") or g == "functional" for g in case.expect):
+    want_lvs = any(g.startswith("lvs:") for g in case.expect) and not lvs_taken
+    if want_lvs or "functional" in case.expect:
         ext = gates.extract(cell, damaged, work)
         if ext is None:
-            return out + [gates.Verdict(g, True, False, "extraction failed") for g in case.expect if g != "drc"]
-        out += gates.lvs(cell, work, gds=damaged, ext=ext / f"{cell}.lvs.spice")
+            return out + [gates.Verdict(g, True, False, "extraction failed") for g in case.expect
+                          if g != "drc" and g not in taken]
+        if want_lvs:
+            out += gates.lvs(cell, work, gds=damaged, ext=ext / f"{cell}.lvs.spice")
         if "functional" in case.expect:
             out.append(gates.functional(cell, ext / f"{cell}.pex.spice", work))
     return out
 
 
-def judge(case: Case, verdicts: list) -> list:
+def judge(case: Case, verdicts: list, taken=None) -> list:
     """Rows (case, gate, expected, got, met, reason); gates run but not
-    expected are rows too (met None: recorded, not judged)."""
-    rows, seen = [], set()
+    expected are rows too (met None: recorded, not judged); `taken`, gate
+    -> the twin's row, stands for gates not run here."""
+    rows, seen = list((taken or {}).values()), set(taken or {})
     for v in verdicts:
         seen.add(v.gate)
         got = "PASS" if not v.failed else "FAIL" if v.ran else "ERROR"
@@ -92,6 +104,8 @@ def judge(case: Case, verdicts: list) -> list:
 
 def run(cell: str, only=None) -> list:
     base = pathlib.Path("build") / cell
+    taken, why = ({}, "--only: no twin") if only else twin.taken_rows(cell)
+    print(f"[damage] {cell}: twin: {why}", flush=True)
     rows = []
     for case in plan(cell):
         if only and case.name not in only:
@@ -101,13 +115,14 @@ def run(cell: str, only=None) -> list:
             shutil.rmtree(work)
         work.mkdir(parents=True)
         t0 = time.monotonic()
+        mine = {g: r for (c, g), r in taken.items() if c == case.name}
         try:
             damaged, what = case.edit(base, work)
-            verdicts = run_gates(cell, case, base, damaged, work)
+            verdicts = run_gates(cell, case, base, damaged, work, mine)
         except (geo.DamageError, FileNotFoundError) as e:
             what, verdicts = f"could not be made: {e}", []
         (work / "what.txt").write_text(what + "\n")
-        case_rows = judge(case, verdicts)
+        case_rows = judge(case, verdicts, mine)
         rows += case_rows
         bad = [r for r in case_rows if r[4] is False]
         print(f"[damage] {cell} {case.name}: {what} -> "
@@ -133,10 +148,14 @@ def main(argv=None) -> int:
     ap.add_argument("--only", action="append", help="run only this case (development)")
     a = ap.parse_args(argv)
     parse_name(a.cell)
+    out = pathlib.Path("build") / a.cell / "damage"
+    if not a.only and (out / twin.ROWS).exists():
+        (out / twin.ROWS).unlink()           # a type-1 twin never takes a stale run
     rows = run(a.cell, a.only)
     text_ = report(a.cell, rows)
     if not a.only:
-        (pathlib.Path("build") / a.cell / "damage" / "report.txt").write_text(text_)
+        (out / "report.txt").write_text(text_)
+        (out / twin.ROWS).write_text(json.dumps(rows, indent=0) + "\n")
     print(text_, end="")
     return 0 if all(r[4] is not False for r in rows) else 1
 

@@ -47,7 +47,9 @@ Test machinery stays out of the product: `tests/damage/` makes the damaged
 copies and judges them (`python3 -m tests.damage <cell>`: GDS edits located
 from labels, connectivity and the LEF; CDL, LEF and Liberty text edits; each
 copy through the product's own stage commands; the verdict must give the
-damage's reason), `tests/planted.py` applies a planted bug
+damage's reason; a type-1 cell shown to be its type-3 twin renamed, in its
+GDS, labels, CDL, LEF and extraction, takes the twin's DRC, LVS and LEF
+verdicts and runs its own simulations, `tests/damage/twin.py`), `tests/planted.py` applies a planted bug
 (`tests/patches/*.patch`, each saying in its first lines that it is a
 deliberate test bug) to a copy of `afpg/` and runs the product's gate on what
 the copy builds; `tests/damage.mk` holds their Make rules. The product's
