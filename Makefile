@@ -41,7 +41,7 @@ $(B)/$(1)/abutment.ok: $(B)/$(1)/$(1).gds afpg/signoff/abutment.py afpg/signoff/
 	$(PY) -m afpg.signoff.abutment $(1) && touch $$@
 $(B)/$(1)/ext/$(1).lvs.spice: $(B)/$(1)/ext/$(1).pex.spice
 $(B)/$(1)/lvs.ok: $(B)/$(1)/$(1).gds $(B)/$(1)/$(1).cdl $(B)/$(1)/ext/$(1).lvs.spice afpg/signoff/lvs.py \
-                  afpg/verilog.py
+                  afpg/verilog.py afpg/charz/netlist.py
 	$(PY) -m afpg.signoff.lvs $(1) && touch $$@
 $(B)/$(1)/xor.ok: $(B)/$(1)/$(1).gds afpg/signoff/xor.py
 	$(PY) -m afpg.signoff.xor $(1) && touch $$@
