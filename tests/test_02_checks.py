@@ -17,7 +17,7 @@ CASES = ROOT / "tests" / "cases"
 def test_pin_access_boundary(case, ok):
     # one_position is two_positions with the pin 5 nm shorter: the upper
     # Via1 loses its enclosure
-    problems = pinaccess.check((CASES / "pinaccess" / f"{case}.lef").read_text(), "afpg_case")
+    problems = pinaccess.check((CASES / "pinaccess" / f"{case}.lef").read_text(), "afpg_case", ["A"])
     assert (not problems) == ok, problems
 
 

@@ -39,6 +39,7 @@ import klayout.db as db
 from .. import tech
 from ..charz.twin import twin_of
 from ..spec import LIBRARY, parse_name
+from ..inputs import read_gds
 from .drc import run_drc
 
 KIT_CELL = "sg13g2_inv_1"
@@ -55,9 +56,7 @@ def _copy_cell(ly: db.Layout, gds, name: str) -> db.Cell:
 
 
 def _read(gds) -> db.Layout:
-    ly = db.Layout()
-    ly.read(str(gds))
-    return ly
+    return read_gds(gds)
 
 
 def _boundary(ly: db.Layout, cell: db.Cell) -> db.Box:
@@ -227,9 +226,8 @@ def main(argv=None):
         gds_of = {a.cell: pathlib.Path(a.gds or f"{a.build}/{a.cell}/{a.cell}.gds")}
         name = f"{a.cell}_array"
         out = pathlib.Path(a.out or pathlib.Path(a.build) / a.cell / "abutment")
-    for g in gds_of.values():
-        if not g.exists():
-            raise FileNotFoundError(f"{g} not found")
+    for c, g in gds_of.items():
+        read_gds(g, c)                  # a missing, empty or unreadable GDS, named
     if not a.library and not a.gds and (twin := twin_of(parse_name(a.cell))):
         t = twin.name
         stamp = pathlib.Path(a.build) / t / "abutment.ok"

@@ -3,53 +3,93 @@
     python3 -m afpg.signoff.drc <cell>          -> build/<cell>/drc/
     python3 -m afpg.signoff.drc --gds X.gds --top T --out DIR
 
-Counts <item> entries of the .lyrdb (the <categories> list names every rule
-checked, violated or not). Zero items is the pass.
+A run counts only when it is whole: the runner printed its closing summary,
+each runset it runs with --no_density (RUNSETS) logged its completion, its one
+.lyrdb holds the rule list (<categories>, every rule checked, violated or
+not) and the <items> section, every item names a rule of that list, and the
+runner's exit status agrees with the count (0 when clean, 1 on violations).
+Anything else is an InputError naming what is missing, never a zero. The
+count of <item> entries is the verdict: zero items is the pass.
 """
 import pathlib
+import re
 import subprocess
 import time
 import xml.etree.ElementTree as ET
 from .. import tech
+from ..inputs import InputError, need, read_gds
 from ..spec import parse_name
+
+# The kit runner's runsets with --no_density (its defaults), each with a log
+# <gds>_<top>_<runset>.log that ends in "KLayout DRC run for ... completed in".
+RUNSETS = ("main", "sg13g2_maximal")
+RUNNER_DONE = "Total DRC Run time"          # the runner's last line, after the merge
+RUNSET_DONE = re.compile(r"KLayout DRC run for .* completed in")
 
 
 def count_items(lyrdb: pathlib.Path) -> tuple:
-    """(number of violations, sorted {rule: count})."""
-    root = ET.parse(lyrdb).getroot()
-    rules = {}
+    """(number of violations, sorted {rule: count}) of one whole .lyrdb."""
+    lyrdb = need(lyrdb)
+    try:
+        root = ET.parse(lyrdb).getroot()
+    except ET.ParseError as e:
+        raise InputError(f"{lyrdb}: not a whole report database ({e})") from None
+    if root.tag != "report-database":
+        raise InputError(f"{lyrdb}: <{root.tag}> is not a report-database")
+    cats = root.find("categories")
+    known = {c.findtext("name", "").strip() for c in (cats if cats is not None else [])}
+    if not known - {""}:
+        raise InputError(f"{lyrdb}: no rule list (<categories> missing or empty)")
     items = root.find("items")
-    for it in (items if items is not None else []):
-        cat = (it.findtext("category") or "?").strip().strip("'")
+    if items is None:
+        raise InputError(f"{lyrdb}: no <items> section")
+    rules = {}
+    for k, it in enumerate(items):
+        cat = (it.findtext("category") or "").strip().strip("'")
+        if it.tag != "item" or cat not in known:
+            raise InputError(f"{lyrdb}: item {k + 1} (<{it.tag}>, category {cat!r}) "
+                             f"names no rule of the rule list")
         rules[cat] = rules.get(cat, 0) + 1
     return sum(rules.values()), dict(sorted(rules.items()))
+
+
+def read_run(run_dir: pathlib.Path, rc: int, runner_out: str) -> dict:
+    """Count and rules of a finished run, held to the runner's exit status."""
+    last = next((l for l in reversed(runner_out.splitlines()) if l.strip()), "no output")
+    if RUNNER_DONE not in runner_out:
+        raise InputError(f"kit DRC runner did not finish (exit {rc}; last line: {last.strip()[:160]}); "
+                         f"see {run_dir}/run_drc.log")
+    for rs in RUNSETS:
+        logs = sorted(run_dir.glob(f"*_{rs}.log"))
+        if not logs:
+            raise InputError(f"kit DRC runset {rs} wrote no log in {run_dir}: it did not run")
+        if not RUNSET_DONE.search(logs[0].read_text(errors="replace")):
+            raise InputError(f"{logs[0]}: runset {rs} has no completion line: it did not finish")
+    dbs = sorted(run_dir.glob("*.lyrdb"))
+    if len(dbs) != 1:
+        raise InputError(f"kit DRC left {len(dbs)} .lyrdb reports in {run_dir}, not one merged report")
+    n, rules = count_items(dbs[0])
+    if rc not in (0, 1) or (rc == 1) != (n > 0):
+        raise InputError(f"kit DRC runner exit {rc} disagrees with its report {dbs[0]} ({n} violations)")
+    return {"count": n, "rules": rules, "reports": [str(dbs[0])]}
 
 
 def run_drc(gds, topcell: str, run_dir) -> dict:
     """Run the kit deck on one GDS/top cell; returns count, rules, report, seconds."""
     gds, run_dir = pathlib.Path(gds).resolve(), pathlib.Path(run_dir)
-    if not gds.exists():
-        raise FileNotFoundError(f"no GDS {gds}")
+    read_gds(gds, topcell)              # a missing, empty or unreadable GDS, named
     run_dir.mkdir(parents=True, exist_ok=True)
-    for old in run_dir.glob("*.lyrdb"):
+    for old in [*run_dir.glob("*.lyrdb"), *run_dir.glob("*.log")]:
         old.unlink()
     t0 = time.time()
     cmd = [tech.PYTHON_EXE, str(tech.KLAYOUT_DRC), f"--path={gds}", f"--topcell={topcell}",
            "--no_density", f"--run_dir={run_dir.resolve()}"]
-    p = subprocess.run(cmd, capture_output=True, text=True)
+    try:
+        p = subprocess.run(cmd, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    except FileNotFoundError:
+        raise FileNotFoundError(f"missing tool: the kit DRC runner's Python {tech.PYTHON_EXE}") from None
     (run_dir / "run_drc.log").write_text(p.stdout + p.stderr)
-    dbs = sorted(run_dir.glob("*.lyrdb"))
-    if not dbs:
-        raise RuntimeError(f"kit DRC wrote no .lyrdb (rc {p.returncode}); see {run_dir}/run_drc.log")
-    n = 0
-    rules = {}
-    for db in dbs:
-        k, r = count_items(db)
-        n += k
-        for name, c in r.items():
-            rules[name] = rules.get(name, 0) + c
-    return {"count": n, "rules": rules, "reports": [str(d) for d in dbs],
-            "seconds": time.time() - t0}
+    return read_run(run_dir, p.returncode, p.stdout + p.stderr) | {"seconds": time.time() - t0}
 
 
 def main(argv=None):

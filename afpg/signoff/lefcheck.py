@@ -15,12 +15,12 @@
 import argparse
 import pathlib
 import re
-import sys
 from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
 from .. import tech
+from ..inputs import InputError, need, read_gds
 
 PIN_LAYERS = {"Metal1": ("Metal1", "Metal1.text"), "Metal2": ("Metal2", "Metal2.text")}
 
@@ -34,15 +34,27 @@ class Macro:
     obs: list = field(default_factory=list)      # [(layer, (x1, y1, x2, y2))]
 
 
+# Every statement a cell LEF of this library (afpg.lef) or its header holds;
+# any other line is one this reader cannot parse, and an error.
+KEYWORDS = {"VERSION", "BUSBITCHARS", "DIVIDERCHAR", "UNITS", "DATABASE", "SITE", "MACRO",
+            "CLASS", "ORIGIN", "FOREIGN", "SIZE", "SYMMETRY", "PIN", "DIRECTION", "USE", "SHAPE",
+            "ANTENNAMODEL", "ANTENNAGATEAREA", "ANTENNADIFFAREA", "PORT", "LAYER", "RECT",
+            "POLYGON", "OBS", "PROPERTY", "PROPERTYDEFINITIONS", "END"}
+
+
 def parse_lef(text: str) -> dict:
-    """Macros of a LEF text (only what this check needs): name -> Macro."""
+    """Macros of a LEF text (only what this check needs): name -> Macro.
+    A line it cannot parse, or a macro without its END (a LEF cut short),
+    is an InputError."""
     macros, cur, pin, layer, in_obs, in_props = {}, None, None, None, False, False
-    for raw in text.splitlines():
+    for n, raw in enumerate(text.splitlines(), 1):
         line = raw.split("#", 1)[0].strip()
         if not line:
             continue
         tok = line.replace(";", " ").split()
         key = tok[0]
+        if key not in KEYWORDS and not in_props:
+            raise InputError(f"LEF line {n}: cannot parse {raw.strip()[:80]!r}")
         if key in ("PROPERTYDEFINITIONS", "END") and tok[-1] == "PROPERTYDEFINITIONS":
             in_props = key == "PROPERTYDEFINITIONS"
         elif in_props:
@@ -69,11 +81,22 @@ def parse_lef(text: str) -> dict:
         elif key == "RECT" and (pin or in_obs):
             nums = [float(t) for t in tok[1:] if re.fullmatch(r"-?[\d.]+(e-?\d+)?", t)]
             if len(nums) != 4:
-                raise ValueError(f"{cur.name}: RECT without four numbers: {raw.strip()!r}")
+                raise InputError(f"LEF line {n}: {cur.name}: RECT without four numbers: {raw.strip()!r}")
             (cur.obs if in_obs else cur.pins[pin]).append((layer, tuple(nums)))
         elif key == "POLYGON" and (pin or in_obs):
             raise ValueError(f"{cur.name}: POLYGON shapes are not checked; use RECT")
+    if cur is not None:
+        raise InputError(f"LEF: MACRO {cur.name} has no END {cur.name} (cut short)")
     return macros
+
+
+def read_lef(path) -> dict:
+    """parse_lef of a file, its errors naming the file."""
+    path = need(path)
+    try:
+        return parse_lef(path.read_text(errors="replace"))
+    except InputError as e:
+        raise InputError(f"{path}: {e}") from None
 
 
 def _box(r, dbu) -> kdb.Box:
@@ -120,12 +143,11 @@ def _connectivity(ly, cell):
 
 def check(gds: pathlib.Path, lef: pathlib.Path, cell: str) -> list:
     """Problems found (empty list = the LEF agrees with the GDS)."""
-    macros = parse_lef(pathlib.Path(lef).read_text())
+    macros = read_lef(lef)
     if cell not in macros:
         return [f"LEF {lef} has no MACRO {cell}"]
     m = macros[cell]
-    ly = kdb.Layout()
-    ly.read(str(gds))
+    ly = read_gds(gds)
     top = ly.cell(cell)
     if top is None:
         return [f"GDS {gds} has no cell {cell}"]
@@ -192,9 +214,7 @@ def main(argv=None) -> int:
     gds = pathlib.Path(a.gds or base / f"{a.cell}.gds")
     lef = pathlib.Path(a.lef or base / f"{a.cell}.lef")
     for p in (gds, lef):
-        if not p.exists():
-            print(f"error: {p} not found", file=sys.stderr)
-            return 1
+        need(p)
     bad = check(gds, lef, a.cell)
     for b in bad:
         print(f"[lefcheck] {b}")

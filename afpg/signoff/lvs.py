@@ -87,9 +87,13 @@ def check_port_order(cdl: pathlib.Path, cell: str) -> LvsResult:
     want = list(port_order(cell))
     if not cdl.exists():
         return LvsResult("ports", False, [f"missing input {cdl}"], str(cdl), compared=False)
-    got = subckt_ports(cdl.read_text(errors="replace"), cell)
+    text = cdl.read_text(errors="replace")
+    got = subckt_ports(text, cell)
     if got is None:
         return LvsResult("ports", False, [f"no .SUBCKT {cell} in {cdl}"], str(cdl), compared=False)
+    if not subckt_closed(text, cell):
+        return LvsResult("ports", False, [f"no .ENDS after .SUBCKT {cell} in {cdl} (truncated)"],
+                         str(cdl), compared=False)
     if got == want:
         return LvsResult("ports", True, [], str(cdl))
     moved = [f"{g} at {i + 1} (Verilog order: {w})" for i, (g, w) in enumerate(zip(got, want)) if g != w]
@@ -97,6 +101,12 @@ def check_port_order(cdl: pathlib.Path, cell: str) -> LvsResult:
         moved.append(f"{len(got)} ports, Verilog order has {len(want)}")
     return LvsResult("ports", False, ["CDL .SUBCKT port order differs from the Verilog model's then "
                                       "VDD VSS: " + ", ".join(moved)], str(cdl))
+
+
+def subckt_closed(text: str, cell: str) -> bool:
+    """The subcircuit `cell` has its .ENDS: a netlist cut short has not."""
+    m = re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\b", text, re.I | re.M)
+    return bool(m and re.search(r"^\s*\.ends\b", text[m.end():], re.I | re.M))
 
 
 def wrapper_cdl(cdl_text: str, cell: str) -> str:
@@ -110,8 +120,11 @@ def wrapper_gds(gds: pathlib.Path, cell: str, out: pathlib.Path) -> str:
     """A copy of the GDS with a top cell `<cell>_ports` holding one instance
     of the cell; empty string, or what is wrong."""
     import klayout.db as kdb
-    ly = kdb.Layout()
-    ly.read(str(gds))
+    from ..inputs import InputError, read_gds
+    try:
+        ly = read_gds(gds)
+    except (FileNotFoundError, InputError) as e:
+        return str(e)
     c = ly.cell(cell)
     if c is None:
         return f"GDS {gds} has no cell {cell}"
@@ -128,7 +141,10 @@ def lvsdb_problems(lvsdb: pathlib.Path) -> list:
     under different names (a swapped pin pair is otherwise a Match)."""
     import klayout.db as kdb
     l2n = kdb.LayoutVsSchematic()
-    l2n.read(str(lvsdb))
+    try:
+        l2n.read(str(lvsdb))
+    except RuntimeError as e:
+        return [f"lvsdb unreadable: {str(e).splitlines()[0]}"]
     xref = l2n.xref()
     if xref is None:
         return ["no cross-reference in lvsdb (compare did not run)"]
@@ -169,6 +185,26 @@ def _fresh(run_dir: pathlib.Path) -> pathlib.Path:
     return run_dir
 
 
+def klayout_verdict(log: pathlib.Path, lvsdb: pathlib.Path, rc: int = 0) -> tuple:
+    """(reasons the deck's run is not a clean match, whether it compared)."""
+    reasons = []
+    if not log.exists():
+        reasons.append(f"deck log missing (runner exit {rc})")
+    else:
+        text = log.read_text(errors="replace")
+        if PASS_LINE not in text:
+            reasons.append("deck log has no pass line")
+        if "IGNORE_TOP_PORTS_MISMATCH option: true" in text:
+            reasons.append("deck ran with top ports mismatch ignored")
+    if not lvsdb.exists():
+        reasons.append("lvsdb missing")
+    else:
+        reasons += lvsdb_problems(lvsdb)
+    compared = log.exists() and lvsdb.exists() and not any(
+        r.startswith(("lvsdb unreadable", "no cross-reference")) for r in reasons)
+    return reasons, compared
+
+
 def run_klayout(gds: pathlib.Path, cdl: pathlib.Path, topcell: str,
                 run_dir: pathlib.Path) -> LvsResult:
     """Kit KLayout LVS in strict port mode (flat) of one top cell."""
@@ -180,23 +216,15 @@ def run_klayout(gds: pathlib.Path, cdl: pathlib.Path, topcell: str,
     cmd = [tech.PYTHON_EXE, str(tech.KLAYOUT_LVS), f"--layout={gds}", f"--netlist={cdl}",
            f"--topcell={topcell}", f"--run_dir={run_dir}"]
     t0 = time.monotonic()
-    r = subprocess.run(cmd, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    try:
+        r = subprocess.run(cmd, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    except FileNotFoundError:
+        return LvsResult("klayout", False, [f"missing tool: the kit LVS runner's Python {tech.PYTHON_EXE}"],
+                         compared=False)
     dt = time.monotonic() - t0
     (run_dir / "run.out").write_text(r.stdout + r.stderr)
     log, lvsdb = run_dir / f"{gds.stem}.log", run_dir / f"{gds.stem}.lvsdb"
-    reasons, compared = [], log.exists() and lvsdb.exists()
-    if not log.exists():
-        reasons.append(f"deck log missing (runner exit {r.returncode})")
-    else:
-        text = log.read_text(errors="replace")
-        if PASS_LINE not in text:
-            reasons.append("deck log has no pass line")
-        if "IGNORE_TOP_PORTS_MISMATCH option: true" in text:
-            reasons.append("deck ran with top ports mismatch ignored")
-    if not lvsdb.exists():
-        reasons.append("lvsdb missing")
-    else:
-        reasons += lvsdb_problems(lvsdb)
+    reasons, compared = klayout_verdict(log, lvsdb, r.returncode)
     return LvsResult("klayout", not reasons, reasons, str(log), dt, compared)
 
 
@@ -247,7 +275,10 @@ def run_netgen(ext_spice: pathlib.Path, sch_cdl: pathlib.Path, cell: str,
     cmd = ["netgen", "-batch", "lvs", f"{ext_spice} {cell}", f"{sch} {sch_cell or cell}",
            str(tech.NETGEN_SETUP), str(out), "-json"]
     t0 = time.monotonic()
-    r = subprocess.run(cmd, capture_output=True, text=True, cwd=out_dir, stdin=subprocess.DEVNULL)
+    try:
+        r = subprocess.run(cmd, capture_output=True, text=True, cwd=out_dir, stdin=subprocess.DEVNULL)
+    except FileNotFoundError:
+        return LvsResult("netgen", False, ["missing tool: netgen is not on PATH"], compared=False)
     dt = time.monotonic() - t0
     (out_dir / "run.out").write_text(r.stdout + r.stderr)
     reasons = netgen_verdict(out)
@@ -291,9 +322,13 @@ def check_netgen(cell: str, ext: pathlib.Path, cdl: pathlib.Path, run_dir: pathl
     """Netgen on the positional wrapper of the extracted netlist and the CDL."""
     if not ext.exists():
         return LvsResult("netgen", False, [f"missing input {ext}"], compared=False)
-    wrapped = wrapper_ext(ext.read_text(errors="replace"), cell)
+    text = ext.read_text(errors="replace")
+    wrapped = wrapper_ext(text, cell)
     if wrapped is None:
         return LvsResult("netgen", False, [f"no .subckt {cell} in {ext}"], compared=False)
+    if not subckt_closed(text, cell):
+        return LvsResult("netgen", False, [f"no .ends after .subckt {cell} in {ext} (truncated)"],
+                         compared=False)
     sch = _wrapped_schematic(cell, cdl, run_dir)
     lay = pathlib.Path(run_dir) / f"{cell}_ports.ext.spice"
     lay.write_text(wrapped)
@@ -322,19 +357,16 @@ def main(argv=None) -> int:
     from ..spec import parse_name
     parse_name(a.cell)
     base = pathlib.Path("build") / a.cell
-    for given in (a.gds, a.ext, a.cdl):
-        if given and not pathlib.Path(given).exists():
-            raise FileNotFoundError(f"{given} not found")
-    cdl = pathlib.Path(a.cdl) if a.cdl else write_schematic(a.cell, base / f"{a.cell}.cdl")
     gds = pathlib.Path(a.gds) if a.gds else base / f"{a.cell}.gds"
+    ext = pathlib.Path(a.ext) if a.ext else None if a.gds else base / "ext" / f"{a.cell}.lvs.spice"
+    for p in (gds, ext, a.cdl):          # before anything is written
+        if p and not pathlib.Path(p).is_file():
+            raise FileNotFoundError(f"missing input {p}")
+    cdl = pathlib.Path(a.cdl) if a.cdl else write_schematic(a.cell, base / f"{a.cell}.cdl")
     run_dir = pathlib.Path(a.run_dir) if a.run_dir else base / "lvs"
-    if a.ext:
-        ext = pathlib.Path(a.ext)
-    elif a.gds:
+    if ext is None:
         from ..extract import extract
         ext = extract(a.cell, run_dir / "ext", gds)["lvs"]
-    else:
-        ext = base / "ext" / f"{a.cell}.lvs.spice"
     results = check(a.cell, gds, ext, cdl, run_dir)
     for r in results:
         print(r.line())

@@ -15,6 +15,7 @@ import argparse
 import pathlib
 
 from .. import tech
+from ..inputs import InputError, need
 from .lefcheck import parse_lef
 
 MIN_POSITIONS = 2
@@ -66,6 +67,8 @@ def counts(lef_text: str, cell: str) -> dict:
     if cell not in macros:
         raise ValueError(f"no MACRO {cell} in the LEF")
     m = macros[cell]
+    if m.size is None:
+        raise InputError(f"MACRO {cell} has no SIZE")
     w, h = _nm(m.size[0]), _nm(m.size[1])
     out = {}
     for pin, shapes in sorted(m.pins.items()):
@@ -75,14 +78,24 @@ def counts(lef_text: str, cell: str) -> dict:
     return out
 
 
-def check(lef_text: str, cell: str) -> list:
-    """Problems (empty when every signal pin has enough positions everywhere)."""
+def signal_pins(cell: str) -> list:
+    """The signal pins the cell's topology says its LEF holds."""
+    from ..spec import parse_name
+    from ..topology import build
+    return [p for p in build(parse_name(cell)).ports if p not in SUPPLY]
+
+
+def check(lef_text: str, cell: str, pins: list) -> list:
+    """Problems (empty when each of `pins` is in the macro and every signal
+    pin has enough positions in every orientation)."""
     try:
         found = counts(lef_text, cell)
     except ValueError as e:
         return [str(e)]
-    return [f"{cell}/{pin} {o}: {n} on-grid Via1 position(s), need {MIN_POSITIONS}"
-            for pin, per in found.items() for o, n in per.items() if n < MIN_POSITIONS]
+    missing = [p for p in pins if p not in found]
+    return [f"{cell}/{pin}: no PIN in the LEF" for pin in missing] + [
+        f"{cell}/{pin} {o}: {n} on-grid Via1 position(s), need {MIN_POSITIONS}"
+        for pin, per in found.items() for o, n in per.items() if n < MIN_POSITIONS]
 
 
 def main(argv=None):
@@ -92,8 +105,12 @@ def main(argv=None):
     ap.add_argument("--lef", help="LEF to check (default build/<cell>/<cell>.lef)")
     a = ap.parse_args(argv)
     parse_name(a.cell)
-    text = pathlib.Path(a.lef or f"build/{a.cell}/{a.cell}.lef").read_text()
-    problems = check(text, a.cell)
+    lef = need(a.lef or f"build/{a.cell}/{a.cell}.lef")
+    text = lef.read_text(errors="replace")
+    try:
+        problems = check(text, a.cell, signal_pins(a.cell))
+    except InputError as e:
+        raise InputError(f"{lef}: {e}") from None
     for p in problems:
         print(f"[pinaccess] MISS {p}")
     if not problems:

@@ -13,12 +13,12 @@ writes build/<cell>/xor/report.txt.
 """
 import argparse
 import pathlib
-import sys
 import time
 
 import klayout.db as kdb
 
 from .. import tech
+from ..inputs import InputError, need, read_gds
 
 COMPARED = ("Activ", "GatPoly", "Metal1")
 SELF_CHECK = "sg13g2_nand3_1"
@@ -45,9 +45,7 @@ def _anchor(layout: kdb.Layout, cell: kdb.Cell) -> kdb.Point:
 
 
 def _load(gds: pathlib.Path) -> kdb.Layout:
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    return ly
+    return read_gds(gds)
 
 
 def equal_kit_cells(gds: pathlib.Path, topcell: str, kit_gds: pathlib.Path = tech.KIT_GDS) -> list:
@@ -55,13 +53,13 @@ def equal_kit_cells(gds: pathlib.Path, topcell: str, kit_gds: pathlib.Path = tec
     ours_ly = _load(gds)
     ours = ours_ly.cell(topcell)
     if ours is None:
-        raise ValueError(f"{gds} has no cell {topcell!r}")
+        raise InputError(f"{gds} has no cell {topcell!r}")
     kit_ly = _load(kit_gds)
     if abs(ours_ly.dbu - kit_ly.dbu) > 1e-12:
         raise ValueError(f"database units differ: {ours_ly.dbu} vs kit {kit_ly.dbu}")
     mine = _regions(ours_ly, ours)
     if all(r.is_empty() for r in mine.values()):
-        raise ValueError(f"{topcell} has none of {COMPARED}: nothing to compare")
+        raise InputError(f"{topcell} has none of {COMPARED}: nothing to compare")
     my_anchor = _anchor(ours_ly, ours)
     found = []
     for kc in kit_ly.each_cell():
@@ -83,9 +81,7 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     base = pathlib.Path("build") / a.cell
     gds = pathlib.Path(a.gds) if a.gds else base / f"{a.cell}.gds"
-    if not gds.exists():
-        print(f"error: {gds} not found", file=sys.stderr)
-        return 1
+    need(gds)
     t0 = time.monotonic()
     lines = []
     self_hits = equal_kit_cells(tech.KIT_GDS, SELF_CHECK)
