@@ -5,16 +5,22 @@
 
 Writes <out>/<cell>.lvs.spice (ext2spice lvs: devices and connectivity) and
 <out>/<cell>.pex.spice (cthresh 0 coupling/ground caps, extresist series
-resistance when Magic manages it, top cell as a subcircuit). The subcircuit
-port order is rewritten to afpg.topology's port order; a port missing from the
-layout (a damaged copy) is reported and the netlist still written (exit 2).
+resistance, top cell as a subcircuit). The subcircuit port order is rewritten
+to afpg.topology's port order; a port missing from the layout (a damaged copy)
+is reported and the netlist still written (exit 2).
 Default out: build/<cell>/ext/.
+
+Every requested part must succeed: a missing or unreadable layout, Magic
+missing, killed or stopped early, extresist failing, or a netlist without the
+cell's subcircuit, devices or (pex) resistors is one line naming the part,
+exit 1, and nothing written (both netlists are moved in place only together).
 """
 import pathlib
 import re
 import shutil
 import tempfile
 import time
+from .inputs import InputError, need, read_gds
 from .magic_tcl import run_magic
 from .spec import parse_name
 from .topology import build
@@ -37,14 +43,15 @@ def lvs_tcl(cell: str, gds=None) -> str:
 def pex_tcl(cell: str, gds=None) -> str:
     return "\n".join(['puts "AFPG start"'] + _load_lines(cell, gds) + [
         "select top cell", "extract all",
-        # extresist needs the .sim view; failures are caught and reported
+        # extresist needs the .sim view; a failure ends the run before any
+        # netlist is written (run_magic reads the marker)
         "ext2sim labels on", "ext2sim",
         "extresist tolerance 10",
-        'if {[catch {extresist all} err]} {puts "AFPG extresist failed: $err"; '
-        'set rx 0} else {puts "AFPG extresist ok"; set rx 1}',
+        'if {[catch {extresist all} err]} {puts "AFPG extresist failed: $err"; quit -noprompt}',
+        'puts "AFPG extresist ok"',
         "ext2spice cthresh 0", "ext2spice rthresh 0",
         "ext2spice subcircuit top on",
-        "if {$rx} {ext2spice extresist on}",
+        "ext2spice extresist on",
         f"ext2spice -o {cell}.pex.spice",
         'puts "AFPG done"', "quit -noprompt"]) + "\n"
 
@@ -65,23 +72,54 @@ def reorder_ports(text: str, cell: str, ports: tuple):
             order = [p for p in ports if p in got] + extra
             lines[i:j] = [f".subckt {cell} {' '.join(order)}"]
             return "\n".join(lines) + "\n", missing, extra
-    raise RuntimeError(f"no .subckt {cell} in the extracted netlist")
+    raise InputError(f"no .subckt {cell} in the extracted netlist")
+
+
+def _cards(text: str, first: str) -> int:
+    """How many element cards of the kinds in `first` (e.g. "XM") a netlist holds."""
+    return sum(1 for l in text.splitlines() if l[:1].upper() in first)
+
+
+def _check(text: str, kind: str, name: str, src) -> None:
+    """A requested part that Magic skipped without saying so."""
+    if not _cards(text, "XM"):
+        raise InputError(f"magic extracted no device into {name} from {src}")
+    if kind == "pex" and not _cards(text, "R"):
+        raise InputError(f"extresist put no resistor into {name} from {src}")
+
+
+def _first_missing(folder: pathlib.Path):
+    """The outermost folder of `folder` that does not exist yet (None if it does)."""
+    top = None
+    while not folder.exists():
+        top, folder = folder, folder.parent
+    return top
 
 
 def extract(cell: str, out, gds=None, build_dir="build") -> dict:
     spec = parse_name(cell)
     top = build(spec)
     out = pathlib.Path(out)
-    out.mkdir(parents=True, exist_ok=True)
     src = None
     if gds:
-        gds = pathlib.Path(gds).resolve()
-        if not gds.exists():
-            raise FileNotFoundError(f"no GDS {gds}")
+        gds = need(gds, "the GDS to extract").resolve()
+        read_gds(gds, cell)    # readable, and holds the cell: Magic would load an empty one
     else:
-        src = pathlib.Path(build_dir) / cell / f"{cell}.mag"
-        if not src.exists():
-            raise FileNotFoundError(f"no {src}: run python3 -m afpg.layout {cell} first")
+        src = need(pathlib.Path(build_dir) / cell / f"{cell}.mag",
+                   f"run python3 -m afpg.layout {cell} first")
+    if shutil.which("magic") is None:
+        raise FileNotFoundError("magic not found on PATH")
+    made = _first_missing(out)
+    out.mkdir(parents=True, exist_ok=True)
+    try:
+        return _extract(cell, top, out, src, gds)
+    except BaseException:
+        if made is not None:
+            shutil.rmtree(made, ignore_errors=True)
+        raise
+
+
+def _extract(cell, top, out, src, gds) -> dict:
     t0 = time.time()
     res = {}
     with tempfile.TemporaryDirectory(prefix=".ext-", dir=out) as tmp:
@@ -93,19 +131,18 @@ def extract(cell: str, out, gds=None, build_dir="build") -> dict:
                 shutil.copy(src, run / src.name)
             script = run / f"{cell}.{kind}.tcl"
             script.write_text(tcl(cell, gds))
-            log = run_magic(script, run)
-            if kind == "pex":
-                res["extresist"] = "AFPG extresist ok" in log
+            run_magic(script, run)
             net = run / f"{cell}.{kind}.spice"
             if not net.exists():
-                raise RuntimeError(f"magic wrote no {net.name}; see {run}/{script.stem}.log")
+                raise InputError(f"magic wrote no {net.name} from {gds or src}")
             text, missing, extra = reorder_ports(net.read_text(), cell, top.ports)
+            _check(text, kind, net.name, gds or src)
             res["port_problems"] = (f"missing ports {missing} " if missing else "") + \
                 (f"extra ports {extra}" if extra else "")
             res[kind] = out / net.name
-            (out / (net.name + ".tmp")).write_text(text)
+            (tmp / net.name).write_text(text)
         for kind in ("lvs", "pex"):
-            pathlib.Path(str(res[kind]) + ".tmp").replace(res[kind])
+            (tmp / res[kind].name).replace(res[kind])
     res["seconds"] = time.time() - t0
     return res
 
@@ -120,10 +157,9 @@ def main(argv=None):
     a = ap.parse_args(argv)
     try:
         r = extract(a.cell, a.out or f"{a.build}/{a.cell}/ext", a.gds, a.build)
-    except (FileNotFoundError, RuntimeError) as e:
+    except (FileNotFoundError, InputError, RuntimeError) as e:
         raise SystemExit(f"afpg.extract: {e}")
-    print(f"extract {a.cell}: {r['lvs']}, {r['pex']} (extresist "
-          f"{'on' if r['extresist'] else 'FAILED, caps only'}), {r['seconds']:.1f} s")
+    print(f"extract {a.cell}: {r['lvs']}, {r['pex']} (extresist on), {r['seconds']:.1f} s")
     if r["port_problems"]:
         print(f"extract {a.cell}: WARNING {r['port_problems']}")
     return 2 if r["port_problems"] else 0
