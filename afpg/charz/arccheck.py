@@ -5,11 +5,17 @@
 The arc: evaluation clock rise -> X fall (the evaluation) at the middle
 slew and load of the table, simulated in a deck of its own (one instance).
 Pass: |sim - table| <= max(5 %, 2 ps), the table bilinearly interpolated.
+X not falling in the window is a FAIL that says so (no delay to compare).
+A Liberty that is missing, does not parse, or lacks the cell, its output pin,
+the one rising_edge arc or a whole cell_fall table is an error naming the
+file and the part, never a verdict.
 """
 import argparse
+import math
 import pathlib
 
 from .. import tech
+from ..inputs import InputError, need
 from ..liberty import cell_lib_path
 from ..spec import parse_name
 from ..topology import build
@@ -33,7 +39,8 @@ def interp(tab: dict, x: float, y: float) -> float:
             + (1 - fx) * fy * v[i][j + 1] + fx * fy * v[i + 1][j + 1])
 
 
-def simulate_fall(cell, corner, netlist_path, slew, load, folder) -> float:
+def simulate_fall(cell, corner, netlist_path, slew, load, folder) -> tuple:
+    """(delay in ns, nan when X does not fall in the window; the window in ns)."""
     spec = parse_name(cell)
     top = build(spec)
     text = bench.dut_netlist(cell, netlist_path)
@@ -47,7 +54,42 @@ def simulate_fall(cell, corner, netlist_path, slew, load, folder) -> float:
     deck = bench.Deck(f"{cell} arc re-simulation {corner}", corner, text, rigs.lines,
                       tstop=t_re + fp.width, save=["X_arc"], maxstep=0.01)
     w = bench.run(deck, folder)
-    return bench.crossing(w, "x_arc", vdd / 2, False, t_re - 1, t_re + fp.width) - t_re
+    window = (t_re - 1, t_re + fp.width)
+    return bench.crossing(w, "x_arc", vdd / 2, False, *window) - t_re, window
+
+
+def read_arc(path, cell: str, output: str, pre: str) -> dict:
+    """The cell_fall table of the rising_edge arc pre -> output in the Liberty
+    at `path`; InputError naming the file and the part it lacks."""
+    path = need(path, f"the Liberty of {cell}")
+    try:
+        lib = libread.read(path)
+    except InputError:
+        raise
+    except (AssertionError, IndexError, KeyError, ValueError) as e:
+        raise InputError(f"{path}: does not parse as Liberty ({type(e).__name__}: {e})") from None
+    cells = lib.find("cell", cell)
+    if len(cells) != 1:
+        raise InputError(f"{path}: {len(cells)} cell({cell}) groups, want one")
+    pins = cells[0].find("pin", output)
+    if len(pins) != 1:
+        raise InputError(f"{path}: cell {cell} has {len(pins)} pin({output}) groups, want one")
+    timing = [t for t in pins[0].find("timing") if t.attr("related_pin") == pre
+              and t.attr("timing_type") == "rising_edge"]
+    if len(timing) != 1 or len(timing[0].find("cell_fall")) != 1:
+        raise InputError(f"{path}: cell {cell} has no single rising_edge timing group "
+                         f"{pre} -> {output} with a cell_fall table")
+    try:
+        tab = libread.table(timing[0].one("cell_fall"), lib)
+    except ValueError as e:
+        raise InputError(f"{path}: cell_fall of {pre} -> {output} does not parse ({e})") from None
+    n1, n2 = len(tab["index_1"]), len(tab["index_2"])
+    vals = [v for row in tab["values"] for v in row]
+    if (n1 < 2 or n2 < 2 or len(tab["values"]) != n1 or any(len(r) != n2 for r in tab["values"])
+            or not all(math.isfinite(v) for v in vals + tab["index_1"] + tab["index_2"])):
+        raise InputError(f"{path}: cell_fall of {pre} -> {output} is not a whole "
+                         f"{n1} x {n2} table of numbers")
+    return tab
 
 
 def main(argv=None):
@@ -60,24 +102,25 @@ def main(argv=None):
     a = ap.parse_args(argv)
     spec = parse_name(a.cell)
     top = build(spec)
-    lib = libread.read(a.lib or cell_lib_path(a.cell, a.corner))
-    pin = lib.one("cell", a.cell).one("pin", top.output)
     pre = eval_clock(spec)
-    timing = [t for t in pin.find("timing") if t.attr("related_pin") == pre
-              and t.attr("timing_type") == "rising_edge"]
-    if len(timing) != 1:
-        print(f"FAIL: no single rising_edge arc {pre} -> {top.output} in the Liberty")
-        return 1
-    tab = libread.table(timing[0].one("cell_fall"), lib)
+    tab = read_arc(a.lib or cell_lib_path(a.cell, a.corner), a.cell, top.output, pre)
+    path = nl.choose(a.cell, a.netlist)
+    nl.read(path, a.cell)
     slew = tab["index_1"][len(tab["index_1"]) // 2]
     load = tab["index_2"][len(tab["index_2"]) // 2]
     want = interp(tab, slew, load)
     folder = pathlib.Path(a.run_dir or pathlib.Path("build") / a.cell / "char" / a.corner / "arccheck")
-    got = simulate_fall(a.cell, a.corner, nl.choose(a.cell, a.netlist), slew, load, folder)
+    got, window = simulate_fall(a.cell, a.corner, path, slew, load, folder)
+    head = (f"{a.cell} {a.corner}: {pre} rise -> {top.output} fall at slew {slew} ns, "
+            f"load {load} pF: ")
+    if math.isnan(got):
+        # no delay to compare: the cell failed to evaluate, a verdict of its own
+        print(head + f"{top.output} did not fall through VDD/2 between {window[0]:.4g} and "
+              f"{window[1]:.4g} ns, table {want:.4f} ns: FAIL")
+        return 1
     tol = max(REL_TOL * abs(want), ABS_TOL)
     ok = abs(got - want) <= tol
-    print(f"{a.cell} {a.corner}: {pre} rise -> {top.output} fall at slew {slew} ns, "
-          f"load {load} pF: simulated {got:.4f} ns, table {want:.4f} ns, "
+    print(head + f"simulated {got:.4f} ns, table {want:.4f} ns, "
           f"|diff| {abs(got - want) * 1000:.1f} ps (tolerance {tol * 1000:.1f} ps): "
           f"{'PASS' if ok else 'FAIL'}")
     return 0 if ok else 1

@@ -1,6 +1,12 @@
 """Deck writing, ngspice runs (one run folder each, one thread) and waveform
 reading. Measurements are done in Python on the saved waveforms, so one run
-serves every figure taken from it."""
+serves every figure taken from it.
+
+A run that cannot be measured is a SimError naming the deck or wave file:
+ngspice missing, killed or reporting an error; a wave file that is missing,
+empty, names other vectors than the deck saved, holds a line that does not
+parse or a NaN, or ends before the deck's stop time. A sample time outside
+the waveform is an error, never the nearest value."""
 import os
 import pathlib
 import shutil
@@ -11,6 +17,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from .. import tech
+from ..inputs import InputError, need
 from . import netlist as nl
 
 WORKERS = 2  # CPU budget shared with the other helpers / CI
@@ -51,8 +58,16 @@ class Deck:
         return "\n".join(lines) + "\n"
 
 
-class SimError(RuntimeError):
-    pass
+class SimError(RuntimeError, InputError):
+    """A simulation that cannot be measured (one line, through afpg.cli: exit 1)."""
+
+
+class Wave(dict):
+    """node -> samples ('time' in s), read from `path`."""
+
+    def __init__(self, path, data):
+        super().__init__(data)
+        self.path = path
 
 
 def _spiceinit(folder: pathlib.Path) -> None:
@@ -60,8 +75,17 @@ def _spiceinit(folder: pathlib.Path) -> None:
     (folder / ".spiceinit").write_text(text + "\nset num_threads=1\n")
 
 
+def _first_error(log: str) -> str:
+    for line in log.splitlines():
+        if line.strip().lower().startswith("error"):
+            return line.strip()[:160]
+    return ""
+
+
 def run(deck: Deck, folder: pathlib.Path) -> dict:
     """Run one deck in its own folder; returns {'time': s, node: V}."""
+    if shutil.which("ngspice") is None:
+        raise SimError("ngspice not found on PATH")
     folder = pathlib.Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -72,25 +96,68 @@ def run(deck: Deck, folder: pathlib.Path) -> dict:
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(tech.PDK_ROOT),
                OMP_NUM_THREADS="1")
     r = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, env=env,
-                       capture_output=True, text=True)
-    (folder / "ngspice.log").write_text(r.stdout + r.stderr)
+                       capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    log = r.stdout + r.stderr
+    (folder / "ngspice.log").write_text(log)
+    err = _first_error(log)
+    if r.returncode != 0:
+        raise SimError(f"ngspice exited {r.returncode} on {folder / 'deck.spice'} "
+                       f"({err or 'killed or crashed'}); see {folder / 'ngspice.log'}")
+    if err:
+        raise SimError(f"ngspice reported an error on {folder / 'deck.spice'}: {err}")
     wave = folder / "wave.txt"
-    if r.returncode != 0 or not wave.exists():
-        tail = "\n".join((r.stdout + r.stderr).splitlines()[-15:])
-        raise SimError(f"ngspice failed in {folder} (rc {r.returncode}):\n{tail}")
-    return read_wave(wave)
+    if not wave.exists():
+        raise SimError(f"ngspice wrote no {wave}; see {folder / 'ngspice.log'}")
+    return read_wave(wave, deck.save, deck.tstop)
 
 
-def read_wave(path: pathlib.Path) -> dict:
+def read_wave(path: pathlib.Path, save=None, tstop: float = None) -> Wave:
+    """The wave file as arrays; with `save` its header must name exactly the
+    deck's vectors, with `tstop` (ns) it must reach the deck's stop time."""
+    path = need(path, "ngspice wave file")
     with open(path) as f:
         names = f.readline().split()
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if save is not None:
+        want = ["time"] + [n if "(" in n else f"v({n})" for n in save]
+        if [n.lower() for n in names] != [n.lower() for n in want]:
+            raise SimError(f"{path}: header names {names}, the deck saved {want}")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError:
+        raise SimError(f"{path}: {_bad_line(path, len(names))}") from None
+    if data.shape[0] < 2 or data.shape[1] != len(names):
+        raise SimError(f"{path}: {data.shape[0]} samples of {data.shape[1]} values, "
+                       f"the header names {len(names)}")
+    bad = np.nonzero(~np.isfinite(data))
+    if len(bad[0]):
+        raise SimError(f"{path}: line {bad[0][0] + 2} holds {data[bad][0]} for {names[bad[1][0]]}")
+    t = data[:, 0] * 1e9
+    if np.any(np.diff(t) < 0):
+        raise SimError(f"{path}: time runs backwards at line {int(np.argmax(np.diff(t) < 0)) + 3}")
+    if tstop is not None and t[-1] < tstop - 1e-6:
+        raise SimError(f"{path}: ends at {t[-1]:.6g} ns, before the deck's stop time "
+                       f"{tstop:.6g} ns (truncated)")
     out = {}
     for i, n in enumerate(names):
         key = "time" if i == 0 else n.lower()
         key = key[2:-1] if key.startswith("v(") else key
         out[key] = data[:, i]
-    return out
+    return Wave(path, out)
+
+
+def _bad_line(path, width: int) -> str:
+    with open(path) as f:
+        for k, line in enumerate(f, start=1):
+            if k == 1:
+                continue
+            toks = line.split()
+            try:
+                ok = len(toks) == width and all(float(t) is not None for t in toks)
+            except ValueError:
+                ok = False
+            if not ok:
+                return f"line {k} does not parse as {width} numbers: {line.strip()[:80]!r}"
+    return "does not parse"
 
 
 class Rigs:
@@ -124,7 +191,7 @@ def run_many(jobs) -> list:
 
 
 def dut_netlist(cell: str, path) -> str:
-    return nl.adapt(pathlib.Path(path).read_text(), cell)
+    return nl.read(path, cell)
 
 
 # ---- measurements on waveforms (times in ns) --------------------------------
@@ -133,6 +200,8 @@ def crossing(w: dict, node: str, level: float, rising: bool, after: float = 0.0,
              before: float = float("inf")) -> float:
     """First time (ns) in (after, before) where `node` crosses `level` in the
     given direction, linearly interpolated; nan when it does not."""
+    if node not in w:
+        raise SimError(f"{getattr(w, 'path', 'the waveform')}: no vector {node}")
     t, v = w["time"] * 1e9, w[node]
     s = v - level
     idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0) if rising else
@@ -144,11 +213,26 @@ def crossing(w: dict, node: str, level: float, rising: bool, after: float = 0.0,
     return float("nan")
 
 
+def _span(w: dict, node: str, t0: float, t1: float):
+    """Times (ns) of the waveform, checked to hold `node` and [t0, t1]."""
+    where = getattr(w, "path", "the waveform")
+    if node not in w:
+        raise SimError(f"{where}: no vector {node}")
+    t = w["time"] * 1e9
+    if not (t[0] <= t0 <= t1 <= t[-1]):
+        raise SimError(f"{where}: {node} asked for at {t0:.6g}..{t1:.6g} ns, outside the "
+                       f"waveform ({t[0]:.6g}..{t[-1]:.6g} ns)")
+    return t
+
+
 def value_at(w: dict, node: str, t_ns: float) -> float:
-    return float(np.interp(t_ns, w["time"] * 1e9, w[node]))
+    t = _span(w, node, t_ns, t_ns)
+    return float(np.interp(t_ns, t, w[node]))
 
 
 def extreme(w: dict, node: str, t0: float, t1: float, fn=np.min) -> float:
-    t = w["time"] * 1e9
+    t = _span(w, node, t0, t1)
     m = (t >= t0) & (t <= t1)
+    if not m.any():
+        raise SimError(f"{getattr(w, 'path', 'the waveform')}: no sample of {node} in {t0:.6g}..{t1:.6g} ns")
     return float(fn(w[node][m]))

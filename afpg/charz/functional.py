@@ -6,18 +6,24 @@ in ngspice and with the Verilog model run in Icarus.
 A sample is a 1 at or above 90 % of VDD, a 0 at or below 10 %, and neither
 (a mismatch) in between.
 
-    python3 -m afpg.charz.functional <cell> --corner typ_1p20V_25C [--netlist PATH] [--run-dir DIR]
+    python3 -m afpg.charz.functional <cell> --corner typ_1p20V_25C [--netlist PATH]
+        [--model PATH] [--run-dir DIR]
 
 DIR (default build/<cell>/char/<corner>/) receives functional/ (ngspice) and
 verilog/ (Icarus), so a run on another netlist never overwrites the cell's own.
+Both inputs (netlist, Verilog model, default build/<cell>/<cell>.v) are checked
+before either simulator runs; a run that cannot be read is an error, never a
+verdict (afpg.charz.bench, afpg.charz.icarus).
 """
 import argparse
 import pathlib
 import random
 
 from .. import tech
+from ..inputs import need
 from ..spec import parse_name
 from ..topology import build
+from ..verilog import model_path
 from . import bench, icarus, netlist as nl
 from .grid import phases
 from .stimulus import clock_events, data_events, sample_times, pwl
@@ -109,13 +115,21 @@ def main(argv=None):
     ap.add_argument("--netlist", help="netlist to simulate (default: extracted)")
     ap.add_argument("--prelayout", action="store_true",
                     help="allow the pre-layout netlist when no extraction exists")
+    ap.add_argument("--model", help="Verilog model (default build/<cell>/<cell>.v)")
     ap.add_argument("--run-dir", help="run folder (default build/<cell>/char/<corner>)")
     a = ap.parse_args(argv)
     parse_name(a.cell)
     path = nl.choose(a.cell, a.netlist, a.prelayout)
+    nl.read(path, a.cell)
+    model = need(a.model or model_path(a.cell),
+                 f"the Verilog model; run python3 -m afpg.verilog {a.cell}")
     out = pathlib.Path(a.run_dir) if a.run_dir else run_dir(a.cell, a.corner)
+    spec = parse_name(a.cell)
+    vectors = vector_order(spec.depth)
+    # Icarus first: a model that does not compile fails before the longer ngspice run
+    vmodel = icarus.run_model(a.cell, vectors, sample_times(phases(spec), spec.gate_type, len(vectors)),
+                              phases(spec), out / "verilog", model)
     spec, vectors, times, samples, margins = spice_run(a.cell, a.corner, path, out / "functional")
-    vmodel = icarus.run_model(a.cell, vectors, times, phases(spec), out / "verilog")
     bad = 0
     print(f"{a.cell} {a.corner} netlist={path} phases {phases(spec).width} ns")
     for c, v in enumerate(vectors):

@@ -1,15 +1,25 @@
 """The Verilog model run in Icarus on the functional bench's stimulus
-(the same 50 % event times), X read at the same sample times."""
+(the same 50 % event times), X read at the same sample times.
+
+A run that cannot be read is an IcarusError naming the model or the log:
+iverilog or vvp missing, failing or killed, the testbench not reaching its
+$finish, a sample line that does not parse, or a sample missing."""
 import pathlib
+import re
+import shutil
 import subprocess
 
+from ..inputs import InputError, need
 from ..spec import parse_name
 from ..topology import build
 from ..verilog import model_path
 
 
-class IcarusError(RuntimeError):
-    pass
+class IcarusError(RuntimeError, InputError):
+    """One line, through afpg.cli: exit 1."""
+
+
+SAMPLE = re.compile(r"^S (\d+) (\d+) ([01xXzZ])$")
 
 
 def _ps(t_ns: float) -> int:
@@ -41,29 +51,57 @@ def testbench(cell: str, events: dict, times: list) -> str:
     return "\n".join(L) + "\n"
 
 
-def run_model(cell: str, vectors, times, fp, folder: pathlib.Path = None) -> list:
+def _tool(name: str) -> str:
+    if shutil.which(name) is None:
+        raise IcarusError(f"{name} not found on PATH")
+    return name
+
+
+def _first(text: str) -> str:
+    lines = [l.strip() for l in text.splitlines() if l.strip()]
+    return lines[0][:160] if lines else "no output"
+
+
+def run_model(cell: str, vectors, times, fp, folder: pathlib.Path = None, model=None) -> list:
     """Per cycle, the list of X bits (0/1, or 'x' as -1) at the sample times."""
     from .functional import stimulus_events  # the same stimulus as the spice bench
-    model = model_path(cell)
-    if not model.exists():
-        raise IcarusError(f"{model} not found (run python3 -m afpg.verilog {cell})")
+    model = need(model or model_path(cell), f"the Verilog model; run python3 -m afpg.verilog {cell}")
+    iverilog, vvp = _tool("iverilog"), _tool("vvp")
     ev, _ = stimulus_events(parse_name(cell), vectors, fp)
     folder = folder or pathlib.Path("build") / cell / "char" / "verilog"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "tb.v").write_text(testbench(cell, ev, times))
-    r = subprocess.run(["iverilog", "-gspecify", "-o", "sim.vvp", "tb.v",
-                        str(model.resolve())], cwd=folder, capture_output=True, text=True)
+    r = subprocess.run([iverilog, "-gspecify", "-o", "sim.vvp", "tb.v", str(model.resolve())],
+                       cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    (folder / "iverilog.log").write_text(r.stdout + r.stderr)
     if r.returncode != 0:
-        raise IcarusError(f"iverilog failed:\n{r.stdout}{r.stderr}")
-    r = subprocess.run(["vvp", "-n", "sim.vvp"], cwd=folder, capture_output=True, text=True)
-    (folder / "vvp.log").write_text(r.stdout + r.stderr)
+        raise IcarusError(f"iverilog exited {r.returncode} on {model}: {_first(r.stdout + r.stderr)}")
+    r = subprocess.run([vvp, "-n", "sim.vvp"], cwd=folder, capture_output=True, text=True,
+                       stdin=subprocess.DEVNULL)
+    log = folder / "vvp.log"
+    log.write_text(r.stdout + r.stderr)
     if r.returncode != 0:
-        raise IcarusError(f"vvp failed:\n{r.stdout}{r.stderr}")
+        raise IcarusError(f"vvp exited {r.returncode} on {folder / 'sim.vvp'} (killed or crashed); see {log}")
+    if "$finish called" not in r.stdout:
+        raise IcarusError(f"{log}: vvp stopped before the testbench's $finish")
+    return read_samples(r.stdout, times, log)
+
+
+def read_samples(text: str, times, log) -> list:
+    """The `S cycle k bit` lines, each sample exactly once."""
     out = [[None] * len(ts) for ts in times]
-    for line in r.stdout.splitlines():
-        if line.startswith("S "):
-            _, c, k, b = line.split()
-            out[int(c)][int(k)] = int(b) if b in "01" else -1
-    if any(v is None for row in out for v in row):
-        raise IcarusError(f"missing samples in {folder / 'vvp.log'}")
+    for n, line in enumerate(text.splitlines(), start=1):
+        if not line.startswith("S "):
+            continue
+        m = SAMPLE.match(line.strip())
+        if m is None:
+            raise IcarusError(f"{log}: line {n} does not parse: {line.strip()[:60]!r}")
+        c, k, b = int(m.group(1)), int(m.group(2)), m.group(3)
+        if c >= len(out) or k >= len(out[c]) or out[c][k] is not None:
+            raise IcarusError(f"{log}: line {n}: sample {c} {k} unexpected or repeated")
+        out[c][k] = int(b) if b in "01" else -1
+    gone = [(c, k) for c, row in enumerate(out) for k, v in enumerate(row) if v is None]
+    if gone:
+        raise IcarusError(f"{log}: {len(gone)} samples missing (first: cycle {gone[0][0]} "
+                          f"sample {gone[0][1]})")
     return out
