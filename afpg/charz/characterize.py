@@ -11,25 +11,18 @@ from . import arcs, bench, constraints, netlist as nl, pincap, twin as tw
 from .grid import DATA_SLEWS, LOADS, SLEWS, constraint_load
 
 
-def from_twin(spec, twin, corner, netlist_path, root) -> dict:
-    src = root / twin.name / "char" / corner / "results.json"
-    if not src.exists():
-        raise FileNotFoundError(f"{src} not found (characterize {twin.name} first)")
-    tw.check_same_circuit(spec, pathlib.Path(netlist_path), twin, nl.extracted_path(twin.name, root))
-    return tw.rename_results(json.loads(src.read_text()), spec, twin)
-
-
 def characterize(cell: str, corner: str, netlist_path, root=pathlib.Path("build")) -> dict:
     spec = parse_name(cell)
     top = build(spec)
     run_root = root / cell / "char" / corner
-    run_root.mkdir(parents=True, exist_ok=True)
     twin = tw.twin_of(spec)
     if twin is not None:
-        res = from_twin(spec, twin, corner, netlist_path, root)
+        res = tw.take_results(spec, twin, corner, netlist_path, root)
+        run_root.mkdir(parents=True, exist_ok=True)
         (run_root / "results.json").write_text(json.dumps(res, indent=1, sort_keys=True))
         return res
     text = bench.dut_netlist(cell, netlist_path)
+    run_root.mkdir(parents=True, exist_ok=True)
     ports = nl.subckt_ports(text, cell)
     t0 = time.monotonic()
     res = {"cell": cell, "corner": corner, "slews": list(SLEWS), "loads": list(LOADS),
