@@ -6,7 +6,6 @@ driver precharges during the hold; the HS-PDCMOS NAND3 keeps it. The deck
 afpg.charz.sharing reports. Then the views follow that window: OpenSTA with
 the Liberty flags a type-1 gate driving A2 or A3 (not A1), and the Verilog
 model loses X exactly where the Liberty says."""
-import json
 import os
 import re
 import string
@@ -15,6 +14,7 @@ import subprocess
 import pytest
 
 from afpg import tech
+from afpg.charz import sharing
 from afpg.charz.grid import GAP, phases
 from afpg.spec import CellSpec
 from conftest import ROOT, make
@@ -65,7 +65,7 @@ def run_hand_deck(corner: str, folder) -> dict:
 @pytest.mark.parametrize("corner", list(tech.CORNERS))
 def test_conventional_loses_held_x_hs_keeps_it(corner, tmp_path):
     make(f"build/sharing/{corner}.json")
-    reported = json.loads((ROOT / "build" / "sharing" / f"{corner}.json").read_text())
+    reported = sharing.read(ROOT / "build" / "sharing" / f"{corner}.json", corner)
     m = run_hand_deck(corner, tmp_path / corner)
     vdd = m["vdd"]
     assert m["c_a3"] > 0.9 * vdd and m["h_a3"] > 0.9 * vdd, "A3 did not rise during the hold"
