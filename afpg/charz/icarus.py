@@ -58,8 +58,10 @@ def _tool(name: str) -> str:
 
 
 def _first(text: str) -> str:
+    """The first error line of a tool's output (warnings come before it)."""
     lines = [l.strip() for l in text.splitlines() if l.strip()]
-    return lines[0][:160] if lines else "no output"
+    errors = [l for l in lines if "error" in l.lower()]
+    return (errors or lines or ["no output"])[0][:160]
 
 
 def run_model(cell: str, vectors, times, fp, folder: pathlib.Path = None, model=None) -> list:
