@@ -65,6 +65,32 @@ def test_twin_netlists(case, same):
             twin.check_same_circuit(t1, d / f"{case}.spice", t3, d / "afpg_nand1_v2t3_1.spice")
 
 
+@pytest.mark.parametrize("how,named", [
+    ("removed", "missing input"), ("emptied", "empty"), ("truncated", r"no \.ends|incomplete card"),
+    ("unparsable", "line 2 does not parse"),
+    ("m_card", "line 4: a card the twin check does not read")])
+def test_twin_garbled_netlist_is_never_one_circuit(how, named, tmp_path):
+    """The twin's netlist garbled: an error naming the file, never a pass
+    (a line the check does not read could hide a difference)."""
+    import shutil
+    from afpg.charz import twin
+    from afpg.inputs import InputError
+    from afpg.spec import CellSpec
+    from tools import garble
+    t1, t3 = CellSpec("nand", 1, 1, "v2"), CellSpec("nand", 1, 3, "v2")
+    d = CASES / "twin"
+    net = tmp_path / "afpg_nand1_v2t3_1.spice"
+    shutil.copy(d / net.name, net)
+    if how == "m_card":        # a device as an M-card: ngspice reads it, the check would not
+        lines = net.read_text().splitlines(keepends=True)
+        net.write_text("".join(lines[:3] + ["M" + lines[3][1:]] + lines[4:]))
+    else:
+        garble(net, how)
+    with pytest.raises((InputError, FileNotFoundError), match=named) as e:
+        twin.check_same_circuit(t1, d / "afpg_nand1_v2t1_1.spice", t3, net)
+    assert str(net) in str(e.value)
+
+
 def test_twin_results_take_the_type1_pin_names():
     from afpg.charz import twin
     from afpg.spec import CellSpec

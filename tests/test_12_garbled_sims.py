@@ -1,0 +1,377 @@
+"""Level 1 (after the central cells): extraction, the functional bench, the
+arc re-simulation and the twin check on missing or garbled input, their
+tools taken off PATH or killed part-way. Each must fail (exit 1) with a
+message naming what is missing; none may read as a pass. Every input is a
+copy in tmp_path; one undamaged functional run is the control and lends its
+waveform and Icarus log to the reader tests."""
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from afpg.charz import bench, icarus
+from afpg.spec import LIBRARY
+from conftest import ROOT, make
+from planted import patched_copy
+from tools import garble, killed_mark, killing, path_without, stage
+
+CELL, T1 = "afpg_nand3_v2t3_1", "afpg_nand3_v2t1_1"
+CORNER = "typ_1p20V_25C"
+B = ROOT / "build"
+PEX = B / CELL / "ext" / f"{CELL}.pex.spice"
+MODEL = B / CELL / f"{CELL}.v"
+LIB = B / CELL / f"{CELL}__{CORNER}.lib"
+RESULTS = B / CELL / "char" / CORNER / "results.json"
+T1_PEX = B / T1 / "ext" / f"{T1}.pex.spice"
+GARBLES = ("removed", "emptied", "truncated", "unparsable")
+
+
+@pytest.fixture(scope="module", autouse=True)
+def built():
+    for target in (PEX, MODEL, LIB, T1_PEX):
+        make(str(target.relative_to(ROOT)))
+
+
+def copy(src, tmp_path, name=None):
+    dst = tmp_path / (name or src.name)
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copy(src, dst)
+    return dst
+
+
+def failed(rc, out, *named):
+    """Exit 1, no traceback, and every `named` piece in the message."""
+    assert rc == 1 and "Traceback" not in out, (rc, out[-1500:])
+    for n in named:
+        assert re.search(n, out), (n, out[-1500:])
+
+
+# ---- extraction ---------------------------------------------------------------
+
+def extract(gds, out, env=None, pythonpath=None):
+    if pythonpath is None:
+        return stage("afpg.extract", CELL, "--gds", gds, "--out", out, env=env)
+    # cwd: the patched copy (python -m puts the working folder first on the path)
+    r = subprocess.run([sys.executable, "-m", "afpg.extract", CELL, "--gds", str(gds), "--out", str(out)],
+                       cwd=pythonpath, env=dict(os.environ, PYTHONPATH=str(pythonpath)),
+                       capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    return r.returncode, r.stdout + r.stderr
+
+
+@pytest.mark.parametrize("how,named", [("removed", "missing input"), ("emptied", "empty"),
+                                       ("truncated", "not a readable GDS")])
+def test_extract_garbled_gds(how, named, tmp_path):
+    make(f"build/{CELL}/{CELL}.gds")
+    gds = copy(B / CELL / f"{CELL}.gds", tmp_path)
+    garble(gds, how)
+    rc, out = extract(gds, tmp_path / "ext")
+    failed(rc, out, re.escape(str(gds)), named)
+    assert not (tmp_path / "ext").exists()
+
+
+@pytest.mark.parametrize("tool", ["off PATH", "killed"])
+def test_extract_without_magic(tool, tmp_path):
+    gds = copy(B / CELL / f"{CELL}.gds", tmp_path)
+    out = tmp_path / "ext"
+    out.mkdir()                      # an existing folder keeps nothing of a failed run
+    if tool == "off PATH":
+        rc, msg = extract(gds, out, env={"PATH": path_without("magic", tmp_path)})
+        failed(rc, msg, "magic not found on PATH")
+    else:
+        rc, msg = extract(gds, out, env={"PATH": killing("magic", 3, tmp_path)})
+        assert killed_mark("magic", tmp_path).exists()
+        failed(rc, msg, r"magic exited \d+ on \S+\.tcl \(killed")
+    assert not any(out.iterdir())
+
+
+def test_extract_fails_when_extresist_fails(tmp_path):
+    """tests/patches/extresist_fails.patch: extresist errors inside Magic."""
+    gds = copy(B / CELL / f"{CELL}.gds", tmp_path)
+    src = patched_copy("extresist_fails", tmp_path / "src")
+    rc, out = extract(gds, tmp_path / "ext", pythonpath=src)
+    failed(rc, out, "extresist failed")
+    assert not (tmp_path / "ext").exists()
+
+
+# ---- every stage run before its inputs exist ------------------------------------
+
+BEFORE = [(["afpg.extract", CELL], f"build/{CELL}/{CELL}.mag"),
+          (["afpg.charz.functional", CELL], f"build/{CELL}/ext/{CELL}.pex.spice"),
+          (["afpg.charz.arccheck", CELL], f"build/{CELL}/{CELL}__{CORNER}.lib"),
+          (["afpg.charz.sharing"], "build/afpg_nand3_c4t1_1/ext/afpg_nand3_c4t1_1.pex.spice"),
+          (["afpg.charz.twin", T1], f"build/{T1}/ext/{T1}.pex.spice")]
+
+
+@pytest.mark.parametrize("args,missing", BEFORE, ids=lambda a: a[0] if isinstance(a, list) else "")
+def test_stage_before_its_inputs(args, missing, tmp_path):
+    r = subprocess.run([sys.executable, "-m", *args], cwd=tmp_path, capture_output=True, text=True,
+                       env=dict(os.environ, PYTHONPATH=str(ROOT)), stdin=subprocess.DEVNULL)
+    lines = r.stderr.strip().splitlines()
+    assert r.returncode == 1 and len(lines) == 1, (r.returncode, r.stderr)
+    assert "missing input" in lines[0] and missing in lines[0], lines
+    assert not any(tmp_path.iterdir())
+
+
+# ---- functional bench -----------------------------------------------------------
+
+def functional(tmp_path, netlist=None, model=None, env=None):
+    netlist = netlist or copy(PEX, tmp_path)
+    model = model or copy(MODEL, tmp_path)
+    return stage("afpg.charz.functional", CELL, "--corner", CORNER, "--netlist", netlist,
+                 "--model", model, "--run-dir", tmp_path / "run", env=env)
+
+
+@pytest.fixture(scope="module")
+def control(tmp_path_factory):
+    """The undamaged bench on copies: it must pass, so every failure below is the garbling's."""
+    tmp = tmp_path_factory.mktemp("control")
+    rc, out = functional(tmp)
+    assert rc == 0 and f"functional {CORNER}: PASS" in out, out[-2000:]
+    return tmp / "run"
+
+
+NETLIST_GARBLES = {"removed": "missing input netlist", "emptied": "empty",
+                   "truncated": r"has no \.ends|incomplete card", "unparsable": "line 2 does not parse",
+                   "no_subckt": rf"no \.subckt {CELL}"}
+
+
+def garble_netlist(path, how):
+    if how == "no_subckt":
+        path.write_text("".join(l for l in path.read_text().splitlines(keepends=True)
+                                if not l.lower().startswith(".subckt")))
+    else:
+        garble(path, how)
+
+
+@pytest.mark.parametrize("how", list(NETLIST_GARBLES))
+def test_functional_garbled_netlist(how, tmp_path):
+    net = copy(PEX, tmp_path)
+    garble_netlist(net, how)
+    rc, out = functional(tmp_path, netlist=net)
+    failed(rc, out, re.escape(str(net)), NETLIST_GARBLES[how])
+    assert not (tmp_path / "run").exists()
+
+
+MODEL_GARBLES = {"removed": "missing input", "emptied": "empty",
+                 "truncated": "iverilog exited", "unparsable": "iverilog exited"}
+
+
+@pytest.mark.parametrize("how", GARBLES)
+def test_functional_garbled_model(how, tmp_path):
+    model = copy(MODEL, tmp_path)
+    garble(model, how)
+    rc, out = functional(tmp_path, model=model)
+    failed(rc, out, re.escape(str(model)), MODEL_GARBLES[how])
+    assert not (tmp_path / "run" / "functional").exists()     # ngspice never ran
+
+
+@pytest.mark.parametrize("tool", ["ngspice", "iverilog", "vvp"])
+def test_functional_tool_off_path(tool, tmp_path):
+    rc, out = functional(tmp_path, env={"PATH": path_without(tool, tmp_path)})
+    failed(rc, out, f"{tool} not found on PATH")
+
+
+def test_functional_ngspice_killed(tmp_path):
+    rc, out = functional(tmp_path, env={"PATH": killing("ngspice", 5, tmp_path)})
+    assert killed_mark("ngspice", tmp_path).exists()
+    failed(rc, out, r"ngspice exited \d+ on \S+deck\.spice \(killed or crashed\)")
+
+
+# ---- the waveform and the Icarus log, read back ---------------------------------
+
+SAVE = ["X", "PH3N", "PH12", "PH34", "A1", "A2", "A3"]
+
+
+def wave_lines(control):
+    return (control / "functional" / "wave.txt").read_text().splitlines(keepends=True)
+
+
+def stop_ns(control):
+    return float(wave_lines(control)[-1].split()[0]) * 1e9
+
+
+def test_wave_control_reads(control):
+    w = bench.read_wave(control / "functional" / "wave.txt", SAVE, stop_ns(control))
+    assert set(w) == {"time"} | {n.lower() for n in SAVE}
+
+
+def _nan(lines):
+    row = lines[10].split()
+    row[1] = "nan"
+    return lines[:10] + [" ".join(row) + "\n"] + lines[11:]
+
+
+WAVE_GARBLES = {
+    "emptied": (lambda l: [], "empty"),
+    "truncated": (lambda l: l[:len(l) // 2], "before the deck's stop time"),
+    "cut_mid_line": (lambda l: l[:-1] + [l[-1][:30]], r"line \d+ does not parse"),
+    "nan": (_nan, r"line 11 holds nan for v\(X\)"),
+    "fewer_names": (lambda l: [" ".join(l[0].split()[:-1]) + "\n"] + l[1:], "header names"),
+    "other_names": (lambda l: [l[0].replace("v(A3)", "v(A9)")] + l[1:], "header names"),
+    "unparsable": (lambda l: l[:2] + ["@@ afpg garbled line @@\n"] + l[2:], r"line 3 does not parse"),
+}
+
+
+@pytest.mark.parametrize("how", list(WAVE_GARBLES))
+def test_garbled_wave_fails_the_measurement(how, control, tmp_path):
+    edit, named = WAVE_GARBLES[how]
+    wave = tmp_path / "wave.txt"
+    wave.write_text("".join(edit(wave_lines(control))))
+    with pytest.raises(bench.SimError if how != "emptied" else Exception, match=named) as e:
+        bench.read_wave(wave, SAVE, stop_ns(control))
+    assert str(wave) in str(e.value)
+
+
+@pytest.mark.parametrize("t", [-0.5, "end+0.5"])
+def test_sample_outside_the_wave_is_an_error(t, control):
+    w = bench.read_wave(control / "functional" / "wave.txt", SAVE)
+    t = stop_ns(control) + 0.5 if t == "end+0.5" else t
+    with pytest.raises(bench.SimError, match="outside the waveform"):
+        bench.value_at(w, "x", t)
+    with pytest.raises(bench.SimError, match="outside the waveform"):
+        bench.extreme(w, "x", *((t, 1.0) if t < 0 else (0.0, t)))
+
+
+ICARUS_GARBLES = {
+    "missing_sample": (lambda l: [x for x in l if not x.startswith("S 3 1 ")], r"samples missing \(first: cycle 3 sample 1\)"),
+    "unparsable": (lambda l: [x if not x.startswith("S 2 0 ") else "S 2 0 q\n" for x in l], "does not parse"),
+    "repeated": (lambda l: l + [next(x for x in l if x.startswith("S 0 0 "))], "unexpected or repeated"),
+}
+
+
+@pytest.mark.parametrize("how", list(ICARUS_GARBLES))
+def test_garbled_icarus_log(how, control):
+    from afpg.charz.functional import vector_order
+    from afpg.charz.grid import phases
+    from afpg.charz.stimulus import sample_times
+    spec = next(s for s in LIBRARY if s.name == CELL)
+    vectors = vector_order(spec.depth)
+    times = sample_times(phases(spec), spec.gate_type, len(vectors))
+    lines = (control / "verilog" / "vvp.log").read_text().splitlines(keepends=True)
+    assert icarus.read_samples("".join(lines), times, "vvp.log")      # the control reads
+    edit, named = ICARUS_GARBLES[how]
+    with pytest.raises(icarus.IcarusError, match=named):
+        icarus.read_samples("".join(edit(lines)), times, "vvp.log")
+
+
+# ---- arc re-simulation ----------------------------------------------------------
+
+def drop_rising_edge(path):
+    """The Liberty without its rising_edge timing groups."""
+    text = path.read_text()
+    out, i = [], 0
+    for m in re.finditer(r"timing\s*\(\s*\)\s*\{", text):
+        if m.start() < i:
+            continue
+        depth, j = 1, m.end()
+        while depth:
+            depth += {"{": 1, "}": -1}.get(text[j], 0)
+            j += 1
+        if "rising_edge" in text[m.start():j]:
+            out.append(text[i:m.start()])
+            i = j
+    path.write_text("".join(out) + text[i:])
+
+
+LIB_GARBLES = {"removed": "missing input", "emptied": "empty", "truncated": "does not parse as Liberty",
+               "unparsable": "does not parse as Liberty", "no_rising_edge": "no single rising_edge timing group"}
+
+
+@pytest.mark.parametrize("how", list(LIB_GARBLES))
+def test_arccheck_garbled_liberty(how, tmp_path):
+    lib = copy(LIB, tmp_path)
+    drop_rising_edge(lib) if how == "no_rising_edge" else garble(lib, how)
+    rc, out = stage("afpg.charz.arccheck", CELL, "--corner", CORNER, "--lib", lib,
+                    "--netlist", copy(PEX, tmp_path), "--run-dir", tmp_path / "run")
+    failed(rc, out, re.escape(str(lib)), LIB_GARBLES[how])
+    assert not (tmp_path / "run").exists()
+
+
+def test_arccheck_garbled_netlist(tmp_path):
+    net = copy(PEX, tmp_path)
+    garble(net, "truncated")
+    rc, out = stage("afpg.charz.arccheck", CELL, "--corner", CORNER, "--lib", copy(LIB, tmp_path),
+                    "--netlist", net, "--run-dir", tmp_path / "run")
+    failed(rc, out, re.escape(str(net)))
+    assert not (tmp_path / "run").exists()
+
+
+def test_arccheck_says_why_when_x_never_falls(tmp_path):
+    """The A1 device cut from the netlist: no crossing, no delay (nan); the
+    verdict is FAIL and names the window X did not fall in."""
+    net = tmp_path / "cut.spice"
+    lines = PEX.read_text().splitlines(keepends=True)
+    a1 = [l for l in lines if l.startswith("X") and " A1.t0 " in l]
+    assert len(a1) == 1, a1
+    net.write_text("".join(l for l in lines if l not in a1))
+    rc, out = stage("afpg.charz.arccheck", CELL, "--corner", CORNER, "--lib", copy(LIB, tmp_path),
+                    "--netlist", net, "--run-dir", tmp_path / "run")
+    assert rc == 1 and re.search(r"X did not fall through VDD/2 between \S+ and \S+ ns.*: FAIL$", out, re.M), out
+
+
+# ---- twin check ------------------------------------------------------------------
+
+def twin_tree(tmp_path):
+    """A build folder holding the type-1 extraction and the type-3 twin's
+    extraction and results, as the twin check reads them."""
+    build = tmp_path / "build"
+    copy(T1_PEX, build / T1 / "ext")
+    copy(PEX, build / CELL / "ext")
+    copy(RESULTS, build / CELL / "char" / CORNER)
+    return build
+
+
+def twin(build, **kw):
+    return stage("afpg.charz.twin", T1, "--corner", CORNER, "--build", build, **kw)
+
+
+def test_twin_control(tmp_path):
+    rc, out = twin(twin_tree(tmp_path))
+    assert rc == 0 and f"one circuit with {CELL}" in out, out
+
+
+def drop_key(path, key="pincap"):
+    import json
+    res = json.loads(path.read_text())
+    del res[key]
+    path.write_text(json.dumps(res))
+
+
+TWIN_RESULTS = {"removed": "missing input", "emptied": "empty", "truncated": "not JSON",
+                "unparsable": "not JSON", "no_pincap": "no pincap"}
+
+
+@pytest.mark.parametrize("how", list(TWIN_RESULTS))
+def test_twin_garbled_results(how, tmp_path):
+    build = twin_tree(tmp_path)
+    res = build / CELL / "char" / CORNER / "results.json"
+    drop_key(res) if how == "no_pincap" else garble(res, how)
+    rc, out = twin(build)
+    failed(rc, out, re.escape(str(res)), TWIN_RESULTS[how])
+
+
+TWIN_NETLIST = {"removed": "missing input", "emptied": "empty", "truncated": r"has no \.ends|incomplete card",
+                "unparsable": "line 2 does not parse", "no_subckt": rf"no \.subckt {CELL}"}
+
+
+@pytest.mark.parametrize("how", list(TWIN_NETLIST))
+def test_twin_garbled_netlist(how, tmp_path):
+    build = twin_tree(tmp_path)
+    net = build / CELL / "ext" / PEX.name
+    garble_netlist(net, how)
+    rc, out = twin(build)
+    failed(rc, out, re.escape(str(net)), TWIN_NETLIST[how])
+
+
+def test_liberty_of_a_twin_fails_on_truncated_results(tmp_path):
+    """The product's path: afpg.liberty on the type-1 cell takes the twin's
+    results through the twin check, and fails naming the file."""
+    build = twin_tree(tmp_path)
+    res = build / CELL / "char" / CORNER / "results.json"
+    garble(res, "truncated")
+    rc, out = stage("afpg.liberty", T1, "--corner", CORNER, "--out", tmp_path / "t1.lib", cwd=tmp_path)
+    failed(rc, out, "results.json: not JSON")
+    assert not (tmp_path / "t1.lib").exists()
