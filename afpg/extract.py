@@ -44,7 +44,7 @@ def pex_tcl(cell: str, gds=None) -> str:
     return "\n".join(['puts "AFPG start"'] + _load_lines(cell, gds) + [
         "select top cell", "extract all",
         # extresist needs the .sim view; a failure ends the run before any
-        # netlist is written (run_magic reads the marker)
+        # netlist is written (_magic names it from the marker)
         "ext2sim labels on", "ext2sim",
         "extresist tolerance 10",
         'if {[catch {extresist all} err]} {puts "AFPG extresist failed: $err"; quit -noprompt}',
@@ -73,6 +73,24 @@ def reorder_ports(text: str, cell: str, ports: tuple):
             lines[i:j] = [f".subckt {cell} {' '.join(order)}"]
             return "\n".join(lines) + "\n", missing, extra
     raise InputError(f"no .subckt {cell} in the extracted netlist")
+
+
+def _magic(script: pathlib.Path, run: pathlib.Path) -> str:
+    """magic_tcl.run_magic, its failure as one line: the part the script
+    reports failed (`AFPG <part> failed: <why>`), else the run cut short."""
+    try:
+        return run_magic(script, run)
+    except RuntimeError as e:
+        logf = run / (script.stem + ".log")
+        lines = [l.strip() for l in logf.read_text().splitlines() if l.strip()] if logf.exists() else []
+        for line in lines:
+            if line.startswith("AFPG ") and " failed: " in line:
+                part, why = line[5:].split(" failed: ", 1)
+                raise InputError(f"magic: {part} failed on {script.name}: {why}") from None
+        rc = re.search(r"\(rc (-?\d+)\)", str(e))
+        last = repr(lines[-1][:120]) if lines else "no output"
+        raise InputError(f"magic exited {rc.group(1) if rc else '?'} on {script.name}, killed or "
+                         f"stopped before its end after {len(lines)} lines; last: {last}") from None
 
 
 def _cards(text: str, first: str) -> int:
@@ -131,7 +149,7 @@ def _extract(cell, top, out, src, gds) -> dict:
                 shutil.copy(src, run / src.name)
             script = run / f"{cell}.{kind}.tcl"
             script.write_text(tcl(cell, gds))
-            run_magic(script, run)
+            _magic(script, run)
             net = run / f"{cell}.{kind}.spice"
             if not net.exists():
                 raise InputError(f"magic wrote no {net.name} from {gds or src}")

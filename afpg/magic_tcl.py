@@ -64,29 +64,16 @@ def tcl_text(geo) -> str:
 
 
 def run_magic(script: pathlib.Path, cwd: pathlib.Path) -> str:
-    """Run a Magic Tcl script in batch; return stdout+stderr. Magic itself
-    always exits 0, so the script's own markers decide: a line
-    `AFPG <part> failed: <why>` names a part that failed, and a log without
-    `AFPG done` is a run cut short. Each is a one-line RuntimeError."""
-    if shutil.which("magic") is None:
-        raise FileNotFoundError("magic not found on PATH")
+    """Run a Magic Tcl script in batch; return stdout+stderr. Raises if the
+    AFPG done marker is missing (Magic itself always exits 0)."""
     cmd = ["magic", "-dnull", "-noconsole", "-rcfile", str(tech.MAGICRC), script.name]
     p = subprocess.run(cmd, cwd=cwd, stdin=subprocess.DEVNULL, capture_output=True,
                        text=True, env={**os.environ, "PDK": "ihp-sg13g2"})
     log = p.stdout + p.stderr
     (cwd / (script.stem + ".log")).write_text(log)
-    lines = [l for l in log.splitlines() if l.strip()]
-    for line in lines:
-        if line.startswith("AFPG ") and " failed: " in line:
-            part, why = line[5:].split(" failed: ", 1)
-            raise RuntimeError(f"magic: {part} failed on {script.name}: {why.strip()}")
-    last = repr(lines[-1][:120]) if lines else "no output"
-    if p.returncode != 0:
-        raise RuntimeError(f"magic exited {p.returncode} on {script.name} (killed or crashed) "
-                           f"after {len(lines)} lines; last: {last}")
-    if not any(l.strip() == "AFPG done" for l in lines):
-        raise RuntimeError(f"magic stopped before the end of {script.name} (no AFPG done "
-                           f"marker) after {len(lines)} lines; last: {last}")
+    if p.returncode != 0 or "AFPG done" not in log:
+        tail = "\n".join(log.splitlines()[-15:])
+        raise RuntimeError(f"magic failed on {script} (rc {p.returncode}):\n{tail}")
     return log
 
 

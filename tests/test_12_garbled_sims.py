@@ -83,7 +83,7 @@ def test_extract_without_magic(tool, tmp_path):
     else:
         rc, msg = extract(gds, out, env={"PATH": killing("magic", 3, tmp_path)})
         assert killed_mark("magic", tmp_path).exists()
-        failed(rc, msg, r"magic exited \d+ on \S+\.tcl \(killed")
+        failed(rc, msg, r"magic exited \d+ on \S+\.tcl, killed or stopped before its end")
     assert not any(out.iterdir())
 
 
