@@ -16,11 +16,11 @@ constant bit is a Const."""
 import re
 from dataclasses import dataclass, field
 
-from .spec import SpecError
+from .inputs import InputError
 
 
-class NetlistError(SpecError):
-    """Verilog this reader does not understand (reported as a usage error)."""
+class NetlistError(InputError):
+    """Verilog this reader does not understand: an unusable input (exit 1)."""
 
 
 @dataclass(frozen=True)

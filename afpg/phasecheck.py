@@ -27,12 +27,13 @@ import argparse
 import functools
 import pathlib
 import sys
-import tomllib
 from collections import defaultdict
 from dataclasses import dataclass
 
+from .block import blockspec
 from .charz import libread
 from .cli import run
+from .inputs import InputError, need
 from .netlist_v import Const, NetlistError, read
 from .spec import SpecError, parse_name
 from .tech import KIT_LIB_TYP
@@ -67,9 +68,16 @@ class KitCell:
 
 @functools.lru_cache(maxsize=None)
 def kit_cells(path=KIT_LIB_TYP) -> dict:
-    """cell -> KitCell, read from the kit Liberty."""
+    """cell -> KitCell, read from the kit Liberty (InputError naming it when
+    it is not whole: a kit without its cells would make every one unknown)."""
+    try:
+        cells = libread.read(need(path, "kit Liberty")).find("cell")
+    except (AssertionError, IndexError, KeyError, ValueError, UnicodeDecodeError) as e:
+        raise InputError(f"{path}: not readable Liberty ({type(e).__name__}: {e})") from None
+    if not cells:
+        raise InputError(f"{path}: no cell")
     out = {}
-    for c in libread.read(path).find("cell"):
+    for c in cells:
         pins = {p.args[0]: p for p in c.find("pin")}
         out[c.args[0]] = KitCell(
             tuple(sorted(n for n, p in pins.items() if p.attr("direction") == "input")),
@@ -126,10 +134,13 @@ def block_ports(spec: dict):
         return ring(*ps)
     try:
         clocks = {n: p["carries"] for n, p in spec["clock"]["ports"].items()}
-        ins = {n: phases(g, "changes_in") for g in spec.get("inputs", []) for n in g["ports"]}
-        outs = {n: phases(g, "may_change_in") for g in spec.get("outputs", []) for n in g["ports"]}
+        ins = {n: phases(g, "changes_in") for g in spec["inputs"] for n in g["ports"]}
+        outs = {n: phases(g, "may_change_in") for g in spec["outputs"] for n in g["ports"]}
     except (KeyError, TypeError, AttributeError) as e:
         raise SpecError(f"spec: missing or malformed entry {e}") from None
+    if not clocks or not ins or not outs:
+        raise SpecError("spec: no " + ", no ".join(k for k, v in (("clock ports", clocks),
+                        ("inputs", ins), ("outputs", outs)) if not v))
     if set(clocks) & set(ins):
         raise SpecError(f"spec: ports both clock and data: {sorted(set(clocks) & set(ins))}")
     return clocks, ins, outs
@@ -325,6 +336,8 @@ class Check:
                     continue
                 ok = self.outs[port]
                 out += self.data(f"{b} (output port, may change in {fmt(ok)})", b, ok)
+        if not self.gates:                       # nothing checked is no pass
+            out.append(f"{self.mod.name}: no library cell to check")
         return out, (len(self.gates), n_data, n_clock)
 
 
@@ -347,15 +360,18 @@ def main(argv=None) -> int:
     if not pathlib.Path(KIT_LIB_TYP).exists():
         print(f"nokit: {KIT_LIB_TYP} not found", file=sys.stderr)
         return 1
+    # a missing, empty or unreadable input is one line naming it (exit 1)
     try:
-        text = pathlib.Path(a.netlist).read_text()
-        spec = tomllib.loads(pathlib.Path(a.spec).read_text())
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as e:
-        raise SpecError(f"cannot read input: {e}") from None
+        text = need(a.netlist, "netlist").read_text()
+    except UnicodeDecodeError as e:
+        raise InputError(f"{a.netlist}: {e}") from None
+    spec = blockspec.read(a.spec)
     try:
         violations, (cells, data, clocks) = Check(text, spec, a.top).run()
     except NetlistError as e:
         raise NetlistError(f"{a.netlist}: {e}") from None
+    except SpecError as e:
+        raise InputError(f"{a.spec}: {e}") from None
     for v in violations:
         print(f"phasecheck: {v}")
     if violations:

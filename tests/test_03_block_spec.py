@@ -11,18 +11,19 @@ import re
 import shutil
 import subprocess
 import tempfile
-import tomllib
 from typing import NamedTuple
 
 import pytest
 
 from afpg import tech
-from afpg.block import flow
+from afpg.block import blockspec, flow
+from afpg.inputs import InputError, need
 from afpg.charz import libread
 from afpg.charz.grid import GAP
 from afpg.spec import LIBRARY
 from afpg.topology import CLOCK_ACTIVE
 from conftest import ROOT
+from tools import garble
 
 BLOCK = ROOT / "tests" / "cases" / "block"
 SDC, NETLIST = "afpg_pipe.sdc", "afpg_pipe.v"
@@ -86,6 +87,7 @@ def _words(tok: str) -> list:
 def read_sdc(block: pathlib.Path, release: pathlib.Path) -> dict:
     """The SDC as OpenSTA understood it: netlist ports, clocks, per-port
     delays / transitions / loads, design limits, derates, anything else."""
+    need(block / SDC, "block SDC")
     with tempfile.TemporaryDirectory() as tmp:
         out = pathlib.Path(tmp) / "normalized.sdc"
         (pathlib.Path(tmp) / "run.tcl").write_text(STA_SCRIPT.format(
@@ -93,7 +95,10 @@ def read_sdc(block: pathlib.Path, release: pathlib.Path) -> dict:
             block=block, netlist=NETLIST, sdc=SDC, top=NETLIST.removesuffix(".v"), out=out))
         r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "run.tcl"],
                            cwd=tmp, capture_output=True, text=True)
-        assert r.returncode == 0 and out.exists(), r.stdout + r.stderr
+        if r.returncode != 0 or not out.exists():      # the SDC does not read: name it
+            errors = [l for l in (r.stdout + r.stderr).splitlines() if l.startswith("Error")]
+            raise InputError(f"{block / SDC}: OpenSTA cannot read it (exit {r.returncode}): "
+                             + ("; ".join(errors[:2]) or (r.stdout + r.stderr).strip()[-200:]))
         text = out.read_text()
     log = (r.stdout + r.stderr).splitlines()
     s = {"ports": {l.split()[1]: l.split()[2] for l in log if l.startswith("port ")},
@@ -256,12 +261,14 @@ def config_mismatches(spec, block, release) -> list:
              # the RC corner each device corner is timed with is the one the flow extracts
              "RCX_RULES": [(f"corners.{n}.rc", str(PLATFORM / c["rc"].rsplit(":", 1)[0]))
                            for n, c in spec["corners"].items()]}
+    need(block / "config.mk", "flow design config")
     r = subprocess.run(["make", "-s", "--no-print-directory", "-f", str(block / "config.mk"),
                         "-f", str(PLATFORM / "config.mk"), "-f", "-",
                         f"AFPG_LIB={release}", f"PLATFORM_DIR={PLATFORM}",
                         *(f"print-{v}" for v in want)],
                        input="print-%: ; @echo '$*=$($*)'\n", capture_output=True, text=True, env=flow.make_env())
-    assert r.returncode == 0, r.stderr
+    if r.returncode != 0:
+        raise InputError(f"{block / 'config.mk'}: Make cannot read it: {r.stderr.strip()[:300]}")
     got = dict(l.split("=", 1) for l in r.stdout.splitlines())
     out = []
     for var, pairs in want.items():
@@ -274,7 +281,22 @@ def config_mismatches(spec, block, release) -> list:
 
 # -- 4. Liberty headers of the library and the kit --------------------------
 
-liberty = functools.cache(libread.read)      # each file read once (kit: 0.2 s)
+@functools.cache                              # each file read once (kit: 0.2 s)
+def liberty(path: pathlib.Path):
+    try:
+        return libread.read(need(path, "Liberty"))
+    except (AssertionError, IndexError, KeyError, ValueError, UnicodeDecodeError) as e:
+        raise InputError(f"{path}: not readable Liberty ({type(e).__name__}: {e})") from None
+
+
+def lib_number(group, path, name) -> float:
+    """A number attribute of a Liberty group; InputError naming it if absent."""
+    value = group.attr(name)
+    try:
+        return float(value)
+    except (TypeError, ValueError):
+        raise InputError(f"{path}: {group.kind}({','.join(group.args)}) has no number {name} "
+                         f"({value!r})") from None
 
 
 def liberty_mismatches(spec, block, release) -> list:
@@ -283,16 +305,22 @@ def liberty_mismatches(spec, block, release) -> list:
         ours = release / "lib" / f"afpg_stdcell_{c['liberty']}.lib"
         for path in (ours, KIT_LIBS / f"sg13g2_stdcell_{c['liberty']}.lib"):
             h = liberty(path)
-            op = h.one("operating_conditions", h.attr("default_operating_conditions"))
+            try:
+                op = h.one("operating_conditions", h.attr("default_operating_conditions"))
+            except KeyError as e:
+                raise InputError(f"{path}: {e}") from None
             for q, nom in (("voltage", "nom_voltage"), ("temperature", "nom_temperature")):
-                compare(out, f"corners.{n}.{q}", f"{path.name} {nom}", c[q], float(h.attr(nom)))
+                compare(out, f"corners.{n}.{q}", f"{path.name} {nom}", c[q], lib_number(h, path, nom))
                 compare(out, f"corners.{n}.{q}", f"{path.name} operating_conditions", c[q],
-                        float(op.attr(q)))
+                        lib_number(op, path, q))
         h = liberty(ours)
         compare(out, "limits.max_transition", f"{ours.name} default_max_transition",
-                lim["max_transition"], float(h.attr("default_max_transition")))
+                lim["max_transition"], lib_number(h, ours, "default_max_transition"))
         compare(out, "limits.max_capacitance", f"{ours.name} default_max_capacitance",
-                lim["max_capacitance"], float(h.attr("default_max_capacitance")))
+                lim["max_capacitance"], lib_number(h, ours, "default_max_capacitance"))
+        missing = sorted({s.name for s in LIBRARY} - {c.args[0] for c in h.find("cell")})
+        if missing:
+            out.append(Mismatch("afpg.spec.LIBRARY", f"{ours.name} cells", missing, "missing"))
         for cell in h.find("cell"):
             for pin in cell.find("pin"):
                 if pin.attr("direction") == "output":
@@ -312,16 +340,16 @@ def rc_mismatches(spec, block, release) -> list:
             out.append(Mismatch(f"corners.{n}.rc", str(PLATFORM), c["rc"], "no such rules file"))
             continue
         with open(path) as f:      # "DensityRate <count> <index> ..." near the top
-            rate = next(l.split()[1:] for l in f if l.startswith("DensityRate"))
-        if int(rate[0]) != len(rate) - 1 or model not in rate[1:]:
-            out.append(Mismatch(f"corners.{n}.rc", f"{name} DensityRate", c["rc"], " ".join(rate)))
+            rate = next((l.split()[1:] for l in f if l.startswith("DensityRate")), None)
+        if not rate or not rate[0].isdigit() or int(rate[0]) != len(rate) - 1 or model not in rate[1:]:
+            out.append(Mismatch(f"corners.{n}.rc", f"{name} DensityRate", c["rc"], " ".join(rate or [])))
     return out
 
 
 # -- the tests ---------------------------------------------------------------
 
 def load_spec(block: pathlib.Path) -> dict:
-    return tomllib.loads((block / "spec.toml").read_text())
+    return blockspec.read(block / "spec.toml")
 
 
 CHECKS = {"sdc": sdc_mismatches, "spec": spec_mismatches, "config": config_mismatches,
@@ -404,3 +432,63 @@ def test_readme_flow_variables_are_the_block_config():
     section = readme.split("## Use in OpenROAD-flow-scripts", 1)[1].split("\n## ", 1)[0]
     shown, used = exports(section), exports((BLOCK / "config.mk").read_text())
     assert shown and {k: used.get(k) for k in shown} == shown
+
+
+# -- garbled inputs: each comparison raises naming the file (and what it
+# lacks) or reports the keys it no longer finds; never an empty list ------
+CHECK_OF = {"spec.toml": None, SDC: sdc_mismatches, "config.mk": config_mismatches,
+            "lib/lib/afpg_stdcell_typ_1p20V_25C.lib": liberty_mismatches}
+GARBLED = {   # (file, how) -> what the error says after the file's name, or the keys reported
+    # (a list: exactly those; a set: those among others)
+    ("spec.toml", "removed"): "missing input", ("spec.toml", "emptied"): "empty",
+    ("spec.toml", "truncated"): "", ("spec.toml", "unparsable"): "line 2",
+    ("spec.toml", "key dropped"): "outputs[0].load: missing",
+    ("spec.toml", "section dropped"): "derate: missing",
+    (SDC, "removed"): "missing input", (SDC, "emptied"): "empty",
+    # cut after the clocks: every later constraint reported missing (a set: among those)
+    (SDC, "truncated"): {"inputs[D1]", "inputs[F4].transition", "outputs[Z].load",
+                         "limits.max_transition"},
+    (SDC, "unparsable"): "OpenSTA cannot read it",
+    (SDC, "key dropped"): ["outputs[Y].load", "outputs[Z].load"],
+    ("config.mk", "removed"): "missing input", ("config.mk", "emptied"): "empty",
+    ("config.mk", "truncated"): ["ADDITIONAL_SITES", "corners.slow.flow_variable",
+                                 "corners.typ.flow_variable"],
+    ("config.mk", "unparsable"): "Make cannot read it",
+    ("config.mk", "key dropped"): ["corners.typ.flow_variable"],
+    ("lib/lib/afpg_stdcell_typ_1p20V_25C.lib", "emptied"): "empty",
+    ("lib/lib/afpg_stdcell_typ_1p20V_25C.lib", "truncated"): "not readable Liberty",
+    ("lib/lib/afpg_stdcell_typ_1p20V_25C.lib", "key dropped"): "has no number nom_voltage",
+}
+DROPPED = {"spec.toml": "load = 0.005\n", SDC: "set_load 0.005 [get_ports {Y Z}]\n",
+           "config.mk": "export ADDITIONAL_TYP_LIBS  = $(AFPG_LIB)/lib/afpg_stdcell_typ_1p20V_25C.lib\n",
+           "lib/lib/afpg_stdcell_typ_1p20V_25C.lib": "  nom_voltage : 1.2;\n"}
+
+
+@pytest.mark.parametrize("file,how", GARBLED, ids=[f"{f.split('/')[-1]}-{h}" for f, h in GARBLED])
+def test_garbled_input_is_named(file, how, tmp_path):
+    block, release = tmp_path / "block", tmp_path / "release"
+    shutil.copytree(BLOCK, block)
+    shutil.copytree(RELEASE / "lib", release / "lib")
+    path = release / file.removeprefix("lib/") if file.startswith("lib/") else block / file
+    if how == "key dropped":
+        text = path.read_text()
+        drop = DROPPED[file]
+        assert drop in text, f"{drop!r} not in {file}"
+        path.write_text(text.replace(drop, "", 1))
+    elif how == "section dropped":
+        text = path.read_text()
+        path.write_text(text[:text.index("[derate]")] + text[text.index("[corners.typ]"):])
+    else:
+        garble(path, how)
+    want = GARBLED[(file, how)]
+    check = CHECK_OF[file]
+    if isinstance(want, (list, set)):
+        keys = {m.key for m in check(load_spec(block), block, release)}
+        assert (sorted(keys) == want) if isinstance(want, list) else (want <= keys), keys
+        return
+    with pytest.raises((FileNotFoundError, InputError)) as e:
+        spec = load_spec(block)
+        check(spec, block, release) if check else None
+    msg = str(e.value)
+    assert (msg.startswith(f"missing input {path}") if how == "removed"
+            else msg.startswith(f"{path}:")) and want in msg, msg

@@ -9,8 +9,10 @@ import tomllib
 import pytest
 
 from afpg import phasecheck
-from afpg.tech import KIT_LIB_TYP
+from afpg.inputs import InputError
+from afpg.tech import KIT_LIB_TYP, PDK_ROOT
 from conftest import ROOT
+from tools import garble, stage
 
 CASES = ROOT / "tests" / "cases" / "phasecheck"
 BLOCK = ROOT / "tests" / "cases" / "block"
@@ -70,16 +72,81 @@ def test_unreadable_netlist_names_the_line():
      "phasecheck: tests/cases/block/afpg_pipe.v: PASS (9 cells, 45 data pins, 25 clock pins checked)"),
     (["tests/cases/phasecheck/t3_to_t3.v"], 1,
      "phasecheck: 1 violation in tests/cases/phasecheck/t3_to_t3.v"),
-    (["tests/cases/phasecheck/concatenation.v"], 2,
+    (["tests/cases/phasecheck/concatenation.v"], 1,
      "error: tests/cases/phasecheck/concatenation.v: line 9: concatenations are not supported"),
-    (["tests/cases/phasecheck/no_such_file.v"], 2, "error: cannot read input"),
-], ids=["block", "failing", "unparseable", "missing"])
+    (["tests/cases/phasecheck/no_such_file.v"], 1,
+     "error: missing input tests/cases/phasecheck/no_such_file.v"),
+    (["tests/cases/block/afpg_pipe.v", "--no-such-option"], 2, "error: unrecognized arguments"),
+], ids=["block", "failing", "unparseable", "missing", "bad-option"])
 def test_cli(args, rc, last):
     r = subprocess.run([sys.executable, "-m", "afpg.phasecheck", *args,
                         "--spec", "tests/cases/block/spec.toml"],
                        cwd=ROOT, capture_output=True, text=True)
-    out = (r.stdout if rc < 2 else r.stderr).splitlines()
+    error = last.startswith("error:")
+    out = (r.stderr if error else r.stdout).splitlines()
     assert r.returncode == rc and out and out[-1].startswith(last), (r.returncode, r.stdout, r.stderr)
     assert "Traceback" not in r.stderr
-    if rc == 2:                              # one line, nothing on stdout
+    if error:                                # one line, nothing on stdout
         assert len(out) == 1 and not r.stdout
+
+
+# -- garbled inputs: each fails naming the file (and what it lacks) ----------
+
+def _garbled(tmp_path, which, how):
+    """A copy of the block netlist and spec, one of them garbled: main()'s
+    error (it goes through afpg.cli.run as one line, exit 1)."""
+    net, spec = tmp_path / "afpg_pipe.v", tmp_path / "spec.toml"
+    net.write_text((BLOCK / "afpg_pipe.v").read_text())
+    spec.write_text((BLOCK / "spec.toml").read_text())
+    path = net if which == "netlist" else spec
+    if how == "outputs dropped":
+        spec.write_text(spec.read_text().split("[[outputs]]")[0] + "[limits]\n")
+    else:
+        garble(path, how)
+    with pytest.raises((FileNotFoundError, InputError)) as e:
+        phasecheck.main([str(net), "--spec", str(spec)])
+    return path, str(e.value)
+
+
+@pytest.mark.parametrize("how,says", [("removed", "missing input"), ("emptied", "empty"),
+                                      ("truncated", "line"), ("unparsable", "line 2")])
+def test_garbled_netlist(tmp_path, how, says):
+    path, msg = _garbled(tmp_path, "netlist", how)
+    assert msg.startswith(f"missing input {path}" if how == "removed" else f"{path}:") and says in msg, msg
+
+
+@pytest.mark.parametrize("how,says", [("removed", "missing input"), ("emptied", "empty"),
+                                      ("truncated", ""), ("unparsable", "line 2"),
+                                      ("outputs dropped", "outputs")])
+def test_garbled_spec(tmp_path, how, says):
+    path, msg = _garbled(tmp_path, "spec", how)
+    assert msg.startswith(f"missing input {path}" if how == "removed" else f"{path}:") and says in msg, msg
+
+
+def test_netlist_without_library_cells_is_no_pass():
+    text = "module afpg_pipe (a, y);\ninput a;\noutput y;\nsg13g2_inv_1 i (.A(a), .Y(y));\nendmodule\n"
+    spec = {**SPEC, "outputs": [{"ports": ["y"], "may_change_in": [1]}],
+            "inputs": [{"ports": ["a"], "changes_in": [1]}]}
+    assert phasecheck.check(text, spec) == ["afpg_pipe: no library cell to check"]
+
+
+@pytest.mark.parametrize("how", ["removed", "truncated"])
+def test_kit_liberty_garbled(tmp_path, how):
+    """The kit Liberty the check reads, from a kit root of its own."""
+    lib = tmp_path / KIT_LIB_TYP.relative_to(PDK_ROOT)
+    lib.parent.mkdir(parents=True)
+    if how == "truncated":
+        text = KIT_LIB_TYP.read_text()
+        lib.write_text(text[:len(text) // 2])
+    rc, out = stage("afpg.phasecheck", "tests/cases/block/afpg_pipe.v", "--spec",
+                    "tests/cases/block/spec.toml", env={"PDK_ROOT": str(tmp_path)})
+    assert rc == 1 and len(out.splitlines()) == 1 and str(lib) in out, out
+    assert ("not found" if how == "removed" else "not readable Liberty") in out, out
+
+
+def test_run_before_inputs_exist(tmp_path):
+    """In an empty folder: exit 1, one line naming the netlist, nothing written."""
+    rc, out = stage("afpg.phasecheck", "build/block/orfs/6_final.v", "--spec",
+                    "tests/cases/block/spec.toml", cwd=tmp_path)
+    assert rc == 1 and out == "error: missing input build/block/orfs/6_final.v (netlist)\n", out
+    assert list(tmp_path.iterdir()) == []
