@@ -450,6 +450,8 @@ GARBLED = {   # (file, how) -> what the error says after the file's name, or the
                          "limits.max_transition"},
     (SDC, "unparsable"): "OpenSTA cannot read it",
     (SDC, "key dropped"): ["outputs[Y].load", "outputs[Z].load"],
+    # a command OpenSTA reads that no spec key states: reported, never ignored
+    (SDC, "line added"): ["sdc"],
     ("config.mk", "removed"): "missing input", ("config.mk", "emptied"): "empty",
     ("config.mk", "truncated"): ["ADDITIONAL_SITES", "corners.slow.flow_variable",
                                  "corners.typ.flow_variable"],
@@ -475,6 +477,8 @@ def test_garbled_input_is_named(file, how, tmp_path):
         drop = DROPPED[file]
         assert drop in text, f"{drop!r} not in {file}"
         path.write_text(text.replace(drop, "", 1))
+    elif how == "line added":
+        path.write_text(path.read_text() + "set_max_fanout 8 [current_design]\n")
     elif how == "section dropped":
         text = path.read_text()
         path.write_text(text[:text.index("[derate]")] + text[text.index("[corners.typ]"):])

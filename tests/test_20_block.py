@@ -13,15 +13,16 @@ import tomllib
 
 import pytest
 
-from afpg.block import __main__ as block, flow
+from afpg.block import __main__ as block, blockspec, flow
 from afpg.spec import LIBRARY
 from conftest import ROOT, make
 
 CASES = ROOT / "tests/cases/block"
+TOP = blockspec.read(CASES / "spec.toml")["design"]
 
 
 def test_block_netlist_uses_every_cell():
-    used = set(block.masters(CASES / "afpg_pipe.v").values())
+    used = set(block.masters(CASES / "afpg_pipe.v", TOP).values())
     missing = [s.name for s in LIBRARY if s.name not in used]
     assert not missing, f"library cells missing from the block: {missing}"
 
@@ -48,7 +49,7 @@ def _phasecheck(netlist):
 @pytest.mark.parametrize("stage", ["synth_v", "final_v"])
 def test_phasecheck_command_on_flow_netlists(stage):
     make("build/block/block.ok")
-    r = _phasecheck(getattr(flow.Flow(ROOT / "build/block/orfs", block.TOP), stage))
+    r = _phasecheck(getattr(flow.Flow(ROOT / "build/block/orfs", TOP), stage))
     assert r.returncode == 0 and "PASS" in r.stdout, r.stdout + r.stderr
 
 
@@ -56,7 +57,7 @@ def test_phasecheck_catches_swapped_clocks_in_routed_netlist(tmp_path):
     """ub3's PH12 and PH34 nets swapped in the flow's own netlist: exit 1,
     both pins named."""
     make("build/block/block.ok")
-    text = flow.Flow(ROOT / "build/block/orfs", block.TOP).final_v.read_text()
+    text = flow.Flow(ROOT / "build/block/orfs", TOP).final_v.read_text()
     inst = re.search(r"afpg_nand3_v2t3_1 ub3 \((.*?)\);", text, re.S)
     pins = dict(re.findall(r"\.(\w+)\(([^)]*)\)", inst.group(1)))
     swapped = inst.group(0).replace(f".PH12({pins['PH12']})", ".PH12(@)") \
@@ -75,8 +76,8 @@ def _sta(tmp_path, sdc_extra="", drop_clock=None):
         sdc = re.sub(rf"^create_clock -name {drop_clock} .*$", "", sdc, flags=re.M)
         sdc = re.sub(rf"^.*-clock {drop_clock}\b.*$", "", sdc, flags=re.M)
     (tmp_path / "b.sdc").write_text(sdc + sdc_extra)
-    spec = tomllib.loads((CASES / "spec.toml").read_text())
-    res, _, miss = block.run_sta(spec, flow.Flow(ROOT / "build/block/orfs", block.TOP),
+    spec = blockspec.read(CASES / "spec.toml")
+    res, _, miss = block.run_sta(spec, flow.Flow(ROOT / "build/block/orfs", TOP),
                                  tmp_path / "b.sdc", tmp_path / "sta", ROOT / "build/release")
     return res, miss
 

@@ -6,10 +6,11 @@ import pathlib
 
 import klayout.db as db
 
+from ..inputs import read_gds
 
-def lvs_copy(gds: pathlib.Path, top: str, out: pathlib.Path) -> None:
-    layout = db.Layout()
-    layout.read(str(gds))
+
+def lvs_copy(gds: pathlib.Path, top: str, out: pathlib.Path) -> pathlib.Path:
+    layout = read_gds(gds, top)
     tc = layout.cell(top)
     for ci in tc.called_cells():
         cell = layout.cell(ci)
@@ -18,3 +19,4 @@ def lvs_copy(gds: pathlib.Path, top: str, out: pathlib.Path) -> None:
             for s in [s for s in shapes.each(db.Shapes.STexts)]:
                 shapes.erase(s)
     layout.write(str(out))
+    return out

@@ -1,10 +1,12 @@
 # OpenSTA on the routed block (sta -exit this.tcl), at every device corner of
 # the block spec, each with the flow's SPEF of its RC corner. Every path comes
 # from the environment (afpg.block.sta.run sets it); writes "key value" lines
-# to $METRICS and the full reports beside it.
+# to $METRICS (the last one "end": a run cut short has none) and the full
+# reports beside it; prints a line per step.
 proc env {name} { return $::env($name) }
 set metrics [open [env METRICS] w]
 proc metric {args} { puts $::metrics [join $args " "] }
+proc step {what} { puts "sta: $what"; flush stdout }
 
 # CORNERS: "name spef lib lib ..." per corner, one corner a line
 set corners {}
@@ -12,6 +14,8 @@ foreach line [split [string trim [env CORNERS]] "\n"] {
     lappend corners [lindex $line 0]
 }
 define_corners {*}$corners
+metric corners {*}$corners
+step "reading Liberty, netlist, parasitics, SDC"
 foreach line [split [string trim [env CORNERS]] "\n"] {
     foreach lib [lrange $line 2 end] { read_liberty -corner [lindex $line 0] $lib }
 }
@@ -24,6 +28,11 @@ foreach line [split [string trim [env CORNERS]] "\n"] {
 # wire load (the capacitance gate's boundary case loads a net so)
 read_sdc [env SDC]
 set_propagated_clock [all_clocks]
+set clocks {}
+foreach clk [all_clocks] { lappend clocks [get_name $clk] }
+metric clocks {*}[lsort $clocks]
+# every driver's net has parasitics ("Found 0 unannotated drivers.")
+report_parasitic_annotation -report_unannotated > [env ANNOTATION]
 
 proc worst {paths} {
     set w none
@@ -35,6 +44,7 @@ proc worst {paths} {
 }
 
 foreach c $corners {
+    step "worst slacks at $c"
     foreach {kind delay} {setup max hold min} {
         metric slack $c $kind [worst [find_timing_paths -corner $c -path_delay $delay \
                                           -group_path_count 1]]
@@ -52,6 +62,7 @@ foreach c $corners {
 # clock-to-X arc when a path starts at its clock pin's edge and passes X.
 set check_of {setup_rising {setup max ^} setup_falling {setup max v}
               hold_rising {hold min ^} hold_falling {hold min v}}
+step "arcs of the dynamic cells"
 set arcs [open [env ARCS]]
 foreach line [split [string trim [read $arcs]] "\n"] {
     lassign $line inst pin related type
@@ -75,13 +86,22 @@ foreach line [split [string trim [read $arcs]] "\n"] {
 }
 close $arcs
 
+step "reports"
 set redirect >
 foreach c $corners {
     report_checks -corner $c -path_delay min_max -group_path_count 3 \
         -format full_clock_expanded -fields {slew cap} -digits 3 $redirect [env REPORT]
     set redirect >>
 }
-report_check_types -max_slew -max_capacitance -violators -verbose > [env LIMITS]
-# the pin nearest its max capacitance (the gate's boundary is measured from it)
-report_check_types -max_capacitance -verbose -digits 5 > [env LIMITS].worst
+# the pin nearest each limit (sections "max slew", "max capacitance", printed
+# whether met or not), then every violator (nothing when none violates)
+report_check_types -max_slew -max_capacitance -verbose -digits 5 > [env LIMITS]
+report_check_types -max_slew -max_capacitance -violators -verbose > [env LIMITS].violators
+# the gate reads the counts and worst slacks as numbers, not from report text
+metric max_slew_violations [sta::max_slew_violation_count]
+metric max_slew_slack [format %.6f [sta::max_slew_check_slack]]
+metric max_capacitance_violations [sta::max_capacitance_violation_count]
+metric max_capacitance_slack [format %.7f [sta::max_capacitance_check_slack]]
+metric end
 close $metrics
+step "done"
