@@ -62,13 +62,16 @@ def test_flow_tool_off_path(tmp_path, monkeypatch, tool):
     assert not (tmp_path / "orfs").exists()
 
 
-def test_flow_make_killed(tmp_path, monkeypatch):
-    monkeypatch.setenv("PATH", killing("make", KEEP, tmp_path))
+@pytest.mark.parametrize("tool,exit", [("make", "137"), ("yosys", "2")])
+def test_flow_tool_killed(tmp_path, monkeypatch, tool, exit):
+    """The flow's Make, or the synthesis it runs (the flow takes yosys from
+    PATH), killed after a few lines: make fails, within seconds."""
+    monkeypatch.setenv("PATH", killing(tool, KEEP, tmp_path))
     t0 = time.monotonic()
-    with pytest.raises(flow.FlowError, match="make exit 137"):
+    with pytest.raises(flow.FlowError, match=f"make exit {exit} "):
         flow.run(tmp_path / "orfs", TOP, RELEASE, quiet, 1)
     seconds = time.monotonic() - t0
-    assert killed_mark("make", tmp_path).exists()
+    assert killed_mark(tool, tmp_path).exists()
     assert seconds < 20, f"killed flow took {seconds:.0f} s"
 
 
@@ -232,6 +235,8 @@ def test_sta_sdc_garbled(tmp_path, how):
                           + (" (STA input)" if how == "removed" else ": empty")], misses
     elif how == "unparsable":
         assert misses[0].startswith("sta failed (exit 1") and "afpg_pipe.sdc" in misses[0], misses
+    else:                       # cut after the clocks: OpenSTA's check names what is unset
+        assert "sta.log: Warning: There are 19 input ports missing set_input_delay." in misses, misses
 
 
 @pytest.mark.parametrize("how", HOWS)

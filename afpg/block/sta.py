@@ -94,6 +94,8 @@ def run(netlist: pathlib.Path, spef_of: dict, sdc: pathlib.Path, release: pathli
            "rc": rc, "arc_count": len(arc_list), "problems": [],
            "log": [l for l in (out / "sta.log").read_text(errors="replace").splitlines()
                    if l.startswith(("Error", "Warning"))]}
+    if rc and not res["log"]:               # cut short without a word: its last line
+        res["log"] = (out / "sta.log").read_text(errors="replace").splitlines()[-1:] or ["(empty)"]
     read_metrics(files["METRICS"], res, list(corners), clocks, arc_list)
     read_limits(files["LIMITS"], res)
     read_annotation(files["ANNOTATION"], res)

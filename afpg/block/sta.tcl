@@ -28,6 +28,9 @@ foreach line [split [string trim [env CORNERS]] "\n"] {
 # wire load (the capacitance gate's boundary case loads a net so)
 read_sdc [env SDC]
 set_propagated_clock [all_clocks]
+# ports without a delay, unconstrained endpoints, loops...: each a "Warning"
+# line in the log, which the gate counts as a miss (silent when all is set)
+check_setup -verbose
 set clocks {}
 foreach clk [all_clocks] { lappend clocks [get_name $clk] }
 metric clocks {*}[lsort $clocks]
