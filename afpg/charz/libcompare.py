@@ -5,8 +5,10 @@
 Every group must be present in both (matched by kind and name; timing groups
 by related pin and timing type) and every figure agree: table values within
 1 % or 0.5 ps (the larger), capacitances within 1 % or 0.01 fF, other numbers
-within 1 %; words exactly. Cells of the fresh file only are compared (a fresh
-run may cover one cell of the committed library).
+within 1 %; words exactly. Every cell, group, attribute and table of either
+file must be in the other: one missing on a side is a difference naming it
+(an empty or partial fresh library never passes). A file that is missing or
+does not parse is an error naming it (libread), exit 1.
 """
 import argparse
 
@@ -36,40 +38,56 @@ def _values(v):
         return None
 
 
+def _by_key(items, key) -> dict:
+    """key -> the items under it, in file order (a key may repeat: voltage_map)."""
+    out = {}
+    for it in items:
+        out.setdefault(key(it), []).append(it)
+    return out
+
+
+def _name(k) -> str:
+    return f"{k[0]}({','.join(str(x) for x in k[1:] if x is not None)})"
+
+
+def _compare_attr(name, va, vb, where, diffs, is_table):
+    na, nb = _values(va), _values(vb)
+    if na is None or nb is None:
+        if va != vb:
+            diffs.append(f"{where}.{name}: committed {va!r}, fresh {vb!r}")
+        return
+    if len(na) != len(nb):
+        diffs.append(f"{where}.{name}: committed {len(na)} numbers, fresh {len(nb)}")
+        return
+    tol = ABS["cap"] if name in CAP_ATTRS else ABS["time"] if is_table else 0.0
+    for k, (x, y) in enumerate(zip(na, nb)):
+        if not _num_close(x, y, tol):
+            diffs.append(f"{where}.{name}[{k}]: committed {x:g}, fresh {y:g}")
+
+
 def compare_groups(a, b, where, diffs, is_table=False):
-    attrs_a, attrs_b = dict(a.attrs), dict(b.attrs)
+    attrs_a = _by_key([x for x in a.attrs if x[0] not in IGNORED], lambda x: x[0])
+    attrs_b = _by_key([x for x in b.attrs if x[0] not in IGNORED], lambda x: x[0])
     for name in sorted(set(attrs_a) | set(attrs_b)):
-        if name in IGNORED:
+        la, lb = attrs_a.get(name, []), attrs_b.get(name, [])
+        if len(la) != len(lb):
+            side = "fresh" if len(la) > len(lb) else "committed"
+            diffs.append(f"{where}: attribute {name} missing in {side}" if not (la and lb) else
+                         f"{where}: attribute {name} {len(la)} times in committed, {len(lb)} in fresh")
             continue
-        if name not in attrs_a or name not in attrs_b:
-            diffs.append(f"{where}: attribute {name} only in {'committed' if name in attrs_a else 'fresh'}")
-            continue
-        va, vb = attrs_a[name], attrs_b[name]
-        na, nb = _values(va), _values(vb)
-        if na is None or nb is None:
-            if va != vb:
-                diffs.append(f"{where}.{name}: {va!r} != {vb!r}")
-            continue
-        if len(na) != len(nb):
-            diffs.append(f"{where}.{name}: {len(na)} numbers vs {len(nb)}")
-            continue
-        tol = ABS["cap"] if name in CAP_ATTRS else ABS["time"] if is_table else 0.0
-        for k, (x, y) in enumerate(zip(na, nb)):
-            if not _num_close(x, y, tol):
-                diffs.append(f"{where}.{name}[{k}]: committed {x:g}, fresh {y:g}")
-    ga = {_key(g): g for g in a.groups}
-    gb = {_key(g): g for g in b.groups}
+        for (_, va), (_, vb) in zip(la, lb):
+            _compare_attr(name, va, vb, where, diffs, is_table)
+    ga, gb = _by_key(a.groups, _key), _by_key(b.groups, _key)
     for k in sorted(set(ga) | set(gb), key=str):
-        if k not in gb:
-            if not (a.kind == "library" and k[0] == "cell"):
-                diffs.append(f"{where}: group {k} missing in fresh")
+        la, lb = ga.get(k, []), gb.get(k, [])
+        if len(la) != len(lb):
+            side = "fresh" if len(la) > len(lb) else "committed"
+            diffs.append(f"{where}: group {_name(k)} missing in {side}" if not (la and lb) else
+                         f"{where}: group {_name(k)} {len(la)} times in committed, {len(lb)} in fresh")
             continue
-        if k not in ga:
-            diffs.append(f"{where}: group {k} missing in committed")
-            continue
-        table = is_table or k[0] in ("timing",)
-        compare_groups(ga[k], gb[k], f"{where}/{k[0]}({','.join(map(str, k[1:]))})",
-                       diffs, table)
+        table = is_table or k[0] == "timing"
+        for x, y in zip(la, lb):
+            compare_groups(x, y, f"{where}/{_name(k)}", diffs, table)
     return diffs
 
 
@@ -89,7 +107,8 @@ def main(argv=None):
     diffs = compare(a.committed, a.fresh)
     for d in diffs[:50]:
         print(d)
-    print(f"libcompare: {'PASS' if not diffs else f'FAIL ({len(diffs)} differences)'}")
+    print(f"libcompare: {'PASS' if not diffs else f'FAIL ({len(diffs)} differences)'}: "
+          f"{a.committed} against {a.fresh}")
     return 1 if diffs else 0
 
 

@@ -1,10 +1,32 @@
 """A small Liberty reader: enough of the syntax to read back what
 afpg.liberty writes (and kit-style files), for the Verilog writer and the
-checks. Groups keep their attributes in file order."""
+checks. Groups keep their attributes in file order.
+
+Nothing is skipped: a token the grammar does not expect, a character no
+token holds, an unclosed string or comment, a file that ends inside a group
+or holds text after the library's closing brace is a LibertyError (an
+afpg.inputs.InputError) naming the file and line."""
+import bisect
 import re
 from dataclasses import dataclass, field
 
-_TOKEN = re.compile(r'\s+|/\*.*?\*/|//[^\n]*|\\\n|"(?:[^"\\]|\\.)*"|[(){}:;,]|[^\s(){}:;,"]+', re.S)
+from ..inputs import InputError
+
+_TOKEN = re.compile(r'(?P<skip>\s+|/\*.*?\*/|//[^\n]*|\\\n)'
+                    r'|(?P<str>"(?:[^"\\\n]|\\.)*")'
+                    r'|(?P<punct>[(){}:;,])'
+                    r'|(?P<word>(?:[^\s(){}:;,"/\[\]]|\[[^\]\s"]*\]|/(?![*/]))+)'   # A[9:0] is one word
+                    r'|(?P<bad>/\*|"|.)', re.S)
+_NAME = re.compile(r"[A-Za-z_][\w.]*$")
+
+
+class LibertyError(InputError):
+    """A Liberty file that does not parse, or lacks a group a reader needs."""
+
+
+class MissingGroup(LibertyError, KeyError):
+    """Group.one found no group, or more than one, of the kind asked for."""
+    __str__ = Exception.__str__
 
 
 @dataclass
@@ -13,6 +35,7 @@ class Group:
     args: list
     attrs: list = field(default_factory=list)    # (name, value or [values])
     groups: list = field(default_factory=list)
+    where: str = ""                               # "<file>:<line>" of its opening
 
     def attr(self, name, default=None):
         for n, v in self.attrs:
@@ -26,54 +49,111 @@ class Group:
     def one(self, kind, arg=None):
         found = self.find(kind, arg)
         if len(found) != 1:
-            raise KeyError(f"{self.kind}({','.join(self.args)}): {len(found)} {kind}({arg or ''}) groups")
+            raise MissingGroup(f"{self.where}: {self.kind}({','.join(self.args)}) holds {len(found)} "
+                               f"{kind}({arg or ''}) groups, one expected")
         return found[0]
 
 
-def _tokens(text):
-    for m in _TOKEN.finditer(text):
-        t = m.group(0)
-        if t.isspace() or t.startswith("/*") or t.startswith("//") or t == "\\\n":
-            continue
-        yield t[1:-1] if t.startswith('"') else t
-
-
-def parse(text: str) -> Group:
-    toks = list(_tokens(text))
-    pos = 0
-
-    def body(g):
-        nonlocal pos
-        while toks[pos] != "}":
-            name = toks[pos]; pos += 1
-            if toks[pos] == ":":
-                g.attrs.append((name, toks[pos + 1])); pos += 2
-                if toks[pos] == ";":
-                    pos += 1
+class _Tokens:
+    def __init__(self, text: str, source: str):
+        self.source = source
+        self.nl = [m.start() for m in re.finditer("\n", text)]
+        self.toks = []                                # (kind, value, offset)
+        for m in _TOKEN.finditer(text):
+            kind = m.lastgroup
+            if kind == "skip":
                 continue
-            assert toks[pos] == "(", f"expected ( after {name}, got {toks[pos]}"
-            pos += 1
-            args = []
-            while toks[pos] != ")":
-                if toks[pos] != ",":
-                    args.append(toks[pos])
-                pos += 1
-            pos += 1
-            if toks[pos] == "{":
-                pos += 1
-                sub = Group(name, args)
-                body(sub)
-                g.groups.append(sub)
-            else:
-                g.attrs.append((name, args))
-                if toks[pos] == ";":
-                    pos += 1
-        pos += 1
+            if kind == "bad":
+                what = {"/*": "a comment never closed", '"': "a string never closed"}.get(
+                    m.group(0), f"character {m.group(0)!r}")
+                raise self.error(m.start(), f"{what} (truncated or garbled)")
+            v = m.group(0)
+            self.toks.append((kind, v[1:-1] if kind == "str" else v, m.start()))
+        self.end = len(text)
+        self.pos = 0
 
-    assert toks[0] == "library" and toks[1] == "(", "not a Liberty library"
-    lib = Group("library", [toks[2]])
-    pos = 5  # library ( name ) {
-    body(lib)
+    def where(self, offset: int) -> str:
+        return f"{self.source}:{bisect.bisect_left(self.nl, offset) + 1}"
+
+    def error(self, offset: int, msg: str) -> LibertyError:
+        return LibertyError(f"{self.where(offset)}: {msg}")
+
+    def peek(self, inside):
+        if self.pos >= len(self.toks):
+            raise self.error(self.end, f"the file ends inside {inside} (truncated)")
+        return self.toks[self.pos]
+
+    def take(self, inside):
+        t = self.peek(inside)
+        self.pos += 1
+        return t
+
+    def expect(self, value, inside):
+        kind, v, off = self.take(inside)
+        if kind != "punct" or v != value:
+            raise self.error(off, f"expected '{value}' in {inside}, found {v!r}")
+        return off
+
+
+def _args(t: _Tokens, name: str) -> list:
+    args, inside = [], f"the arguments of {name}"
+    while True:
+        kind, v, off = t.take(inside)
+        if kind == "punct" and v == ")":
+            return args
+        if kind == "punct" and v != ",":
+            raise t.error(off, f"expected a value, ',' or ')' in {inside}, found {v!r}")
+        if kind != "punct":
+            args.append(v)
+
+
+def _body(t: _Tokens, g: Group) -> None:
+    inside = f"{g.kind}({','.join(g.args)}) opened at {g.where}"
+    while True:
+        kind, name, off = t.take(inside)
+        if kind == "punct" and name == "}":
+            return
+        if kind != "word" or not _NAME.match(name):
+            raise t.error(off, f"expected an attribute or group name in {inside}, found {name!r}")
+        kind2, v, off2 = t.take(inside)
+        if kind2 == "punct" and v == ":":
+            kind3, value, off3 = t.take(inside)
+            if kind3 == "punct":
+                raise t.error(off3, f"expected the value of {name}, found {value!r}")
+            g.attrs.append((name, value))
+            if t.peek(inside)[:2] == ("punct", ";"):
+                t.pos += 1
+            continue
+        if kind2 != "punct" or v != "(":
+            raise t.error(off2, f"expected ':' or '(' after {name}, found {v!r}")
+        args = _args(t, name)
+        if t.peek(inside)[:2] == ("punct", "{"):
+            t.pos += 1
+            sub = Group(name, args, where=t.where(off))
+            _body(t, sub)
+            g.groups.append(sub)
+        else:
+            g.attrs.append((name, args))
+            if t.peek(inside)[:2] == ("punct", ";"):
+                t.pos += 1
+
+
+def parse(text: str, source: str = "<text>") -> Group:
+    t = _Tokens(text, source)
+    if not t.toks:
+        raise LibertyError(f"{source}: empty (no Liberty text)")
+    kind, v, off = t.take("the file")
+    if v != "library":
+        raise t.error(off, f"not a Liberty library (starts with {v!r})")
+    t.expect("(", "the library line")
+    args = _args(t, "library")
+    if len(args) != 1:
+        raise t.error(off, f"library takes one name, found {args}")
+    t.expect("{", "the library line")
+    lib = Group("library", args, where=t.where(off))
+    _body(t, lib)
+    if t.pos < len(t.toks):
+        raise t.error(t.toks[t.pos][2], "text after the library's closing brace")
     return lib
 
 
@@ -86,16 +166,25 @@ def numbers(arg) -> list:
 
 def table(g: Group, lib: Group = None) -> dict:
     """A table group -> {'index_1': [...], 'index_2': [...], 'values': [[...]]};
-    indices the group does not carry come from its template in `lib`."""
+    indices the group does not carry come from its template in `lib`. A
+    value that is no number, or a count of values that does not fill the
+    indices, is a LibertyError naming the group."""
     tpl = None
     if lib is not None and g.args:
         found = [t for t in lib.groups if t.kind == "lu_table_template" and t.args == g.args]
         tpl = found[0] if found else None
     get = lambda k: g.attr(k) or (tpl.attr(k) if tpl else None) or []
-    idx1 = numbers(get("index_1"))
-    idx2 = numbers(get("index_2"))
-    vals = numbers(g.attr("values"))
+    try:
+        idx1 = numbers(get("index_1"))
+        idx2 = numbers(get("index_2"))
+        vals = numbers(g.attr("values") or [])
+    except ValueError as e:
+        raise LibertyError(f"{g.where}: {g.kind}({','.join(g.args)}): {e}") from None
     n2 = len(idx2) or 1
+    want = len(idx1) * n2 if idx1 else None
+    if not vals or (want is not None and len(vals) != want):
+        raise LibertyError(f"{g.where}: {g.kind}({','.join(g.args)}) holds {len(vals)} values, "
+                           f"its indices {want if want is not None else 'at least one'}")
     rows = [vals[i:i + n2] for i in range(0, len(vals), n2)]
     return {"index_1": idx1, "index_2": idx2, "values": rows}
 
@@ -115,5 +204,7 @@ def table_max(tab: dict) -> float:
 
 
 def read(path) -> Group:
+    """The library in `path`; FileNotFoundError when it is not there,
+    LibertyError when it is empty or does not parse."""
     with open(path) as f:
-        return parse(f.read())
+        return parse(f.read(), str(path))
