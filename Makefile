@@ -74,15 +74,18 @@ CONVENTIONAL := $(filter %_c4t3_1 %_c4t1_1,$(CELLS))
 $(B)/sharing/%.json: $(foreach c,$(SHARING),$(B)/$(c)/ext/$(c).pex.spice) $(CHARZ)
 	$(PY) -m afpg.charz.sharing --corner $*
 
-# reports/*.md are committed: a fresh copy must equal each (make report refreshes them)
+# reports/*.md are committed: each must equal a fresh copy made in memory
+# (--check names the first line that differs); make report refreshes them.
+CONVENTIONAL_IN := $(foreach k,$(CORNERS),$(B)/sharing/$(k).json $(foreach c,$(CONVENTIONAL),$(B)/$(c)/$(c)__$(k).lib))
 $(B)/report/cells.md: $(LAYOUT) afpg/report.py
 	$(PY) -m afpg.report --out $@
-$(B)/report/conventional.md: afpg/conventional_report.py \
-        $(foreach k,$(CORNERS),$(B)/sharing/$(k).json $(foreach c,$(CONVENTIONAL),$(B)/$(c)/$(c)__$(k).lib))
+$(B)/report/conventional.md: afpg/conventional_report.py afpg/report.py $(CONVENTIONAL_IN)
 	$(PY) -m afpg.conventional_report --out $@
-$(B)/report.ok: $(B)/report/cells.md reports/cells.md $(B)/report/conventional.md reports/conventional.md
-	diff -u reports/cells.md $(B)/report/cells.md
-	diff -u reports/conventional.md $(B)/report/conventional.md && touch $@
+$(B)/report.ok: reports/cells.md reports/conventional.md $(LAYOUT) afpg/report.py afpg/conventional_report.py \
+                $(CONVENTIONAL_IN)
+	$(PY) -m afpg.report --check reports/cells.md
+	$(PY) -m afpg.conventional_report --check reports/conventional.md
+	mkdir -p $(@D) && touch $@
 report: $(B)/report/cells.md $(B)/report/conventional.md
 	mkdir -p reports && cp $^ reports/
 

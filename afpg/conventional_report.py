@@ -4,8 +4,9 @@ paper's Fig. 8 figure (afpg.charz.sharing) beside the HS-PDCMOS gate's.
 
     python3 -m afpg.conventional_report --out build/report/conventional.md
     (make report copies it to reports/)
+    python3 -m afpg.conventional_report --check reports/conventional.md
+    (the committed copy against a fresh one made in memory, afpg.report)
 """
-import argparse
 import json
 import pathlib
 
@@ -15,7 +16,9 @@ from .charz.constraints import GLITCH
 from .charz.grid import GAP, phases
 from .charz.sharing import FAMILIES
 from .charz.stimulus import phase_roles
+from .inputs import InputError, need
 from .liberty import cell_lib_path
+from .report import write_or_check
 from .spec import LIBRARY, parse_name
 from .topology import build, clocks
 
@@ -28,10 +31,36 @@ COLUMNS = (("setup_rising", "rise_constraint", "rise: setup to {ev} rising"),
 
 
 def windows(cell: str, corner: str) -> dict:
-    """pin -> (timing_type, constraint) -> largest figure of its table (ns)."""
-    c = libread.read(cell_lib_path(cell, corner, BUILD)).one("cell", cell)
-    return {a: {k: libread.table_max(tab) for k, (_, tab) in libread.constraint_tables(c, a).items()}
-            for a in build(parse_name(cell)).inputs}
+    """pin -> (timing_type, constraint) -> largest figure of its table (ns);
+    a table of COLUMNS missing from the Liberty is an InputError naming it."""
+    path = need(cell_lib_path(cell, corner, BUILD), f"python3 -m afpg.liberty {cell} --corner {corner}")
+    c = libread.read(path).one("cell", cell)
+    out = {}
+    for a in build(parse_name(cell)).inputs:
+        tabs = libread.constraint_tables(c, a)
+        lost = [f"{tt} {k}" for tt, k, _ in COLUMNS if (tt, k) not in tabs]
+        if lost:
+            raise InputError(f"{path}: pin {a} of {cell} has no {', '.join(lost)} table")
+        out[a] = {k: libread.table_max(tab) for k, (_, tab) in tabs.items()}
+    return out
+
+
+SHARING_KEYS = ("x_after_eval", "x_held", "vdd")
+
+
+def sharing_results(corner: str) -> dict:
+    """build/sharing/<corner>.json, every family holding each figure as a number."""
+    path = need(BUILD / "sharing" / f"{corner}.json", f"python3 -m afpg.charz.sharing --corner {corner}")
+    try:
+        res = json.loads(path.read_text())
+    except json.JSONDecodeError as e:
+        raise InputError(f"{path}: not JSON ({e})") from None
+    for fam in FAMILIES:
+        r = res.get(fam) if isinstance(res, dict) else None
+        lost = [k for k in SHARING_KEYS if not isinstance((r or {}).get(k), (int, float))]
+        if r is None or lost:
+            raise InputError(f"{path}: family {fam} " + ("missing" if r is None else f"lacks a number for {', '.join(lost)}"))
+    return res
 
 
 def cell_section(spec) -> list:
@@ -80,7 +109,7 @@ def sharing_section() -> list:
          f"| corner | family | X after evaluation V | X at the end of the hold V | {GLITCH:g} VDD V |",
          "|---|---|---|---|---|"]
     for corner in tech.CORNERS:
-        res = json.loads((BUILD / "sharing" / f"{corner}.json").read_text())
+        res = sharing_results(corner)
         for fam, name in FAMILIES.items():
             r = res[fam]
             L.append(f"| {corner} | {name} | {r['x_after_eval']:.3f} | {r['x_held']:.3f} | "
@@ -105,14 +134,7 @@ def text() -> str:
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(prog="python3 -m afpg.conventional_report")
-    ap.add_argument("--out", default="build/report/conventional.md")
-    a = ap.parse_args(argv)
-    out = pathlib.Path(a.out)
-    body = text()            # reads every input before anything is written
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(body)
-    print(f"[report] {out}")
+    return write_or_check("afpg.conventional_report", "build/report/conventional.md", text, argv)
 
 
 if __name__ == "__main__":

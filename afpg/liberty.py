@@ -14,6 +14,7 @@ import re
 from . import tech
 from .charz import constraints, libread, netlist as nl
 from .charz.characterize import characterize
+from .inputs import InputError, need
 from .spec import LIBRARY, parse_name
 from .charz.stimulus import eval_clock
 from .topology import build, clocks
@@ -103,14 +104,12 @@ def header(corner: str, slews, loads, data_slews) -> list:
 
 def cell_area(cell: str, root=pathlib.Path("build")) -> float:
     """SIZE of the cell's LEF macro (um^2)."""
-    lef = root / cell / f"{cell}.lef"
-    if not lef.exists():
-        raise FileNotFoundError(f"{lef} not found (the area comes from the LEF)")
+    lef = need(root / cell / f"{cell}.lef", "the cell area comes from the LEF")
     text = lef.read_text()
     macro = text.find(f"MACRO {cell}")
     m = re.compile(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", re.M).search(text, max(macro, 0))
     if macro < 0 or not m:
-        raise ValueError(f"no MACRO {cell} with a SIZE in {lef}")
+        raise InputError(f"{lef}: no MACRO {cell} with a SIZE")
     return float(m.group(1)) * float(m.group(2))
 
 
@@ -182,23 +181,41 @@ def cell_lib_path(cell: str, corner: str, root=pathlib.Path("build")) -> pathlib
     return root / cell / f"{cell}__{corner}.lib"
 
 
+def release_text(corner: str, root=pathlib.Path("build")) -> str:
+    """The release library of `corner`: the cell group of every library cell,
+    in LIBRARY order, under the header the cells' views share. A cell without
+    a view is never left out: FileNotFoundError naming every missing view;
+    a view that is empty, does not parse, holds another cell or another
+    header is an InputError naming it."""
+    paths = [cell_lib_path(s.name, corner, root) for s in LIBRARY]
+    missing = [str(p) for p in paths if not p.is_file()]
+    if missing:
+        raise FileNotFoundError(f"missing input {', '.join(missing)} "
+                                f"(python3 -m afpg.liberty <cell> --corner {corner})")
+    head, body = None, []
+    for spec, p in zip(LIBRARY, paths):
+        text = need(p).read_text()
+        cells = [c.args for c in libread.parse(text, str(p)).find("cell")]
+        start = text.find(f"\n  cell ({spec.name}) {{") + 1
+        if cells != [[spec.name]] or start == 0:
+            raise InputError(f"{p}: holds cells {cells}, not {spec.name} alone")
+        if head is None:
+            head, first = text[:start], p
+        elif text[:start] != head:
+            raise InputError(f"{p}: library header differs from {first}'s")
+        body.append(text[start:text.rindex("}")])
+    out = head + "".join(body) + "}\n"
+    libread.parse(out, f"release library {library_name(corner)}")
+    return out
+
+
 def write_release(corner: str, out_dir: pathlib.Path, root=pathlib.Path("build")) -> pathlib.Path:
-    """<out_dir>/afpg_stdcell_<corner>.lib: the cell groups of every library cell
-    with a build view, in LIBRARY order, under one header."""
-    parts = []
-    for spec in LIBRARY:
-        p = cell_lib_path(spec.name, corner, root)
-        if p.exists():
-            text = p.read_text()
-            start = text.index(f"  cell ({spec.name})")
-            parts.append((text, start))
-    if not parts:
-        raise FileNotFoundError(f"no cell Liberty views for {corner}")
-    first = parts[0][0]
-    body = [t[s:t.rindex("}")] for t, s in parts]
+    """<out_dir>/afpg_stdcell_<corner>.lib (release_text), written only once
+    every cell's view has been read."""
+    text = release_text(corner, root)
     out = out_dir / f"{library_name(corner)}.lib"
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(first[:parts[0][1]] + "".join(body) + "}\n")
+    out.write_text(text)
     return out
 
 
@@ -211,8 +228,9 @@ def main(argv=None):
     a = ap.parse_args(argv)
     parse_name(a.cell)
     path = nl.choose(a.cell, a.netlist)
+    area = cell_area(a.cell)           # every input read before the simulations start
     res = characterize(a.cell, a.corner, path)
-    text = library_text(a.corner, [res], [cell_area(a.cell)])
+    text = library_text(a.corner, [res], [area])
     libread.parse(text)  # what we write must read back
     if a.out:
         pathlib.Path(a.out).write_text(text)

@@ -3,12 +3,17 @@ per input against the kit's static equivalent built from chained
 sg13g2_nand4_1 (kit cell sizes read from the kit LEF, never retyped).
 
     python3 -m afpg.report --out build/report/cells.md   (make report copies it to reports/)
+    python3 -m afpg.report --check reports/cells.md     the committed copy against a
+                                                        fresh one made in memory
+A committed copy that is missing, empty or differs in any line fails the
+check (exit 1) naming the file and the first line that differs.
 """
 import argparse
 import pathlib
 import re
 
 from . import tech
+from .inputs import need
 from .charz.grid import GAP, LOADS
 from .layout import geometry
 from .spec import LIBRARY
@@ -74,14 +79,47 @@ def text() -> str:
     return "\n".join(L) + "\n"
 
 
-def main(argv=None):
-    ap = argparse.ArgumentParser(prog="python3 -m afpg.report")
-    ap.add_argument("--out", default="build/report/cells.md")
+def first_difference(path, fresh: str):
+    """None when the file at `path` holds `fresh` to the letter, otherwise
+    '<path>:<line>: ...' at the first line that differs."""
+    committed = need(path, "make report writes it").read_text()
+    if committed == fresh:
+        return None
+    a, b = committed.splitlines(), fresh.splitlines()
+    for n, (x, y) in enumerate(zip(a, b), 1):
+        if x != y:
+            return f"{path}:{n}: committed {x!r}, fresh {y!r}"
+    n = min(len(a), len(b)) + 1
+    if len(a) > len(b):
+        return f"{path}:{n}: a line the fresh report does not hold: {a[n - 1]!r}"
+    if len(b) > len(a):
+        return f"{path}:{n}: ends where the fresh report goes on with {b[n - 1]!r}"
+    return f"{path}: differs from the fresh report at the end of a line or of the file"
+
+
+def write_or_check(prog: str, default_out: str, make_text, argv) -> int:
+    """--out FILE writes the report; --check FILE compares a committed copy
+    with a fresh one made in memory (nothing written)."""
+    ap = argparse.ArgumentParser(prog=f"python3 -m {prog}")
+    mode = ap.add_mutually_exclusive_group()
+    mode.add_argument("--out", default=default_out)
+    mode.add_argument("--check", metavar="COMMITTED")
     a = ap.parse_args(argv)
+    body = make_text()                 # every input read before anything is written
+    if a.check:
+        problem = first_difference(a.check, body)
+        print(f"[report] {'PASS' if problem is None else 'FAIL ' + problem}"
+              + (f": {a.check} equals a fresh report" if problem is None else ""))
+        return 0 if problem is None else 1
     out = pathlib.Path(a.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text())
+    out.write_text(body)
     print(f"[report] {out}")
+    return 0
+
+
+def main(argv=None):
+    return write_or_check("afpg.report", "build/report/cells.md", text, argv)
 
 
 if __name__ == "__main__":

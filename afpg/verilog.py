@@ -3,8 +3,8 @@ figures are read from the cell's Liberty view (never retyped).
 
     python3 -m afpg.verilog <cell> [--lib PATH]
 
-Writes build/<cell>/<cell>.v and the release lib/verilog/afpg_stdcell.v (every
-library cell whose build view exists). Figures: each typ-corner table at its
+Writes build/<cell>/<cell>.v; afpg.release gathers every library cell's
+model into lib/verilog/afpg_stdcell.v (a cell without one fails it). Figures: each typ-corner table at its
 index len//2 in both directions: the middle slew and load of the 3x3 delay
 tables; for the 2x3 constraint tables the larger data slew (the larger, safer
 figure) and the middle clock slew. Negative constraint limits are written as 0
@@ -19,6 +19,7 @@ import argparse
 import pathlib
 
 from .charz import libread
+from .inputs import InputError, need
 from .liberty import cell_lib_path
 from .spec import LIBRARY, parse_name
 from .charz.stimulus import eval_clock
@@ -149,12 +150,34 @@ def model_path(cell: str, root=pathlib.Path("build")) -> pathlib.Path:
     return root / cell / f"{cell}.v"
 
 
+HEAD = "// afpg_stdcell: behavioural models of the AFPG four-phase gates.\n\n"
+
+
+def library_text(models: list) -> str:
+    """The release file holding `models` (one per library cell, in order)."""
+    return HEAD + "\n".join(models)
+
+
+def release_text(root=pathlib.Path("build")) -> str:
+    """The model of every library cell from its build view; a cell without
+    one is never left out (FileNotFoundError naming every missing view)."""
+    paths = [model_path(s.name, root) for s in LIBRARY]
+    missing = [str(p) for p in paths if not p.is_file()]
+    if missing:
+        raise FileNotFoundError(f"missing input {', '.join(missing)} (python3 -m afpg.verilog <cell>)")
+    models = []
+    for s, p in zip(LIBRARY, paths):
+        text = need(p).read_text()
+        if f"\nmodule {s.name} (" not in text or not text.rstrip().endswith("`endcelldefine"):
+            raise InputError(f"{p}: not a whole model of {s.name} (module ... `endcelldefine)")
+        models.append(text)
+    return library_text(models)
+
+
 def write_release(out: pathlib.Path, root=pathlib.Path("build")) -> pathlib.Path:
-    parts = [model_path(s.name, root).read_text() for s in LIBRARY
-             if model_path(s.name, root).exists()]
+    text = release_text(root)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text("// afpg_stdcell: behavioural models of the AFPG four-phase gates.\n\n"
-                       + "\n".join(parts))
+    out.write_text(text)
     return out
 
 
@@ -164,11 +187,10 @@ def main(argv=None):
     ap.add_argument("--lib", help=f"Liberty to read (default: the cell's {CORNER} view)")
     a = ap.parse_args(argv)
     parse_name(a.cell)
-    lib_path = pathlib.Path(a.lib) if a.lib else cell_lib_path(a.cell, CORNER)
-    if not lib_path.exists():
-        raise SystemExit(f"error: {lib_path} not found (run python3 -m afpg.liberty {a.cell})")
+    lib_path = need(a.lib or cell_lib_path(a.cell, CORNER), f"python3 -m afpg.liberty {a.cell}")
+    text = model_text(a.cell, libread.read(lib_path))
     out = model_path(a.cell)
-    out.write_text(model_text(a.cell, libread.read(lib_path)))
+    out.write_text(text)
     print(f"[verilog] {a.cell}: {out}")
     return 0
 

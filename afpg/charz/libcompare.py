@@ -13,6 +13,7 @@ does not parse is an error naming it (libread), exit 1.
 import argparse
 
 from . import libread
+from ..inputs import need
 
 REL = 0.01
 ABS = {"time": 0.0005, "cap": 0.00001}   # ns, pF
@@ -92,7 +93,8 @@ def compare_groups(a, b, where, diffs, is_table=False):
 
 
 def compare(committed_path, fresh_path) -> list:
-    a, b = libread.read(committed_path), libread.read(fresh_path)
+    a = libread.read(need(committed_path, "the committed Liberty"))
+    b = libread.read(need(fresh_path, "the fresh Liberty"))
     diffs = []
     if a.args != b.args:
         diffs.append(f"library name {a.args} != {b.args}")

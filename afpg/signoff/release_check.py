@@ -1,61 +1,104 @@
 """The committed release tree against a fresh one (afpg.release --out build/release):
-LEF and CDL equal to the letter, each Liberty figure within 1 % or 0.5 ps,
-the Verilog equal to the model written from the committed typ Liberty, and
-OpenSTA reading every Liberty file without an error or warning.
+LEF and CDL equal to the letter, each Liberty figure within 1 % or 0.5 ps
+with every cell, group, attribute and table on both sides, each tree's
+Verilog equal to the models written from its own typ Liberty, the fresh GDS
+holding every cell, and OpenSTA reading every Liberty file to its end
+without an error or warning.
 
     python3 -m afpg.signoff.release_check [--committed lib] [--fresh build/release]
+
+A view that is missing, empty or does not read is a MISS naming it, and the
+check goes on to the next view; OpenSTA off PATH, crashed or cut short is a
+MISS naming it. Exit 1 on any MISS.
 """
 import argparse
 import difflib
 import pathlib
+import shutil
 import subprocess
-import sys
 
 from .. import tech, verilog
 from ..charz import libcompare, libread
+from ..inputs import InputError, need, read_gds
+from ..liberty import library_name
 from ..release import LIBNAME
 from ..spec import LIBRARY
 
 
 def text_diff(a: pathlib.Path, b: pathlib.Path) -> list:
-    if not a.exists():
-        return [f"{a} missing"]
-    d = difflib.unified_diff(a.read_text().splitlines(), b.read_text().splitlines(),
-                             str(a), str(b), lineterm="", n=0)
-    return list(d)[:20]
+    ta, tb = need(a).read_text().splitlines(), need(b).read_text().splitlines()
+    d = list(difflib.unified_diff(ta, tb, str(a), str(b), lineterm="", n=0))
+    return [f"{a} and {b} differ"] + d[2:20] if d else []
 
 
-def verilog_from_liberty(committed: pathlib.Path) -> list:
-    """The model of each library cell, written from the committed typ Liberty."""
-    lib = libread.read(committed / "lib" / f"{LIBNAME}_typ_1p20V_25C.lib")
-    return [verilog.model_text(s.name, lib) for s in LIBRARY]
+def lib_paths(tree: pathlib.Path) -> list:
+    return [tree / "lib" / f"{library_name(c)}.lib" for c in tech.CORNERS]
+
+
+def verilog_check(tree: pathlib.Path) -> list:
+    """The tree's Verilog must be the models written from its own typ Liberty."""
+    typ = tree / "lib" / f"{library_name('typ_1p20V_25C')}.lib"
+    v = need(tree / "verilog" / f"{LIBNAME}.v")
+    lib = libread.read(need(typ))
+    want = verilog.library_text([verilog.model_text(s.name, lib) for s in LIBRARY])
+    if v.read_text() != want:
+        return [f"{v}: not the models written from {typ}"]
+    return []
+
+
+def gds_check(tree: pathlib.Path) -> list:
+    path = tree / "gds" / f"{LIBNAME}.gds"
+    ly = read_gds(path)
+    return [f"{path}: no cell {s.name}" for s in LIBRARY if ly.cell(s.name) is None]
+
+
+DONE = "afpg release_check: read"
 
 
 def sta_reads(libs) -> list:
-    script = "".join(f"read_liberty {p}\n" for p in libs)
-    r = subprocess.run(["sta", "-exit", "-no_init"], input=script, text=True,
-                       capture_output=True)
-    bad = [l for l in (r.stdout + r.stderr).splitlines()
-           if l.startswith(("Error", "Warning"))]
-    return bad + ([f"sta exit {r.returncode}"] if r.returncode else [])
+    """OpenSTA reads each file (one session per tree: the two trees' libraries
+    share names): an Error or Warning line, a file it never reached (a crash
+    or a kill) or a non-zero exit is a miss."""
+    if not libs:
+        return []
+    if shutil.which("sta") is None:
+        return ["OpenSTA (sta) not on PATH: the Liberty files were not read"]
+    script = "".join(f"read_liberty {p}\nputs \"{DONE} {p}\"\n" for p in libs)
+    try:
+        r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit"], input=script, text=True,
+                           capture_output=True)
+    except OSError as e:
+        return [f"OpenSTA (sta) did not start: {e}"]
+    out = (r.stdout + r.stderr).splitlines()
+    bad = [l for l in out if l.startswith(("Error", "Warning"))]
+    unread = [str(p) for p in libs if f"{DONE} {p}" not in out]
+    if unread:
+        bad.append(f"stopped before it had read {', '.join(unread)} (exit {r.returncode})")
+    elif r.returncode:
+        bad.append(f"exit {r.returncode}")
+    return bad
 
 
 def check(committed: pathlib.Path, fresh: pathlib.Path) -> list:
     misses = []
-    for view in (f"lef/{LIBNAME}.lef", f"cdl/{LIBNAME}.cdl"):
-        misses += [f"{view}: {l}" for l in text_diff(committed / view, fresh / view)]
-    libs = [committed / "lib" / f"{LIBNAME}_{c}.lib" for c in tech.CORNERS]
-    for c, lib in zip(tech.CORNERS, libs):
-        if not lib.exists():
-            misses.append(f"{lib} missing")
-            continue
-        misses += [f"{lib.name}: {d}" for d in
-                   libcompare.compare(lib, fresh / "lib" / lib.name)]
-    v = committed / "verilog" / f"{LIBNAME}.v"
-    models = verilog_from_liberty(committed)
-    if not v.exists() or not all(m in v.read_text() for m in models):
-        misses.append(f"{v}: not the model written from the committed typ Liberty")
-    misses += [f"sta: {l}" for l in sta_reads([p for p in libs if p.exists()])]
+
+    def view(what, fn, *args):
+        """Misses of one view; one that cannot be read is a miss naming it."""
+        try:
+            found = fn(*args)
+        except (FileNotFoundError, InputError) as e:
+            found = [str(e)]
+        misses.extend(f"{what}: {m}" for m in found)
+
+    for v in (f"lef/{LIBNAME}.lef", f"cdl/{LIBNAME}.cdl"):
+        view(v, text_diff, committed / v, fresh / v)
+    for a, b in zip(lib_paths(committed), lib_paths(fresh)):
+        view(f"lib/{a.name}", lambda: [f"{a} against {b}: {d}" for d in libcompare.compare(a, b)])
+    for tree in (committed, fresh):
+        view(f"verilog/{LIBNAME}.v", verilog_check, tree)
+    view(f"gds/{LIBNAME}.gds", gds_check, fresh)
+    for tree in (committed, fresh):
+        view("sta", sta_reads, [p.resolve() for p in lib_paths(tree) if p.is_file()])
     return misses
 
 
@@ -64,6 +107,10 @@ def main(argv=None) -> int:
     ap.add_argument("--committed", default="lib")
     ap.add_argument("--fresh", default="build/release")
     a = ap.parse_args(argv)
+    absent = [t for t in (a.committed, a.fresh) if not pathlib.Path(t).is_dir()]
+    if absent:
+        raise FileNotFoundError(f"missing input {' and '.join(absent)} (a release tree: "
+                                f"python3 -m afpg.release --out DIR)")
     misses = check(pathlib.Path(a.committed), pathlib.Path(a.fresh))
     for m in misses:
         print(f"[release] MISS {m}")
@@ -73,4 +120,5 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    from ..cli import run
+    run(main)

@@ -16,6 +16,12 @@ matches the damage (an LVS mismatch of a device, net or pin; the rule that was
 broken; the halved table); a crash or a missing file never counts. The
 controls (the undamaged GDS and Liberty through the same paths, sizes just
 inside each LVS tolerance) must pass.
+
+A gate that did not run to its verdict (crashed, no verdict line, a missing
+damaged view, a work folder that could not be made) is an unmet row whatever
+was expected of it (a pass, a catch, a record or a known miss): the run
+fails naming it. A base view of the cell missing or empty stops the run
+before any case (exit 1, one line naming each).
 """
 import argparse
 import json
@@ -24,6 +30,7 @@ import re
 import shutil
 import time
 
+from afpg.inputs import need
 from afpg.signoff import lvs
 from afpg.spec import parse_name
 
@@ -74,31 +81,37 @@ def run_gates(cell: str, case: Case, base: pathlib.Path, damaged: pathlib.Path, 
     return out
 
 
+def _want(case: Case, gate: str) -> str:
+    w = case.expect.get(gate, RECORD)
+    return "-" if w == RECORD else "PASS" if w is PASS else "FAIL"
+
+
 def judge(case: Case, verdicts: list, taken=None) -> list:
     """Rows (case, gate, expected, got, met, reason); gates run but not
     expected are rows too (met None: recorded, not judged); `taken`, gate
-    -> the twin's row, stands for gates not run here."""
+    -> the twin's row, stands for gates not run here. A gate that did not
+    run to its verdict, or an expected gate with no verdict, is unmet."""
     rows, seen = list((taken or {}).values()), set(taken or {})
     for v in verdicts:
         seen.add(v.gate)
-        got = "PASS" if not v.failed else "FAIL" if v.ran else "ERROR"
-        if v.gate not in case.expect:
-            rows.append((case.name, v.gate, "-", got, None, v.why))
+        if not v.ran:                  # never a catch, a pass, a record or a known miss
+            rows.append((case.name, v.gate, _want(case, v.gate), "ERROR", False,
+                         f"did not run to its verdict: {v.why}"))
             continue
-        want = case.expect[v.gate]
+        got = "FAIL" if v.failed else "PASS"
+        want = case.expect.get(v.gate, RECORD)
         if want == RECORD:
             rows.append((case.name, v.gate, "-", got, None, v.why))
             continue
         met = (got == "PASS") if want is PASS else (got == "FAIL" and re.search(want, v.why) is not None)
+        why = v.why
         known = KNOWN_MISSES.get((case.name, v.gate))
         if known:
             met, why = (None, f"known miss, {known}: {v.why}") if not met else \
                 (False, f"known miss now met: drop {known} and its KNOWN_MISSES entry")
-            rows.append((case.name, v.gate, "PASS" if want is PASS else "FAIL", got, met, why))
-            continue
-        rows.append((case.name, v.gate, "PASS" if want is PASS else "FAIL", got, met, v.why))
-    rows += [(case.name, g, "PASS" if w is PASS else "FAIL", "NOT RUN", False, "")
-             for g, w in case.expect.items() if g not in seen]
+        rows.append((case.name, v.gate, _want(case, v.gate), got, met, why))
+    rows += [(case.name, g, _want(case, g), "NOT RUN", False, "no verdict: the gate was not run")
+             for g in case.expect if g not in seen]
     return rows
 
 
@@ -111,15 +124,25 @@ def run(cell: str, only=None) -> list:
         if only and case.name not in only:
             continue
         work = base / "damage" / case.name
-        if work.exists():
-            shutil.rmtree(work)
-        work.mkdir(parents=True)
         t0 = time.monotonic()
         mine = {g: r for (c, g), r in taken.items() if c == case.name}
         try:
+            if work.exists():
+                shutil.rmtree(work)
+            work.mkdir(parents=True)
+        except OSError as e:
+            case_rows = [(case.name, g, _want(case, g), "NOT RUN", False,
+                          f"work folder {work} could not be made: {e}")
+                         for g in case.expect if g not in mine] + list(mine.values())
+            rows += case_rows
+            print(f"[damage] {cell} {case.name}: MISSED, work folder {work} could not be made: {e}", flush=True)
+            continue
+        try:
             damaged, what = case.edit(base, work)
+            if not pathlib.Path(damaged).is_file():
+                raise FileNotFoundError(f"damaged view {damaged} missing after the edit")
             verdicts = run_gates(cell, case, base, damaged, work, mine)
-        except (geo.DamageError, FileNotFoundError) as e:
+        except (geo.DamageError, OSError) as e:
             what, verdicts = f"could not be made: {e}", []
         (work / "what.txt").write_text(what + "\n")
         case_rows = judge(case, verdicts, mine)
@@ -138,8 +161,25 @@ def report(cell: str, rows: list) -> str:
         mark = "MISS" if why.startswith("known miss,") else {True: "yes", False: "NO", None: "-"}[met]
         lines.append(f"{name:28s} {gate:12s} {want:6s} {got:6s} {mark:4s} {why}")
     missed = [r for r in rows if r[4] is False]
-    lines.append(f"verdict: {'PASS' if not missed else f'FAIL ({len(missed)} expectations not met)'}")
+    lines.append("verdict: " + ("FAIL (no case ran)" if not rows else
+                                f"FAIL ({len(missed)} expectations not met)" if missed else "PASS"))
     return "\n".join(lines) + "\n"
+
+
+def base_views(cell: str) -> list:
+    """The views of the cell every damage starts from (GDS, CDL, LEF, the
+    extraction LVS reads, the Liberty the arc check reads)."""
+    base = pathlib.Path("build") / cell
+    return [base / f"{cell}.gds", base / f"{cell}.cdl", base / f"{cell}.lef",
+            base / "ext" / f"{cell}.lvs.spice", base / f"{cell}__{CORNER}.lib"]
+
+
+def need_base_views(cell: str) -> None:
+    missing = [str(p) for p in base_views(cell) if not p.is_file()]
+    if missing:
+        raise FileNotFoundError(f"missing input {', '.join(missing)} (the cell's base views: make {cell})")
+    for p in base_views(cell):
+        need(p)
 
 
 def main(argv=None) -> int:
@@ -148,6 +188,10 @@ def main(argv=None) -> int:
     ap.add_argument("--only", action="append", help="run only this case (development)")
     a = ap.parse_args(argv)
     parse_name(a.cell)
+    need_base_views(a.cell)
+    unknown = sorted(set(a.only or ()) - {c.name for c in plan(a.cell)})
+    if unknown:
+        raise SystemExit(f"error: no case {', '.join(unknown)} in the plan of {a.cell}")
     out = pathlib.Path("build") / a.cell / "damage"
     if not a.only and (out / twin.ROWS).exists():
         (out / twin.ROWS).unlink()           # a type-1 twin never takes a stale run
@@ -157,7 +201,7 @@ def main(argv=None) -> int:
         (out / "report.txt").write_text(text_)
         (out / twin.ROWS).write_text(json.dumps(rows, indent=0) + "\n")
     print(text_, end="")
-    return 0 if all(r[4] is not False for r in rows) else 1
+    return 0 if rows and all(r[4] is not False for r in rows) else 1
 
 
 if __name__ == "__main__":

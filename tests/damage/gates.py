@@ -1,7 +1,8 @@
 """The product's gates run on a damaged copy, exactly as sign-off runs them
-(the stage commands of afpg, from the repository root), each read back as a
-Verdict. A gate that crashed, found an input missing or printed no verdict
-has not `ran`: it never counts as catching anything."""
+(the stage commands of afpg, in the folder that holds build/, the repository
+root under Make), each read back as a Verdict. A gate that crashed, found an
+input missing or printed no verdict has not `ran`: it never counts as
+catching anything, nor as passing."""
 import os
 import pathlib
 import re
@@ -22,10 +23,10 @@ class Verdict:
 
 
 def stage(work: pathlib.Path, log: str, module: str, *args) -> tuple:
-    """Run `python3 -m module args` from the repository root; (exit, output),
-    the output also kept in work/<log>."""
+    """Run `python3 -m module args` in the current folder (paths are relative
+    to it, as build/ is); (exit, output), the output also kept in work/<log>."""
     env = dict(os.environ, PYTHONPATH=str(ROOT), PDK="ihp-sg13g2")
-    r = subprocess.run([sys.executable, "-m", module, *map(str, args)], cwd=ROOT, env=env,
+    r = subprocess.run([sys.executable, "-m", module, *map(str, args)], env=env,
                        capture_output=True, text=True, stdin=subprocess.DEVNULL)
     out = r.stdout + r.stderr
     (work / log).write_text(out)

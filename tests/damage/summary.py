@@ -6,6 +6,7 @@ reasons the first cell's gates gave.
 """
 import pathlib
 
+from afpg.inputs import InputError, need
 from afpg.spec import LIBRARY
 
 SHORT = {"lvs:ports": "ports", "lvs:klayout": "KLayout", "lvs:netgen": "Netgen", "drc": "DRC",
@@ -13,14 +14,20 @@ SHORT = {"lvs:ports": "ports", "lvs:klayout": "KLayout", "lvs:netgen": "Netgen",
 
 
 def read(cell: str) -> list:
-    path = pathlib.Path("build") / cell / "damage" / "report.txt"
+    """The rows of a cell's report; a report that is missing, empty, lacks
+    its verdict line or holds a line that is no row is an InputError."""
+    path = need(pathlib.Path("build") / cell / "damage" / "report.txt", f"python3 -m tests.damage {cell}")
     rows = []
-    for line in path.read_text().splitlines()[2:]:
+    lines = path.read_text().splitlines()
+    for n, line in enumerate(lines[2:], 3):
         if line.startswith("verdict:"):
-            break
-        name, gate, want, got, met, *why = line.split(None, 5)
+            return rows
+        parts = line.split(None, 5)
+        if len(parts) < 5 or parts[4] not in ("yes", "NO", "-", "MISS") or parts[1] not in SHORT:
+            raise InputError(f"{path}:{n}: not a report row: {line!r}")
+        name, gate, want, got, met, *why = parts
         rows.append((name, gate, want, got, met, why[0] if why else ""))
-    return rows
+    raise InputError(f"{path}: no verdict line (truncated)")
 
 
 def main() -> int:
@@ -57,4 +64,5 @@ def main() -> int:
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    from afpg.cli import run
+    run(lambda argv: main())

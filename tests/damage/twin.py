@@ -13,6 +13,7 @@ import re
 import klayout.db as kdb
 
 from afpg.charz import twin as char_twin
+from afpg.inputs import InputError, need
 from afpg.signoff.abutment import geometry_differs
 from afpg.signoff.lefcheck import extract_macro
 from afpg.spec import parse_name
@@ -85,7 +86,13 @@ def taken_rows(cell: str, root=pathlib.Path("build")) -> tuple:
         return {}, f"not {twin.name} renamed: " + "; ".join(diff)
     ren = renaming(cell, twin.name)
     out = {}
-    for case, gate, want, got, met, why in json.loads(rows.read_text()):
+    try:
+        taken = [tuple(r) for r in json.loads(need(rows).read_text())]
+        if not taken or any(len(r) != 6 for r in taken):
+            raise ValueError("not a list of (case, gate, expected, got, met, reason) rows")
+    except ValueError as e:                 # JSONDecodeError too
+        raise InputError(f"{rows}: {e}") from None
+    for case, gate, want, got, met, why in taken:
         if gate in SHARED:
             out[(case, gate)] = (case, gate, want, got, met, rename(why, ren) + f" [{twin.name}]")
     return out, f"{twin.name} renamed, shown for GDS, labels, CDL, LEF and extraction: its {', '.join(SHARED)} verdicts"
