@@ -93,9 +93,16 @@ report: $(B)/report/cells.md $(B)/report/conventional.md
 # A fresh release tree from this build (GDS too), checked against the committed lib/.
 VIEWS := $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(B)/$(c)/$(c)__$(k).lib) $(B)/$(c)/$(c).v \
            $(B)/$(c)/$(c).lef $(B)/$(c)/$(c).cdl $(B)/$(c)/$(c).gds)
-$(B)/release/release.stamp: $(VIEWS) afpg/release.py
-	$(PY) -m afpg.release --out $(B)/release && touch $@
-$(B)/release.ok: $(B)/release/release.stamp afpg/signoff/release_check.py $(wildcard lib/*/*)
+# Each file of both trees is named: one removed from lib/ stops Make naming it,
+# one changed after the release re-runs the check, one removed from the fresh
+# tree writes the tree again (one grouped recipe).
+RELEASE_FILES := lef/afpg_stdcell.lef cdl/afpg_stdcell.cdl verilog/afpg_stdcell.v \
+                 $(foreach k,$(CORNERS),lib/afpg_stdcell_$(k).lib)
+FRESH := $(addprefix $(B)/release/,$(RELEASE_FILES) gds/afpg_stdcell.gds)
+$(B)/release/release.stamp $(FRESH) &: $(VIEWS) afpg/release.py
+	$(PY) -m afpg.release --out $(B)/release && touch $(B)/release/release.stamp
+$(B)/release.ok: $(FRESH) $(addprefix lib/,$(RELEASE_FILES)) afpg/signoff/release_check.py \
+                 afpg/charz/libcompare.py afpg/charz/libread.py
 	$(PY) -m afpg.signoff.release_check --committed lib --fresh $(B)/release && touch $@
 
 # The block through OpenROAD-flow-scripts from the fresh release tree, signed off.

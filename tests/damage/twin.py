@@ -81,17 +81,17 @@ def taken_rows(cell: str, root=pathlib.Path("build")) -> tuple:
     rows = root / twin.name / "damage" / ROWS
     if not rows.exists():
         return {}, f"{twin.name} has no full damage run ({rows})"
-    diff = differences(cell, twin.name, root)
-    if diff:
-        return {}, f"not {twin.name} renamed: " + "; ".join(diff)
-    ren = renaming(cell, twin.name)
-    out = {}
     try:
         taken = [tuple(r) for r in json.loads(need(rows).read_text())]
         if not taken or any(len(r) != 6 for r in taken):
             raise ValueError("not a list of (case, gate, expected, got, met, reason) rows")
     except ValueError as e:                 # JSONDecodeError too
         raise InputError(f"{rows}: {e}") from None
+    diff = differences(cell, twin.name, root)
+    if diff:
+        return {}, f"not {twin.name} renamed: " + "; ".join(diff)
+    ren = renaming(cell, twin.name)
+    out = {}
     for case, gate, want, got, met, why in taken:
         if gate in SHARED:
             out[(case, gate)] = (case, gate, want, got, met, rename(why, ren) + f" [{twin.name}]")

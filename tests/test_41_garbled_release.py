@@ -1,0 +1,343 @@
+"""Level 4: the release and report gates on missing or garbled input. Each
+view of the committed or the fresh release tree removed, emptied, truncated,
+a cell dropped, a line no reader knows added; OpenSTA off PATH or killed
+part-way; a release writer short of a cell's view; a committed report
+garbled; the conventional report's inputs garbled; each stage run before its
+inputs exist. Every one must fail naming what is missing, on copies in
+tmp_path (the build is only read)."""
+import re
+import shutil
+
+import pytest
+
+from afpg import conventional_report, liberty, release, report, verilog
+from afpg.charz import libcompare, libread
+from afpg.inputs import InputError
+from afpg.signoff import release_check
+from afpg.spec import LIBRARY
+from conftest import ROOT, make
+from tools import garble, killed_mark, killing, path_without, stage
+
+CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
+VIEWS = {"lef": "lef/afpg_stdcell.lef", "cdl": "cdl/afpg_stdcell.cdl",
+         "lib_typ": "lib/afpg_stdcell_typ_1p20V_25C.lib",
+         "lib_slow": "lib/afpg_stdcell_slow_1p08V_125C.lib", "verilog": "verilog/afpg_stdcell.v"}
+HOWS = ("removed", "emptied", "truncated", "unparsable")
+CONVENTIONAL = [s.name for s in LIBRARY if s.version == "c4"]
+
+
+@pytest.fixture(scope="module")
+def fresh_tree():
+    make("build/release/release.stamp")
+    return ROOT / "build" / "release"
+
+
+@pytest.fixture
+def trees(tmp_path, fresh_tree):
+    c, f = tmp_path / "committed", tmp_path / "fresh"
+    shutil.copytree(ROOT / "lib", c)
+    shutil.copytree(fresh_tree, f, ignore=shutil.ignore_patterns("release.stamp"))
+    return c, f
+
+
+def names(misses, path) -> bool:
+    return any(str(path) in m for m in misses)
+
+
+# -- the Liberty reader and comparison ---------------------------------------
+
+@pytest.mark.parametrize("how,said", [("emptied", "empty"), ("truncated", "(truncated"),
+                                      ("unparsable", ":2: expected an attribute or group name")])
+def test_libread_names_file_and_line(tmp_path, how, said):
+    p = tmp_path / "a.lib"
+    shutil.copy(ROOT / "lib" / VIEWS["lib_typ"], p)
+    garble(p, how)
+    with pytest.raises(InputError, match=re.escape(str(p))) as e:
+        libread.read(p)
+    assert said in str(e.value), e.value
+
+
+def _drop_cell(text: str, cell: str) -> str:
+    return re.sub(r"^  cell \(%s\) \{.*?^  \}\n" % cell, "", text, count=1, flags=re.S | re.M)
+
+
+@pytest.mark.parametrize("edit", ["one cell", "every cell", "a table", "an attribute", "voltage_map"])
+@pytest.mark.parametrize("side", ["committed", "fresh"])
+def test_libcompare_names_what_one_side_lacks(tmp_path, edit, side):
+    good = (ROOT / "lib" / VIEWS["lib_typ"]).read_text()
+    cells = [c.args[0] for c in libread.parse(good).find("cell")]
+    if edit == "one cell":
+        bad, want = _drop_cell(good, cells[-1]), f"cell({cells[-1]}) missing in {side}"
+    elif edit == "every cell":
+        bad, want = good[:good.index("\n  cell (") + 1] + "}\n", f"cell({cells[0]}) missing in {side}"
+    elif edit == "a table":
+        m = re.search(r"\n( +)fall_transition \(.*?\n\1\}", good, re.S)
+        bad, want = good[:m.start()] + good[m.end():], f"group fall_transition(afpg_delay_3x3) missing in {side}"
+    elif edit == "an attribute":
+        bad, want = good.replace("    area :", "    // area :", 1), f"attribute area missing in {side}"
+    else:
+        bad, want = good.replace("  voltage_map (VSS, 0);\n", ""), "attribute voltage_map 2 times" \
+            if side == "fresh" else "attribute voltage_map 1 times"
+    (tmp_path / "good.lib").write_text(good)
+    (tmp_path / "bad.lib").write_text(bad)
+    a, b = ("bad.lib", "good.lib") if side == "committed" else ("good.lib", "bad.lib")
+    diffs = libcompare.compare(tmp_path / a, tmp_path / b)
+    assert any(want in d for d in diffs), diffs
+    if edit == "every cell":
+        assert len([d for d in diffs if "missing in" in d]) == len(cells), diffs
+
+
+# -- the release check ---------------------------------------------------------
+
+def test_release_check_control(trees):
+    assert release_check.check(*trees) == []
+
+
+@pytest.mark.parametrize("how", HOWS)
+@pytest.mark.parametrize("view", VIEWS)
+@pytest.mark.parametrize("side", ["committed", "fresh"])
+def test_release_check_garbled_view(trees, side, view, how):
+    path = trees[side == "fresh"] / VIEWS[view]
+    garble(path, how)
+    misses = release_check.check(*trees)
+    assert names(misses, path), misses
+
+
+def _drop(path, pattern):
+    text = path.read_text()
+    m = re.search(pattern, text, re.S | re.M)
+    assert m, pattern
+    path.write_text(text[:m.start()] + text[m.end():])
+
+
+LAST = LIBRARY[-1].name
+DROPS = {"lib_typ": r"^  cell \(%s\) \{.*?^  \}\n" % LAST,
+         "lib_slow": r"^  cell \(%s\) \{.*?^  \}\n" % LAST,
+         "lef": r"^MACRO %s$.*?^END %s\n" % (LAST, LAST),
+         "cdl": r"^\* %s:.*?^\.ENDS\n" % LAST,
+         "verilog": r"^// %s:.*?`endcelldefine\n" % LAST}
+
+
+@pytest.mark.parametrize("view", DROPS)
+@pytest.mark.parametrize("side", ["committed", "fresh"])
+def test_release_check_cell_dropped(trees, side, view):
+    path = trees[side == "fresh"] / VIEWS[view]
+    _drop(path, DROPS[view])
+    misses = release_check.check(*trees)
+    assert names(misses, path) or any(LAST in m for m in misses), misses
+
+
+@pytest.mark.parametrize("how", ["removed", "truncated", "no cell"])
+def test_release_check_fresh_gds(trees, how):
+    path = trees[1] / "gds" / "afpg_stdcell.gds"
+    if how == "no cell":
+        import klayout.db as db
+        ly = db.Layout()
+        ly.read(str(path))
+        ly.delete_cell(ly.cell(LAST).cell_index())
+        ly.write(str(path))
+    else:
+        garble(path, how)
+    misses = release_check.check(*trees)
+    assert names(misses, path), misses
+
+
+def test_release_check_stage_fails_on_a_garbled_tree(trees):
+    garble(trees[1] / VIEWS["lib_slow"], "emptied")
+    rc, out = stage("afpg.signoff.release_check", "--committed", trees[0], "--fresh", trees[1])
+    assert rc == 1 and "[release] FAIL" in out and f"{trees[1] / VIEWS['lib_slow']}: empty" in out, out
+
+
+def test_release_check_without_sta(trees, tmp_path):
+    rc, out = stage("afpg.signoff.release_check", "--committed", trees[0], "--fresh", trees[1],
+                    env={"PATH": path_without("sta", tmp_path)})
+    assert rc == 1 and "MISS sta: OpenSTA (sta) not on PATH" in out, out
+
+
+def test_release_check_sta_killed(trees, tmp_path):
+    rc, out = stage("afpg.signoff.release_check", "--committed", trees[0], "--fresh", trees[1],
+                    env={"PATH": killing("sta", 1, tmp_path)})
+    assert killed_mark("sta", tmp_path).exists(), out
+    assert rc == 1 and "MISS sta: stopped before it had read" in out, out
+
+
+# -- the release writers ---------------------------------------------------------
+
+@pytest.fixture
+def build_root(tmp_path, fresh_tree):
+    """build/<cell>/ of every cell: links to the views a release gathers."""
+    root = tmp_path / "build"
+    for s in LIBRARY:
+        (root / s.name).mkdir(parents=True)
+        for name in [f"{s.name}__{c}.lib" for c in CORNERS] + [f"{s.name}.v", f"{s.name}.gds"]:
+            (root / s.name / name).symlink_to(ROOT / "build" / s.name / name)
+    return root
+
+
+@pytest.mark.parametrize("cells", ["one", "every"])
+def test_writers_fail_on_a_missing_cell(build_root, tmp_path, cells):
+    gone = LIBRARY[-1:] if cells == "one" else LIBRARY
+    for s in gone:
+        (build_root / s.name / f"{s.name}__{CORNERS[0]}.lib").unlink()
+        (build_root / s.name / f"{s.name}.v").unlink()
+    with pytest.raises(FileNotFoundError) as e:
+        liberty.write_release(CORNERS[0], tmp_path / "out", build_root)
+    assert all(f"{s.name}__{CORNERS[0]}.lib" in str(e.value) for s in gone), e.value
+    with pytest.raises(FileNotFoundError) as e:
+        verilog.write_release(tmp_path / "out" / "v.v", build_root)
+    assert all(f"{s.name}.v" in str(e.value) for s in gone), e.value
+    assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("view,how", [("lib", "emptied"), ("lib", "truncated"), ("lib", "unparsable"),
+                                      ("v", "emptied"), ("v", "truncated")])
+def test_writers_fail_on_a_garbled_cell_view(build_root, tmp_path, view, how):
+    cell = LIBRARY[0].name
+    p = build_root / cell / (f"{cell}__{CORNERS[0]}.lib" if view == "lib" else f"{cell}.v")
+    text = p.read_text()
+    p.unlink()
+    p.write_text(text)
+    garble(p, how)
+    write = (lambda: liberty.write_release(CORNERS[0], tmp_path / "out", build_root)) if view == "lib" else \
+        (lambda: verilog.write_release(tmp_path / "out" / "v.v", build_root))
+    with pytest.raises(InputError, match=re.escape(str(p))):
+        write()
+    assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("view", ["typ_1p20V_25C.lib", "slow_1p08V_125C.lib", "v", "gds"])
+def test_release_writes_nothing_when_a_view_is_missing(build_root, tmp_path, view):
+    out = tmp_path / "tree"
+    shutil.copytree(ROOT / "lib", out)
+    before = {p: p.read_bytes() for p in out.rglob("*") if p.is_file()}
+    cell = LIBRARY[2].name
+    (build_root / cell / (f"{cell}__{view}" if view.endswith(".lib") else f"{cell}.{view}")).unlink()
+    with pytest.raises(FileNotFoundError, match=re.escape(cell)):
+        release.write(out, build_root)
+    assert {p: p.read_bytes() for p in out.rglob("*") if p.is_file()} == before
+
+
+def test_release_writes_every_view(build_root, tmp_path, fresh_tree):
+    out = tmp_path / "tree"
+    release.write(out, build_root)
+    for rel in list(VIEWS.values()) + ["gds/afpg_stdcell.gds"]:
+        assert (out / rel).read_bytes() == (fresh_tree / rel).read_bytes(), rel
+
+
+# -- the reports ---------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def cells_md():
+    return report.text()
+
+
+def _section_dropped(text: str) -> str:
+    i = text.index("\nTarget:")
+    return text[:i + 1]
+
+
+REPORT_EDITS = {"emptied": lambda t: "", "truncated": lambda t: t[:len(t) // 2],
+                "section dropped": _section_dropped,
+                "line added": lambda t: t.replace("\n\n", "\n\n| afpg_extra | 1 |\n", 1)}
+
+
+@pytest.mark.parametrize("how", ["removed"] + list(REPORT_EDITS))
+def test_report_check_names_the_file(tmp_path, cells_md, how):
+    p = tmp_path / "cells.md"
+    if how != "removed":
+        p.write_text(REPORT_EDITS[how](cells_md))
+    if how in ("removed", "emptied"):
+        with pytest.raises((FileNotFoundError, InputError), match=re.escape(str(p))):
+            report.first_difference(p, cells_md)
+        return
+    problem = report.first_difference(p, cells_md)
+    assert problem and problem.startswith(f"{p}:"), problem
+
+
+def test_report_check_stage(tmp_path, cells_md):
+    p = tmp_path / "cells.md"
+    p.write_text(cells_md.replace("| afpg_", "| afpg_x", 1))
+    rc, out = stage("afpg.report", "--check", p)
+    assert rc == 1 and f"[report] FAIL {p}:" in out, out
+    p.write_text(cells_md)
+    rc, out = stage("afpg.report", "--check", p)
+    assert rc == 0 and "[report] PASS" in out, out
+
+
+@pytest.fixture
+def conventional_build(tmp_path, monkeypatch):
+    make("build/report.ok")
+    root = tmp_path / "build"
+    for k in CORNERS:
+        (root / "sharing").mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / "build" / "sharing" / f"{k}.json", root / "sharing")
+        for c in CONVENTIONAL:
+            (root / c).mkdir(exist_ok=True)
+            shutil.copy(ROOT / "build" / c / f"{c}__{k}.lib", root / c)
+    monkeypatch.setattr(conventional_report, "BUILD", root)
+    return root
+
+
+def test_conventional_report_control(conventional_build):
+    assert report.first_difference(ROOT / "reports" / "conventional.md", conventional_report.text()) is None
+
+
+def _json_edit(how):
+    if how in HOWS:
+        return lambda p: garble(p, how)
+    key = "x_held" if how == "figure dropped" else None
+    def edit(p):
+        import json
+        res = json.loads(p.read_text())
+        if key:
+            del res["c4"][key]
+        else:
+            del res["v2"]
+        p.write_text(json.dumps(res))
+    return edit
+
+
+def _table_dropped(p):
+    _drop(p, r"^      timing \(\) \{\n[^{}]*timing_type : hold_falling;.*?^      \}\n")
+
+
+@pytest.mark.parametrize("which,how", [("json", h) for h in HOWS + ("family dropped", "figure dropped")]
+                         + [("lib", h) for h in HOWS + ("table dropped",)])
+def test_conventional_report_inputs_garbled(conventional_build, which, how):
+    if which == "json":
+        p = conventional_build / "sharing" / f"{CORNERS[1]}.json"
+        _json_edit(how)(p)
+    else:
+        c = CONVENTIONAL[0]
+        p = conventional_build / c / f"{c}__{CORNERS[0]}.lib"
+        _table_dropped(p) if how == "table dropped" else garble(p, how)
+    with pytest.raises((FileNotFoundError, InputError), match=re.escape(str(p))):
+        conventional_report.text()
+
+
+def test_conventional_report_stage_names_a_garbled_input(conventional_build):
+    p = conventional_build / "sharing" / f"{CORNERS[0]}.json"
+    garble(p, "truncated")
+    rc, out = stage("afpg.conventional_report", "--check", ROOT / "reports" / "conventional.md",
+                    cwd=conventional_build.parent)
+    assert rc == 1 and out.count("\n") == 1 and out.startswith("error: build/sharing/") and "not JSON" in out, out
+
+
+# -- every stage of these gates run before its inputs exist ------------------------
+
+@pytest.mark.parametrize("args", [["afpg.release"], ["afpg.release", "--out", "build/release"],
+                                  ["afpg.signoff.release_check"], ["afpg.report", "--check", "reports/cells.md"],
+                                  ["afpg.conventional_report"],
+                                  ["afpg.conventional_report", "--check", "reports/conventional.md"],
+                                  ["afpg.verilog", LIBRARY[0].name], ["afpg.liberty", LIBRARY[0].name]],
+                         ids=" ".join)
+def test_stage_before_its_inputs(tmp_path, args):
+    import subprocess
+    import sys
+    work = tmp_path / "empty"
+    work.mkdir()
+    r = subprocess.run([sys.executable, "-m", *args], cwd=work, capture_output=True, text=True,
+                       env={**__import__("os").environ, "PYTHONPATH": str(ROOT)})
+    assert r.returncode == 1, (r.returncode, r.stdout, r.stderr)
+    assert len(r.stderr.splitlines()) == 1 and re.search(r"(build|reports)/\S+", r.stderr), r.stderr
+    assert not any(work.iterdir())
