@@ -4,8 +4,9 @@ figures are read from the cell's Liberty view (never retyped).
     python3 -m afpg.verilog <cell> [--lib PATH]
 
 Writes build/<cell>/<cell>.v; afpg.release gathers every library cell's
-model into lib/verilog/afpg_stdcell.v (a cell without one fails it). Figures: each typ-corner table at its
-index len//2 in both directions: the middle slew and load of the 3x3 delay
+model into lib/verilog/afpg_stdcell.v (a cell without one fails it).
+Figures: each typ-corner table at its index len//2 in both directions: the
+middle slew and load of the 3x3 delay
 tables; for the 2x3 constraint tables the larger data slew (the larger, safer
 figure) and the middle clock slew. Negative constraint limits are written as 0
 (Verilog timing checks take none).

@@ -21,7 +21,7 @@ from tools import garble, path_without
 
 CELL = "afpg_nand3_v2t3_1"
 CORNER = gates.CORNER
-BASE = ["{c}.gds", "{c}.cdl", "{c}.lef", "ext/{c}.lvs.spice", "{c}__%s.lib" % CORNER]
+BASE = ["{c}.gds", "{c}.cdl", "{c}.lef", "ext/{c}.lvs.spice", "ext/{c}.pex.spice", "{c}__%s.lib" % CORNER]
 
 # (gate function, its arguments, a passing output, a failing output)
 OUTPUTS = {
@@ -159,10 +159,14 @@ def test_twin_rows_that_do_not_read(tmp_path, how):
 
 
 def test_real_case_with_its_tool_off_path(cwd, tmp_path):
-    """liberty_halved through the real arc check with ngspice off PATH: the
-    control and the damaged copy get no verdict, and the suite fails."""
+    """liberty_halved through the real arc check: caught with ngspice on
+    PATH; with it off PATH the control and the damaged copy get no verdict
+    and the suite fails, naming the gate."""
+    r = _suite(cwd, "--only", "liberty_halved")
+    assert r.returncode == 0 and "verdict: PASS" in r.stdout, r.stdout + r.stderr
     r = _suite(cwd, "--only", "liberty_halved", path=path_without("ngspice", tmp_path / "bin"))
     rows = [l for l in r.stdout.splitlines() if l.startswith("liberty_halved")]
-    assert r.returncode == 1, r.stdout + r.stderr
-    assert rows and all(" ERROR  NO " in l for l in rows), r.stdout + r.stderr
-    assert "verdict: FAIL" in r.stdout
+    assert r.returncode == 1 and "verdict: FAIL" in r.stdout, r.stdout + r.stderr
+    assert rows and all(re.search(r" arccheck +FAIL +ERROR +NO ", l) for l in rows), r.stdout
+    log = cwd / "build" / CELL / "damage" / "liberty_halved" / "arccheck_control.out"
+    assert "ngspice" in log.read_text(), log.read_text()

@@ -168,10 +168,11 @@ def report(cell: str, rows: list) -> str:
 
 def base_views(cell: str) -> list:
     """The views of the cell every damage starts from (GDS, CDL, LEF, the
-    extraction LVS reads, the Liberty the arc check reads)."""
+    extraction LVS reads and the one the arc check simulates, the Liberty)."""
     base = pathlib.Path("build") / cell
     return [base / f"{cell}.gds", base / f"{cell}.cdl", base / f"{cell}.lef",
-            base / "ext" / f"{cell}.lvs.spice", base / f"{cell}__{CORNER}.lib"]
+            base / "ext" / f"{cell}.lvs.spice", base / "ext" / f"{cell}.pex.spice",
+            base / f"{cell}__{CORNER}.lib"]
 
 
 def need_base_views(cell: str) -> None:
