@@ -74,15 +74,18 @@ CONVENTIONAL := $(filter %_c4t3_1 %_c4t1_1,$(CELLS))
 $(B)/sharing/%.json: $(foreach c,$(SHARING),$(B)/$(c)/ext/$(c).pex.spice) $(CHARZ)
 	$(PY) -m afpg.charz.sharing --corner $*
 
-# reports/*.md are committed: a fresh copy must equal each (make report refreshes them)
+# reports/*.md are committed: each must equal a fresh copy made in memory
+# (--check names the first line that differs); make report refreshes them.
+CONVENTIONAL_IN := $(foreach k,$(CORNERS),$(B)/sharing/$(k).json $(foreach c,$(CONVENTIONAL),$(B)/$(c)/$(c)__$(k).lib))
 $(B)/report/cells.md: $(LAYOUT) afpg/report.py
 	$(PY) -m afpg.report --out $@
-$(B)/report/conventional.md: afpg/conventional_report.py \
-        $(foreach k,$(CORNERS),$(B)/sharing/$(k).json $(foreach c,$(CONVENTIONAL),$(B)/$(c)/$(c)__$(k).lib))
+$(B)/report/conventional.md: afpg/conventional_report.py afpg/report.py $(CONVENTIONAL_IN)
 	$(PY) -m afpg.conventional_report --out $@
-$(B)/report.ok: $(B)/report/cells.md reports/cells.md $(B)/report/conventional.md reports/conventional.md
-	diff -u reports/cells.md $(B)/report/cells.md
-	diff -u reports/conventional.md $(B)/report/conventional.md && touch $@
+$(B)/report.ok: reports/cells.md reports/conventional.md $(LAYOUT) afpg/report.py afpg/conventional_report.py \
+                $(CONVENTIONAL_IN)
+	$(PY) -m afpg.report --check reports/cells.md
+	$(PY) -m afpg.conventional_report --check reports/conventional.md
+	mkdir -p $(@D) && touch $@
 report: $(B)/report/cells.md $(B)/report/conventional.md
 	mkdir -p reports && cp $^ reports/
 
@@ -90,9 +93,16 @@ report: $(B)/report/cells.md $(B)/report/conventional.md
 # A fresh release tree from this build (GDS too), checked against the committed lib/.
 VIEWS := $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(B)/$(c)/$(c)__$(k).lib) $(B)/$(c)/$(c).v \
            $(B)/$(c)/$(c).lef $(B)/$(c)/$(c).cdl $(B)/$(c)/$(c).gds)
-$(B)/release/release.stamp: $(VIEWS) afpg/release.py
-	$(PY) -m afpg.release --out $(B)/release && touch $@
-$(B)/release.ok: $(B)/release/release.stamp afpg/signoff/release_check.py $(wildcard lib/*/*)
+# Each file of both trees is named: one removed from lib/ stops Make naming it,
+# one changed after the release re-runs the check, one removed from the fresh
+# tree writes the tree again (one grouped recipe).
+RELEASE_FILES := lef/afpg_stdcell.lef cdl/afpg_stdcell.cdl verilog/afpg_stdcell.v \
+                 $(foreach k,$(CORNERS),lib/afpg_stdcell_$(k).lib)
+FRESH := $(addprefix $(B)/release/,$(RELEASE_FILES) gds/afpg_stdcell.gds)
+$(B)/release/release.stamp $(FRESH) &: $(VIEWS) afpg/release.py
+	$(PY) -m afpg.release --out $(B)/release && touch $(B)/release/release.stamp
+$(B)/release.ok: $(FRESH) $(addprefix lib/,$(RELEASE_FILES)) afpg/signoff/release_check.py \
+                 afpg/charz/libcompare.py afpg/charz/libread.py
 	$(PY) -m afpg.signoff.release_check --committed lib --fresh $(B)/release && touch $@
 
 # The block through OpenROAD-flow-scripts from the fresh release tree, signed off.
