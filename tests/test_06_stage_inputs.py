@@ -30,7 +30,7 @@ STAGES = {
     "afpg.charz.sharing": ([], "build/afpg_nand3_c4t1_1/ext/afpg_nand3_c4t1_1.pex.spice"),
     "afpg.conventional_report": ([], "build/"),
     "afpg.release": (["--out", "rel"], f"build/{CELL}/{CELL}__typ_1p20V_25C.lib"),
-    "afpg.signoff.release_check": ([], "lib/lef/afpg_stdcell.lef"),
+    "afpg.signoff.release_check": ([], "missing input lib"),
     "afpg.charz.libcompare": (["a.lib", "b.lib"], "a.lib"),
     "afpg.phasecheck": (["pipe.v", "--spec", "spec.toml"], "pipe.v"),
     "afpg.block": ([], "tests/cases/block/spec.toml"),
