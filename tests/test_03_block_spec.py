@@ -458,7 +458,7 @@ GARBLED = {   # (file, how) -> what the error says after the file's name, or the
     ("config.mk", "unparsable"): "Make cannot read it",
     ("config.mk", "key dropped"): ["corners.typ.flow_variable"],
     ("lib/lib/afpg_stdcell_typ_1p20V_25C.lib", "emptied"): "empty",
-    ("lib/lib/afpg_stdcell_typ_1p20V_25C.lib", "truncated"): "not readable Liberty",
+    ("lib/lib/afpg_stdcell_typ_1p20V_25C.lib", "truncated"): ":1402: a string never closed",
     ("lib/lib/afpg_stdcell_typ_1p20V_25C.lib", "key dropped"): "has no number nom_voltage",
 }
 DROPPED = {"spec.toml": "load = 0.005\n", SDC: "set_load 0.005 [get_ports {Y Z}]\n",

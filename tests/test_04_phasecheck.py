@@ -2,6 +2,7 @@
 netlists (tests/cases/phasecheck/): trimmed copies of the block with one
 mistake each, and legal twins just inside the rule the mistake breaks; the
 block itself passes. Needs the kit Liberty only, no EDA tool."""
+import re
 import subprocess
 import sys
 import tomllib
@@ -141,7 +142,7 @@ def test_kit_liberty_garbled(tmp_path, how):
     rc, out = stage("afpg.phasecheck", "tests/cases/block/afpg_pipe.v", "--spec",
                     "tests/cases/block/spec.toml", env={"PDK_ROOT": str(tmp_path)})
     assert rc == 1 and len(out.splitlines()) == 1 and str(lib) in out, out
-    assert ("not found" if how == "removed" else "not readable Liberty") in out, out
+    assert re.search("not found" if how == "removed" else rf"{lib}:\d+: ", out), out
 
 
 def test_run_before_inputs_exist(tmp_path):
