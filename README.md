@@ -73,8 +73,11 @@ pytest (`python3 -m pip install pytest`, done by `.ci/run` when missing).
    pytest over `tests/`, ordered by level so the first failure points at the
    lowest broken layer: kit present (`nokit` otherwise), description and the
    checks' own boundary cases (the LEF holding all metal, the CDL port order, Netgen's verdict on its reports, the block spec against its SDC, flow config
-   and Liberty headers; the four-phase discipline check), the central cells (the HS and the conventional
-   NAND3s, both types) through every per-cell gate, the Fig. 8 charge-sharing
+   and Liberty headers; the four-phase discipline check; every stage run
+   before its inputs exist), the central cells (the HS and the conventional
+   NAND3s, both types) through every per-cell gate, then each gate on
+   missing or garbled input (each case must fail naming what is missing:
+   [docs/architecture.md](docs/architecture.md)), the Fig. 8 charge-sharing
    bench, the routed block, the deeper cells, the library abutment,
    report and release, then the damaged copies of every cell. Each test asks Make for the
    gate's rule, so it builds what it needs and rebuilds only what changed.

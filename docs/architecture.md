@@ -56,6 +56,33 @@ the copy builds; `tests/damage.mk` holds their Make rules. The product's
 commands have no switch that plants a fault, skips a comparison or turns a
 verdict round.
 
+Inputs that are missing or garbled. A stage reads only whole inputs
+(`afpg/inputs.py`: `need` for a file that must be there and not empty,
+`read_gds` for a GDS that must read and hold its cell, `InputError` for an
+input that is there but unusable); `afpg.cli.run` turns a missing or unusable
+input into one line `error: ...` and exit status 1, and a stage checks its
+inputs before it writes anything. Every report a gate reads must hold each
+section its reader expects, and a tool's exit status must agree with its
+report: a kit DRC run counts only with the runner's closing summary, each
+runset's completion line, one `.lyrdb` with its rule list and its `<items>`,
+every item of a listed rule (`afpg.signoff.drc.read_run`); LVS names a
+deck log or `.lvsdb` missing or unreadable and a netlist cut before `.ENDS`;
+a waveform must name the vectors the deck saved and reach its stop time, and
+no sample is read outside it (`afpg.charz.bench`); the LEF, Liberty, CDL,
+SPEF, Verilog and JSON readers name the file and line they cannot parse;
+the release writers and the Liberty comparison fail on a missing cell;
+extraction fails when any part Magic was asked for fails; OpenSTA's metrics,
+limits and annotation reports are read section by section
+(`afpg.block.sta`). The tests that hold each gate to this, on copies of the
+built views with one input removed, emptied, truncated, a section dropped or
+a line added, its tool off `PATH` or killed after a count of output lines
+(`tests/tools.py`): `test_06` (every stage before its inputs exist),
+`test_11` (DRC, abutment, LVS, Netgen, XOR, LEF check, pin access), `test_12`
+(extraction, functional and arc benches, twin check), `test_16` (charge
+sharing), `test_21` (the block's flow, DRC, LVS, STA), `test_03` / `test_04`
+(the spec test and the phase check), `test_41` (Liberty regeneration, release
+check, view writers, report diff) and `test_51` (the damage suite).
+
 Conventions for runs: one run folder per worker, `ngspice` with one thread
 (`set num_threads=1` in the `.spiceinit` beside the deck), `PDK=ihp-sg13g2` in the
 environment of every ngspice run, fixed seeds, limits by count never by seconds.
