@@ -219,7 +219,7 @@ def test_netgen_missing_or_killed(tmp_path, monkeypatch, how):
 def _klayout_run(tmp_path) -> tuple:
     run = tmp_path / "klayout"
     shutil.copytree(BASE / "lvs" / "klayout", run)
-    return next(run.glob("*.log")), next(run.glob("*.lvsdb"))
+    return run / f"{CELL}_ports.log", run / f"{CELL}_ports.lvsdb"   # the deck's own log, not the runner's
 
 
 KLAYOUT_REPORT_CASES = {
