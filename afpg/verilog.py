@@ -30,12 +30,13 @@ CORNER = "typ_1p20V_25C"
 
 
 def _middle(tab: dict) -> float:
+    """The entry at the middle index of each axis (row len//2, column len//2)."""
     t = tab["values"]
     return t[len(t) // 2][len(t[0]) // 2]
 
 
-def _mid(timing, kind) -> float:
-    return _middle(libread.table(timing.one(kind)))
+def _mid(timing, kind, lib) -> float:
+    return _middle(libread.table(timing.one(kind), lib))    # shaped by its template
 
 
 def figures(lib: libread.Group, cell: str) -> dict:
@@ -48,11 +49,11 @@ def figures(lib: libread.Group, cell: str) -> dict:
     for t in c.one("pin", top.output).find("timing"):
         tt = t.attr("timing_type")
         if tt == "rising_edge":
-            out["fall"] = _mid(t, "cell_fall")
+            out["fall"] = _mid(t, "cell_fall", lib)
         elif tt == "falling_edge":
-            out["rise"] = _mid(t, "cell_rise")
+            out["rise"] = _mid(t, "cell_rise", lib)
     for a in top.inputs:
-        tabs = libread.constraint_tables(c, a)
+        tabs = libread.constraint_tables(c, a, lib)
         out["inputs"][a] = {k: (rel, _middle(tab)) for k, (rel, tab) in tabs.items()}
         out["windows"][a] = {k: libread.table_max(tab) for k, (_, tab) in tabs.items()}
     if "rise" not in out or "fall" not in out:

@@ -229,3 +229,23 @@ def test_lvs_stage_without_its_inputs_compares_nothing_and_fails(tmp_path):
     assert [r.tool for r in res] == ["ports", "klayout", "netgen"]
     assert all(not r.passed and not r.compared for r in res), [r.line() for r in res]
     assert all("missing input" in r.reasons[0] for r in res)
+
+
+# The Verilog model's constraint figure is the table's middle entry (row
+# len//2 of index_1, column len//2 of index_2), the table shaped by its
+# template: on a 2x3 table the entry 5 of 1..6, and 2 with the values in the
+# reverse order; rows and columns exchanged would give 4 / 3.
+SETUP_A1 = '''            "1.159668, 0.969238, 0.632324", \\
+            "1.533203, 1.350098, 0.991211" \\'''
+
+
+@pytest.mark.parametrize("rows,middle", [(('"1, 2, 3", \\', '"4, 5, 6" \\'), 5.0),
+                                         (('"6, 5, 4", \\', '"3, 2, 1" \\'), 2.0)])
+def test_verilog_constraint_figure_is_the_middle_entry(rows, middle):
+    from afpg import verilog
+    from afpg.charz import libread
+    text = (ROOT / "lib" / "lib" / "afpg_stdcell_typ_1p20V_25C.lib").read_text()
+    assert text.count(SETUP_A1) >= 1
+    lib = libread.parse(text.replace(SETUP_A1, f"            {rows[0]}\n            {rows[1]}", 1))
+    fig = verilog.figures(lib, "afpg_nand3_v2t3_1")
+    assert fig["inputs"]["A1"][("setup_rising", "rise_constraint")] == ("PH3N", middle)

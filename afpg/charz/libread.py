@@ -189,13 +189,14 @@ def table(g: Group, lib: Group = None) -> dict:
     return {"index_1": idx1, "index_2": idx2, "values": rows}
 
 
-def constraint_tables(cell: Group, pin: str) -> dict:
-    """(timing_type, rise/fall_constraint) -> (related pin, table) of an input pin."""
+def constraint_tables(cell: Group, pin: str, lib: Group = None) -> dict:
+    """(timing_type, rise/fall_constraint) -> (related pin, table) of an input
+    pin; with `lib`, each table shaped by its template (index_1 rows)."""
     out = {}
     for t in cell.one("pin", pin).find("timing"):
         for cons in ("rise_constraint", "fall_constraint"):
             if t.find(cons):
-                out[(t.attr("timing_type"), cons)] = (t.attr("related_pin"), table(t.one(cons)))
+                out[(t.attr("timing_type"), cons)] = (t.attr("related_pin"), table(t.one(cons), lib))
     return out
 
 

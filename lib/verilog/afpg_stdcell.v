@@ -16,17 +16,17 @@ module afpg_nand3_v2t3_1 (A1, A2, A3, PH3N, PH12, PH34, X);
   specify
     (PH3N => X) = (0.088, 0.333);
     $setuphold (negedge PH34, posedge A1, 0.000, 0.000);
-    $setuphold (posedge PH3N, negedge A1, 0.000, 0.693);
+    $setuphold (posedge PH3N, negedge A1, 0.000, 0.713);
     $setuphold (negedge PH3N, negedge A1, 0.000, 0.000);
-    $setuphold (posedge PH3N, posedge A1, 1.533, 0.000);
+    $setuphold (posedge PH3N, posedge A1, 1.350, 0.000);
     $setuphold (negedge PH34, posedge A2, 0.000, 0.000);
-    $setuphold (posedge PH3N, negedge A2, 0.000, 0.566);
+    $setuphold (posedge PH3N, negedge A2, 0.000, 0.576);
     $setuphold (negedge PH3N, negedge A2, 0.000, 0.000);
-    $setuphold (posedge PH3N, posedge A2, 1.643, 0.000);
+    $setuphold (posedge PH3N, posedge A2, 1.467, 0.000);
     $setuphold (negedge PH34, posedge A3, 0.000, 0.000);
-    $setuphold (posedge PH3N, negedge A3, 0.000, 0.273);
+    $setuphold (posedge PH3N, negedge A3, 0.000, 0.283);
     $setuphold (negedge PH3N, negedge A3, 0.000, 0.000);
-    $setuphold (posedge PH3N, posedge A3, 1.650, 0.000);
+    $setuphold (posedge PH3N, posedge A3, 1.475, 0.000);
   endspecify
 endmodule
 `endcelldefine
@@ -47,17 +47,17 @@ module afpg_nand3_v2t1_1 (A1, A2, A3, PH1N, PH34, PH12, X);
   specify
     (PH1N => X) = (0.088, 0.333);
     $setuphold (negedge PH12, posedge A1, 0.000, 0.000);
-    $setuphold (posedge PH1N, negedge A1, 0.000, 0.693);
+    $setuphold (posedge PH1N, negedge A1, 0.000, 0.713);
     $setuphold (negedge PH1N, negedge A1, 0.000, 0.000);
-    $setuphold (posedge PH1N, posedge A1, 1.533, 0.000);
+    $setuphold (posedge PH1N, posedge A1, 1.350, 0.000);
     $setuphold (negedge PH12, posedge A2, 0.000, 0.000);
-    $setuphold (posedge PH1N, negedge A2, 0.000, 0.566);
+    $setuphold (posedge PH1N, negedge A2, 0.000, 0.576);
     $setuphold (negedge PH1N, negedge A2, 0.000, 0.000);
-    $setuphold (posedge PH1N, posedge A2, 1.643, 0.000);
+    $setuphold (posedge PH1N, posedge A2, 1.467, 0.000);
     $setuphold (negedge PH12, posedge A3, 0.000, 0.000);
-    $setuphold (posedge PH1N, negedge A3, 0.000, 0.273);
+    $setuphold (posedge PH1N, negedge A3, 0.000, 0.283);
     $setuphold (negedge PH1N, negedge A3, 0.000, 0.000);
-    $setuphold (posedge PH1N, posedge A3, 1.650, 0.000);
+    $setuphold (posedge PH1N, posedge A3, 1.475, 0.000);
   endspecify
 endmodule
 `endcelldefine
@@ -78,29 +78,29 @@ module afpg_nand6_v2t3_1 (A1, A2, A3, A4, A5, A6, PH3N, PH12, PH34, X);
   specify
     (PH3N => X) = (0.088, 0.383);
     $setuphold (negedge PH34, posedge A1, 0.000, 0.000);
-    $setuphold (posedge PH3N, negedge A1, 0.000, 0.725);
+    $setuphold (posedge PH3N, negedge A1, 0.000, 0.738);
     $setuphold (negedge PH3N, negedge A1, 0.000, 0.000);
-    $setuphold (posedge PH3N, posedge A1, 1.357, 0.000);
+    $setuphold (posedge PH3N, posedge A1, 1.224, 0.000);
     $setuphold (negedge PH34, posedge A2, 0.000, 0.000);
-    $setuphold (posedge PH3N, negedge A2, 0.000, 0.643);
+    $setuphold (posedge PH3N, negedge A2, 0.000, 0.670);
     $setuphold (negedge PH3N, negedge A2, 0.000, 0.000);
-    $setuphold (posedge PH3N, posedge A2, 2.341, 0.000);
+    $setuphold (posedge PH3N, posedge A2, 2.208, 0.000);
     $setuphold (negedge PH34, posedge A3, 0.000, 0.000);
-    $setuphold (posedge PH3N, negedge A3, 0.000, 0.506);
+    $setuphold (posedge PH3N, negedge A3, 0.000, 0.520);
     $setuphold (negedge PH3N, negedge A3, 0.000, 0.000);
-    $setuphold (posedge PH3N, posedge A3, 2.505, 0.000);
+    $setuphold (posedge PH3N, posedge A3, 2.382, 0.000);
     $setuphold (negedge PH34, posedge A4, 0.000, 0.000);
-    $setuphold (posedge PH3N, negedge A4, 0.000, 0.328);
+    $setuphold (posedge PH3N, negedge A4, 0.000, 0.342);
     $setuphold (negedge PH3N, negedge A4, 0.000, 0.000);
-    $setuphold (posedge PH3N, posedge A4, 2.557, 0.000);
+    $setuphold (posedge PH3N, posedge A4, 2.444, 0.000);
     $setuphold (negedge PH34, posedge A5, 0.000, 0.000);
     $setuphold (posedge PH3N, negedge A5, 0.000, 0.137);
     $setuphold (negedge PH3N, negedge A5, 0.000, 0.000);
-    $setuphold (posedge PH3N, posedge A5, 2.598, 0.000);
+    $setuphold (posedge PH3N, posedge A5, 2.485, 0.000);
     $setuphold (negedge PH34, posedge A6, 0.000, 0.000);
     $setuphold (posedge PH3N, negedge A6, 0.000, 0.000);
     $setuphold (negedge PH3N, negedge A6, 0.000, 0.000);
-    $setuphold (posedge PH3N, posedge A6, 2.628, 0.000);
+    $setuphold (posedge PH3N, posedge A6, 2.485, 0.000);
   endspecify
 endmodule
 `endcelldefine
@@ -121,29 +121,29 @@ module afpg_nand6_v2t1_1 (A1, A2, A3, A4, A5, A6, PH1N, PH34, PH12, X);
   specify
     (PH1N => X) = (0.088, 0.383);
     $setuphold (negedge PH12, posedge A1, 0.000, 0.000);
-    $setuphold (posedge PH1N, negedge A1, 0.000, 0.725);
+    $setuphold (posedge PH1N, negedge A1, 0.000, 0.738);
     $setuphold (negedge PH1N, negedge A1, 0.000, 0.000);
-    $setuphold (posedge PH1N, posedge A1, 1.357, 0.000);
+    $setuphold (posedge PH1N, posedge A1, 1.224, 0.000);
     $setuphold (negedge PH12, posedge A2, 0.000, 0.000);
-    $setuphold (posedge PH1N, negedge A2, 0.000, 0.643);
+    $setuphold (posedge PH1N, negedge A2, 0.000, 0.670);
     $setuphold (negedge PH1N, negedge A2, 0.000, 0.000);
-    $setuphold (posedge PH1N, posedge A2, 2.341, 0.000);
+    $setuphold (posedge PH1N, posedge A2, 2.208, 0.000);
     $setuphold (negedge PH12, posedge A3, 0.000, 0.000);
-    $setuphold (posedge PH1N, negedge A3, 0.000, 0.506);
+    $setuphold (posedge PH1N, negedge A3, 0.000, 0.520);
     $setuphold (negedge PH1N, negedge A3, 0.000, 0.000);
-    $setuphold (posedge PH1N, posedge A3, 2.505, 0.000);
+    $setuphold (posedge PH1N, posedge A3, 2.382, 0.000);
     $setuphold (negedge PH12, posedge A4, 0.000, 0.000);
-    $setuphold (posedge PH1N, negedge A4, 0.000, 0.328);
+    $setuphold (posedge PH1N, negedge A4, 0.000, 0.342);
     $setuphold (negedge PH1N, negedge A4, 0.000, 0.000);
-    $setuphold (posedge PH1N, posedge A4, 2.557, 0.000);
+    $setuphold (posedge PH1N, posedge A4, 2.444, 0.000);
     $setuphold (negedge PH12, posedge A5, 0.000, 0.000);
     $setuphold (posedge PH1N, negedge A5, 0.000, 0.137);
     $setuphold (negedge PH1N, negedge A5, 0.000, 0.000);
-    $setuphold (posedge PH1N, posedge A5, 2.598, 0.000);
+    $setuphold (posedge PH1N, posedge A5, 2.485, 0.000);
     $setuphold (negedge PH12, posedge A6, 0.000, 0.000);
     $setuphold (posedge PH1N, negedge A6, 0.000, 0.000);
     $setuphold (negedge PH1N, negedge A6, 0.000, 0.000);
-    $setuphold (posedge PH1N, posedge A6, 2.628, 0.000);
+    $setuphold (posedge PH1N, posedge A6, 2.485, 0.000);
   endspecify
 endmodule
 `endcelldefine
@@ -164,41 +164,41 @@ module afpg_nand9_v2t3_1 (A1, A2, A3, A4, A5, A6, A7, A8, A9, PH3N, PH12, PH34, 
   specify
     (PH3N => X) = (0.088, 0.442);
     $setuphold (negedge PH34, posedge A1, 0.000, 0.000);
-    $setuphold (posedge PH3N, negedge A1, 0.000, 0.766);
+    $setuphold (posedge PH3N, negedge A1, 0.000, 0.781);
     $setuphold (negedge PH3N, negedge A1, 0.000, 0.000);
-    $setuphold (posedge PH3N, posedge A1, 0.824, 0.000);
+    $setuphold (posedge PH3N, posedge A1, 0.754, 0.000);
     $setuphold (negedge PH34, posedge A2, 0.000, 0.000);
-    $setuphold (posedge PH3N, negedge A2, 0.000, 0.703);
+    $setuphold (posedge PH3N, negedge A2, 0.000, 0.719);
     $setuphold (negedge PH3N, negedge A2, 0.000, 0.000);
-    $setuphold (posedge PH3N, posedge A2, 1.691, 0.000);
+    $setuphold (posedge PH3N, posedge A2, 1.598, 0.000);
     $setuphold (negedge PH34, posedge A3, 0.000, 0.000);
-    $setuphold (posedge PH3N, negedge A3, 0.000, 0.625);
+    $setuphold (posedge PH3N, negedge A3, 0.000, 0.641);
     $setuphold (negedge PH3N, negedge A3, 0.000, 0.000);
-    $setuphold (posedge PH3N, posedge A3, 2.723, 0.000);
+    $setuphold (posedge PH3N, posedge A3, 2.629, 0.000);
     $setuphold (negedge PH34, posedge A4, 0.000, 0.000);
-    $setuphold (posedge PH3N, negedge A4, 0.000, 0.500);
+    $setuphold (posedge PH3N, negedge A4, 0.000, 0.516);
     $setuphold (negedge PH3N, negedge A4, 0.000, 0.000);
-    $setuphold (posedge PH3N, posedge A4, 3.027, 0.000);
+    $setuphold (posedge PH3N, posedge A4, 2.922, 0.000);
     $setuphold (negedge PH34, posedge A5, 0.000, 0.000);
-    $setuphold (posedge PH3N, negedge A5, 0.000, 0.359);
+    $setuphold (posedge PH3N, negedge A5, 0.000, 0.375);
     $setuphold (negedge PH3N, negedge A5, 0.000, 0.000);
-    $setuphold (posedge PH3N, posedge A5, 3.121, 0.000);
+    $setuphold (posedge PH3N, posedge A5, 3.016, 0.000);
     $setuphold (negedge PH34, posedge A6, 0.000, 0.000);
-    $setuphold (posedge PH3N, negedge A6, 0.000, 0.219);
+    $setuphold (posedge PH3N, negedge A6, 0.000, 0.234);
     $setuphold (negedge PH3N, negedge A6, 0.000, 0.000);
-    $setuphold (posedge PH3N, posedge A6, 3.168, 0.000);
+    $setuphold (posedge PH3N, posedge A6, 3.074, 0.000);
     $setuphold (negedge PH34, posedge A7, 0.000, 0.000);
     $setuphold (posedge PH3N, negedge A7, 0.000, 0.078);
     $setuphold (negedge PH3N, negedge A7, 0.000, 0.000);
-    $setuphold (posedge PH3N, posedge A7, 3.215, 0.000);
+    $setuphold (posedge PH3N, posedge A7, 3.109, 0.000);
     $setuphold (negedge PH34, posedge A8, 0.000, 0.000);
     $setuphold (posedge PH3N, negedge A8, 0.000, 0.000);
     $setuphold (negedge PH3N, negedge A8, 0.000, 0.000);
-    $setuphold (posedge PH3N, posedge A8, 3.262, 0.000);
+    $setuphold (posedge PH3N, posedge A8, 3.145, 0.000);
     $setuphold (negedge PH34, posedge A9, 0.000, 0.000);
     $setuphold (posedge PH3N, negedge A9, 0.000, 0.000);
     $setuphold (negedge PH3N, negedge A9, 0.000, 0.000);
-    $setuphold (posedge PH3N, posedge A9, 3.262, 0.000);
+    $setuphold (posedge PH3N, posedge A9, 3.156, 0.000);
   endspecify
 endmodule
 `endcelldefine
@@ -219,41 +219,41 @@ module afpg_nand9_v2t1_1 (A1, A2, A3, A4, A5, A6, A7, A8, A9, PH1N, PH34, PH12, 
   specify
     (PH1N => X) = (0.088, 0.442);
     $setuphold (negedge PH12, posedge A1, 0.000, 0.000);
-    $setuphold (posedge PH1N, negedge A1, 0.000, 0.766);
+    $setuphold (posedge PH1N, negedge A1, 0.000, 0.781);
     $setuphold (negedge PH1N, negedge A1, 0.000, 0.000);
-    $setuphold (posedge PH1N, posedge A1, 0.824, 0.000);
+    $setuphold (posedge PH1N, posedge A1, 0.754, 0.000);
     $setuphold (negedge PH12, posedge A2, 0.000, 0.000);
-    $setuphold (posedge PH1N, negedge A2, 0.000, 0.703);
+    $setuphold (posedge PH1N, negedge A2, 0.000, 0.719);
     $setuphold (negedge PH1N, negedge A2, 0.000, 0.000);
-    $setuphold (posedge PH1N, posedge A2, 1.691, 0.000);
+    $setuphold (posedge PH1N, posedge A2, 1.598, 0.000);
     $setuphold (negedge PH12, posedge A3, 0.000, 0.000);
-    $setuphold (posedge PH1N, negedge A3, 0.000, 0.625);
+    $setuphold (posedge PH1N, negedge A3, 0.000, 0.641);
     $setuphold (negedge PH1N, negedge A3, 0.000, 0.000);
-    $setuphold (posedge PH1N, posedge A3, 2.723, 0.000);
+    $setuphold (posedge PH1N, posedge A3, 2.629, 0.000);
     $setuphold (negedge PH12, posedge A4, 0.000, 0.000);
-    $setuphold (posedge PH1N, negedge A4, 0.000, 0.500);
+    $setuphold (posedge PH1N, negedge A4, 0.000, 0.516);
     $setuphold (negedge PH1N, negedge A4, 0.000, 0.000);
-    $setuphold (posedge PH1N, posedge A4, 3.027, 0.000);
+    $setuphold (posedge PH1N, posedge A4, 2.922, 0.000);
     $setuphold (negedge PH12, posedge A5, 0.000, 0.000);
-    $setuphold (posedge PH1N, negedge A5, 0.000, 0.359);
+    $setuphold (posedge PH1N, negedge A5, 0.000, 0.375);
     $setuphold (negedge PH1N, negedge A5, 0.000, 0.000);
-    $setuphold (posedge PH1N, posedge A5, 3.121, 0.000);
+    $setuphold (posedge PH1N, posedge A5, 3.016, 0.000);
     $setuphold (negedge PH12, posedge A6, 0.000, 0.000);
-    $setuphold (posedge PH1N, negedge A6, 0.000, 0.219);
+    $setuphold (posedge PH1N, negedge A6, 0.000, 0.234);
     $setuphold (negedge PH1N, negedge A6, 0.000, 0.000);
-    $setuphold (posedge PH1N, posedge A6, 3.168, 0.000);
+    $setuphold (posedge PH1N, posedge A6, 3.074, 0.000);
     $setuphold (negedge PH12, posedge A7, 0.000, 0.000);
     $setuphold (posedge PH1N, negedge A7, 0.000, 0.078);
     $setuphold (negedge PH1N, negedge A7, 0.000, 0.000);
-    $setuphold (posedge PH1N, posedge A7, 3.215, 0.000);
+    $setuphold (posedge PH1N, posedge A7, 3.109, 0.000);
     $setuphold (negedge PH12, posedge A8, 0.000, 0.000);
     $setuphold (posedge PH1N, negedge A8, 0.000, 0.000);
     $setuphold (negedge PH1N, negedge A8, 0.000, 0.000);
-    $setuphold (posedge PH1N, posedge A8, 3.262, 0.000);
+    $setuphold (posedge PH1N, posedge A8, 3.145, 0.000);
     $setuphold (negedge PH12, posedge A9, 0.000, 0.000);
     $setuphold (posedge PH1N, negedge A9, 0.000, 0.000);
     $setuphold (negedge PH1N, negedge A9, 0.000, 0.000);
-    $setuphold (posedge PH1N, posedge A9, 3.262, 0.000);
+    $setuphold (posedge PH1N, posedge A9, 3.156, 0.000);
   endspecify
 endmodule
 `endcelldefine
@@ -316,18 +316,18 @@ module afpg_nand3_c4t3_1 (A1, A2, A3, PH3N, PH4, X);
   specify
     (PH3N => X) = 0.102;
     (PH4 => X) = 0.141;
-    $setuphold (negedge PH4, posedge A1, 0.000, 0.000);
-    $setuphold (posedge PH4, negedge A1, 0.000, 0.430);
-    $setuphold (posedge PH4, negedge A1, 0.032, 0.000);
-    $setuphold (posedge PH4, posedge A1, 0.376, 0.000);
-    $setuphold (negedge PH4, posedge A2, 0.000, 4.104);
-    $setuphold (posedge PH4, negedge A2, 0.000, 0.449);
-    $setuphold (posedge PH4, negedge A2, 0.002, 0.000);
-    $setuphold (posedge PH4, posedge A2, 0.288, 0.000);
-    $setuphold (negedge PH4, posedge A3, 0.000, 5.366);
-    $setuphold (posedge PH4, negedge A3, 0.000, 0.479);
-    $setuphold (posedge PH4, negedge A3, 0.002, 0.000);
-    $setuphold (posedge PH4, posedge A3, 0.391, 0.000);
+    $setuphold (negedge PH4, posedge A1, 0.000, 0.027);
+    $setuphold (posedge PH4, negedge A1, 0.000, 0.361);
+    $setuphold (posedge PH4, negedge A1, 0.120, 0.000);
+    $setuphold (posedge PH4, posedge A1, 0.259, 0.000);
+    $setuphold (negedge PH4, posedge A2, 0.000, 4.825);
+    $setuphold (posedge PH4, negedge A2, 0.000, 0.410);
+    $setuphold (posedge PH4, negedge A2, 0.039, 0.000);
+    $setuphold (posedge PH4, posedge A2, 0.193, 0.000);
+    $setuphold (negedge PH4, posedge A3, 0.000, 5.435);
+    $setuphold (posedge PH4, negedge A3, 0.000, 0.449);
+    $setuphold (posedge PH4, negedge A3, 0.017, 0.000);
+    $setuphold (posedge PH4, posedge A3, 0.596, 0.000);
   endspecify
 endmodule
 `endcelldefine
@@ -390,18 +390,18 @@ module afpg_nand3_c4t1_1 (A1, A2, A3, PH1N, PH2, X);
   specify
     (PH1N => X) = 0.102;
     (PH2 => X) = 0.141;
-    $setuphold (negedge PH2, posedge A1, 0.000, 0.000);
-    $setuphold (posedge PH2, negedge A1, 0.000, 0.430);
-    $setuphold (posedge PH2, negedge A1, 0.032, 0.000);
-    $setuphold (posedge PH2, posedge A1, 0.376, 0.000);
-    $setuphold (negedge PH2, posedge A2, 0.000, 4.104);
-    $setuphold (posedge PH2, negedge A2, 0.000, 0.449);
-    $setuphold (posedge PH2, negedge A2, 0.002, 0.000);
-    $setuphold (posedge PH2, posedge A2, 0.288, 0.000);
-    $setuphold (negedge PH2, posedge A3, 0.000, 5.366);
-    $setuphold (posedge PH2, negedge A3, 0.000, 0.479);
-    $setuphold (posedge PH2, negedge A3, 0.002, 0.000);
-    $setuphold (posedge PH2, posedge A3, 0.391, 0.000);
+    $setuphold (negedge PH2, posedge A1, 0.000, 0.027);
+    $setuphold (posedge PH2, negedge A1, 0.000, 0.361);
+    $setuphold (posedge PH2, negedge A1, 0.120, 0.000);
+    $setuphold (posedge PH2, posedge A1, 0.259, 0.000);
+    $setuphold (negedge PH2, posedge A2, 0.000, 4.825);
+    $setuphold (posedge PH2, negedge A2, 0.000, 0.410);
+    $setuphold (posedge PH2, negedge A2, 0.039, 0.000);
+    $setuphold (posedge PH2, posedge A2, 0.193, 0.000);
+    $setuphold (negedge PH2, posedge A3, 0.000, 5.435);
+    $setuphold (posedge PH2, negedge A3, 0.000, 0.449);
+    $setuphold (posedge PH2, negedge A3, 0.017, 0.000);
+    $setuphold (posedge PH2, posedge A3, 0.596, 0.000);
   endspecify
 endmodule
 `endcelldefine
