@@ -56,6 +56,18 @@ def pex_tcl(cell: str, gds=None) -> str:
         'puts "AFPG done"', "quit -noprompt"]) + "\n"
 
 
+def canonical_caps(text: str) -> str:
+    """Capacitor cards in one order: Magic lists the same coupling and ground
+    capacitors in a different order (and numbering) from run to run, so they
+    are sorted by nodes and value and numbered again in the places they held."""
+    lines = text.splitlines()
+    at = [i for i, l in enumerate(lines) if re.match(r"C\S*\s", l)]
+    cards = sorted(lines[i].split()[1:] for i in at)
+    for k, (i, rest) in enumerate(zip(at, cards)):
+        lines[i] = " ".join([f"C{k}"] + rest)
+    return "\n".join(lines) + ("\n" if text.endswith("\n") else "")
+
+
 def reorder_ports(text: str, cell: str, ports: tuple):
     """Put the top subcircuit's pins in `ports` order (positional in SPICE).
     Returns (text, missing, extra): ports the layout lacks are left out and
@@ -153,7 +165,7 @@ def _extract(cell, top, out, src, gds) -> dict:
             net = run / f"{cell}.{kind}.spice"
             if not net.exists():
                 raise InputError(f"magic wrote no {net.name} from {gds or src}")
-            text, missing, extra = reorder_ports(net.read_text(), cell, top.ports)
+            text, missing, extra = reorder_ports(canonical_caps(net.read_text()), cell, top.ports)
             _check(text, kind, net.name, gds or src)
             res["port_problems"] = (f"missing ports {missing} " if missing else "") + \
                 (f"extra ports {extra}" if extra else "")

@@ -61,6 +61,25 @@ def extract(gds, out, env=None, pythonpath=None):
     return r.returncode, r.stdout + r.stderr
 
 
+def test_extraction_is_the_same_file_every_run(tmp_path):
+    """Magic lists the capacitors in a different order from run to run;
+    afpg.extract sorts them, so two runs of one GDS give one file."""
+    gds = B / CELL / f"{CELL}.gds"
+    texts = []
+    for k in (1, 2):
+        rc, out = extract(gds, tmp_path / f"run{k}")
+        assert rc == 0, out[-800:]
+        texts.append((tmp_path / f"run{k}" / f"{CELL}.pex.spice").read_bytes())
+    assert texts[0] == texts[1]
+
+
+def test_canonical_caps_takes_either_order():
+    from afpg.extract import canonical_caps
+    a = "* x\nC0 X A2 0.1f\nR0 X n 2\nC1 A1 VSS 0.2f **FLOATING\n"
+    b = "* x\nC0 A1 VSS 0.2f **FLOATING\nR0 X n 2\nC1 X A2 0.1f\n"
+    want = "* x\nC0 A1 VSS 0.2f **FLOATING\nR0 X n 2\nC1 X A2 0.1f\n"
+    assert canonical_caps(a) == canonical_caps(b) == want
+
 @pytest.mark.parametrize("how,named", [("removed", "missing input"), ("emptied", "empty"),
                                        ("truncated", "not a readable GDS")])
 def test_extract_garbled_gds(how, named, tmp_path):

@@ -9,7 +9,7 @@ One Python module per stage, the cell description as data, outputs per cell in
 | topology | `afpg/topology.py` | – |
 | schematic | `afpg/cdl.py` | `<cell>.cdl` (M-cards, kit style) |
 | layout | `afpg/layout/` (geometry as data: shared primitives, the HS placement, the conventional placement; pSD islands near a side extended to it as mask hints, `prims.psd_to_sides`) + `afpg/magic_tcl.py` (writer) | `layout/<cell>.tcl`, `<cell>.mag`, `<cell>.gds` |
-| extraction | `afpg/extract.py` (Magic) | `ext/<cell>.lvs.spice`, `ext/<cell>.pex.spice` |
+| extraction | `afpg/extract.py` (Magic; capacitor cards sorted and numbered again, as Magic's order changes from run to run) | `ext/<cell>.lvs.spice`, `ext/<cell>.pex.spice` |
 | views | `afpg/lef.py`, `afpg/liberty.py`, `afpg/verilog.py` | `<cell>.lef`, `<cell>__<corner>.lib`, `<cell>.v` |
 | characterization | `afpg/charz/` (ngspice benches at the cell's stated phases, `grid.phases`; `twin`: a type-1 cell takes its type-3 twin's results once their extractions are one circuit) | `char/<corner>/...` |
 | sign-off | `afpg/signoff/` (drc, abutment, lvs, xor, lefcheck, pinaccess; LVS in docs/lvs.md) | `drc/`, `abutment/`, `lvs/{klayout,netgen}/`, `xor/` |
