@@ -7,13 +7,13 @@ paper's Fig. 8 figure (afpg.charz.sharing) beside the HS-PDCMOS gate's.
     python3 -m afpg.conventional_report --check reports/conventional.md
     (the committed copy against a fresh one made in memory, afpg.report)
 """
-import json
 import pathlib
 
 from . import tech
 from .charz import libread
 from .charz.constraints import GLITCH
 from .charz.grid import GAP, phases
+from .charz import sharing
 from .charz.sharing import FAMILIES
 from .charz.stimulus import phase_roles
 from .inputs import InputError, need
@@ -45,22 +45,9 @@ def windows(cell: str, corner: str) -> dict:
     return out
 
 
-SHARING_KEYS = ("x_after_eval", "x_held", "vdd")
-
-
 def sharing_results(corner: str) -> dict:
     """build/sharing/<corner>.json, every family holding each figure as a number."""
-    path = need(BUILD / "sharing" / f"{corner}.json", f"python3 -m afpg.charz.sharing --corner {corner}")
-    try:
-        res = json.loads(path.read_text())
-    except json.JSONDecodeError as e:
-        raise InputError(f"{path}: not JSON ({e})") from None
-    for fam in FAMILIES:
-        r = res.get(fam) if isinstance(res, dict) else None
-        lost = [k for k in SHARING_KEYS if not isinstance((r or {}).get(k), (int, float))]
-        if r is None or lost:
-            raise InputError(f"{path}: family {fam} " + ("missing" if r is None else f"lacks a number for {', '.join(lost)}"))
-    return res
+    return sharing.read(BUILD / "sharing" / f"{corner}.json", corner)
 
 
 def cell_section(spec) -> list:

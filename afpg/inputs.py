@@ -2,6 +2,7 @@
 truncated one, or a report without a section its reader expects is an
 InputError naming the file and what is missing, never a pass or a zero.
 Through afpg.cli.run it is one line on stderr and exit status 1."""
+import json
 import pathlib
 
 
@@ -32,3 +33,15 @@ def read_gds(path, cell: str = None):
     if cell is not None and ly.cell(cell) is None:
         raise InputError(f"{path}: no cell {cell}")
     return ly
+
+
+def read_json(path, hint: str = "", kind=dict):
+    """The JSON value in `path` (present, not empty, parsed, of type `kind`)."""
+    path = need(path, hint)
+    try:
+        value = json.loads(path.read_text())
+    except (ValueError, UnicodeDecodeError) as e:
+        raise InputError(f"{path}: not JSON ({e})") from None
+    if not isinstance(value, kind):
+        raise InputError(f"{path}: a JSON {type(value).__name__}, not a {kind.__name__}")
+    return value

@@ -20,7 +20,7 @@ import math
 import pathlib
 
 from .. import tech
-from ..inputs import InputError, need
+from ..inputs import InputError, read_json
 from ..spec import CellSpec
 from ..topology import build
 from . import bench, netlist as nl
@@ -87,13 +87,7 @@ def held(version: str, corner: str, root=pathlib.Path("build"), runs=OUT) -> dic
 def read(path, corner: str) -> dict:
     """The JSON sharing wrote for `corner`; InputError naming the file and
     the family or figure it lacks."""
-    path = need(path, "run python3 -m afpg.charz.sharing")
-    try:
-        res = json.loads(path.read_text())
-    except (ValueError, UnicodeDecodeError) as e:
-        raise InputError(f"{path}: not JSON ({e})") from None
-    if not isinstance(res, dict):
-        raise InputError(f"{path}: not a table of families")
+    res = read_json(path, "run python3 -m afpg.charz.sharing")
     for v in FAMILIES:
         fig = res.get(v)
         if not isinstance(fig, dict):

@@ -14,13 +14,12 @@ results.json missing, not JSON or lacking a figure, is an error naming the
 file; it never reads as one circuit.
 """
 import argparse
-import json
 import pathlib
 from collections import Counter
 from dataclasses import replace
 
 from .. import tech
-from ..inputs import InputError, need
+from ..inputs import InputError, need, read_json
 from ..spec import LIBRARY, SpecError, parse_name
 from ..topology import clocks
 from . import netlist as nl
@@ -108,13 +107,7 @@ def check_same_circuit(spec, own: pathlib.Path, twin, twin_net: pathlib.Path) ->
 def read_results(path, twin, corner: str) -> dict:
     """The twin's results.json, whole: JSON, of the twin at this corner, with
     every figure afpg.liberty reads; InputError naming what is missing."""
-    path = need(path, f"characterize {twin.name} first")
-    try:
-        res = json.loads(path.read_text())
-    except (ValueError, UnicodeDecodeError) as e:
-        raise InputError(f"{path}: not JSON ({e})") from None
-    if not isinstance(res, dict):
-        raise InputError(f"{path}: not a results table")
+    res = read_json(path, f"characterize {twin.name} first")
     gone = [k for k in RESULT_KEYS if k not in res]
     if gone:
         raise InputError(f"{path}: no {', '.join(gone)}")
