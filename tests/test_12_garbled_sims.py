@@ -295,8 +295,11 @@ def drop_rising_edge(path):
     path.write_text("".join(out) + text[i:])
 
 
-LIB_GARBLES = {"removed": "missing input", "emptied": "empty", "truncated": "does not parse as Liberty",
-               "unparsable": "does not parse as Liberty", "no_rising_edge": "no single rising_edge timing group"}
+# a garbled Liberty is named by afpg.charz.libread with its file and line
+LIB_GARBLES = {"removed": "missing input", "emptied": "empty",
+               "truncated": r"\.lib:\d+: (the file ends inside|a string never closed)",
+               "unparsable": r"\.lib:2: expected an attribute or group name",
+               "no_rising_edge": "no single rising_edge timing group"}
 
 
 @pytest.mark.parametrize("how", list(LIB_GARBLES))
