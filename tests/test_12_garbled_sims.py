@@ -31,7 +31,7 @@ GARBLES = ("removed", "emptied", "truncated", "unparsable")
 
 @pytest.fixture(scope="module", autouse=True)
 def built():
-    for target in (PEX, MODEL, LIB, T1_PEX):
+    for target in (PEX, MODEL, LIB, T1_PEX, B / T1 / f"{T1}.lef"):
         make(str(target.relative_to(ROOT)))
 
 
@@ -392,6 +392,7 @@ def test_liberty_of_a_twin_fails_on_truncated_results(tmp_path):
     """The product's path: afpg.liberty on the type-1 cell takes the twin's
     results through the twin check, and fails naming the file."""
     build = twin_tree(tmp_path)
+    copy(B / T1 / f"{T1}.lef", build / T1)        # afpg.liberty reads the area first
     res = build / CELL / "char" / CORNER / "results.json"
     garble(res, "truncated")
     rc, out = stage("afpg.liberty", T1, "--corner", CORNER, "--out", tmp_path / "t1.lib", cwd=tmp_path)
