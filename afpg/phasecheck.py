@@ -70,10 +70,7 @@ class KitCell:
 def kit_cells(path=KIT_LIB_TYP) -> dict:
     """cell -> KitCell, read from the kit Liberty (InputError naming it when
     it is not whole: a kit without its cells would make every one unknown)."""
-    try:
-        cells = libread.read(need(path, "kit Liberty")).find("cell")
-    except (AssertionError, IndexError, KeyError, ValueError, UnicodeDecodeError) as e:
-        raise InputError(f"{path}: not readable Liberty ({type(e).__name__}: {e})") from None
+    cells = libread.read(need(path, "kit Liberty")).find("cell")
     if not cells:
         raise InputError(f"{path}: no cell")
     out = {}

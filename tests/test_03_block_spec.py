@@ -283,10 +283,7 @@ def config_mismatches(spec, block, release) -> list:
 
 @functools.cache                              # each file read once (kit: 0.2 s)
 def liberty(path: pathlib.Path):
-    try:
-        return libread.read(need(path, "Liberty"))
-    except (AssertionError, IndexError, KeyError, ValueError, UnicodeDecodeError) as e:
-        raise InputError(f"{path}: not readable Liberty ({type(e).__name__}: {e})") from None
+    return libread.read(need(path, "Liberty"))     # a LibertyError names the file and line
 
 
 def lib_number(group, path, name) -> float:

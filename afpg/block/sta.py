@@ -32,10 +32,7 @@ NO_LIMIT = 1e29          # OpenSTA's slack where no pin has the limit (1e30)
 def arcs(netlist_cells: dict, lib: pathlib.Path) -> list:
     """(instance, pin, related pin, timing type) of every timing arc of every
     instance of a library cell; netlist_cells: instance -> master."""
-    try:
-        cells = {c.args[0]: c for c in libread.read(need(lib, "library Liberty")).find("cell")}
-    except (AssertionError, ValueError, IndexError, KeyError, UnicodeDecodeError) as e:
-        raise InputError(f"{lib}: not readable Liberty ({type(e).__name__}: {e})") from None
+    cells = {c.args[0]: c for c in libread.read(need(lib, "library Liberty")).find("cell")}
     ours = {m for m in netlist_cells.values() if m.startswith("afpg_")}
     if ours - set(cells):
         raise InputError(f"{lib}: no cell {', '.join(sorted(ours - set(cells)))}")

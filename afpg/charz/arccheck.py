@@ -62,12 +62,7 @@ def read_arc(path, cell: str, output: str, pre: str) -> dict:
     """The cell_fall table of the rising_edge arc pre -> output in the Liberty
     at `path`; InputError naming the file and the part it lacks."""
     path = need(path, f"the Liberty of {cell}")
-    try:
-        lib = libread.read(path)
-    except InputError:
-        raise
-    except (AssertionError, IndexError, KeyError, ValueError) as e:
-        raise InputError(f"{path}: does not parse as Liberty ({type(e).__name__}: {e})") from None
+    lib = libread.read(path)            # a LibertyError names the file and line
     cells = lib.find("cell", cell)
     if len(cells) != 1:
         raise InputError(f"{path}: {len(cells)} cell({cell}) groups, want one")

@@ -7,6 +7,7 @@ token holds, an unclosed string or comment, a file that ends inside a group
 or holds text after the library's closing brace is a LibertyError (an
 afpg.inputs.InputError) naming the file and line."""
 import bisect
+import pathlib
 import re
 from dataclasses import dataclass, field
 
@@ -206,6 +207,9 @@ def table_max(tab: dict) -> float:
 
 def read(path) -> Group:
     """The library in `path`; FileNotFoundError when it is not there,
-    LibertyError when it is empty or does not parse."""
-    with open(path) as f:
-        return parse(f.read(), str(path))
+    LibertyError when it is empty, not text or does not parse."""
+    try:
+        text = pathlib.Path(path).read_text()
+    except UnicodeDecodeError as e:
+        raise LibertyError(f"{path}: not text ({e})") from None
+    return parse(text, str(path))
