@@ -1,4 +1,5 @@
 """Level 0: the cell description, the topology and the schematic, no tools."""
+import re
 import subprocess
 import sys
 
@@ -106,3 +107,93 @@ def test_dc_path_check_sees_the_third_version():
     """The paper's third version drops Ne3 and draws current while X
     precharges (T3 for type 3): the check must see it."""
     assert _dc_phases(spec.CellSpec("nand", 3, 3, "v3")) == [3]
+
+
+# ---- UNMET.md holds every cell the generator accepts and LIBRARY does not build
+CELLS_HEADING = "## Cells the generator accepts and the library does not build"
+
+
+def braces(pattern: str) -> set:
+    """bash brace expansion of one pattern: {a,b,4..6}, unnested."""
+    m = re.search(r"\{([^{}]*)\}", pattern)
+    if not m:
+        return {pattern}
+    items = []
+    for part in m.group(1).split(","):
+        r = re.fullmatch(r"(\d+)\.\.(\d+)", part)
+        items += [str(i) for i in range(int(r.group(1)), int(r.group(2)) + 1)] if r else [part]
+    return {n for it in items for n in braces(pattern[:m.start()] + it + pattern[m.end():])}
+
+
+def unmet_cells(text: str) -> set:
+    """Cell names of the table under CELLS_HEADING (its rows' backquoted patterns)."""
+    if CELLS_HEADING not in text:
+        raise AssertionError(f"UNMET.md has no section {CELLS_HEADING!r}")
+    section = text.split(CELLS_HEADING, 1)[1].split("\n## ", 1)[0]
+    rows = [l for l in section.splitlines() if re.match(r"\| \d+ \|", l)]
+    if not rows:
+        raise AssertionError("UNMET.md: the cells table has no rows")
+    names = set()
+    for row in rows:
+        cols = [c.strip() for c in row.strip("|").split("|")]
+        pats = re.findall(r"`([^`]+)`", cols[1])
+        if not pats or not cols[2]:
+            raise AssertionError(f"UNMET.md: a cells row without a pattern or a reason: {row}")
+        for p in pats:
+            names |= braces(p)
+    return names
+
+
+def accepted_names() -> set:
+    """Every name afpg.spec accepts (drives 1-4 tried, so a new drive shows)."""
+    out = set()
+    for f in spec.FUNCTIONS:
+        for d in range(1, spec.MAX_DEPTH + 1):
+            for v in spec.VERSIONS:
+                for t in spec.GATE_TYPES:
+                    for drive in range(1, 5):
+                        try:
+                            out.add(spec.CellSpec(f, d, t, v, drive).name)
+                        except spec.SpecError:
+                            pass
+    return out
+
+
+def unmet_problems(text: str) -> list:
+    listed, built = unmet_cells(text), {s.name for s in spec.LIBRARY}
+    problems = [f"accepted, not built, not in UNMET.md: {n}" for n in sorted(accepted_names() - built - listed)]
+    problems += [f"in UNMET.md but built: {n}" for n in sorted(listed & built)]
+    for n in sorted(listed - built):
+        try:
+            spec.parse_name(n)
+        except spec.SpecError as e:
+            problems.append(f"in UNMET.md but not a name the generator accepts: {n} ({e})")
+    return problems
+
+
+def test_braces():
+    assert braces("a{1,2}_b") == {"a1_b", "a2_b"}
+    assert braces("n{1,2,4..6}t{1,3}") == {f"n{d}t{t}" for d in (1, 2, 4, 5, 6) for t in (1, 3)}
+
+
+def test_unmet_lists_every_cell_not_built():
+    assert unmet_problems((ROOT / "UNMET.md").read_text()) == []
+
+
+@pytest.mark.parametrize("change,named", [
+    (lambda t: re.sub(r"^\| 20 \|.*\n", "", t, flags=re.M), "afpg_nand9_v3t1_1"),
+    (lambda t: t.replace("`afpg_nand{3,6,9}_v1t{1,3}_1`", "`afpg_nand{3,6}_v1t{1,3}_1`"), "afpg_nand9_v1t3_1"),
+    (lambda t: t.replace("`afpg_nand{3,6,9}_v1t{1,3}_1`", "`afpg_nand{3,6,9}_{v1,v2}t{1,3}_1`"),
+     "built: afpg_nand3_v2t3_1"),
+    (lambda t: t.replace("`afpg_nand{3,6,9}_v1t{1,3}_1`", "`afpg_nand{3,6,9}_v1t{1,2,3}_1`"),
+     "afpg_nand3_v1t2_1")])
+def test_unmet_check_names_a_missing_or_wrong_cell(change, named):
+    text = (ROOT / "UNMET.md").read_text()
+    assert change(text) != text
+    assert any(named in p for p in unmet_problems(change(text)))
+
+
+@pytest.mark.parametrize("text", ["", "# Not met yet\n", CELLS_HEADING + "\n\n| # | cells | why |\n"])
+def test_unmet_without_its_cells_table_fails(text):
+    with pytest.raises(AssertionError, match="UNMET.md"):
+        unmet_problems(text)

@@ -1,12 +1,48 @@
-# Figures not yet met
+# Not met yet
 
-The one list of what the library does not do yet. `.ci/run` prints it; no
-release is cut while it holds a row.
+The one list of what the library does not do yet: every figure not reached,
+and every cell, part and check it promises but has not built. `.ci/run`
+prints it; no release is cut while it holds a row. Each row says why, and
+where a figure is quoted, the command and commit of the run that made it.
+
+## Figures not met
 
 | # | figure | where it will come from |
 |---|---|---|
-| 4 | t_ce, t_dis, f_max = 1/(2(t_ce+t_dis)) at typ and slow | charge/discharge benches of Figs. 4-5 |
-| 5 | Outputs under skewed phases; with them the simulation catch of two damages that only LVS catches now. A1 swapped with the HS hold clock (PH34 on type 3, PH12 on type 1): the extracted bench at nominal timing passes it on the NAND3s and NAND6s and fails it on the NAND9s (2 cycles). A1 swapped with the conventional foot clock (PH4 / PH2): the bench passes it on both conventional NAND3s, where the foot and the tree are one series stack. Both runs are in the damage suite, reported and not judged (`python3 -m tests.damage <cell>`, cases `input_hold_clock_swap`, `input_eval_clock_swap`, build/<cell>/damage/report.txt) | skew bench on the extracted netlist |
-| 6 | Deepest stack that still evaluates | depth sweep at typ and slow |
-| 8 | The HS outputs' fall transition within the library's own max_transition (0.6408 ns) at slow: the slow tables give 0.72-2.00 ns over 1-10 fF (NAND3 0.43-1.22 ns), so the routed block's OpenSTA reports max-slew violations on every HS X at slow (worst ub9/X 1.25 ns); typ is within | limits that agree with the tables (issue 8) |
-| 9 | KLayout LVS passing a schematic whose four NMOS are all just inside KLayout's relative 1e-6 W/L tolerance at once (W up on one, W down on another, L up, L down; 0.98 of the way to the limit): the kit deck reports a match, but its .lvsdb cross-reference gives a net between two of those devices the status Mismatch (t1 on the NAND3s; t1 and t3 on the NAND6s and NAND9s), and the LVS stage, which also reads the cross-reference (it is where a swapped pin pair shows), fails. Each of the four alone passes, and each just past fails naming its device. Seen on every cell (`python3 -m tests.damage <cell>`, case `klayout_inside`, reported as a known miss) | a verdict that reads the cross-reference without losing the pin-swap catch, or a reason from KLayout |
+| 4 | t_ce, t_dis and f_max = 1/(2(t_ce+t_dis)) (eqs. 4 and 5) at typ and slow on the extracted cells, with node thresholds for 1.2 V argued from the paper's | charge and discharge benches of the paper's Figs. 4-5; none run yet |
+| 5 | Outputs under skewed phases; with them the simulation catch of two damages that only LVS catches now. A1 swapped with the HS hold clock (PH34 on type 3, PH12 on type 1): the extracted functional bench at the stated phase widths passes it on the NAND3s and NAND6s and fails it on the NAND9s (2 cycles). A1 swapped with the conventional foot clock (PH4 / PH2): the bench passes it on both conventional NAND3s, where the foot and the tree are one series stack. Run by `python3 -m tests.damage <cell>` (cases `input_hold_clock_swap`, `input_eval_clock_swap`; `build/<cell>/damage/report.txt`) in `make test` at commit b941423; reported, not judged | skew bench on the extracted netlist |
+| 6 | Deepest stack that still evaluates, at typ and slow, fed through kit inverters and directly | depth sweep of the v2 NAND (row 22); none run yet |
+| 7 | A pipeline of extracted cells run at the highest frequency where every vector is right (demonstrated f_max), beside the formula's f_max | pipeline bench with a bisection of fixed iteration count; none run yet |
+| 8 | The HS outputs' fall transition within the library's own max_transition (0.6408 ns) at slow. The slow tables give, over 1-10 fF: NAND3 0.423-1.222 ns, NAND6 0.554-1.599 ns, NAND9 0.714-2.004 ns (`lib/lib/afpg_stdcell_slow_1p08V_125C.lib`, which `make test` regenerates and compares at every commit); the routed block's OpenSTA reports max-slew violations on the HS outputs at slow, worst `ub9/X` 1.248 ns (`make build/block/block.ok`, `build/block/sta/limits.rpt`, commit b941423); typ is within | limits that agree with the tables |
+| 9 | KLayout LVS passing a schematic whose four NMOS are all just inside KLayout's relative 1e-6 W/L tolerance at once (W up on one, W down on another, L up, L down; 0.98 of the way to the limit): the kit deck reports a match, but its .lvsdb cross-reference gives a net between two of those devices the status Mismatch (t1 on the NAND3s; t1 and t3 on the NAND6s and NAND9s), and the LVS stage, which also reads the cross-reference (it is where a swapped pin pair shows), fails. Each of the four alone passes, and each just past fails naming its device. Seen on every cell (`python3 -m tests.damage <cell>`, case `klayout_inside`, reported as a known miss; `make test` at commit b941423) | a verdict that reads the cross-reference without losing the pin-swap catch, or a reason from KLayout |
+| 10 | The largest load a drive-1 cell states: `max_capacitance` 0.010 pF on every X (`lib/lib/*.lib`), against 0.300 pF on the outputs of the kit's drive-1 cells (`sg13g2_inv_1`, `sg13g2_nand3_1` in the kit's typ and slow Liberty). 10 fF is about 3.5 kit `sg13g2_inv_1` inputs (2.87 fF each at typ). Before the phases were shortened to the widths the cells state, the tables reached 0.0648 pF | limits that agree with the tables at the stated widths |
+| 11 | Each cell's minimum charge/evaluate, evaluation and discharge/hold widths as `min_pulse_width` on its clock pins, every table characterized at exactly those widths, and OpenSTA reporting a clock faster than them | phase-width characterization; not written yet |
+| 12 | Setup and hold from a functional criterion (X within 10 % of a rail at the end of evaluation and still at the end of the hold window, by a bisection of fixed iteration count). An audit with benches written apart from `afpg/charz`, on the same extracted NAND3 netlist, found hold_rising 1.4-1.7 times optimistic under today's 50 % push-out criterion and setup_falling more than 10 % optimistic at 5 ns phases; that audit is not part of this repository and was not re-run here | constraint characterization with the functional criterion |
+| 13 | The precharge in the models: the Liberty state model and the Verilog model setting X to 1 while the precharge clock is active; the Verilog model driving each reg from one always block and clean in `yosys -p "read_verilog -specify ...; proc; check -assert"` (today Yosys `check` reports conflicting drivers) | model writers |
+| 14 | At max_capacitance, X valid within the stated evaluation width at slow and its transition within max_transition; a case at the limit passing and at 1.1 times it failing | limits that agree (rows 8 and 10) |
+| 15 | Area per input against the chained `sg13g2_nand4_1` plus the kit latch `sg13g2_dlhq_1` that a static pipeline stage needs (the chain alone is in `reports/cells.md`) | cell report; not written yet |
+| 16 | internal_power on X and on each clock pin, leakage_power per state and per cell; OpenSTA `report_power` on the routed block giving each dynamic cell non-zero internal power; the energy of one cell in a four-phase ngspice run within 10 % of the Liberty's | power characterization; not written yet |
+| 17 | An audit bench written apart from `afpg/charz` re-simulating every Liberty entry type (delays, transitions, each setup and hold kind, pin capacitances, power, leakage, min_pulse_width, max_capacitance) at three table points or more per corner, within 5 % or 2 ps (power 10 %), and the damaged Liberty copies it must fail | audit bench; not written yet (today's arc check re-simulates one arc per corner with stimulus code shared with the characterizer) |
+| 18 | Each cell's area, delay at a common load and energy per operation beside the kit's nearest static equivalent (`sg13g2_nand3_1`, the chained `sg13g2_nand4_1`, with and without `sg13g2_dlhq_1`) | kit comparison report; needs row 16 |
+
+## Cells the generator accepts and the library does not build
+
+`tests/test_01_spec.py` expands the patterns of this table (bash braces) and
+fails when a cell name that `afpg.spec.parse_name` accepts is neither in
+`LIBRARY` nor here, or when a name here is built or not accepted.
+
+| # | cells | why not built |
+|---|---|---|
+| 19 | `afpg_nand{3,6,9}_v1t{1,3}_1` | The first version (the paper's Section II-A, Fig. 1): `afpg.topology.build` has no topology for it yet and refuses the name. |
+| 20 | `afpg_nand{3,6,9}_v3t{1,3}_1` | The third version (Section II-C, Fig. 3): `afpg.topology.build` writes its transistors, but no layout, sign-off or characterization of it has been run; its DC current in the charge/evaluate phase needs a leakage and power view (row 16) first. |
+| 21 | `afpg_aoi{1..15}_{v1,v2,v3,c4}t{1,3}_1` | AND-OR cells: the function is named in `afpg.spec.FUNCTIONS`, but no AND-OR tree is written yet (`afpg.topology.build` refuses it). |
+| 22 | `afpg_nand{1,2,4,5,7,8,10..15}_v2t{1,3}_1` | Second-version NANDs at the other depths up to the paper's 15: the cells of the deepest-stack sweep (row 6), not library cells; none generated yet. |
+| 23 | `afpg_nand{1,2,4,5,7,8,10..15}_{v1,v3}t{1,3}_1` | First and third versions at the other depths: as rows 19, 20 and 22. |
+| 24 | `afpg_nand{1,2,4..15}_c4t{1,3}_1` | The conventional gate beyond the NAND3 of the paper's Figs. 6-9, the one reference every HS figure is compared with; no deeper conventional cell is built. |
+
+## Parts not built
+
+| # | part | why not built |
+|---|---|---|
+| 25 | The 4-bit carry generator of the paper's Fig. 13 (Section V), as a block of library cells through the flow | Needs the AND-OR cells (row 21). |
+| 26 | Drive strengths other than 1 | `afpg.spec.CellSpec` accepts drive 1 only; no sizing for a larger drive is written. |
