@@ -18,7 +18,7 @@ where a figure is quoted, the command and commit of the run that made it.
 | 10 | The largest load a drive-1 cell states: `max_capacitance` 0.010 pF on every X (`lib/lib/*.lib`), against 0.300 pF on the outputs of the kit's drive-1 cells (`sg13g2_inv_1`, `sg13g2_nand3_1` in the kit's typ and slow Liberty). 10 fF is about 3.5 kit `sg13g2_inv_1` inputs (2.87 fF each at typ). Before the phases were shortened to the widths the cells state, the tables reached 0.0648 pF | limits that agree with the tables at the stated widths |
 | 11 | Each cell's minimum charge/evaluate, evaluation and discharge/hold widths as `min_pulse_width` on its clock pins, every table characterized at exactly those widths, and OpenSTA reporting a clock faster than them | phase-width characterization; not written yet |
 | 12 | Setup and hold from a functional criterion (X within 10 % of a rail at the end of evaluation and still at the end of the hold window, by a bisection of fixed iteration count). An audit with benches written apart from `afpg/charz`, on the same extracted NAND3 netlist, found hold_rising 1.4-1.7 times optimistic under today's 50 % push-out criterion and setup_falling more than 10 % optimistic at 5 ns phases; that audit is not part of this repository and was not re-run here | constraint characterization with the functional criterion |
-| 13 | The precharge in the models: the Liberty state model and the Verilog model setting X to 1 while the precharge clock is active; the Verilog model driving each reg from one always block and clean in `yosys -p "read_verilog -specify ...; proc; check -assert"` (today Yosys `check` reports conflicting drivers) | model writers |
+| 13 | The precharge in the models: the Liberty state model and the Verilog model setting X to 1 while the precharge clock is active; the Verilog model driving each reg from one always block and clean in `yosys -p "read_verilog -specify ...; proc; check -assert"` (at commit 9be4beb, on `lib/verilog/afpg_stdcell.v`: the HS modules alone give "multiple conflicting drivers" for `state` in every HS cell, and the conventional modules stop `read_verilog` at a syntax error on their `realtime` list) | model writers |
 | 14 | At max_capacitance, X valid within the stated evaluation width at slow and its transition within max_transition; a case at the limit passing and at 1.1 times it failing | limits that agree (rows 8 and 10) |
 | 15 | Area per input against the chained `sg13g2_nand4_1` plus the kit latch `sg13g2_dlhq_1` that a static pipeline stage needs (the chain alone is in `reports/cells.md`) | cell report; not written yet |
 | 16 | internal_power on X and on each clock pin, leakage_power per state and per cell; OpenSTA `report_power` on the routed block giving each dynamic cell non-zero internal power; the energy of one cell in a four-phase ngspice run within 10 % of the Liberty's | power characterization; not written yet |
