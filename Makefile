@@ -122,7 +122,7 @@ include tests/damage.mk
 signoff: kit $(CELLS) $(B)/abutment/library.ok $(B)/report.ok $(B)/release.ok block damage
 
 test:
-	$(PY) -m pytest -x -q tests
+	$(PY) -m pytest -x -q --durations=25 tests
 
 clean:
 	rm -rf $(B)
