@@ -221,10 +221,22 @@ def read_annotation(path: pathlib.Path, res: dict) -> None:
         res["problems"].append(f"{path.name}: {partial} partially unannotated drivers")
 
 
+def least(values):
+    """The least of the numbers among values (None stands for no path), or
+    None when there is none."""
+    numbers = [v for v in values if v is not None]
+    return min(numbers) if numbers else None
+
+
 def misses(res: dict, corners) -> list:
-    """What fails the block: a report line missing, a negative or missing
-    worst slack at a corner, an arc of a dynamic cell that no path times, a
-    max capacitance violated, a net without parasitics, STA itself failing.
+    """What fails the block: a report line missing, a negative slack of a
+    clock at a corner (each named by corner, kind and clock), a corner's
+    worst slack missing or not the least of its clocks' (a path in no clock's
+    group), an arc of a dynamic cell that no path times, a max capacitance
+    violated, a net without parasitics, STA itself failing.
+    A clock with no path of a kind (PH12 and PH34 capture no setup check) is
+    no miss here: every arc of every dynamic cell must have a path, so a
+    clock that times nothing it should shows as untimed arcs.
     (Max slew is UNMET.md row 8: the HS outputs' fall at slow is slower than
     the library's own max_transition; its count must still be read.)"""
     out = [f"sta failed (exit {res['rc']}; see sta.log: {'; '.join(res['log'][:2])})"] if res["rc"] else []
@@ -234,8 +246,14 @@ def misses(res: dict, corners) -> list:
     for c in corners:
         for kind in ("setup", "hold"):
             s = res["slack"].get((c, kind))
-            if s is None or s < 0:
-                out.append(f"{kind} slack at {c}: {s}")
+            of_clock = {clk: v for (cc, k, clk), v in res["clock_slack"].items() if (cc, k) == (c, kind)}
+            if s is None:
+                out.append(f"{kind} slack at {c}: no path")
+            elif s != least(of_clock.values()):
+                out.append(f"{kind} slack at {c}: {s} ns, the least of its clocks' is "
+                           f"{least(of_clock.values())} ns")
+            out += [f"{kind} slack at {c}, clock {clk}: {v} ns"
+                    for clk, v in of_clock.items() if v is not None and v < 0]
     untimed = [" ".join(k) for k, s in sorted(res["arcs"].items()) if s is None]
     missing = res["arc_count"] * len(corners) - len(res["arcs"])
     if untimed or missing:

@@ -37,12 +37,12 @@ metric clocks {*}[lsort $clocks]
 # every driver's net has parasitics ("Found 0 unannotated drivers.")
 report_parasitic_annotation -report_unannotated > [env ANNOTATION]
 
+source [file join [file dirname [info script]] least.tcl]
+# the least slack of a list of paths, "none" when there is no path
 proc worst {paths} {
-    set w none
-    foreach p $paths {
-        set s [get_property $p slack]
-        if {$w eq "none" || $s < $w} { set w $s }
-    }
+    set slacks {}
+    foreach p $paths { lappend slacks [get_property $p slack] }
+    set w [least $slacks]
     return [expr {$w eq "none" ? "none" : [format %.4f $w]}]
 }
 
