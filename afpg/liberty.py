@@ -65,8 +65,8 @@ def header(corner: str, slews, loads, data_slews) -> list:
         "  default_inout_pin_cap : 0.002;",
         "  default_input_pin_cap : 0.002;",
         "  default_output_pin_cap : 0;",
-        f"  default_max_transition : {_n(slews[-1])};",
-        f"  default_max_capacitance : {_n(loads[-1])};",
+        f"  default_max_transition : {_n(max(slews))};",
+        f"  default_max_capacitance : {_n(max(loads))};",
         "  input_threshold_pct_fall : 50;",
         "  input_threshold_pct_rise : 50;",
         "  output_threshold_pct_fall : 50;",
@@ -125,7 +125,7 @@ def cell_group(res: dict, area: float) -> list:
     top = build(spec)
     ck = clocks(spec)
     ev = eval_clock(spec)
-    slews, loads = res["slews"], res["loads"]
+    slews, loads = res["slews"], res["loads"]   # limits are their extremes, in any order
     I = "    "
     out = [f"  cell ({cell}) {{", f"{I}area : {area:.4f};",
            f'{I}pg_pin (VDD) {{', f'{I}  pg_type : primary_power;', f'{I}  voltage_name : "VDD";', f"{I}}}",
@@ -140,7 +140,7 @@ def cell_group(res: dict, area: float) -> list:
         out += [f"{I}pin ({a}) {{", f"{I}  direction : input;",
                 f'{I}  related_power_pin : "VDD";', f'{I}  related_ground_pin : "VSS";']
         out += _cap_attrs(rc, fc, I + "  ")
-        out.append(f"{I}  max_transition : {_n(slews[-1])};")
+        out.append(f"{I}  max_transition : {_n(max(slews))};")
         for kind, (ttype, cons, _, (role, _edge), *_rest) in constraints.kinds(spec).items():
             out += [f"{I}  timing () {{", f'{I}    related_pin : "{ck[role]}";',
                     f"{I}    timing_type : {ttype};"]
@@ -152,11 +152,11 @@ def cell_group(res: dict, area: float) -> list:
         out += [f"{I}pin ({c}) {{", f"{I}  direction : input;", f"{I}  clock : true;",
                 f'{I}  related_power_pin : "VDD";', f'{I}  related_ground_pin : "VSS";']
         out += _cap_attrs(rc, fc, I + "  ")
-        out += [f"{I}  max_transition : {_n(slews[-1])};", f"{I}}}"]
+        out += [f"{I}  max_transition : {_n(max(slews))};", f"{I}}}"]
     a = res["arcs"]
     out += [f"{I}pin ({top.output}) {{", f"{I}  direction : output;", f'{I}  function : "IQ";',
             f'{I}  related_power_pin : "VDD";', f'{I}  related_ground_pin : "VSS";',
-            f"{I}  min_capacitance : {_n(loads[0])};", f"{I}  max_capacitance : {_n(loads[-1])};",
+            f"{I}  min_capacitance : {_n(min(loads))};", f"{I}  max_capacitance : {_n(max(loads))};",
             f"{I}  timing () {{", f'{I}    related_pin : "{ev}";',
             f"{I}    timing_sense : non_unate;", f"{I}    timing_type : rising_edge;"]
     out += _table("cell_fall", DELAY_T, a["cell_fall"], I + "    ")
@@ -231,7 +231,7 @@ def main(argv=None):
     area = cell_area(a.cell)           # every input read before the simulations start
     res = characterize(a.cell, a.corner, path)
     text = library_text(a.corner, [res], [area])
-    libread.parse(text)  # what we write must read back
+    libread.parse(text)  # the text written must read back
     if a.out:
         pathlib.Path(a.out).write_text(text)
         print(f"{a.out} ({res['runtime_s']} s)")
