@@ -104,11 +104,12 @@ def test_sta_sees_the_conventional_window(pin, legal, tmp_path):
 
 
 def _hold_window(cell: str, pin: str) -> float:
-    """Largest hold_falling rise_constraint figure of the cell's typ Liberty."""
+    """Largest hold_falling rise_constraint figure of the cell's typ Liberty,
+    taken here rather than by libread.table_max, which the Verilog model uses."""
     from afpg.charz import libread
     lib = libread.read(ROOT / "build" / cell / f"{cell}__typ_1p20V_25C.lib")
     tabs = libread.constraint_tables(lib.one("cell", cell), pin)
-    return libread.table_max(tabs[("hold_falling", "rise_constraint")][1])
+    return max(v for row in tabs[("hold_falling", "rise_constraint")][1]["values"] for v in row)
 
 
 @pytest.mark.parametrize("cell,pin,at,want", [
