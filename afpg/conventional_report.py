@@ -91,8 +91,11 @@ def sharing_section() -> list:
     L = ["## Fig. 8: a held 1 and a rising input", "",
          "A type-3 NAND3 fed by three type-1 NAND3s of its own family evaluates X high "
          "with A3 low and A1 = A2 = 1; in the next T1 the driver of A3 precharges, so A3 "
-         "rises while X is held (X loads: a kit inv_1 and 2 fF; `afpg.charz.sharing`, "
-         "checked by the hand-written deck `tests/cases/sharing/fig8.sp`).", "",
+         "rises while X is held (X loads: a kit inv_1 and 2 fF; `afpg.charz.sharing`). "
+         "`tests/test_15_charge_sharing.py` runs the same vector through a separate "
+         "ngspice deck, `tests/cases/sharing/fig8.sp`, that shares no stimulus or "
+         "measurement code with `afpg.charz.sharing`, and fails when their held X "
+         "disagree.", "",
          f"| corner | family | X after evaluation V | X at the end of the hold V | {GLITCH:g} VDD V |",
          "|---|---|---|---|---|"]
     for corner in tech.CORNERS:
@@ -106,8 +109,9 @@ def sharing_section() -> list:
 
 def text() -> str:
     L = ["# The conventional four-phase reference cells", "",
-         "Written by `python3 -m afpg.conventional_report` (`make report`); CI compares it "
-         "with a fresh copy. Topology and clocking: `docs/topology.md`.", "",
+         "Made by `make report` (`python3 -m afpg.conventional_report`); `make test` "
+         "regenerates it at the commit that holds this file and fails on any difference "
+         "(`build/report.ok`). Topology and clocking: `docs/topology.md`.", "",
          "## When the conventional cell works", "",
          "Its X hangs on the NMOS tree and is isolated only by the off foot, so while X "
          "is held high a rising input joins it to tree nodes the foot emptied. Its "

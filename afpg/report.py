@@ -60,7 +60,8 @@ def rows() -> list:
 def text() -> str:
     rs = rows()
     L = ["# Cells of afpg_stdcell", "",
-         "Written by `python3 -m afpg.report` (`make report`); CI compares it with a fresh copy.",
+         "Made by `make report` (`python3 -m afpg.report`); `make test` regenerates it at the "
+         "commit that holds this file and fails on any difference (`build/report.ok`).",
          "Phase: the width of each of T1..T4 the cell states, phases "
          f"{GAP:g} ns apart; every functional run and characterization uses it "
          f"(largest Liberty load {LOADS[-1] * 1000:g} fF).", "",

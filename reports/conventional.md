@@ -1,6 +1,6 @@
 # The conventional four-phase reference cells
 
-Written by `python3 -m afpg.conventional_report` (`make report`); CI compares it with a fresh copy. Topology and clocking: `docs/topology.md`.
+Made by `make report` (`python3 -m afpg.conventional_report`); `make test` regenerates it at the commit that holds this file and fails on any difference (`build/report.ok`). Topology and clocking: `docs/topology.md`.
 
 ## When the conventional cell works
 
@@ -42,7 +42,7 @@ Precharges in T1 (PH1N low), evaluates in T2 (PH2 high), holds X in T3 and T4. S
 
 ## Fig. 8: a held 1 and a rising input
 
-A type-3 NAND3 fed by three type-1 NAND3s of its own family evaluates X high with A3 low and A1 = A2 = 1; in the next T1 the driver of A3 precharges, so A3 rises while X is held (X loads: a kit inv_1 and 2 fF; `afpg.charz.sharing`, checked by the hand-written deck `tests/cases/sharing/fig8.sp`).
+A type-3 NAND3 fed by three type-1 NAND3s of its own family evaluates X high with A3 low and A1 = A2 = 1; in the next T1 the driver of A3 precharges, so A3 rises while X is held (X loads: a kit inv_1 and 2 fF; `afpg.charz.sharing`). `tests/test_15_charge_sharing.py` runs the same vector through a separate ngspice deck, `tests/cases/sharing/fig8.sp`, that shares no stimulus or measurement code with `afpg.charz.sharing`, and fails when their held X disagree.
 
 | corner | family | X after evaluation V | X at the end of the hold V | 0.9 VDD V |
 |---|---|---|---|---|
