@@ -231,7 +231,7 @@ def main(argv=None):
     area = cell_area(a.cell)           # every input read before the simulations start
     res = characterize(a.cell, a.corner, path)
     text = library_text(a.corner, [res], [area])
-    libread.parse(text)  # what we write must read back
+    libread.parse(text)  # the text written must read back
     if a.out:
         pathlib.Path(a.out).write_text(text)
         print(f"{a.out} ({res['runtime_s']} s)")

@@ -22,7 +22,7 @@ wrong, since its driver precharges in the very phase its tree is charged
 
 Anything the phases cannot be known for (a clock port or an undeclared port
 on a data path, a kit flip-flop or latch, an undriven net, a loop, a cell
-neither ours nor in the kit Liberty) is a violation too."""
+neither a library cell nor in the kit Liberty) is a violation too."""
 import argparse
 import functools
 import pathlib
@@ -88,7 +88,7 @@ def kit_cells(path=KIT_LIB_TYP) -> dict:
 
 @functools.lru_cache(maxsize=None)
 def gate(cell):
-    """(spec, topology) of one of our cells, or None if the name is not one."""
+    """(spec, topology) of a cell of this library, or None if the name is not one."""
     if not cell.startswith("afpg_"):
         return None
     try:

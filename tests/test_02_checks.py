@@ -1,4 +1,4 @@
-"""Level 0: the checks themselves, on hand-made cases (tests/cases/), each
+"""Level 0: the checks themselves, on small cases written out in tests/cases/, each
 just inside and just past its limit; a run without the kit (the stated
 timing against the block's SDC is in test_03_block_spec)."""
 import pathlib

@@ -1,5 +1,5 @@
 """Level 0: the block's one timing spec, tests/cases/block/spec.toml, against
-every place that spells its values again by hand: the SDC as OpenSTA reads it,
+every place that states its values again: the SDC as OpenSTA reads it,
 the flow config as Make reads it, the Liberty headers of the library and the
 kit, the platform's RC rules; and the spec against itself. Each comparison
 returns its mismatches, so the boundary cases change one value in one place
@@ -378,7 +378,7 @@ BOUNDARY = {
     # just inside and just past TOL (at 0.3 ns OpenSTA's float step adds 3e-8 ns)
     "sdc-delay-inside-tol": (SDC, F34, F34.replace("0.3", "0.3000009"), []),
     "sdc-delay-past-tol": (SDC, F34, F34.replace("0.3", "0.3000011"), ["inputs[F3]", "inputs[F4]"]),
-    # four places state the slow voltage: ours and the kit's, nom_voltage and operating_conditions
+    # four places state the slow voltage: the library's and the kit's, nom_voltage and operating_conditions
     "spec-corner-voltage": ("spec.toml", "voltage = 1.08", "voltage = 1.10",
                             ["corners.slow.voltage"] * 4),
     # an edge moved inside a phase: the SDC differs and the edges no longer split gap / phase

@@ -1,5 +1,5 @@
-"""Level 0: the four-phase discipline check (afpg.phasecheck) on hand-written
-netlists (tests/cases/phasecheck/): trimmed copies of the block with one
+"""Level 0: the four-phase discipline check (afpg.phasecheck) on netlists
+written out in tests/cases/phasecheck/: trimmed copies of the block with one
 mistake each, and legal twins just inside the rule the mistake breaks; the
 block itself passes. Needs the kit Liberty only, no EDA tool."""
 import re

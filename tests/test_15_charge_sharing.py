@@ -2,8 +2,8 @@
 extracted central cells: fed by type-1 gates of its own family, a conventional
 type-3 NAND3 that evaluated X high with A3 low loses X below 0.9 VDD when A3's
 driver precharges during the hold; the HS-PDCMOS NAND3 keeps it. The deck
-(tests/cases/sharing/fig8.sp) is written by hand and checks the figure
-afpg.charz.sharing reports. Then the views follow that window: OpenSTA with
+(tests/cases/sharing/fig8.sp) is a separate ngspice deck that shares no code
+with afpg.charz.sharing and checks the figure it reports. Then the views follow that window: OpenSTA with
 the Liberty flags a type-1 gate driving A2 or A3 (not A1), and the Verilog
 model loses X exactly where the Liberty says."""
 import os

@@ -37,7 +37,7 @@ class FlowError(RuntimeError):
 
 def make_env() -> dict:
     """The environment for a Make of another Makefile (the flow's, a config's):
-    without our Make's MAKEFLAGS, whose -j / -k made the flow lose its own
+    without this project's Make's MAKEFLAGS, whose -j / -k made the flow lose its own
     intermediate targets (2_1_floorplan.sdc)."""
     return {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
 

@@ -26,7 +26,7 @@ def drc(gds: pathlib.Path, top: str, run_dir: pathlib.Path) -> tuple[int, dict]:
 
 
 def schematic(top_cdl: pathlib.Path, cell_cdls: list, out: pathlib.Path) -> pathlib.Path:
-    """One netlist for the deck: kit cells, our cells, then the block."""
+    """One netlist for the deck: kit cells, the library's cells, then the block."""
     out.write_text("\n".join(need(p, "LVS schematic part").read_text()
                              for p in [tech.KIT_CDL, *cell_cdls, top_cdl]))
     return out

@@ -49,7 +49,7 @@ PSD_CLOSE = 370       # islands closer than this merge (grow / shrink 185)
 PSD_SPACE = 310       # pSD.b
 KIT_PSD_REACH = 160   # kit PMOS-band pSD past a cell side (buf_2, buf_8, slgcp_1,
                       # decap_4; most kit cells 0.07); the abutment check places
-                      # every kit cell beside ours, so a larger reach shows there
+                      # every kit cell beside each library cell, so a larger reach shows there
 
 
 @dataclass(frozen=True)
@@ -187,7 +187,7 @@ def taps(geo: Geometry, W: int, y: int, kind: str, gaps: list):
     edges.append(W)
     for lo, hi in zip(edges[0::2], edges[1::2]):
         # Cuts on the kit cells' rail grid (160 + 480k nm): where a kit cell
-        # abuts above or below, its rail cuts then coincide with ours instead
+        # abuts above or below, its rail cuts then coincide with this cell's instead
         # of merging into contact bars (CntB.*); the grid is mirror-symmetric
         # in a cell whose width is a multiple of 480.
         c_lo = lo if lo == 0 else lo + ACT_ENC
@@ -268,11 +268,11 @@ def psd_to_sides(geo: Geometry):
     KIT_PSD_REACH + PSD_SPACE (0.47 um) of it, over the island's own y range.
 
     Kit cells draw their PMOS-band pSD past their sides, up to 0.16 um
-    (sg13g2_buf_2 right, buf_8, slgcp_1): an island of ours nearer than 0.47
+    (sg13g2_buf_2 right, buf_8, slgcp_1): an island of this cell nearer than 0.47
     keeps less than pSD.b (0.31) to it. Reaching the side, the island merges
     with a kit neighbour's pSD (which covers the whole PMOS band, 1.76..3.60
     um of the row) as kit cells' islands merge with each other, and with an
-    island of ours that reaches the same side from the other cell. The
+    island of a library cell that reaches the same side from the other cell. The
     extension fills the space between the side and the nearest part of the
     island that spans the island's whole y range, so it leaves no notch
     (pSD.b limits notches too). Only implant is added (a mask hint): no

@@ -16,7 +16,7 @@ a block would place them: each kit cell stands twice (R0 and MY) in rows
 `cell | kit | cell | kit | ... | cell`, in both single rows of its column,
 so both edges of every kit cell meet both sides of the cell in both of its
 halves (lower row R0, upper row MX). Kit cells reach past their sides (pSD
-up to 0.16 um, NWell 0.30 um), so an edge of ours that suits inv_1 need not
+up to 0.16 um, NWell 0.30 um), so a cell edge that suits inv_1 need not
 suit them all; nearly every kit edge differs from the others near the side,
 so all of them are placed. A type-1 cell whose layout is its type-3 twin's,
 shape for shape (`geometry_differs`, texts aside: the deck reads no text),

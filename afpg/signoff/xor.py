@@ -1,11 +1,11 @@
-"""No cell of ours is a kit cell in disguise: XOR of Activ, GatPoly and Metal1
-of our cell against every cell of the kit stdcell GDS (read in place).
+"""No library cell is a kit cell in disguise: XOR of Activ, GatPoly and Metal1
+of the library cell against every cell of the kit stdcell GDS (read in place).
 
 A kit cell is reported equal when all three layers XOR to nothing, either with
 both cells at their own origin or with their boxes aligned (lower-left of the
 prBoundary, or of the cell bbox when a cell has none). Pass = no equal cell.
 
-The check proves each run that it can fail: before our cell it compares a kit
+The check proves each run that it can fail: before the library cell it compares a kit
 cell (SELF_CHECK) with the library and must find that very cell.
 
     python3 -m afpg.signoff.xor <cell> [--gds PATH]
@@ -49,7 +49,7 @@ def _load(gds: pathlib.Path) -> kdb.Layout:
 
 
 def equal_kit_cells(gds: pathlib.Path, topcell: str, kit_gds: pathlib.Path = tech.KIT_GDS) -> list:
-    """(kit cell, alignment) for every kit cell whose three layers equal ours."""
+    """(kit cell, alignment) for every kit cell whose three layers equal the library cell's."""
     ours_ly = _load(gds)
     ours = ours_ly.cell(topcell)
     if ours is None:

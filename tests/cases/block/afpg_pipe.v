@@ -1,4 +1,4 @@
-// afpg_pipe: the routed test block (written by hand as kit and library cells;
+// afpg_pipe: the routed test block (written out as kit and library cells;
 // the flow's Yosys keeps them, the placer may replace the port buffers).
 //
 // A three-rank four-phase pipeline that uses every cell of the library:

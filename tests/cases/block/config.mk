@@ -35,5 +35,5 @@ export CORE_AREA = 20.16 18.9 80.64 79.38
 export DIE_AREA  = 0 0 100.8 98.28
 export PLACE_DENSITY = 0.5
 
-# Fill cells only: the platform's decap cells break rule M1.b next to ours.
+# Fill cells only: the platform's decap cells break rule M1.b next to the library's cells.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8

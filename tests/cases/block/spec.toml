@@ -1,6 +1,6 @@
 # The one statement of every timing value of the block afpg_pipe.
 # The SDC (afpg_pipe.sdc), the flow config (config.mk) and the Liberty headers
-# each spell these values again, by hand; tests/test_03_block_spec.py reads
+# each state these values again; tests/test_03_block_spec.py reads
 # all of them and compares each with this file, so a value changed in one
 # place only fails. The phase check (python3 -m afpg.phasecheck) takes the
 # ports' phases from here. Units: ns, pF, V, C.
@@ -97,8 +97,8 @@ load = 0.005
 [limits]
 # The library's own limits: its Liberty's default_max_transition (the top of
 # its slew index) and its outputs' max_capacitance. The SDC sets the
-# transition on the whole design; the capacitance stays the Liberty's, on our
-# outputs only: a design-wide 10 fF would bind the kit's clock buffers too.
+# transition on the whole design; the capacitance stays the Liberty's, on the
+# library cells' outputs only (a design-wide 10 fF would bind kit clock buffers).
 max_transition = 0.6408
 max_capacitance = 0.010
 in_sdc = ["max_transition"]

@@ -1,6 +1,6 @@
 // Sources whose phases cannot be known: a kit flip-flop (ub3/A1), an
 // undriven net (ub3/A2), a loop of kit inverters (ub3/A3), and a cell that
-// is neither ours nor in the kit Liberty (u9). FAIL at each of them.
+// is neither a library cell nor in the kit Liberty (u9). FAIL at each of them.
 module afpg_pipe (
     input  E1, E2,
     input  PH3N, PH12, PH34,

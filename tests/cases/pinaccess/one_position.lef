@@ -1,5 +1,5 @@
-# Hand-made case for afpg.signoff.pinaccess: pin A holds Via1 positions at
-# (0.48, 1.68) and, if its Metal1 reaches y = 2.205, (0.48, 2.10).
+# Case for afpg.signoff.pinaccess, written out here: pin A holds Via1
+# positions at (0.48, 1.68) and, if its Metal1 reaches y = 2.205, (0.48, 2.10).
 VERSION 5.7 ;
 MACRO afpg_case
   CLASS CORE ;

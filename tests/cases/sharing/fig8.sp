@@ -1,4 +1,4 @@
-* Fig. 8 vector, written by hand for tests/test_15_charge_sharing.py: it shares
+* Fig. 8 vector, a deck of its own for tests/test_15_charge_sharing.py: it shares
 * no stimulus or measurement code with afpg.charz.sharing, whose figure it checks.
 * Per family three type-1 NAND3s drive a type-3 NAND3: d3 (all inputs high)
 * evaluates low in T2 and precharges high in the next T1; d1, d2 (A1 low) stay
