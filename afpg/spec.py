@@ -14,9 +14,15 @@ MAX_DEPTH = 15                   # the paper's deepest stack
 
 # Phase width (ns, each of T1..T4, non-overlap gap apart) that a NAND tree of
 # at most this depth states. fb charges through the tree in the charge/evaluate
-# phase, so deeper trees need longer phases: each is the shortest 0.5 ns step
-# at which X, at the largest Liberty load, reaches 10 % of VDD within 80 % of
-# the evaluation phase at the slow corner (reports/cells.md lists them).
+# phase, so deeper trees need longer phases. These are stated values: no code
+# searches for them, and no run records how short a width would still work.
+# Every bench of a cell runs at exactly its width, and two of them fail when
+# X does not reach its level within it: the functional runs at typ and slow
+# (afpg.charz.functional: X within 10 % of its rail at the end of each
+# evaluation and hold) and the clock-to-X arcs (afpg.charz.arcs: X must fall
+# through 20 % of VDD inside the evaluation phase at every slew and load up to
+# the largest Liberty load, or characterization stops). reports/cells.md
+# lists the widths.
 PHASE_NS = {3: 2.5, 6: 3.5, 9: 4.0}
 
 
