@@ -31,10 +31,13 @@ HALVED = "halved table"             # arccheck: failed, and its table is half th
 TOLERANCE = {"klayout": 1e-6, "netgen": 0.01}
 
 # A1 swapped with a clock: LVS catches every one; the extracted bench, at
-# nominal timing, must catch those with these roles (seen on every cell).
-# With the HS hold clock (nand3, nand6) and the conventional foot clock the
-# gate still computes NAND at nominal timing: those runs are reported, not
-# judged (UNMET.md row 5, the skewed-phase bench).
+# nominal timing, must catch those with these roles (every cell's damage
+# report, build/<cell>/damage/report.txt). The swap with the HS hold clock
+# and with the conventional foot clock is run and reported, not judged
+# (UNMET.md row 5, the skewed-phase bench): in `make damage` at commit
+# b941423 the typ functional bench passed it on the HS NAND3s and NAND6s and
+# on the conventional NAND3s (both types each) and failed it on both HS
+# NAND9s ("FAIL (2 cycles)").
 SIM_CATCHES = {"v2": ("pre_n", "dis"), "c4": ("pre_n",)}
 
 # Expectations seen unmet and kept as they are, each a row of UNMET.md: it
