@@ -1,7 +1,8 @@
 """The LVS-only copy of the flow's GDS: every text below the top cell removed.
-The kit deck extracts flat, and a sub-cell's pin labels would rename the top
-nets (../shared/kit-notes.md), so strict port checking needs them gone; the devices and
-every shape stay as the flow wrote them."""
+The kit deck extracts flat, so a sub-cell's pin labels merge into the top
+cell's net names and strict port checking fails (the kit notes "IHP SG13G2 on
+these machines: what was seen to work, and the traps", section "OpenROAD /
+flow"); the devices and every shape stay as the flow wrote them."""
 import pathlib
 
 import klayout.db as db
