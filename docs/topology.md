@@ -1,9 +1,11 @@
 # Topology of the HS-PDCMOS second-version NAND (types 1 and 3)
 
-Derived from Wu, Cheng and Wang, JSSC 1993, Sections II-A/B/C (Figs. 1-3), and
-written down device by device as `afpg/topology.py` builds it. The figures are
-not in the text copy we have, so each choice below is argued from the paper's
-prose.
+Derived from Wu, Cheng and Wang, "Analysis and Design of a New Race-Free
+Four-Phase CMOS Logic" (IEEE Journal of Solid-State Circuits, 1993), Sections
+II-A/B/C (Figs. 1-3), and written down device by device as `afpg/topology.py`
+builds it. The text of the paper the project works from holds the figures'
+captions but not their drawings, so each choice below is argued from the
+paper's prose.
 
 ## Clocks
 Four non-overlapping phases T1..T4 repeat. A gate takes three clock signals:
@@ -34,10 +36,12 @@ Type 1 phases: charge/evaluate in T1, evaluation in T2, discharge/hold in T3+T4.
 | T3 | hold: X valid, fb discharged | charge/evaluate |
 | T4 | hold: X valid, fb discharged | evaluation |
 
-Every cell states one phase width (`afpg.spec.PHASE_NS`: 2.5 ns for NAND3,
-3.5 ns for NAND6, 4.0 ns for NAND9, phases 0.2 ns apart); its functional runs
-and its characterization use exactly that width. A pipeline runs at the
-widest phase any of its cells states.
+Every cell states one phase width (`afpg.spec.PHASE_NS`, stated values that
+no code searches for; [reports/cells.md](../reports/cells.md) lists them, 0.2
+ns apart); its functional runs and its characterization use exactly that
+width (`afpg.charz.grid.phases`). A pipeline runs at the widest phase any of
+its cells states (the block's SDC is held to it by
+`tests/test_03_block_spec.py`).
 
 ## Devices (depth n = 3)
 
@@ -67,7 +71,15 @@ Ne1/Ne2; ME3 is the second version's clocked foot.
   This is why clock skew between the preceding gate's precharge and this
   gate's evaluation does not corrupt the output.
 - The evaluation stack is short and fixed (ME1..ME3) whatever the depth of the
-  tree; only the charge time of `fb` grows with depth.
+  tree; only the charge time of `fb` grows with depth (argued: the charge
+  time t_ce is not measured yet, UNMET.md).
+
+What of this is run: the Fig. 8 vector (`tests/test_15_charge_sharing.py`)
+has the type-1 drivers of an HS type-3 NAND3 precharge while it holds X, and
+the held X stays above 0.9 VDD at typ and slow; the functional runs check
+each cell alone at its stated phases (`tests/test_10_central_cells.py`,
+`tests/test_30_deep_cells.py`). Clock skew between the phases is not run (no
+skewed-phase bench yet, UNMET.md).
 
 ## Why type 1 and type 3 alternate without a race
 A type-t gate reads its inputs in its charge/evaluate and evaluation phases
@@ -87,6 +99,13 @@ output only in its own charge/evaluate phase.
   Kit inverters between ranks (as in the paper's Fig. 5) only change the
   sense; they do not change which phases a value is valid in.
 
+Of these, only type 3 fed by type 1 is simulated (the Fig. 8 vector above).
+Type 1 fed by type 3 and two gates of the same type in a row are argued, not
+simulated; `afpg.phasecheck` refuses a same-type pair, inverters between or
+not (`tests/test_04_phasecheck.py`), and the routed block's pipeline is
+checked by STA and `afpg.phasecheck` (`tests/test_20_block.py`), not
+simulated.
+
 ## Output timing
 Type 3: X is valid from the end of T4 through T1 and T2 (the hold window); it
 is precharged high in T3. Data inputs must be stable from the start of T3
@@ -97,10 +116,12 @@ T1, inputs stable T1+T2).
 # The conventional four-phase NAND (reference, `c4`)
 
 Every claim of the paper is made against the conventional four-phase dynamic
-gate of its Figs. 6, 7 and 9 (ref. [4], Myers and Ivey). The library builds it
-as `afpg_nand3_c4t3_1` and `afpg_nand3_c4t1_1`, in the HS cells' layout style
-and device sizes, so that every comparison is like for like. The figures are
-not in our text copy; the topology below is argued from the paper's prose.
+gate of its Figs. 6, 7 and 9 (Section IV, which takes it from Myers and Ivey,
+"A Design Style for VLSI CMOS", IEEE Journal of Solid-State Circuits, 1985).
+The library builds it as `afpg_nand3_c4t3_1` and `afpg_nand3_c4t1_1`, in the
+HS cells' layout style and device sizes, so that every comparison is like for
+like. As above, the figures' drawings are not in the paper's text; the
+topology below is argued from the paper's prose.
 
 ## Devices (type 3; depth n = 3)
 
@@ -116,9 +137,11 @@ single-phase clocks: `PH2` (φ2) and `PH4` (φ4).
 
 No device pair conducts VDD to VSS in any phase: MP conducts only in T3 and MF
 only in T4, and the phases never overlap (gaps of 0.2 ns), as the paper's
-Table I designs, which burn no DC power. The foot cannot take a longer clock:
-on in T3 (PH34) it would fight the precharge whenever the inputs are all 1;
-on in T1 or T2 it would discharge the held X as soon as the inputs rise.
+Table I designs, which burn no DC power (`tests/test_01_spec.py`,
+`test_no_dc_path_in_any_phase`, on the topology of every cell). The foot
+cannot take a longer clock (argued, not run): on in T3 (PH34) it would fight
+the precharge whenever the inputs are all 1; on in T1 or T2 it would
+discharge the held X as soon as the inputs rise.
 
 | phase | type 3 | X |
 |---|---|---|
@@ -130,12 +153,15 @@ on in T1 or T2 it would discharge the held X as soon as the inputs rise.
 X is isolated only by the off foot, not from the tree. Suppose X evaluated
 high in T4 with A3 low and A1 = A2 = 1: the foot emptied f, t1 and t2. In the
 next T1 the type-1 gate driving A3 precharges its output, so A3 rises while X
-is held, and X shares its charge with t2, t1 and f. Measured on the extracted
-cells (`reports/conventional.md`), a held 1 drops well below 0.9 VDD; the
-HS-PDCMOS gate, whose X sits behind its hold switch ME2, keeps it. The paper's
-Fig. 8 shows the same redistribution within one evaluation, when internal
-nodes the precharge did not reach join X: a rise late in the precharge does
-that here.
+is held, and X shares its charge with t2, t1 and f. Run on the extracted
+cells (`reports/conventional.md`; `tests/test_15_charge_sharing.py`,
+`test_conventional_loses_held_x_hs_keeps_it`, at typ and slow), a held 1
+drops below 0.9 VDD; the HS-PDCMOS gate, whose X sits behind its hold switch
+ME2, keeps it. The paper's Fig. 8 shows the same redistribution within one
+evaluation, when internal nodes the precharge did not reach join X: a rise
+late in the precharge would do that here (argued; no bench isolates it, and
+the Liberty's setup figures for rising inputs bound how late an input may
+rise).
 
 So the conventional cell works only under the input timing its Liberty states:
 - every input settles before the foot's clock rises, by its setup figure,
@@ -149,10 +175,14 @@ So the conventional cell works only under the input timing its Liberty states:
   except A1.
 
 In a conventional pipeline the type-1 driver of a type-3 gate precharges in
-T1, inside the type-3 gate's hold: the honest Liberty makes STA report that as
-a hold violation on A2..An. The routed block (`tests/cases/block/`) feeds each
-conventional gate from a gate of the other type on A1 only, and A2, A3 from
-inputs timed to change in its precharge phase. The conventional functional
-bench and Verilog model follow these windows: the bench changes inputs in the
-middle of the precharge phase, and the model makes X unknown when an input
-changes inside a window (`afpg/verilog.py`).
+T1, inside the type-3 gate's hold: the Liberty, which states these windows,
+makes STA report that as a hold violation on A2..An and not on A1
+(`tests/test_15_charge_sharing.py`, `test_sta_sees_the_conventional_window`).
+The routed block (`tests/cases/block/`) feeds each conventional gate from a
+gate of the other type on A1 only, and A2, A3 from inputs timed to change in
+its precharge phase (`afpg.phasecheck` passes it, `tests/test_20_block.py`).
+The conventional functional bench and Verilog model follow these windows: the
+bench changes inputs in the middle of the precharge phase
+(`afpg.charz.stimulus`), and the model makes X unknown when an input changes
+inside a window (`afpg/verilog.py`; `tests/test_15_charge_sharing.py`,
+`test_verilog_model_follows_the_hold_window`).
