@@ -27,8 +27,9 @@ export ADDITIONAL_SITES     = afpg_DoubleSite
 # OpenROAD's write_cdl takes the masters of both libraries.
 export CDL_FILE = $(PLATFORM_DIR)/cdl/sg13g2_stdcell.cdl $(AFPG_LIB)/cdl/afpg_stdcell.cdl
 
-# Floorplan: the platform's TopMetal power ring and straps need a core wider
-# than about 54 um and 17.5 um around it. Core x and width are whole 0.48 um
+# Floorplan: room for the platform's TopMetal ring (16.5 um round the core)
+# and straps (centres 13.6 and 51.4 um into it; README, "Use in
+# OpenROAD-flow-scripts"). Core x and width are whole 0.48 um
 # sites, its height 8 double rows (16 x 3.78 um), so every double row is
 # VSS / VDD / VSS.
 export CORE_AREA = 20.16 18.9 80.64 79.38

@@ -3,8 +3,12 @@
 A cell library of four-phase precharge–discharge dynamic gates in the
 HS-PDCMOS style (Wu, Cheng and Wang, *Analysis and Design of a New Race-Free
 Four-Phase CMOS Logic*, JSSC 1993) for IHP SG13G2 at 1.2 V with `sg13_lv`
-devices. Cells are double height (7.56 um: VSS / VDD / VSS rails) and sit in
-the kit's 3.78 um `sg13g2_stdcell` rows next to kit cells.
+devices. Cells are double height (7.56 um: VSS / VDD / VSS rails; the SITE
+and SIZEs of `lib/lef/afpg_stdcell.lef`, which `make test` compares with a
+fresh build at every commit) and sit in the kit's 3.78 um `sg13g2_stdcell`
+rows next to kit cells (kit DRC on each cell beside every kit cell: the
+abutment gate of `tests/test_10_central_cells.py` and
+`tests/test_30_deep_cells.py`).
 
 The library holds the six second-version HS-PDCMOS NAND gates, both gate
 types at stack depths 3, 6 and 9, and the conventional four-phase NAND3 of
@@ -17,16 +21,23 @@ the paper's Figs. 6-9 as the reference every HS figure is compared with:
 | `afpg_nand9_v2t1_1`, `afpg_nand9_v2t3_1` | A1..A9 | 1, 3 | 4.0 ns |
 | `afpg_nand3_c4t1_1`, `afpg_nand3_c4t3_1` (conventional) | A1..A3 | 1, 3 | 2.5 ns |
 
+The phase widths are stated values (`afpg.spec.PHASE_NS`; no code searches
+for them); [reports/cells.md](reports/cells.md) lists them with each cell's
+size and period.
+
 A type-3 gate charge/evaluates in phase 3, evaluates in phase 4 and
 discharges/holds in phases 1+2; a type-1 gate is the same two phases earlier.
 Type-1 and type-3 gates alternate in a pipeline. Each cell states the width
 of each of the four phases (0.2 ns apart) that it is characterized and
 checked at; a pipeline runs at the widest of its cells. Outputs drive up to
-10 fF (about four kit inverters and a short wire). Sizes, devices and area
-per input against the kit's chained `sg13g2_nand4_1`:
+10 fF, the Liberty's `max_capacitance` (`lib/lib/`, compared with a fresh
+build by `make test`); a kit `sg13g2_inv_1` input is 2.87 fF in the kit's typ
+Liberty, so that is three kit inverters and a short wire. Sizes, devices and
+area per input against the kit's chained `sg13g2_nand4_1`:
 [reports/cells.md](reports/cells.md). The conventional cells hold X on their
 logic tree and lose a held 1 when an input rises during the hold (the paper's
-Fig. 8 effect): their Liberty states the input windows they need, and
+Fig. 8 effect; `tests/test_15_charge_sharing.py` at typ and slow): their
+Liberty states the input windows they need, and
 [reports/conventional.md](reports/conventional.md) says under which input
 timing they work. Topology, clocking and why it is
 race-free: [docs/topology.md](docs/topology.md). How the code is laid out:
@@ -64,7 +75,14 @@ pytest (`python3 -m pip install pytest`, done by `.ci/run` when missing).
    fixed list on every cell, `tests/damage/`). Everything lands in
    `build/<cell>/`, `build/abutment/` and `build/block/`; the release tree is
    `lib/`. `make report` and `make release` refresh the committed
-   `reports/cells.md`, `reports/conventional.md` and `lib/`.
+   `reports/cells.md`, `reports/conventional.md` and `lib/`. The tests that
+   hold each step: the per-cell gates in `tests/test_10_central_cells.py`
+   and `tests/test_30_deep_cells.py`, each check's own boundary cases in
+   `tests/test_02_checks.py`, the Fig. 8 vector in
+   `tests/test_15_charge_sharing.py`, the block in `tests/test_20_block.py`,
+   the library abutment, reports and release tree in
+   `tests/test_30_deep_cells.py`, the damaged copies in
+   `tests/test_50_damage.py`.
 
 2. **Run the tests** (what CI runs, `bash .ci/run`):
 
@@ -112,32 +130,48 @@ and runs as `make -C $FLOW_HOME DESIGN_CONFIG=<config.mk> WORK_HOME=<run folder>
 finish <run folder>/results/ihp-sg13g2/<design>/base/6_final.cdl`. Why each:
 
 - `ADDITIONAL_TYP_LIBS` / `ADDITIONAL_SLOW_LIBS`, not `ADDITIONAL_LIBS`: the
-  platform builds its Liberty lists from these; `ADDITIONAL_LIBS` alone leaves
-  the cells unknown to synthesis.
+  platform's `config.mk` builds its Liberty lists (`TYP_LIB_FILES`,
+  `SLOW_LIB_FILES`) from these. A run with `ADDITIONAL_LIBS` alone is not
+  part of the tests.
 - `ADDITIONAL_SITES`: the floorplan adds `afpg_DoubleSite` rows on every second
   `CoreSite` row from the core bottom, so each double row is VSS / VDD / VSS.
-  The core height must be a whole number of double rows (7.56 um).
-- `CORE_AREA` / `DIE_AREA`: the platform's TopMetal power ring and straps need
-  a core of more than about 54 um each way and 17.5 um around it; the default
-  utilization-based core of a small block is too narrow.
-- `FILL_CELLS` without the platform's decap cells (they break rule M1.b).
-- The SDC spells its period `set clk_period <ns>`: the flow reads the period
-  for synthesis with that pattern (another variable name gave period 0).
-  Four phases are four `create_clock`s on one period
+  The core height must be a whole number of double rows (7.56 um). The
+  routed block places, routes and passes kit DRC and LVS this way
+  (`tests/test_20_block.py`).
+- `CORE_AREA` / `DIE_AREA`: the platform's power grid puts a TopMetal ring
+  round the core and TopMetal straps across it. In the routed block (`make
+  block` at commit b941423; the TopMetal RING and STRIPE shapes of
+  `build/block/orfs/results/ihp-sg13g2/afpg_pipe/base/6_final.def`) the
+  ring reaches 16.5 um outside the core on every side, and the two straps
+  each way sit with their centres 13.6 um and 51.4 um from the core's
+  lower-left corner (2.2 um wide); the block's 60.48 um square core and its
+  18.9-20.16 um margins hold both. No smaller core, and no default
+  utilization-based core, was run.
+- `FILL_CELLS` lists fill cells only, without the platform's decap cells (left
+  out for rule M1.b; a block with them is not run in the tests).
+- The SDC spells its period `set clk_period <ns>`: the flow takes the period
+  for synthesis from the SDC text with a pattern (`set clk_period` or a number
+  after `-period`, in its `scripts/variables.mk`); a period through another
+  Tcl variable is not run in the tests. Four phases are four `create_clock`s
+  on one period
   ([tests/cases/block/afpg_pipe.sdc](tests/cases/block/afpg_pipe.sdc)).
 
-Sign-off outside the flow, and why: the flow's `make drc` runs a minimal deck
-with density rules, so the block is checked with the kit's
-`run_drc.py --no_density`; the flow's `make lvs` checks nothing as installed
-(the platform leaves `KLAYOUT_LVS_FILE` unset, and its `lvs/sg13g2.lvs`
-reads `$input` / `$schematic`, not the `in_gds` / `cdl_file` the flow
-passes), so the kit's `run_lvs.py` (strict ports) compares `6_final.gds`
-(texts below the top removed: the deck extracts flat) with OpenROAD's
-`6_final.cdl` plus the kit and library CDL. Timing: the flow times one
-corner (typ) and counts no untimed arc, so OpenSTA runs again on `6_final.v`
-and `6_final.spef` with the block's SDC at typ and slow, and every Liberty
-arc of every dynamic cell must have a path. A four-phase pipeline needs one
-more check that single-cycle STA cannot make (a precharge edge is not data):
+Sign-off outside the flow, and why (what the flow's own steps do is read from
+its scripts and the platform's `config.mk`; they are not run in the tests):
+the flow's `make drc` runs the platform's minimal deck with density rules, so
+the block is checked with the kit's `run_drc.py --no_density`; the flow's
+`make lvs` checks nothing as installed (the platform leaves
+`KLAYOUT_LVS_FILE` unset, and its `lvs/sg13g2.lvs` reads `$input` /
+`$schematic`, not the `in_gds` / `cdl_file` the flow passes), so the kit's
+`run_lvs.py` (strict ports) compares `6_final.gds` (texts below the top
+removed: the deck extracts flat) with OpenROAD's `6_final.cdl` plus the kit
+and library CDL. Timing: the flow times one corner (typ) and counts no
+untimed arc, so OpenSTA runs again on `6_final.v` and `6_final.spef` with the
+block's SDC at typ and slow, and every Liberty arc of every dynamic cell must
+have a path. The block's DRC, LVS and STA, the slack gate on both sides of
+its limit and an untimed arc failing are in `tests/test_20_block.py`. A
+four-phase pipeline needs one more check that single-cycle STA cannot make
+(a precharge edge is not data):
 
     python3 -m afpg.phasecheck 6_final.v --spec spec.toml
 
@@ -145,7 +179,10 @@ traces every data input of a type-t cell back through static kit cells and
 refuses any source that changes while the cell evaluates (anything but a
 type-(t+2 mod 4) output or an input declared with such phases), and every
 clock pin not fed, through buffers only, by the clock port of its role. It
-names each violating path by instance and pin and exits 1. The block's spec
+names each violating path by instance and pin and exits 1
+(`tests/test_04_phasecheck.py` on cases with one mistake each and their legal
+twins; `tests/test_20_block.py` on the flow's netlists, clocks swapped in
+one). The block's spec
 ([tests/cases/block/spec.toml](tests/cases/block/spec.toml)) declares the
 ports' phases and every timing value; `tests/test_03_block_spec.py` holds the
 SDC, the config and the Liberty headers to it. `make block` runs all of this
@@ -161,5 +198,7 @@ each type-t gate only from type-(t+2 mod 4) gates (through kit inverters
 where the sense needs it) or from inputs timed as such; a conventional cell
 takes such a gate on A1 only, and on A2..An inputs that change only in its
 precharge phase (reports/conventional.md); `afpg.phasecheck` checks all of
-this. See `tests/cases/block/` for a complete example: a three-rank pipeline
-of every cell with its four-phase SDC, flow config and spec.
+this (`tests/test_04_phasecheck.py`: a case for each rule, the conventional
+cell's A1 and A2 among them). See `tests/cases/block/` for a complete
+example: a three-rank pipeline of every cell with its four-phase SDC, flow
+config and spec.
