@@ -39,10 +39,20 @@ cheaper second line and names the ports that moved.
 | Netgen | 1 % relative to the mean of the two values | the kit setup `libs.tech/netgen/ihp-sg13g2_setup.tcl`: `property ... tolerance {w 0.01} {l 0.01}` for `sg13_lv_nmos` / `sg13_lv_pmos` | W 747.43 nm passes, 747.44 nm fails; 732.64 passes, 732.63 fails; L 131.30 passes, 131.31 fails; 128.71 passes, 128.70 fails |
 
 The Netgen row fits `|a - b| <= 0.01 (a + b) / 2`: the limits for W 740 nm
-are 747.437 nm and 732.637 nm. The figures were read from runs of both
-runners on `afpg_nand3_v2t3_1` with device `MT1` resized in the CDL.
+are 747.437 nm and 732.637 nm. The figures were read from runs of the whole
+stage (both runners) at commit b941423 on `afpg_nand3_v2t3_1`, device `MT1`
+resized in a copy of its CDL, one run per value in the table, e.g.:
 
-The damage suite (`python3 -m tests.damage <cell>`, every cell) holds the
+    sed 's/^\(MT1 .* \)w=740.00n/\1w=740.0008n/' \
+        build/afpg_nand3_v2t3_1/afpg_nand3_v2t3_1.cdl > mt1.cdl
+    python3 -m afpg.signoff.lvs afpg_nand3_v2t3_1 --cdl mt1.cdl --run-dir mt1
+
+(`l=130.00n` replaced likewise for L). Each value gave the verdicts the table
+states: `[lvs:klayout]` for the KLayout row, `[lvs:netgen]` for the Netgen
+row (KLayout fails every Netgen-row value, being past 1e-6).
+
+The damage suite (`python3 -m tests.damage <cell>`, every cell;
+`tests/test_50_damage.py`) holds the
 stage to both limits on four NMOS devices, W up on the first, W down on the
 second, L up on the third, L down on the fourth: each alone 0.98 of the way
 to the runner's limit (must pass); all four at once at 0.98 (must pass); and
@@ -61,8 +71,10 @@ there), fails.
 ## What the stage does not see
 
 - Magic's extraction can drop a misplaced contact without a trace in its
-  `.ext`; KLayout, reading the GDS directly, catches it (the damage suite's
-  `contact_removed` case is caught by both runners).
+  `.ext` (the kit notes "IHP SG13G2 on these machines: what was seen to work,
+  and the traps", section "KLayout LVS (kit deck)"; no test here reproduces
+  it); KLayout reads the GDS directly. The damage suite's `contact_removed`
+  case is caught by both runners (`tests/test_50_damage.py`).
 - Neither runner checks the LEF; `afpg.signoff.lefcheck` holds the LEF to the
   GDS (every pin on its net's metal, all Metal1 and Metal2 inside the LEF's
   pins and obstructions).
