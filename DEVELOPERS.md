@@ -1,7 +1,8 @@
 # AssembledFourPhaseGates: developers' guide
 
-A cell library of four-phase precharge-discharge dynamic gates (HS-PDCMOS, Wu, Cheng
-and Wang, JSSC 1993) for IHP SG13G2, 1.2 V, `sg13_lv` devices. A cell counts only when
+A cell library of four-phase precharge-discharge dynamic gates (HS-PDCMOS: Wu, Cheng
+and Wang, "Analysis and Design of a New Race-Free Four-Phase CMOS Logic", IEEE JSSC
+1993) for IHP SG13G2, 1.2 V, `sg13_lv` devices. A cell counts only when
 it is clean in the kit's DRC and LVS, works after extraction, abuts, and routes in a
 real block. Area, delay and power are compared with the kit's own cells.
 
@@ -31,6 +32,6 @@ real block. Area, delay and power are compared with the kit's own cells.
   asked for again by another name, route or site.
 
 ## Work
-One issue at a time, to the end; `.ci/run` green on a clean clone (with `../shared`
+One task at a time, to the end; `.ci/run` green on a clean clone (with `../shared`
 beside it) before stopping; a closing note with what was measured. CI order: central
 cells, routed block, sequential cells, the rest; under 60 min on 2 cores.

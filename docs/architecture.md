@@ -11,7 +11,7 @@ One Python module per stage, the cell description as data, outputs per cell in
 | layout | `afpg/layout/` (geometry as data: shared primitives, the HS placement, the conventional placement; pSD islands near a side extended to it as mask hints, `prims.psd_to_sides`) + `afpg/magic_tcl.py` (writer) | `layout/<cell>.tcl`, `<cell>.mag`, `<cell>.gds` |
 | extraction | `afpg/extract.py` (Magic; capacitor cards sorted and numbered again, as Magic's order changes from run to run) | `ext/<cell>.lvs.spice`, `ext/<cell>.pex.spice` |
 | views | `afpg/lef.py`, `afpg/liberty.py`, `afpg/verilog.py` | `<cell>.lef`, `<cell>__<corner>.lib`, `<cell>.v` |
-| characterization | `afpg/charz/` (ngspice benches at the cell's stated phases, `grid.phases`; `twin`: a type-1 cell takes its type-3 twin's results once their extractions are one circuit) | `char/<corner>/...` |
+| characterization | `afpg/charz/` (ngspice benches at the cell's stated phases, `grid.phases`; `twin`: a type-1 cell takes its type-3 twin's results once their extractions are one circuit, `tests/test_02_checks.py` and `tests/test_12_garbled_sims.py`) | `char/<corner>/...` |
 | sign-off | `afpg/signoff/` (drc, abutment, lvs, xor, lefcheck, pinaccess; LVS in docs/lvs.md) | `drc/`, `abutment/`, `lvs/{klayout,netgen}/`, `xor/` |
 | abutment beside the kit | `afpg/signoff/abutment.py <cell>` (the cell beside itself and beside every kit cell one row high, each as placed and flipped) | `build/<cell>/abutment/` |
 | library abutment | `afpg/signoff/abutment.py --library` | `build/abutment/` |
@@ -22,7 +22,10 @@ One Python module per stage, the cell description as data, outputs per cell in
 
 Every stage module runs as `python3 -m afpg.<module> <cell> [...]` and is driven
 by the Makefile; stage outputs depend only on their inputs (deterministic, no
-timestamps in files), so Make rebuilds only what changed.
+timestamps in files), so Make rebuilds only what changed. Tests that show it:
+the CDL written twice (`tests/test_01_spec.py`), the extraction run twice on
+one GDS (`tests/test_12_garbled_sims.py`), and the committed reports and
+release tree equal to a fresh build (`tests/test_30_deep_cells.py`).
 
 Release tree (drops into a kit-style `libs.ref/afpg_stdcell/`):
 `lib/lef/afpg_stdcell.lef`, `lib/lib/afpg_stdcell_<corner>.lib`,
@@ -37,7 +40,8 @@ gate, then the abutment gate on its boundary (an HS and a conventional NAND3
 built by a copy of `afpg/` with the planted bug `tests/patches/no_psd_reach.patch`
 must fail it with pSD.b, `abutment_red.ok`),
 `test_15` the Fig. 8 charge-sharing
-bench (a hand-written deck against `afpg.charz.sharing`), `test_20` the routed block, `test_30` the deeper cells, the
+bench (a deck of its own, `tests/cases/sharing/fig8.sp`, sharing no code
+with `afpg.charz.sharing`, against its figure), `test_20` the routed block, `test_30` the deeper cells, the
 library abutment, the report and the release tree, `test_50` the damaged
 copies of every cell. A group is first built in one parallel `make -k`, then each gate is
 asked for in level order. Inputs the project writes live in `tests/cases/`,
@@ -86,4 +90,5 @@ check, view writers, report diff) and `test_51` (the damage suite).
 Conventions for runs: one run folder per worker, `ngspice` with one thread
 (`set num_threads=1` in the `.spiceinit` beside the deck), `PDK=ihp-sg13g2` in the
 environment of every ngspice run, fixed seeds, limits by count never by seconds.
-A missing kit is reported as `nokit` and fails (`afpg.tech.kit_missing()`).
+A missing kit is reported as `nokit` and fails (`afpg.tech.kit_missing()`;
+`tests/test_02_checks.py`, `test_stage_without_kit_fails_loudly_and_writes_nothing`).
