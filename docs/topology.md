@@ -37,8 +37,8 @@ Type 1 phases: charge/evaluate in T1, evaluation in T2, discharge/hold in T3+T4.
 | T4 | hold: X valid, fb discharged | evaluation |
 
 Every cell states one phase width (`afpg.spec.PHASE_NS`, stated values that
-no code searches for; [reports/cells.md](../reports/cells.md) lists them, 0.2
-ns apart); its functional runs and its characterization use exactly that
+no code searches for, listed in [reports/cells.md](../reports/cells.md);
+phases 0.2 ns apart); its functional runs and its characterization use exactly that
 width (`afpg.charz.grid.phases`). A pipeline runs at the widest phase any of
 its cells states (the block's SDC is held to it by
 `tests/test_03_block_spec.py`).
