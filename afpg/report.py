@@ -64,7 +64,7 @@ def text() -> str:
          "commit that holds this file and fails on any difference (`build/report.ok`).",
          "Phase: the width of each of T1..T4 the cell states, phases "
          f"{GAP:g} ns apart; every functional run and characterization uses it "
-         f"(largest Liberty load {LOADS[-1] * 1000:g} fF).", "",
+         f"(largest Liberty load {max(LOADS) * 1000:g} fF).", "",
          "| cell | width um | area um2 | devices | phase ns | period ns | um2/input | static equivalent | its um2 | its um2/input |",
          "|---|---|---|---|---|---|---|---|---|---|"]
     for r in rs:

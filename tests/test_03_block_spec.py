@@ -142,10 +142,10 @@ def read_sdc(block: pathlib.Path, release: pathlib.Path) -> dict:
 def derate_factors(derates, which: str) -> list:
     """Factors that apply to -early or -late. write_sdc leaves out a factor of
     1.0, so 1.0 stays wherever no unrestricted line covers every kind."""
-    mine = [(o, v) for o, v in derates if f"-{which}" in o or not o & {"-early", "-late"}]
+    applying = [(o, v) for o, v in derates if f"-{which}" in o or not o & {"-early", "-late"}]
     restricted = {"-cell_delay", "-cell_check", "-net_delay", "-rise", "-fall", "-clock", "-data"}
-    factors = {round(v, 6) for _, v in mine}
-    if not any(not o & restricted for o, _ in mine):
+    factors = {round(v, 6) for _, v in applying}
+    if not any(not o & restricted for o, _ in applying):
         factors.add(1.0)
     return sorted(factors)
 
@@ -299,8 +299,8 @@ def lib_number(group, path, name) -> float:
 def liberty_mismatches(spec, block, release) -> list:
     out, lim = [], spec["limits"]
     for n, c in spec["corners"].items():
-        ours = release / "lib" / f"afpg_stdcell_{c['liberty']}.lib"
-        for path in (ours, KIT_LIBS / f"sg13g2_stdcell_{c['liberty']}.lib"):
+        library_lib = release / "lib" / f"afpg_stdcell_{c['liberty']}.lib"
+        for path in (library_lib, KIT_LIBS / f"sg13g2_stdcell_{c['liberty']}.lib"):
             h = liberty(path)
             try:
                 op = h.one("operating_conditions", h.attr("default_operating_conditions"))
@@ -310,18 +310,18 @@ def liberty_mismatches(spec, block, release) -> list:
                 compare(out, f"corners.{n}.{q}", f"{path.name} {nom}", c[q], lib_number(h, path, nom))
                 compare(out, f"corners.{n}.{q}", f"{path.name} operating_conditions", c[q],
                         lib_number(op, path, q))
-        h = liberty(ours)
-        compare(out, "limits.max_transition", f"{ours.name} default_max_transition",
-                lim["max_transition"], lib_number(h, ours, "default_max_transition"))
-        compare(out, "limits.max_capacitance", f"{ours.name} default_max_capacitance",
-                lim["max_capacitance"], lib_number(h, ours, "default_max_capacitance"))
+        h = liberty(library_lib)
+        compare(out, "limits.max_transition", f"{library_lib.name} default_max_transition",
+                lim["max_transition"], lib_number(h, library_lib, "default_max_transition"))
+        compare(out, "limits.max_capacitance", f"{library_lib.name} default_max_capacitance",
+                lim["max_capacitance"], lib_number(h, library_lib, "default_max_capacitance"))
         missing = sorted({s.name for s in LIBRARY} - {c.args[0] for c in h.find("cell")})
         if missing:
-            out.append(Mismatch("afpg.spec.LIBRARY", f"{ours.name} cells", missing, "missing"))
+            out.append(Mismatch("afpg.spec.LIBRARY", f"{library_lib.name} cells", missing, "missing"))
         for cell in h.find("cell"):
             for pin in cell.find("pin"):
                 if pin.attr("direction") == "output":
-                    compare(out, "limits.max_capacitance", f"{ours.name} {cell.args[0]}/{pin.args[0]}",
+                    compare(out, "limits.max_capacitance", f"{library_lib.name} {cell.args[0]}/{pin.args[0]}",
                             lim["max_capacitance"], float(pin.attr("max_capacitance", "nan")))
     return out
 

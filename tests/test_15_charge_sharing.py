@@ -43,7 +43,7 @@ def test_kept_boundary(v, ok):
     assert kept(v, 1.2) == ok
 
 
-def run_hand_deck(corner: str, folder) -> dict:
+def run_separate_deck(corner: str, folder) -> dict:
     section, vdd, temp = tech.CORNERS[corner]
     w = phases(CellSpec("nand", 3, 3, "c4")).width
     folder.mkdir(parents=True, exist_ok=True)
@@ -66,7 +66,7 @@ def run_hand_deck(corner: str, folder) -> dict:
 def test_conventional_loses_held_x_hs_keeps_it(corner, tmp_path):
     make(f"build/sharing/{corner}.json")
     reported = sharing.read(ROOT / "build" / "sharing" / f"{corner}.json", corner)
-    m = run_hand_deck(corner, tmp_path / corner)
+    m = run_separate_deck(corner, tmp_path / corner)
     vdd = m["vdd"]
     assert m["c_a3"] > 0.9 * vdd and m["h_a3"] > 0.9 * vdd, "A3 did not rise during the hold"
     assert kept(m["c_eval"], vdd) and kept(m["h_eval"], vdd), "X did not evaluate high"

@@ -163,7 +163,7 @@ class Block:
         if placed is not None:
             counts = {s.name: sum(1 for m in placed.values() if m == s.name) for s in spec.LIBRARY}
             lost = [c for c, k in counts.items() if k == 0]
-            self.report(f"cells: {len(placed)} (fillers left out); ours: "
+            self.report(f"cells: {len(placed)} (fillers left out); library cells: "
                         + ", ".join(f"{k} x {c}" for c, k in counts.items()))
             if lost:
                 self.misses.append(f"library cells missing from the block: {', '.join(lost)}")

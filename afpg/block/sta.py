@@ -33,9 +33,9 @@ def arcs(netlist_cells: dict, lib: pathlib.Path) -> list:
     """(instance, pin, related pin, timing type) of every timing arc of every
     instance of a library cell; netlist_cells: instance -> master."""
     cells = {c.args[0]: c for c in libread.read(need(lib, "library Liberty")).find("cell")}
-    ours = {m for m in netlist_cells.values() if m.startswith("afpg_")}
-    if ours - set(cells):
-        raise InputError(f"{lib}: no cell {', '.join(sorted(ours - set(cells)))}")
+    library_cells = {m for m in netlist_cells.values() if m.startswith("afpg_")}
+    if library_cells - set(cells):
+        raise InputError(f"{lib}: no cell {', '.join(sorted(library_cells - set(cells)))}")
     out = set()
     for inst, master in sorted(netlist_cells.items()):
         if master not in cells:
@@ -43,8 +43,8 @@ def arcs(netlist_cells: dict, lib: pathlib.Path) -> list:
         for pin in cells[master].find("pin"):
             for t in pin.find("timing"):
                 out.add((inst, pin.args[0], t.attr("related_pin"), t.attr("timing_type")))
-    if ours and not out:
-        raise InputError(f"{lib}: no timing arc on any of {', '.join(sorted(ours))}")
+    if library_cells and not out:
+        raise InputError(f"{lib}: no timing arc on any of {', '.join(sorted(library_cells))}")
     return sorted(out)
 
 

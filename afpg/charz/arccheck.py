@@ -116,7 +116,7 @@ def main(argv=None):
     tol = max(REL_TOL * abs(want), ABS_TOL)
     ok = abs(got - want) <= tol
     print(head + f"simulated {got:.4f} ns, table {want:.4f} ns, "
-          f"|diff| {abs(got - want) * 1000:.1f} ps (tolerance {tol * 1000:.1f} ps): "
+          f"|diff| {abs(got - want) * 1000:.2f} ps (tolerance {tol * 1000:.2f} ps): "
           f"{'PASS' if ok else 'FAIL'}")
     return 0 if ok else 1
 

@@ -1,13 +1,13 @@
 """Table indices and bench timing shared by the characterization benches.
 
-Slews are a 3-point subset of the kit's 7x7 grid (ns). Loads stop at what a
-drive-1 dynamic gate can evaluate within its stated phase width at the slow
-corner (about four kit inv_1 inputs and a short wire): at the kit's 23.4 fF
-a NAND3 would need 4 ns phases, a NAND9 more than 6 ns."""
+Slews are a 3-point subset of the kit's 7x7 grid (ns). Loads stop at 10 fF
+(about three kit inv_1 inputs of 2.87 fF and a short wire), far below the
+kit's own drive-1 max_capacitance (0.3 pF): how large a load each cell can
+evaluate within its stated phase width is not characterized yet (UNMET.md)."""
 from .stimulus import FourPhase
 
 SLEWS = (0.0186, 0.174, 0.6408)      # ns, input transition (20-80 %)
-LOADS = (0.001, 0.005, 0.010)        # pF, output load; LOADS[-1] is max_capacitance
+LOADS = (0.001, 0.005, 0.010)        # pF, output load; the largest is max_capacitance
 # Setup/hold tables: the data (constrained pin) slew at the two ends of the
 # range, the clock (related pin) slew at all three points. The searched
 # constraints are close to linear in the data slew (NAND3: the middle point
@@ -23,7 +23,7 @@ def constraint_load(spec) -> float:
     """pF on X while setup/hold are searched. The conventional gate's held X
     shares its charge with the tree, which costs it the most at the smallest
     load: its windows are searched there (the HS gates' X is not on the tree)."""
-    return LOADS[0] if spec.version == "c4" else CONSTRAINT_LOAD
+    return min(LOADS) if spec.version == "c4" else CONSTRAINT_LOAD
 
 
 def phases(spec) -> FourPhase:

@@ -125,7 +125,7 @@ def run(cell: str, only=None) -> list:
             continue
         work = base / "damage" / case.name
         t0 = time.monotonic()
-        mine = {g: r for (c, g), r in taken.items() if c == case.name}
+        taken_here = {g: r for (c, g), r in taken.items() if c == case.name}
         try:
             if work.exists():
                 shutil.rmtree(work)
@@ -133,7 +133,7 @@ def run(cell: str, only=None) -> list:
         except OSError as e:
             case_rows = [(case.name, g, _want(case, g), "NOT RUN", False,
                           f"work folder {work} could not be made: {e}")
-                         for g in case.expect if g not in mine] + list(mine.values())
+                         for g in case.expect if g not in taken_here] + list(taken_here.values())
             rows += case_rows
             print(f"[damage] {cell} {case.name}: MISSED, work folder {work} could not be made: {e}", flush=True)
             continue
@@ -141,11 +141,11 @@ def run(cell: str, only=None) -> list:
             damaged, what = case.edit(base, work)
             if not pathlib.Path(damaged).is_file():
                 raise FileNotFoundError(f"damaged view {damaged} missing after the edit")
-            verdicts = run_gates(cell, case, base, damaged, work, mine)
+            verdicts = run_gates(cell, case, base, damaged, work, taken_here)
         except (geo.DamageError, OSError) as e:
             what, verdicts = f"could not be made: {e}", []
         (work / "what.txt").write_text(what + "\n")
-        case_rows = judge(case, verdicts, mine)
+        case_rows = judge(case, verdicts, taken_here)
         rows += case_rows
         bad = [r for r in case_rows if r[4] is False]
         print(f"[damage] {cell} {case.name}: {what} -> "
