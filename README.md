@@ -48,8 +48,12 @@ race-free: [docs/topology.md](docs/topology.md). How the code is laid out:
 
 The machine provides Magic 8.3, Netgen, KLayout, ngspice, OpenROAD/OpenSTA,
 Yosys, OpenROAD-flow-scripts in `$FLOW_HOME` (`/opt/orfs/flow`), Icarus
-Verilog and the IHP kit in `$PDK_ROOT` (`/opt/pdk`). The only extra is
-pytest (`python3 -m pip install pytest`, done by `.ci/run` when missing).
+Verilog and the IHP kit in `$PDK_ROOT` (`/opt/pdk`). `.ci/run` first runs
+`.ci/setup.sh`, which installs what is missing or stops naming it: pytest,
+numpy and klayout for the `python3` that runs the tests (with `pip`, or in a
+virtual environment `build/ci-venv` where the distribution's Python refuses
+`pip install`), numpy and klayout for the kit runners' `$PYTHON_EXE`, and
+each EDA tool on `PATH` (from Debian's packages where one exists).
 
 1. **Build and sign off the library** (main job):
 
