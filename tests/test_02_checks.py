@@ -1,7 +1,8 @@
-"""Level 0: the checks themselves, on hand-made cases (tests/cases/), each
-just inside and just past its limit; a run without the kit (the stated
+"""Level 0: the checks themselves, on cases the project writes (tests/cases/),
+each just inside and just past its limit; a run without the kit (the stated
 timing against the block's SDC is in test_03_block_spec)."""
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -19,6 +20,51 @@ def test_pin_access_boundary(case, ok):
     # Via1 loses its enclosure
     problems = pinaccess.check((CASES / "pinaccess" / f"{case}.lef").read_text(), "afpg_case", ["A"])
     assert (not problems) == ok, problems
+
+
+def _placed(text: str, how: str) -> str:
+    """The LEF case with its rectangles placed in orientation `how` inside
+    its own box (mirrored in x for MY and R180, in y for MX and R180)."""
+    w, h = map(float, re.search(r"SIZE (\S+) BY (\S+) ;", text).groups())
+
+    def rect(m):
+        x1, y1, x2, y2 = map(float, m.groups())
+        if how in ("MY", "R180"):
+            x1, x2 = w - x2, w - x1
+        if how in ("MX", "R180"):
+            y1, y2 = h - y2, h - y1
+        return f"RECT {x1:.3f} {y1:.3f} {x2:.3f} {y2:.3f} ;"
+    return re.sub(r"RECT (\S+) (\S+) (\S+) (\S+) ;", rect, text)
+
+
+# Pin B of the off-grid case is one position short in R180 only; the case
+# placed in each orientation moves that shortfall to each orientation in turn.
+SHORT_IN = {"R0": "R180", "MX": "MY", "MY": "MX", "R180": "R0"}
+
+
+@pytest.mark.parametrize("placed", SHORT_IN)
+@pytest.mark.parametrize("case,short", [("b_short_in_r180", True), ("b_enough_in_r180", False)])
+def test_pin_access_one_pin_short_in_one_orientation(case, short, placed):
+    text = _placed((CASES / "pinaccess" / f"{case}.lef").read_text(), placed)
+    problems = pinaccess.check(text, "afpg_case", ["A", "B", "C"])
+    o = SHORT_IN[placed]
+    assert problems == ([f"afpg_case/B {o}: 1 on-grid Via1 position(s), need 2"] if short else [])
+    found = pinaccess.counts(text, "afpg_case")
+    assert found["B"][o] == (1 if short else 2), found
+    others = {(pin, x): n for pin, per in found.items() for x, n in per.items() if (pin, x) != ("B", o)}
+    assert len(others) == 11 and min(others.values()) >= 2, found
+
+
+# The fewest positions over the orientations, on unequal counts with the
+# fewest last (as written) and first (placed R180): B 2,2,2,1 and 1,2,2,2,
+# A and C 3,2,3,2 and 2,3,2,3. The greatest, the first or the last would
+# differ in one order or the other.
+@pytest.mark.parametrize("placed,b_counts", [("R0", [2, 2, 2, 1]), ("R180", [1, 2, 2, 2])])
+def test_pin_access_fewest_positions_either_order(placed, b_counts):
+    text = _placed((CASES / "pinaccess" / "b_short_in_r180.lef").read_text(), placed)
+    found = pinaccess.counts(text, "afpg_case")
+    assert list(found["B"].values()) == b_counts, found
+    assert pinaccess.fewest(found) == {"A": 2, "B": 1, "C": 2}
 
 
 def test_nand9_area_per_input_at_or_below_the_static_chain():

@@ -292,6 +292,9 @@ def test_pinaccess_garbled_lef(tmp_path, how):
         want = LEF_CASES[how]
     rc, out = stage("afpg.signoff.pinaccess", CELL, "--lef", lef)
     _failed(rc, out, want, *([] if how.startswith("pin") else [re.escape(str(lef))]))
+    if how == "pin A1 dropped":       # the pins left are judged, each in every orientation
+        for pin in ("A2", "A3", "PH3N", "PH12", "PH34", "X"):
+            assert re.search(rf"\[pinaccess\] {CELL}/{pin}: R0 \d+, MX \d+, MY \d+, R180 \d+\n", out), out
 
 
 def test_lefcheck_parse_names_the_line():

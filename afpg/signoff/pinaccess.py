@@ -6,10 +6,13 @@ track (horizontal, y = 0.42 k), the kit tech LEF pitches with offset 0, where
 a Via1 cut (0.19 square) lies inside the pin's Metal1 with the kit enclosures:
 0.01 all round (V1.c) and 0.05 on two opposite sides (V1.c1). Cells sit on
 site x (multiples of 0.48) and double rows (multiples of 7.56 = 18 x 0.42), so
-the tracks keep their place in cell coordinates; each orientation is checked
-all the same, so a cell whose width or height leaves the grid fails here.
+the tracks keep their place in cell coordinates and a cell whose width and
+height are whole pitches has the same count in every orientation. Each
+orientation is checked all the same: in a cell whose width or height leaves
+the grid, a mirrored pin meets other tracks.
 
     python3 -m afpg.signoff.pinaccess <cell> [--lef PATH]
+prints each signal pin's count in every orientation and the fewest of each.
 """
 import argparse
 import pathlib
@@ -85,6 +88,11 @@ def signal_pins(cell: str) -> list:
     return [p for p in build(parse_name(cell)).ports if p not in SUPPLY]
 
 
+def fewest(found: dict) -> dict:
+    """signal pin -> the fewest positions over its orientations (the one judged)."""
+    return {pin: min(per.values()) for pin, per in found.items()}
+
+
 def check(lef_text: str, cell: str, pins: list) -> list:
     """Problems (empty when each of `pins` is in the macro and every signal
     pin has enough positions in every orientation)."""
@@ -113,9 +121,13 @@ def main(argv=None):
         raise InputError(f"{lef}: {e}") from None
     for p in problems:
         print(f"[pinaccess] MISS {p}")
-    if not problems:
-        least = {pin: min(per.values()) for pin, per in counts(text, a.cell).items()}
-        print(f"[pinaccess] {a.cell}: fewest positions over the orientations {least}")
+    try:
+        found = counts(text, a.cell)
+    except ValueError:
+        found = {}                    # no macro: its MISS is printed above
+    for pin, per in found.items():
+        print(f"[pinaccess] {a.cell}/{pin}: " + ", ".join(f"{o} {n}" for o, n in per.items()))
+    print(f"[pinaccess] {a.cell}: fewest positions over the orientations {fewest(found)}")
     print(f"[pinaccess] {a.cell}: {'PASS' if not problems else 'FAIL'}")
     return 1 if problems else 0
 

@@ -1,4 +1,4 @@
-# Hand-made case for afpg.signoff.pinaccess: pin A holds Via1 positions at
+# Case for afpg.signoff.pinaccess: pin A holds Via1 positions at
 # (0.48, 1.68) and, if its Metal1 reaches y = 2.205, (0.48, 2.10).
 VERSION 5.7 ;
 MACRO afpg_case
