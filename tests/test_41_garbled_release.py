@@ -145,6 +145,93 @@ def test_release_check_fresh_gds(trees, how):
     assert names(misses, path), misses
 
 
+# -- one view of one cell changed, every other view compared and passing --------
+
+ONE = LIBRARY[3].name          # a cell in the middle of every view
+
+
+def _change_in_cell(path, opens, pattern, fn):
+    """Replace the first match of `pattern` after the line that opens ONE
+    (group 1, a number, through fn); the only change to the file."""
+    text = path.read_text()
+    start = text.index(opens)
+    m = re.compile(pattern).search(text, start)
+    new = fn(m.group(1))
+    assert new != m.group(1)
+    path.write_text(text[:m.start(1)] + new + text[m.end(1):])
+    return float(m.group(1))
+
+
+def _lib_entry(table, change):
+    """The first entry of one table of ONE's output pin, changed by `change`."""
+    def edit(path):
+        pattern = table + r" \(afpg_delay_3x3\) \{\n +values \( \\\n +\"([0-9.]+),"
+        return _change_in_cell(path, f"  cell ({ONE}) {{", pattern, lambda v: f"{change(float(v)):.6f}")
+    return edit
+
+
+def _gds_name_byte(path):
+    data = path.read_bytes()
+    assert data.count(ONE.encode()) == 1
+    path.write_bytes(data.replace(ONE.encode(), ONE[:-1].encode() + b"2"))
+
+
+ONE_VIEW = {   # case: (tree changed, view, the change, a miss expected)
+    "lef": ("committed", "lef", lambda p: _change_in_cell(
+        p, f"MACRO {ONE}\n", r"RECT ([0-9.]+) ", lambda v: f"{float(v) + 0.005:g}"), True),
+    "cdl": ("fresh", "cdl", lambda p: _change_in_cell(
+        p, f".SUBCKT {ONE} ", r" w=([0-9.]+)n", lambda v: f"{float(v) + 5:.2f}"), True),
+    "verilog": ("committed", "verilog", lambda p: _change_in_cell(
+        p, f"module {ONE} ", r"=> X\) = \(([0-9.]+),", lambda v: f"{float(v) + 0.001:.3f}"), True),
+    "gds": ("fresh", "gds", _gds_name_byte, True)}
+# a Liberty entry of 0.1 ns or more against 1 %, one under 0.04 ns against
+# 0.5 ps: just past and just inside each, at each corner
+for corner, side in (("typ", "fresh"), ("slow", "committed")):
+    for table, bound, past, inside in (
+            ("fall_transition", "1 %", lambda v: v * 1.011, lambda v: v * 1.009),
+            ("rise_transition", "0.5 ps", lambda v: v + 0.0006, lambda v: v + 0.0004)):
+        ONE_VIEW[f"lib_{corner}-{table}-past-{bound}"] = (side, f"lib_{corner}", _lib_entry(table, past), True)
+        ONE_VIEW[f"lib_{corner}-{table}-inside-{bound}"] = (side, f"lib_{corner}", _lib_entry(table, inside), False)
+
+
+@pytest.mark.parametrize("case", ONE_VIEW)
+def test_release_check_one_view_of_one_cell(trees, case):
+    side, view, change, fails = ONE_VIEW[case]
+    tree = trees[side == "fresh"]
+    was = change(tree / VIEWS.get(view, "gds/afpg_stdcell.gds"))
+    if view.startswith("lib"):
+        assert was >= 0.1 if "1 %" in case else was < 0.04, was
+    judged = dict(release_check.judge(*trees))
+    name = VIEWS.get(view, "gds/afpg_stdcell.gds") + (f" of {tree}" if view in ("verilog", "gds") else "")
+    assert len(judged) == 9 and name in judged, list(judged)
+    assert all(not found for what, found in judged.items() if what != name), judged
+    found = judged[name]
+    if not fails:
+        assert found == [], found
+        return
+    assert found and all(m.startswith(VIEWS.get(view, "gds/")) for m in found), found
+    cells = {c for m in found for c in re.findall(r"afpg_nand\w+", m)}
+    assert cells == {ONE}, found
+    if view.startswith("lib"):
+        assert len(found) == 1 and f"/pin(X)/" in found[0] and case.split("-")[1] in found[0], found
+        assert ".values[0]:" in found[0], found
+    elif view == "gds":
+        assert found == [f"gds/afpg_stdcell.gds: {tree / 'gds/afpg_stdcell.gds'}: no cell {ONE}"], found
+    else:
+        assert found[0].endswith(f"in {ONE}"), found
+
+
+def test_release_check_stage_prints_every_view_judged(trees):
+    ONE_VIEW["cdl"][2](trees[1] / VIEWS["cdl"])
+    rc, out = stage("afpg.signoff.release_check", "--committed", trees[0], "--fresh", trees[1])
+    assert rc == 1 and f"[release] MISS cdl/afpg_stdcell.cdl: {trees[0] / VIEWS['cdl']} and " \
+        f"{trees[1] / VIEWS['cdl']} differ in {ONE}\n" in out, out
+    oks = ["lef/afpg_stdcell.lef", "lib/afpg_stdcell_typ_1p20V_25C.lib", "lib/afpg_stdcell_slow_1p08V_125C.lib",
+           f"verilog/afpg_stdcell.v of {trees[0]}", f"verilog/afpg_stdcell.v of {trees[1]}",
+           f"gds/afpg_stdcell.gds of {trees[1]}", f"sta of {trees[0]}", f"sta of {trees[1]}"]
+    assert all(f"[release] ok {v}\n" in out for v in oks), out
+
+
 def test_release_check_stage_fails_on_a_garbled_tree(trees):
     garble(trees[1] / VIEWS["lib_slow"], "emptied")
     rc, out = stage("afpg.signoff.release_check", "--committed", trees[0], "--fresh", trees[1])
