@@ -213,7 +213,7 @@ def test_release_check_one_view_of_one_cell(trees, case):
     cells = {c for m in found for c in re.findall(r"afpg_nand\w+", m)}
     assert cells == {ONE}, found
     if view.startswith("lib"):
-        assert len(found) == 1 and f"/pin(X)/" in found[0] and case.split("-")[1] in found[0], found
+        assert len(found) == 1 and "/pin(X)/" in found[0] and case.split("-")[1] in found[0], found
         assert ".values[0]:" in found[0], found
     elif view == "gds":
         assert found == [f"gds/afpg_stdcell.gds: {tree / 'gds/afpg_stdcell.gds'}: no cell {ONE}"], found
