@@ -87,6 +87,32 @@ sharing), `test_21` (the block's flow, DRC, LVS, STA), `test_03` / `test_04`
 (the spec test and the phase check), `test_41` (Liberty regeneration, release
 check, view writers, report diff) and `test_51` (the damage suite).
 
+Checks over several items. A check that judges several corners, clocks,
+pins, orientations, layers, views or table entries has a case where exactly
+one item is just past its limit while every other item is judged and passes,
+and the same case just inside, which passes:
+
+| check | the one item | test |
+|---|---|---|
+| functional run | slow only (a capacitor on X of the NAND3 v2t3: 10.4688 fF puts one slow sample 2 mV past 10 % of VDD, 10.3125 fF 3 mV inside; typ passes both; values from `tests/bisect_slow_only.py`) | `test_13` |
+| arc re-simulation | the slow Liberty's checked entry 1.02 / 0.98 tolerances from the simulation, typ as built | `test_13` |
+| block STA | one clock, one kind, one corner: setup at slow (PH2, an SDC uncertainty on PH2 only), hold at slow (PH34, a release copy whose slow hold tables on PH34 are raised), hold and setup at typ (PH4); slack -2 ps fails naming corner, kind and clock, +2 ps passes | `test_20` |
+| pin access | pin B one position short in one orientation of an off-grid cell, in each orientation in turn | `test_02` |
+| XOR against the kit | one of Activ, GatPoly, Metal1 equal to a kit cell's and the others 5 nm off, and the reverse: never a copy; all equal: a copy | `test_02` |
+| release check | one view (LEF, CDL, Verilog, GDS, each Liberty corner) of one cell changed, the miss naming view and cell, the eight other views passing | `test_41` |
+| Liberty comparison | one entry of one table of one cell 1.1 % off (fails) or 0.9 % (passes) with every other entry 0.9 % off; 0.51 / 0.49 ps on an entry where 0.5 ps is the larger term | `test_05` |
+
+Least and greatest values that are judged, reported or written are tested on
+unequal inputs in both orders, so that min for max, or first or last for
+either, fails: the least slack (`least.tcl` under `sta`, `afpg.block.sta.least`
+and each corner's slack against its clocks'), the fewest pin-access positions
+(`afpg.signoff.pinaccess.fewest`), the arc tolerance `max(5 %, 2 ps)` with each
+term the larger (and `tests/patches/arc_tolerance_min.patch` caught), the
+Liberty comparison's relative base (the larger magnitude), the Liberty
+writer's `max_capacitance`, `min_capacitance`, `max_transition` and library
+defaults from grids given in any order, and `afpg.charz.libread.table_max`
+(`test_15` takes its own maximum rather than the product's).
+
 Conventions for runs: one run folder per worker, `ngspice` with one thread
 (`set num_threads=1` in the `.spiceinit` beside the deck), `PDK=ihp-sg13g2` in the
 environment of every ngspice run, fixed seeds, limits by count never by seconds.
