@@ -97,7 +97,8 @@ each EDA tool on `PATH` (from Debian's packages where one exists).
    checks' own boundary cases (the LEF holding all metal, the CDL port order, Netgen's verdict on its reports, the block spec against its SDC, flow config
    and Liberty headers; the four-phase discipline check; every stage run
    before its inputs exist), the central cells (the HS and the conventional
-   NAND3s, both types) through every per-cell gate, then each gate on
+   NAND3s, both types) through every per-cell gate, the functional and arc
+   benches with one corner wrong, then each gate on
    missing or garbled input (each case must fail naming what is missing:
    [docs/architecture.md](docs/architecture.md)), the Fig. 8 charge-sharing
    bench, the routed block, the deeper cells, the library abutment,

@@ -39,6 +39,7 @@ central cells (the HS and the conventional NAND3s) through every per-cell
 gate, then the abutment gate on its boundary (an HS and a conventional NAND3
 built by a copy of `afpg/` with the planted bug `tests/patches/no_psd_reach.patch`
 must fail it with pSD.b, `abutment_red.ok`),
+`test_13` the per-corner benches with one corner wrong (functional and arc),
 `test_15` the Fig. 8 charge-sharing
 bench (a deck of its own, `tests/cases/sharing/fig8.sp`, sharing no code
 with `afpg.charz.sharing`, against its figure), `test_20` the routed block, `test_30` the deeper cells, the
