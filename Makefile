@@ -121,8 +121,10 @@ include tests/damage.mk
 
 signoff: kit $(CELLS) $(B)/abutment/library.ok $(B)/report.ok $(B)/release.ok block damage
 
+# The tests in level order, then the cases the issues name (tests/issue_cases.py)
 test:
 	$(PY) -m pytest -x -q --durations=25 tests
+	$(PY) -m tests.issue_cases
 
 clean:
 	rm -rf $(B)

@@ -34,10 +34,11 @@ def windows(cell: str, corner: str) -> dict:
     """pin -> (timing_type, constraint) -> largest figure of its table (ns);
     a table of COLUMNS missing from the Liberty is an InputError naming it."""
     path = need(cell_lib_path(cell, corner, BUILD), f"python3 -m afpg.liberty {cell} --corner {corner}")
-    c = libread.read(path).one("cell", cell)
+    lib = libread.read(path)
+    c = lib.one("cell", cell)
     out = {}
     for a in build(parse_name(cell)).inputs:
-        tabs = libread.constraint_tables(c, a)
+        tabs = libread.constraint_tables(c, a, lib)
         lost = [f"{tt} {k}" for tt, k, _ in COLUMNS if (tt, k) not in tabs]
         if lost:
             raise InputError(f"{path}: pin {a} of {cell} has no {', '.join(lost)} table")

@@ -197,3 +197,77 @@ def test_unmet_check_names_a_missing_or_wrong_cell(change, named):
 def test_unmet_without_its_cells_table_fails(text):
     with pytest.raises(AssertionError, match="UNMET.md"):
         unmet_problems(text)
+
+
+# ---- the issue cases: a miss passes only where UNMET.md lists it ------------
+import issue_cases  # noqa: E402  (tests/ is on the path, as for conftest)
+
+
+@pytest.mark.parametrize("rc,is_listed,ok", [
+    (0, False, True), (0, True, True),        # a pass; listed: its row is out of date
+    (1, True, True), (1, False, False),       # a miss: only a listed one passes the run
+    (2, True, False), (2, False, False), (3, True, False),   # the case could not judge
+    (None, True, False), (None, False, False)])              # it could not start
+def test_issue_case_verdict(rc, is_listed, ok):
+    lines, passed = issue_cases.judge({"c-x": rc}, {"c-x"} if is_listed else set())
+    assert passed == ok and len(lines) == 1 and ("FAIL" in lines[0]) == (not ok), lines
+
+
+def test_issue_case_one_miss_among_passes():
+    """One unlisted miss among passes and a listed miss fails the run, naming it."""
+    lines, passed = issue_cases.judge({"c-a": 0, "c-b": 1, "c-c": 1, "c-d": 0}, {"c-b"})
+    assert not passed and [l for l in lines if "FAIL" in l] == [
+        "[cases] c-c: exit 1, not listed in UNMET.md: FAIL"]
+
+
+def test_issue_case_listed_but_never_run_fails():
+    lines, passed = issue_cases.judge({"c-a": 0}, {"c-a", "c-gone"})
+    assert not passed and any("c-gone" in l and "FAIL" in l for l in lines)
+
+
+def test_unmet_lists_only_cases_that_run():
+    names = {c for c, _ in issue_cases.CASES}
+    assert issue_cases.listed((ROOT / "UNMET.md").read_text()) <= names
+
+
+@pytest.mark.parametrize("text", ["", "# Not met yet\n",
+                                  issue_cases.HEADING + "\n\n| 1 | no case named | 28 |\n"])
+def test_unmet_without_its_cases_table_fails(text):
+    with pytest.raises(SystemExit, match="UNMET.md"):
+        issue_cases.listed(text)
+
+
+def _case(folder, name, body, readme=True):
+    d = folder / "cases" / name
+    d.mkdir(parents=True)
+    (d / "run.sh").write_text(f"#!/usr/bin/env bash\n{body}\n")
+    if readme:
+        (d / "README.md").write_text(f"# {name}\n")
+
+
+@pytest.mark.parametrize("extra,ok", [
+    (None, True),                              # the listed case and the pass only
+    (("c-new", "exit 1", True), False),        # a case folder no list names still runs
+    (("c-new", "exit 0", True), True),
+    (("c-new", "exit 2", True), False),
+    (("c-empty", "exit 0", False), False)])    # no README: not a case that can run
+def test_issue_cases_run_every_folder(tmp_path, capsys, extra, ok):
+    _case(tmp_path, "c-pass", "exit 0")
+    _case(tmp_path, "c-listed", "exit 1")
+    if extra:
+        _case(tmp_path, extra[0], extra[1], extra[2])
+    unmet = tmp_path / "UNMET.md"
+    unmet.write_text(f"{issue_cases.HEADING}\n\n| # | case |\n|---|---|\n| 1 | `c-listed` | 1 |\n")
+    rc = issue_cases.main(["--shared", str(tmp_path), "--unmet", str(unmet)],
+                          cases=(("c-pass", 1), ("c-listed", 2)))
+    out = capsys.readouterr().out
+    assert (rc == 0) == ok, out
+    assert "[cases] c-listed: miss, listed in UNMET.md" in out and "[cases] c-pass: pass" in out
+
+
+def test_issue_cases_missing_folder_fails(tmp_path, capsys):
+    unmet = tmp_path / "UNMET.md"
+    unmet.write_text(f"{issue_cases.HEADING}\n\n| # | case |\n")
+    assert issue_cases.main(["--shared", str(tmp_path), "--unmet", str(unmet)],
+                            cases=(("c-gone", 1),)) == 1
+    assert "[cases] c-gone: could not run: FAIL" in capsys.readouterr().out

@@ -286,14 +286,11 @@ def liberty(path: pathlib.Path):
     return libread.read(need(path, "Liberty"))     # a LibertyError names the file and line
 
 
-def lib_number(group, path, name) -> float:
-    """A number attribute of a Liberty group; InputError naming it if absent."""
-    value = group.attr(name)
-    try:
-        return float(value)
-    except (TypeError, ValueError):
-        raise InputError(f"{path}: {group.kind}({','.join(group.args)}) has no number {name} "
-                         f"({value!r})") from None
+def lib_number(group, lib, name) -> float:
+    """A number attribute of a group of the Liberty `lib`, a time or a
+    capacitance in ns or pF whatever units the file states; a LibertyError
+    (an InputError) naming it if absent."""
+    return libread.number(group, name, lib)
 
 
 def liberty_mismatches(spec, block, release) -> list:
@@ -307,14 +304,14 @@ def liberty_mismatches(spec, block, release) -> list:
             except KeyError as e:
                 raise InputError(f"{path}: {e}") from None
             for q, nom in (("voltage", "nom_voltage"), ("temperature", "nom_temperature")):
-                compare(out, f"corners.{n}.{q}", f"{path.name} {nom}", c[q], lib_number(h, path, nom))
+                compare(out, f"corners.{n}.{q}", f"{path.name} {nom}", c[q], lib_number(h, h, nom))
                 compare(out, f"corners.{n}.{q}", f"{path.name} operating_conditions", c[q],
-                        lib_number(op, path, q))
+                        lib_number(op, h, q))
         h = liberty(library_lib)
         compare(out, "limits.max_transition", f"{library_lib.name} default_max_transition",
-                lim["max_transition"], lib_number(h, library_lib, "default_max_transition"))
+                lim["max_transition"], lib_number(h, h, "default_max_transition"))
         compare(out, "limits.max_capacitance", f"{library_lib.name} default_max_capacitance",
-                lim["max_capacitance"], lib_number(h, library_lib, "default_max_capacitance"))
+                lim["max_capacitance"], lib_number(h, h, "default_max_capacitance"))
         missing = sorted({s.name for s in LIBRARY} - {c.args[0] for c in h.find("cell")})
         if missing:
             out.append(Mismatch("afpg.spec.LIBRARY", f"{library_lib.name} cells", missing, "missing"))
@@ -322,7 +319,7 @@ def liberty_mismatches(spec, block, release) -> list:
             for pin in cell.find("pin"):
                 if pin.attr("direction") == "output":
                     compare(out, "limits.max_capacitance", f"{library_lib.name} {cell.args[0]}/{pin.args[0]}",
-                            lim["max_capacitance"], float(pin.attr("max_capacitance", "nan")))
+                            lim["max_capacitance"], lib_number(pin, h, "max_capacitance"))
     return out
 
 
@@ -397,6 +394,11 @@ BOUNDARY = {
     # the library's own Liberty (the release tree) with another limit
     "lib-limit": ("lib/lib/afpg_stdcell_slow_1p08V_125C.lib", "default_max_transition : 0.640800;",
                   "default_max_transition : 0.650000;", ["limits.max_transition"]),
+    # a unit line changed, every number kept: the figures are other times or loads
+    "lib-time-unit": ("lib/lib/afpg_stdcell_slow_1p08V_125C.lib", 'time_unit : "1ns";',
+                      'time_unit : "1ps";', ["limits.max_transition"]),
+    "lib-cap-unit": ("lib/lib/afpg_stdcell_typ_1p20V_25C.lib", "capacitive_load_unit (1,pf);",
+                     "capacitive_load_unit (1,ff);", ["limits.max_capacitance"] * 9),
     "config-corner-lib": ("config.mk", SLOW_LIB, SLOW_LIB.replace("slow_1p08V_125C", "typ_1p20V_25C"),
                           ["corners.slow.flow_variable"]),
 }

@@ -3,7 +3,10 @@ kit. The comparison (afpg.charz.libcompare) on copies of the committed
 multi-cell Liberty where one entry of one table of one cell is just past its
 limit and every other entry is just inside; its relative base, the writer's
 limits (max/min_capacitance, max_transition) and libread.table_max, each
-on unequal inputs in both orders."""
+on unequal inputs in both orders; the units a file states, read by every
+reader of numbers (libread, the Verilog writer, the comparison's absolute
+terms) on the committed Liberty restated in other units and relabelled with
+its numbers kept."""
 import itertools
 import re
 
@@ -14,6 +17,8 @@ from afpg.charz import constraints, grid, libcompare, libread
 from afpg.spec import parse_name
 from afpg.topology import build
 from conftest import ROOT
+from liberty_units import (CAP_ATTRS, NS_PER, PF_PER, TIME_ATTRS, TIME_TABLES,
+                           VARIABLES, relabel, restate)
 
 LIB = ROOT / "lib" / "lib" / "afpg_stdcell_typ_1p20V_25C.lib"
 TEXT = LIB.read_text()
@@ -167,7 +172,9 @@ def test_table_max_is_the_largest_entry(order):
     """0.9 sits in neither the first nor the last place; the least is 0.1."""
     r0, r1 = TABLE_ORDERS[order]
     lib = libread.parse(
-        'library (t) {\n  lu_table_template (c2x3) {\n    index_1 ("0.01, 0.6");\n'
+        'library (t) {\n  time_unit : "1ns";\n  capacitive_load_unit (1,pf);\n'
+        '  lu_table_template (c2x3) {\n    variable_1 : constrained_pin_transition;\n'
+        '    variable_2 : related_pin_transition;\n    index_1 ("0.01, 0.6");\n'
         '    index_2 ("0.01, 0.1, 0.6");\n  }\n  cell (c) {\n'
         f'    rise_constraint (c2x3) {{\n      values ("{r0}", "{r1}");\n    }}\n  }}\n}}\n')
     tab = libread.table(lib.one("cell", "c").one("rise_constraint"), lib)
@@ -190,3 +197,153 @@ def test_verilog_window_is_the_largest_entry(order):
                         + TEXT[at + len(HOLD_A3):])
     fig = verilog.figures(lib, "afpg_nand3_c4t3_1")
     assert fig["windows"]["A3"][("hold_falling", "rise_constraint")] == 0.9
+
+
+
+# -- units: read as the file states them --------------------------------------
+# restated: the same library in other units (every time and capacitance
+# rescaled by tests/liberty_units.py's own line walk), read as the same
+# figures; relabelled: one unit line changed and the numbers kept, each
+# figure of that quantity read 1000 times smaller, every other as it was.
+UNITS = {"ps, fF": ("1ps", "ff"), "10ps, pF": ("10ps", "pf"), "100ps, fF": ("100ps", "ff"),
+         "ns, fF": ("1ns", "ff")}
+
+
+def _figures(lib) -> list:
+    """(place, quantity, numbers) of every part of every table (libread.table:
+    index_1, index_2, values) and of every time or capacitance attribute
+    (libread.number) in the library, in file order; the quantity is this
+    test's own (tests/liberty_units.py), not libread's."""
+    out = []
+
+    def walk(g, where):
+        for name, _ in g.attrs:
+            if name in CAP_ATTRS + TIME_ATTRS:
+                out.append((f"{where}.{name}", "cap" if name in CAP_ATTRS else "time",
+                            [libread.number(g, name, lib)]))
+        if g.attr("values") is not None:
+            tab = libread.table(g, lib)
+            tpl = lib.one("lu_table_template", g.args[0])
+            for k in ("1", "2"):
+                out.append((f"{where}.index_{k}", VARIABLES[tpl.attr(f"variable_{k}")], tab[f"index_{k}"]))
+            assert g.kind in TIME_TABLES, where
+            out.append((f"{where}.values", "time", [v for row in tab["values"] for v in row]))
+        for k, sub in enumerate(g.groups):
+            if sub.kind != "lu_table_template":
+                walk(sub, f"{where}/{sub.kind}({','.join(sub.args)})#{k}")
+    walk(lib, "library")
+    return out
+
+
+BASE = _figures(libread.parse(TEXT))
+
+
+def test_units_every_figure_is_seen():
+    """Every table's three parts and every pin's three capacitances."""
+    pins = sum(len(c.find("pin")) for c in libread.parse(TEXT).find("cell"))
+    assert len(BASE) >= 3 * len(TABLES) + 3 * pins
+
+
+@pytest.mark.parametrize("units", list(UNITS))
+def test_units_restated_read_as_the_same_figures(units):
+    got = _figures(libread.parse(restate(TEXT, *UNITS[units])))
+    assert [g[:2] for g in got] == [b[:2] for b in BASE]
+    for (where, _, a), (_, _, b) in zip(BASE, got):
+        assert b == pytest.approx(a, rel=1e-9, abs=1e-12), where
+
+
+@pytest.mark.parametrize("quantity", ["time", "cap"])
+def test_units_relabelled_read_as_other_figures(quantity):
+    time, cap = ("1ps", "pf") if quantity == "time" else ("1ns", "ff")
+    lib = libread.parse(relabel(TEXT, time, cap))
+    assert libread.units(lib) == {libread.TIME: NS_PER[time], libread.CAP: PF_PER[cap]}
+    got = _figures(lib)
+    assert [g[:2] for g in got] == [b[:2] for b in BASE]
+    for (where, q, a), (_, _, b) in zip(BASE, got):
+        scale = 1e-3 if q == quantity else 1.0
+        assert b == pytest.approx([x * scale for x in a], rel=1e-9, abs=1e-15), where
+    assert any(q == quantity for _, q, _ in BASE)
+
+
+# the unit lines as OpenSTA takes them, and those the readers refuse
+UNIT_FORMS = {('"1ns"', "(1,pf)"): (1.0, 1.0), ('"1ps"', "(1,ff)"): (1e-3, 1e-3),
+              ('"10ps"', "(1000,ff)"): (1e-2, 1.0), ('"100ps"', "(10,ff)"): (0.1, 1e-2),
+              ('"1NS"', "(1,pF)"): (1.0, 1.0)}
+UNIT_REFUSED = {("", "(1,pf)"): "states no time_unit",
+                ('"1ns"', ""): "states no capacitive_load_unit",
+                ("", ""): "states no time_unit and capacitive_load_unit",
+                ('"1nx"', "(1,pf)"): "time_unit '1nx' is not a unit of time",
+                ('"ns"', "(1,pf)"): "time_unit 'ns' is not a unit of time",
+                ('"0ns"', "(1,pf)"): "time_unit '0ns' is not a unit of time",
+                ('"1pf"', "(1,pf)"): "time_unit '1pf' is not a unit of time",
+                ('"1ns"', "(1,ns)"): "capacitive_load_unit \\['1', 'ns'\\] is not a capacitance",
+                ('"1ns"', "(1,pf,1)"): "capacitive_load_unit \\['1', 'pf', '1'\\] is not a capacitance",
+                ('"1ns"', "(pf)"): "capacitive_load_unit \\['pf'\\] is not a capacitance"}
+
+
+def _unit_lib(time: str, cap: str) -> str:
+    return ("library (u) {\n" + (f"  time_unit : {time};\n" if time else "")
+            + (f"  capacitive_load_unit {cap};\n" if cap else "") + "}\n")
+
+
+@pytest.mark.parametrize("form", list(UNIT_FORMS), ids=str)
+def test_units_forms_read(form):
+    lib = libread.parse(_unit_lib(*form))
+    assert libread.units(lib) == pytest.approx(dict(zip((libread.TIME, libread.CAP), UNIT_FORMS[form])))
+
+
+@pytest.mark.parametrize("form", list(UNIT_REFUSED), ids=str)
+def test_units_missing_or_garbled_are_named(form):
+    """Every reader of a number refuses: the table, the attribute, the units."""
+    text = _unit_lib(*form)
+    assert text.count("\n") == 2 + sum(map(bool, form))
+    lib = libread.parse(text[:-2] + "  max_transition : 0.5;\n  lu_table_template (t) {\n"
+                        '    variable_1 : input_net_transition;\n    index_1 ("0.1, 0.2");\n  }\n'
+                        '  cell (c) {\n    rise_constraint (t) {\n      values ("0.1, 0.2");\n    }\n  }\n}\n')
+    tab = lib.one("cell", "c").one("rise_constraint")
+    for read in (lambda: libread.units(lib), lambda: libread.table(tab, lib),
+                 lambda: libread.number(lib, "max_transition", lib)):
+        with pytest.raises(libread.LibertyError, match=r"^<text>:1: library\(u\)(: | )" + UNIT_REFUSED[form]):
+            read()
+
+
+@pytest.mark.parametrize("units", list(UNITS))
+@pytest.mark.parametrize("cell", CELLS)
+def test_units_verilog_written_from_the_figures(cell, units):
+    """The Verilog model of a restated library is the model of the library;
+    relabelled, it is another (its delays are read 1000 times smaller)."""
+    want = verilog.model_text(cell, libread.parse(TEXT))
+    assert verilog.model_text(cell, libread.parse(restate(TEXT, *UNITS[units]))) == want
+    assert verilog.model_text(cell, libread.parse(relabel(TEXT, "1ps", "pf"))) != want
+
+
+# The comparison's absolute terms are 0.5 ps and 0.01 fF whatever the files'
+# units: a figure where 1 % is the smaller term, moved 0.51 ps / 0.0101 fF
+# (fails) or 0.49 ps / 0.0099 fF (passes), in a pair of files in each unit.
+ABS_CASES = {"time": ("rise_constraint", 0.020, 0.00051, 0.00049),     # ns: 1 % = 0.2 ps
+             "cap": ("capacitance", 0.0005, 0.0000101, 0.0000099)}    # pF: 1 % = 0.005 fF
+
+
+def _abs_lib(time: str, cap: str, t_ns: float, c_pf: float) -> str:
+    t, c = t_ns / NS_PER[time], c_pf / PF_PER[cap]
+    return (f'library (u) {{\n  time_unit : "{time}";\n  capacitive_load_unit (1,{cap});\n'
+            f'  cell (c) {{\n    pin (A) {{\n      capacitance : {c:.9f};\n      timing () {{\n'
+            f'        related_pin : "CK";\n        timing_type : setup_rising;\n'
+            f'        rise_constraint (scalar) {{\n          values ("{t:.9f}");\n        }}\n'
+            f'      }}\n    }}\n  }}\n}}\n')
+
+
+@pytest.mark.parametrize("past", [True, False], ids=["past", "inside"])
+@pytest.mark.parametrize("units", list(UNITS) + ["ns, pF"])
+@pytest.mark.parametrize("quantity", list(ABS_CASES))
+def test_libcompare_absolute_terms_in_the_files_units(tmp_path, capsys, quantity, units, past):
+    time, cap = UNITS.get(units, ("1ns", "pf"))
+    name, base, over, under = ABS_CASES[quantity]
+    assert 0.01 * (base + over) < under
+    t, c = (base, 0.002) if quantity == "time" else (0.02, base)
+    moved = base + (over if past else under)
+    fresh = _abs_lib(time, cap, moved if quantity == "time" else t, moved if quantity == "cap" else c)
+    rc, out = compare(tmp_path, capsys, _abs_lib(time, cap, t, c), fresh)
+    assert (rc == 0) == (not past), out
+    if past:
+        assert len(out) == 2 and name in out[0], out

@@ -299,13 +299,23 @@ def drop_rising_edge(path):
 LIB_GARBLES = {"removed": "missing input", "emptied": "empty",
                "truncated": r"\.lib:\d+: (the file ends inside|a string never closed)",
                "unparsable": r"\.lib:2: expected an attribute or group name",
-               "no_rising_edge": "no single rising_edge timing group"}
+               "no_rising_edge": "no single rising_edge timing group",
+               "no_time_unit": r"library\(\w+\) states no time_unit",
+               "garbled_cap_unit": r"capacitive_load_unit \['1', 'kohm'\] is not a capacitance"}
+# a unit line dropped or garbled: the file's numbers have no known unit
+UNIT_EDITS = {"no_time_unit": ('  time_unit : "1ns";\n', ""),
+              "garbled_cap_unit": ("capacitive_load_unit (1,pf);", "capacitive_load_unit (1,kohm);")}
 
 
 @pytest.mark.parametrize("how", list(LIB_GARBLES))
 def test_arccheck_garbled_liberty(how, tmp_path):
     lib = copy(LIB, tmp_path)
-    drop_rising_edge(lib) if how == "no_rising_edge" else garble(lib, how)
+    if how in UNIT_EDITS:
+        old, new = UNIT_EDITS[how]
+        assert lib.read_text().count(old) == 1
+        lib.write_text(lib.read_text().replace(old, new))
+    else:
+        drop_rising_edge(lib) if how == "no_rising_edge" else garble(lib, how)
     rc, out = stage("afpg.charz.arccheck", CELL, "--corner", CORNER, "--lib", lib,
                     "--netlist", copy(PEX, tmp_path), "--run-dir", tmp_path / "run")
     failed(rc, out, re.escape(str(lib)), LIB_GARBLES[how])

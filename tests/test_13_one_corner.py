@@ -2,7 +2,7 @@
 the functional run and the arc re-simulation, with one corner only just past
 its limit while the other passes, and the same case just inside, where both
 pass; then the arc tolerance max(5 %, 2 ps) on either of its two terms being
-the larger. Every input is a copy in tmp_path; the build is read only."""
+the larger; then the arc check on the Liberty in other units. Every input is a copy in tmp_path; the build is read only."""
 import os
 import re
 import subprocess
@@ -15,6 +15,7 @@ from afpg.charz import arccheck
 from afpg.charz.functional import VALID, vector_order
 from afpg.spec import parse_name
 from conftest import ROOT, make
+from liberty_units import relabel, restate
 from planted import patched_copy
 from tools import stage
 
@@ -206,3 +207,32 @@ def test_arc_tolerance_smaller_term_is_caught(order, tmp_path):
     got = round(want + STEPS["just_inside"] * tol_ps / 1000, 7)
     _, _, _, tol, ok = verdict(*arc(lib, TYP, tmp_path / "run", got, pythonpath=src))
     assert not ok and abs(tol - min(want * REL, ABS) * 1000) < 0.05
+
+
+# ---- the arc check reads the file's units -----------------------------------------
+# The typ Liberty restated in other units (every time and capacitance rescaled)
+# is the same table: the same simulation, the same entry, PASS. Relabelled (one
+# unit line changed, the numbers kept) it states other delays or loads: time
+# in ps puts the entry at 0.333 ps (and the slew at 0.174 ps) against a
+# simulated 0.3 ns; loads in fF
+# make the checked load 0.005 fF, simulated there, against the 5 fF entry.
+UNIT_COPIES = {"restated 1ps fF": (restate, "1ps", "ff"), "restated 10ps pF": (restate, "10ps", "pf"),
+               "relabelled 1ps": (relabel, "1ps", "pf"), "relabelled fF": (relabel, "1ns", "ff")}
+
+
+@pytest.mark.parametrize("how", list(UNIT_COPIES))
+def test_arc_read_in_the_files_units(how, arc_controls, tmp_path):
+    edit, time, cap = UNIT_COPIES[how]
+    lib = tmp_path / LIB[TYP].name
+    lib.write_text(edit(LIB[TYP].read_text(), time, cap))
+    rc, out = arc(lib, TYP, tmp_path / "run")
+    _, sim, table, tol, ok = verdict(rc, out)
+    _, sim0, table0, tol0, _ = arc_controls[TYP]
+    load = float(re.search(r"load (\S+) pF", out).group(1))
+    if edit is restate:
+        assert ok and (sim, table, tol, load) == (sim0, table0, tol0, 0.005), out
+    elif time == "1ps":
+        slew = float(re.search(r"at slew (\S+) ns", out).group(1))
+        assert not ok and table < 1e-3 < sim and (slew, load) == (0.000174, 0.005), out
+    else:
+        assert not ok and table == table0 and load == 5e-6 and sim < 0.8 * sim0, out

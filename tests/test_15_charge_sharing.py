@@ -108,7 +108,7 @@ def _hold_window(cell: str, pin: str) -> float:
     taken here rather than by libread.table_max, which the Verilog model uses."""
     from afpg.charz import libread
     lib = libread.read(ROOT / "build" / cell / f"{cell}__typ_1p20V_25C.lib")
-    tabs = libread.constraint_tables(lib.one("cell", cell), pin)
+    tabs = libread.constraint_tables(lib.one("cell", cell), pin, lib)
     return max(v for row in tabs[("hold_falling", "rise_constraint")][1]["values"] for v in row)
 
 

@@ -6,9 +6,13 @@ The arc: evaluation clock rise -> X fall (the evaluation) at the middle
 slew and load of the table, simulated in a deck of its own (one instance).
 Pass: |sim - table| <= max(5 %, 2 ps), the table bilinearly interpolated.
 X not falling in the window is a FAIL that says so (no delay to compare).
-A Liberty that is missing, does not parse, or lacks the cell, its output pin,
-the one rising_edge arc or a whole cell_fall table is an error naming the
-file and the part, never a verdict.
+The table is read in the units its file states (time_unit,
+capacitive_load_unit; afpg.charz.libread), so slew, load and delay are in ns
+and pF whatever the file's units: a file that changes a unit line and keeps
+its numbers states other delays or loads, and is judged on them.
+A Liberty that is missing, does not parse, lacks a unit line, the cell, its
+output pin, the one rising_edge arc or a whole cell_fall table is an error
+naming the file and the part, never a verdict.
 """
 import argparse
 import math
@@ -59,8 +63,9 @@ def simulate_fall(cell, corner, netlist_path, slew, load, folder) -> tuple:
 
 
 def read_arc(path, cell: str, output: str, pre: str) -> dict:
-    """The cell_fall table of the rising_edge arc pre -> output in the Liberty
-    at `path`; InputError naming the file and the part it lacks."""
+    """The cell_fall table (ns, indexed by ns and pF) of the rising_edge arc
+    pre -> output in the Liberty at `path`; InputError naming the file and
+    the part it lacks."""
     path = need(path, f"the Liberty of {cell}")
     lib = libread.read(path)            # a LibertyError names the file and line
     cells = lib.find("cell", cell)
@@ -106,8 +111,8 @@ def main(argv=None):
     want = interp(tab, slew, load)
     folder = pathlib.Path(a.run_dir or pathlib.Path("build") / a.cell / "char" / a.corner / "arccheck")
     got, window = simulate_fall(a.cell, a.corner, path, slew, load, folder)
-    head = (f"{a.cell} {a.corner}: {pre} rise -> {top.output} fall at slew {slew} ns, "
-            f"load {load} pF: ")
+    head = (f"{a.cell} {a.corner}: {pre} rise -> {top.output} fall at slew {slew:g} ns, "
+            f"load {load:g} pF: ")
     if math.isnan(got):
         # no delay to compare: the cell failed to evaluate, a verdict of its own
         print(head + f"{top.output} did not fall through VDD/2 between {window[0]:.4g} and "

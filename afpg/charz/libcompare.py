@@ -5,7 +5,9 @@
 Every group must be present in both (matched by kind and name; timing groups
 by related pin and timing type) and every figure agree: table values within
 1 % or 0.5 ps (the larger), capacitances within 1 % or 0.01 fF, other numbers
-within 1 %; words exactly. Every cell, group, attribute and table of either
+within 1 %; words exactly (the unit lines too, so two files in other units
+differ there). The absolute terms are in ns and pF, scaled to the units the
+committed file states (libread.units). Every cell, group, attribute and table of either
 file must be in the other: one missing on a side is a difference naming it
 (an empty or partial fresh library never passes). A file that is missing or
 does not parse is an error naming it (libread), exit 1.
@@ -51,7 +53,7 @@ def _name(k) -> str:
     return f"{k[0]}({','.join(str(x) for x in k[1:] if x is not None)})"
 
 
-def _compare_attr(name, va, vb, where, diffs, is_table):
+def _compare_attr(name, va, vb, where, diffs, is_table, abs_tol):
     na, nb = _values(va), _values(vb)
     if na is None or nb is None:
         if va != vb:
@@ -60,13 +62,13 @@ def _compare_attr(name, va, vb, where, diffs, is_table):
     if len(na) != len(nb):
         diffs.append(f"{where}.{name}: committed {len(na)} numbers, fresh {len(nb)}")
         return
-    tol = ABS["cap"] if name in CAP_ATTRS else ABS["time"] if is_table else 0.0
+    tol = abs_tol["cap"] if name in CAP_ATTRS else abs_tol["time"] if is_table else 0.0
     for k, (x, y) in enumerate(zip(na, nb)):
         if not _num_close(x, y, tol):
             diffs.append(f"{where}.{name}[{k}]: committed {x:g}, fresh {y:g}")
 
 
-def compare_groups(a, b, where, diffs, is_table=False):
+def compare_groups(a, b, where, diffs, abs_tol, is_table=False):
     attrs_a = _by_key([x for x in a.attrs if x[0] not in IGNORED], lambda x: x[0])
     attrs_b = _by_key([x for x in b.attrs if x[0] not in IGNORED], lambda x: x[0])
     for name in sorted(set(attrs_a) | set(attrs_b)):
@@ -77,7 +79,7 @@ def compare_groups(a, b, where, diffs, is_table=False):
                          f"{where}: attribute {name} {len(la)} times in committed, {len(lb)} in fresh")
             continue
         for (_, va), (_, vb) in zip(la, lb):
-            _compare_attr(name, va, vb, where, diffs, is_table)
+            _compare_attr(name, va, vb, where, diffs, is_table, abs_tol)
     ga, gb = _by_key(a.groups, _key), _by_key(b.groups, _key)
     for k in sorted(set(ga) | set(gb), key=str):
         la, lb = ga.get(k, []), gb.get(k, [])
@@ -88,17 +90,19 @@ def compare_groups(a, b, where, diffs, is_table=False):
             continue
         table = is_table or k[0] == "timing"
         for x, y in zip(la, lb):
-            compare_groups(x, y, f"{where}/{_name(k)}", diffs, table)
+            compare_groups(x, y, f"{where}/{_name(k)}", diffs, abs_tol, table)
     return diffs
 
 
 def compare(committed_path, fresh_path) -> list:
     a = libread.read(need(committed_path, "the committed Liberty"))
     b = libread.read(need(fresh_path, "the fresh Liberty"))
+    per_unit = libread.units(a)          # ns and pF per unit of the committed file
+    abs_tol = {"time": ABS["time"] / per_unit[libread.TIME], "cap": ABS["cap"] / per_unit[libread.CAP]}
     diffs = []
     if a.args != b.args:
         diffs.append(f"library name {a.args} != {b.args}")
-    return compare_groups(a, b, "library", diffs)
+    return compare_groups(a, b, "library", diffs, abs_tol)
 
 
 def main(argv=None):

@@ -5,7 +5,14 @@ checks. Groups keep their attributes in file order.
 Nothing is skipped: a token the grammar does not expect, a character no
 token holds, an unclosed string or comment, a file that ends inside a group
 or holds text after the library's closing brace is a LibertyError (an
-afpg.inputs.InputError) naming the file and line."""
+afpg.inputs.InputError) naming the file and line.
+
+Numbers come out in ns and pF, whatever units the file states: `table` and
+`number` scale each figure by the library's `time_unit` and
+`capacitive_load_unit` (as OpenSTA applies them), so a file whose unit lines
+change while its numbers stay describes other delays and loads to every
+reader here. A reader that needs a unit the file does not state, or states
+in a form not read here, gets a LibertyError naming it, never a guess."""
 import bisect
 import pathlib
 import re
@@ -165,34 +172,113 @@ def numbers(arg) -> list:
     return [float(x) for a in arg for x in a.replace(",", " ").split()]
 
 
-def table(g: Group, lib: Group = None) -> dict:
-    """A table group -> {'index_1': [...], 'index_2': [...], 'values': [[...]]};
-    indices the group does not carry come from its template in `lib`. A
-    value that is no number, or a count of values that does not fill the
-    indices, is a LibertyError naming the group."""
-    tpl = None
-    if lib is not None and g.args:
-        found = [t for t in lib.groups if t.kind == "lu_table_template" and t.args == g.args]
-        tpl = found[0] if found else None
+# ---- units: every number a reader takes is in ns or pF -----------------------
+TIME, CAP = "time", "capacitance"
+_SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+_BASE = {TIME: ("s", 1e-9), CAP: ("f", 1e-12)}         # the unit read, ns and pF in SI
+# what each table's values and each template variable measure (Liberty's
+# NLDM delay and constraint tables, the kinds afpg.liberty writes)
+TABLE_QUANTITY = dict.fromkeys(("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                                "rise_constraint", "fall_constraint"), TIME)
+VARIABLE_QUANTITY = {"input_net_transition": TIME, "constrained_pin_transition": TIME,
+                     "related_pin_transition": TIME, "total_output_net_capacitance": CAP}
+ATTR_QUANTITY = {**dict.fromkeys(("capacitance", "rise_capacitance", "fall_capacitance",
+                                  "min_capacitance", "max_capacitance", "default_max_capacitance",
+                                  "default_input_pin_cap", "default_inout_pin_cap",
+                                  "default_output_pin_cap"), CAP),
+                 **dict.fromkeys(("max_transition", "default_max_transition"), TIME)}
+_UNIT = re.compile(r"\s*([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)\s*([fpnum]?)([a-z]+)\s*$")
+
+
+def _unit(text: str, quantity: str):
+    """'10ps' -> 0.01 (ns), '1pf' -> 1.0 (pF); None when `text` is no such unit."""
+    m = _UNIT.match(text.lower())
+    symbol, canonical = _BASE[quantity]
+    if not m or m.group(3) != symbol or float(m.group(1)) <= 0:
+        return None
+    return float(m.group(1)) * _SI[m.group(2)] / canonical
+
+
+def units(lib: Group) -> dict:
+    """{TIME: ns per unit of the file, CAP: pF per unit of the file}, from
+    the library's time_unit ("1ns", "10ps", ...) and capacitive_load_unit
+    (1,pf), (1,ff), ...; a library that lacks either, or states it in a form
+    not read here, is a LibertyError naming it."""
+    if lib.kind != "library":
+        raise LibertyError(f"{lib.where}: {lib.kind}({','.join(lib.args)}) is not a library: "
+                           f"its units are unknown")
+    t, c = lib.attr("time_unit"), lib.attr("capacitive_load_unit")
+    where = f"{lib.where}: library({','.join(lib.args)})"
+    if t is None or c is None:
+        missing = " and ".join(n for n, v in (("time_unit", t), ("capacitive_load_unit", c)) if v is None)
+        raise LibertyError(f"{where} states no {missing}: its numbers have no known unit")
+    time = _unit(t, TIME) if isinstance(t, str) else None
+    cap = _unit("".join(c), CAP) if isinstance(c, list) and len(c) == 2 else None
+    if time is None:
+        raise LibertyError(f"{where}: time_unit {t!r} is not a unit of time (1ps ... 1ns)")
+    if cap is None:
+        raise LibertyError(f"{where}: capacitive_load_unit {c!r} is not a capacitance (n,ff) or (n,pf)")
+    return {TIME: time, CAP: cap}
+
+
+def number(g: Group, name: str, lib: Group) -> float:
+    """The attribute `name` of `g` as one number, in ns or pF for a time or a
+    capacitance (ATTR_QUANTITY); a LibertyError when it is absent or no number."""
+    v = g.attr(name)
+    try:
+        x = float(v)
+    except (TypeError, ValueError):
+        raise LibertyError(f"{g.where}: {g.kind}({','.join(g.args)}) has no number {name} "
+                           f"({v!r})") from None
+    q = ATTR_QUANTITY.get(name)
+    return x * units(lib)[q] if q else x
+
+
+def table(g: Group, lib: Group) -> dict:
+    """A table group -> {'index_1': [...], 'index_2': [...], 'values': [[...]]}
+    in ns and pF; indices the group does not carry come from its template in
+    `lib`, which also says what each index measures. A value that is no
+    number, a count of values that does not fill the indices, a template that
+    is not there or a table or variable of no known quantity is a
+    LibertyError naming the group."""
+    name = f"{g.where}: {g.kind}({','.join(g.args)})"
+    found = [t for t in lib.groups if t.kind == "lu_table_template" and t.args == g.args]
+    if g.args != ["scalar"] and len(found) != 1:
+        raise LibertyError(f"{name}: {len(found)} lu_table_template({','.join(g.args)}) in the "
+                           f"library, one expected")
+    tpl = found[0] if found else None
     get = lambda k: g.attr(k) or (tpl.attr(k) if tpl else None) or []
     try:
         idx1 = numbers(get("index_1"))
         idx2 = numbers(get("index_2"))
         vals = numbers(g.attr("values") or [])
     except ValueError as e:
-        raise LibertyError(f"{g.where}: {g.kind}({','.join(g.args)}): {e}") from None
+        raise LibertyError(f"{name}: {e}") from None
     n2 = len(idx2) or 1
     want = len(idx1) * n2 if idx1 else None
     if not vals or (want is not None and len(vals) != want):
-        raise LibertyError(f"{g.where}: {g.kind}({','.join(g.args)}) holds {len(vals)} values, "
+        raise LibertyError(f"{name} holds {len(vals)} values, "
                            f"its indices {want if want is not None else 'at least one'}")
-    rows = [vals[i:i + n2] for i in range(0, len(vals), n2)]
-    return {"index_1": idx1, "index_2": idx2, "values": rows}
+    scale = units(lib)
+    if g.kind not in TABLE_QUANTITY:
+        raise LibertyError(f"{name}: a {g.kind} table is not one read here (no known unit)")
+
+    def scaled(k, idx):
+        if not idx:
+            return idx
+        var = tpl.attr(f"variable_{k}") if tpl else None
+        if var not in VARIABLE_QUANTITY:
+            raise LibertyError(f"{name}: index_{k} measures {var!r} (template "
+                               f"{','.join(g.args)}), no known unit")
+        return [x * scale[VARIABLE_QUANTITY[var]] for x in idx]
+    v = scale[TABLE_QUANTITY[g.kind]]
+    rows = [[x * v for x in vals[i:i + n2]] for i in range(0, len(vals), n2)]
+    return {"index_1": scaled(1, idx1), "index_2": scaled(2, idx2), "values": rows}
 
 
-def constraint_tables(cell: Group, pin: str, lib: Group = None) -> dict:
-    """(timing_type, rise/fall_constraint) -> (related pin, table) of an input
-    pin; with `lib`, each table shaped by its template (index_1 rows)."""
+def constraint_tables(cell: Group, pin: str, lib: Group) -> dict:
+    """(timing_type, rise/fall_constraint) -> (related pin, table in ns) of
+    an input pin of `cell` in the library `lib`."""
     out = {}
     for t in cell.one("pin", pin).find("timing"):
         for cons in ("rise_constraint", "fall_constraint"):

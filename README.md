@@ -71,7 +71,8 @@ each EDA tool on `PATH` (from Debian's packages where one exists).
    positions per signal pin in every orientation), Magic extraction with
    parasitics, ngspice functional runs at typ and slow compared with the
    Verilog model in Icarus, Liberty characterization and an arc
-   re-simulation; the paper's Fig. 8 vector through the conventional and
+   re-simulation (the table read in the units its file states:
+   `time_unit`, `capacitive_load_unit`); the paper's Fig. 8 vector through the conventional and
    the HS NAND3; then every cell abutting every other cell, the cell reports,
    the release tree against `lib/`, the routed pipeline block
    (OpenROAD-flow-scripts, the four-phase discipline check, kit DRC and LVS
@@ -102,8 +103,12 @@ each EDA tool on `PATH` (from Debian's packages where one exists).
    missing or garbled input (each case must fail naming what is missing:
    [docs/architecture.md](docs/architecture.md)), the Fig. 8 charge-sharing
    bench, the routed block, the deeper cells, the library abutment,
-   report and release, then the damaged copies of every cell. Each test asks Make for the
-   gate's rule, so it builds what it needs and rebuilds only what changed.
+   report and release, then the damaged copies of every cell; last, the
+   cases the issues name (`../shared/cases/c-*/`, run by
+   `tests/issue_cases.py`: one that fails is a miss only where
+   [UNMET.md](UNMET.md) lists it, otherwise the run fails). Each test asks
+   Make for the gate's rule, so it builds what it needs and rebuilds only
+   what changed.
 
 ## Release tree
 

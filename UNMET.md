@@ -46,3 +46,19 @@ fails when a cell name that `afpg.spec.parse_name` accepts is neither in
 |---|---|---|
 | 25 | The 4-bit carry generator of the paper's Fig. 13 (Section V), as a block of library cells through the flow | Needs the AND-OR cells (row 21). |
 | 26 | Drive strengths other than 1 | `afpg.spec.CellSpec` accepts drive 1 only; no sizing for a larger drive is written. |
+
+## Issue cases that still fail
+
+`make test` runs every case the issues name (`../shared/cases/c-*/`, each
+from the project root after the build; `tests/issue_cases.py`). A case that
+fails and is listed here is a miss, printed by the run and not failing it;
+one that fails unlisted, or cannot run, fails the run. Each row is a fault
+the library has, until its case passes.
+
+| # | case | issue | what the case shows |
+|---|---|---|---|
+| 27 | `c-release-sim` | 28 | A release tree whose slow `cell_rise` tables are half of what the cells were characterized to passes the release check when the committed and the fresh tree come from the same faulty release code: the check compares the two trees, never the tree with the cells' own views or a simulation. |
+| 28 | `c-pex-nocap` | 29 | An extraction that kept no capacitor (`ext2spice cthresh 1e9`) is accepted: `afpg.extract` asks the parasitic netlist for resistors, never for capacitors. |
+| 29 | `c-empty-cell` | 30 | The kit DRC stage passes a GDS whose cell holds nothing, or only its prBoundary (0 violations), and the LEF check passes a macro with no pin and no obstruction. |
+| 30 | `c-pex-twice` | 31 | Four extractions of the NAND9 v2t3 GDS give two different `.pex.spice` files (a capacitor's two nodes in either order, so the sort numbers the cards differently); the NAND3's is one file. |
+| 31 | `c-xor-disguise` | 32 | The XOR against the kit compares each kit cell at its own origin only: a kit cell mirrored (MY, MX), rotated 180 degrees or stacked as a double-height cell passes as not a kit cell. |

@@ -45,7 +45,10 @@ bench (a deck of its own, `tests/cases/sharing/fig8.sp`, sharing no code
 with `afpg.charz.sharing`, against its figure), `test_20` the routed block, `test_30` the deeper cells, the
 library abutment, the report and the release tree, `test_50` the damaged
 copies of every cell. A group is first built in one parallel `make -k`, then each gate is
-asked for in level order. Inputs the project writes live in `tests/cases/`,
+asked for in level order. After pytest, `make test` runs the cases the
+issues name (`python3 -m tests.issue_cases`: the fixed list in that file and
+any other folder in `../shared/cases/`; a failing case is a miss only where
+UNMET.md's table of issue cases lists it). Inputs the project writes live in `tests/cases/`,
 files from elsewhere in `tests/fixtures/`.
 
 Test machinery stays out of the product: `tests/damage/` makes the damaged
@@ -75,6 +78,12 @@ deck log or `.lvsdb` missing or unreadable and a netlist cut before `.ENDS`;
 a waveform must name the vectors the deck saved and reach its stop time, and
 no sample is read outside it (`afpg.charz.bench`); the LEF, Liberty, CDL,
 SPEF, Verilog and JSON readers name the file and line they cannot parse;
+every reader of a Liberty number (`afpg.charz.libread.table` and `number`:
+the arc check, the Verilog writer, the conventional report, the spec test)
+takes it in ns and pF through the file's `time_unit` and
+`capacitive_load_unit`, refuses a file that lacks either or states one in a
+form it does not read, and the Liberty comparison states its absolute terms
+in the committed file's units (`test_05`, `test_12`, `test_13`, `test_03`);
 the release writers and the Liberty comparison fail on a missing cell;
 extraction fails when any part Magic was asked for fails; OpenSTA's metrics,
 limits and annotation reports are read section by section
