@@ -286,14 +286,10 @@ def liberty(path: pathlib.Path):
     return libread.read(need(path, "Liberty"))     # a LibertyError names the file and line
 
 
-def lib_number(group, lib, name) -> float:
-    """A number attribute of a group of the Liberty `lib`, a time or a
-    capacitance in ns or pF whatever units the file states; a LibertyError
-    (an InputError) naming it if absent."""
-    return libread.number(group, name, lib)
-
-
 def liberty_mismatches(spec, block, release) -> list:
+    """Corners and limits of the library's and the kit's Liberty against the
+    spec; each figure read by libread.number, so in ns and pF whatever units
+    the file states (a LibertyError naming one that is absent)."""
     out, lim = [], spec["limits"]
     for n, c in spec["corners"].items():
         library_lib = release / "lib" / f"afpg_stdcell_{c['liberty']}.lib"
@@ -304,14 +300,14 @@ def liberty_mismatches(spec, block, release) -> list:
             except KeyError as e:
                 raise InputError(f"{path}: {e}") from None
             for q, nom in (("voltage", "nom_voltage"), ("temperature", "nom_temperature")):
-                compare(out, f"corners.{n}.{q}", f"{path.name} {nom}", c[q], lib_number(h, h, nom))
+                compare(out, f"corners.{n}.{q}", f"{path.name} {nom}", c[q], libread.number(h, nom, h))
                 compare(out, f"corners.{n}.{q}", f"{path.name} operating_conditions", c[q],
-                        lib_number(op, h, q))
+                        libread.number(op, q, h))
         h = liberty(library_lib)
         compare(out, "limits.max_transition", f"{library_lib.name} default_max_transition",
-                lim["max_transition"], lib_number(h, h, "default_max_transition"))
+                lim["max_transition"], libread.number(h, "default_max_transition", h))
         compare(out, "limits.max_capacitance", f"{library_lib.name} default_max_capacitance",
-                lim["max_capacitance"], lib_number(h, h, "default_max_capacitance"))
+                lim["max_capacitance"], libread.number(h, "default_max_capacitance", h))
         missing = sorted({s.name for s in LIBRARY} - {c.args[0] for c in h.find("cell")})
         if missing:
             out.append(Mismatch("afpg.spec.LIBRARY", f"{library_lib.name} cells", missing, "missing"))
@@ -319,7 +315,7 @@ def liberty_mismatches(spec, block, release) -> list:
             for pin in cell.find("pin"):
                 if pin.attr("direction") == "output":
                     compare(out, "limits.max_capacitance", f"{library_lib.name} {cell.args[0]}/{pin.args[0]}",
-                            lim["max_capacitance"], lib_number(pin, h, "max_capacitance"))
+                            lim["max_capacitance"], libread.number(pin, "max_capacitance", h))
     return out
 
 

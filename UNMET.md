@@ -53,7 +53,8 @@ fails when a cell name that `afpg.spec.parse_name` accepts is neither in
 from the project root after the build; `tests/issue_cases.py`). A case that
 fails and is listed here is a miss, printed by the run and not failing it;
 one that fails unlisted, or cannot run, fails the run. Each row is a fault
-the library has, until its case passes.
+the library has, until its case passes. Each row's outcome was seen in
+`make test` at commit 36f3656 (`python3 -m tests.issue_cases`).
 
 | # | case | issue | what the case shows |
 |---|---|---|---|
