@@ -101,9 +101,12 @@ RELEASE_FILES := lef/afpg_stdcell.lef cdl/afpg_stdcell.cdl verilog/afpg_stdcell.
 FRESH := $(addprefix $(B)/release/,$(RELEASE_FILES) gds/afpg_stdcell.gds)
 $(B)/release/release.stamp $(FRESH) &: $(VIEWS) afpg/release.py
 	$(PY) -m afpg.release --out $(B)/release && touch $(B)/release/release.stamp
-$(B)/release.ok: $(FRESH) $(addprefix lib/,$(RELEASE_FILES)) afpg/signoff/release_check.py \
-                 afpg/charz/libcompare.py afpg/charz/libread.py
-	$(PY) -m afpg.signoff.release_check --committed lib --fresh $(B)/release && touch $@
+# Both trees are also held to the cells' views and to each cell's arc check
+# (its record of the simulated arc): a fault in afpg/release.py agrees with itself.
+ARC_OKS := $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(B)/$(c)/arc_$(k).ok))
+$(B)/release.ok: $(FRESH) $(addprefix lib/,$(RELEASE_FILES)) $(ARC_OKS) afpg/signoff/release_check.py \
+                 afpg/charz/libcompare.py afpg/charz/libread.py afpg/charz/arccheck.py
+	$(PY) -m afpg.signoff.release_check --committed lib --fresh $(B)/release --build $(B) && touch $@
 
 # The block through OpenROAD-flow-scripts from the fresh release tree, signed off.
 $(B)/block/block.ok: $(B)/release/release.stamp $(wildcard afpg/block/*.py afpg/block/*.tcl tests/cases/block/*) \

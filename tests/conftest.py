@@ -25,11 +25,11 @@ def _make(targets, keep_going=False):
     return subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
 
 
-def make(target: str) -> str:
-    r = _make([target])
+def make(*targets: str) -> str:
+    r = _make(targets)
     out = r.stdout + r.stderr
     if r.returncode != 0:
-        pytest.fail(f"make {target} failed:\n" + "\n".join(out.splitlines()[-60:]),
+        pytest.fail(f"make {' '.join(targets)} failed:\n" + "\n".join(out.splitlines()[-60:]),
                     pytrace=False)
     return out
 

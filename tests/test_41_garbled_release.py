@@ -5,17 +5,22 @@ part-way; a release writer short of a cell's view; a committed report
 garbled; the conventional report's inputs garbled; each stage run before its
 inputs exist. Every one must fail naming what is missing, on copies in
 tmp_path (the build is only read)."""
+import json
+import os
 import re
 import shutil
+import subprocess
+import sys
 
 import pytest
 
 from afpg import conventional_report, liberty, release, report, verilog
-from afpg.charz import libcompare, libread
+from afpg.charz import arccheck, libcompare, libread
 from afpg.inputs import InputError
 from afpg.signoff import release_check
 from afpg.spec import LIBRARY
 from conftest import ROOT, make
+from planted import patched_copy
 from tools import garble, killed_mark, killing, path_without, stage
 
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
@@ -28,7 +33,8 @@ CONVENTIONAL = [s.name for s in LIBRARY if s.version == "c4"]
 
 @pytest.fixture(scope="module")
 def fresh_tree():
-    make("build/release/release.stamp")
+    # the arc checks' records too: the release check holds each tree to them
+    make("build/release/release.stamp", *[f"build/{s.name}/arc_{k}.ok" for s in LIBRARY for k in CORNERS])
     return ROOT / "build" / "release"
 
 
@@ -203,21 +209,25 @@ def test_release_check_one_view_of_one_cell(trees, case):
         assert was >= 0.1 if "1 %" in case else was < 0.04, was
     judged = dict(release_check.judge(*trees))
     name = VIEWS.get(view, "gds/afpg_stdcell.gds") + (f" of {tree}" if view in ("verilog", "gds") else "")
-    assert len(judged) == 9 and name in judged, list(judged)
-    assert all(not found for what, found in judged.items() if what != name), judged
-    found = judged[name]
+    # a changed Liberty also differs from the cells' views (the same bound)
+    named = {name} | ({f"{VIEWS[view]} against the cells' views of {tree}"} if view.startswith("lib") else set())
+    assert len(judged) == 17 and named <= set(judged), list(judged)
+    assert all(not found for what, found in judged.items() if what not in named), judged
     if not fails:
-        assert found == [], found
+        assert all(judged[n] == [] for n in named), judged
         return
-    assert found and all(m.startswith(VIEWS.get(view, "gds/")) for m in found), found
-    cells = {c for m in found for c in re.findall(r"afpg_nand\w+", m)}
-    assert cells == {ONE}, found
-    if view.startswith("lib"):
-        assert len(found) == 1 and "/pin(X)/" in found[0] and case.split("-")[1] in found[0], found
-        assert ".values[0]:" in found[0], found
-    elif view == "gds":
+    for n in sorted(named):
+        found = judged[n]
+        assert found and all(m.startswith(VIEWS.get(view, "gds/")) for m in found), found
+        cells = {c for m in found for c in re.findall(r"afpg_nand\w+?_\d\b", m)}
+        assert cells == {ONE}, found
+        if view.startswith("lib"):
+            assert len(found) == 1 and "/pin(X)/" in found[0] and case.split("-")[1] in found[0], found
+            assert ".values[0]:" in found[0], found
+    found = judged[name]
+    if view == "gds":
         assert found == [f"gds/afpg_stdcell.gds: {tree / 'gds/afpg_stdcell.gds'}: no cell {ONE}"], found
-    else:
+    elif not view.startswith("lib"):
         assert found[0].endswith(f"in {ONE}"), found
 
 
@@ -229,6 +239,8 @@ def test_release_check_stage_prints_every_view_judged(trees):
     oks = ["lef/afpg_stdcell.lef", "lib/afpg_stdcell_typ_1p20V_25C.lib", "lib/afpg_stdcell_slow_1p08V_125C.lib",
            f"verilog/afpg_stdcell.v of {trees[0]}", f"verilog/afpg_stdcell.v of {trees[1]}",
            f"gds/afpg_stdcell.gds of {trees[1]}", f"sta of {trees[0]}", f"sta of {trees[1]}"]
+    oks += [f"lib/afpg_stdcell_{k}.lib against {what} of {t}" for k in CORNERS for t in trees
+            for what in ("the cells' views", "the arc re-simulations")]
     assert all(f"[release] ok {v}\n" in out for v in oks), out
 
 
@@ -251,16 +263,198 @@ def test_release_check_sta_killed(trees, tmp_path):
     assert rc == 1 and "MISS sta: stopped before it had read" in out, out
 
 
+# -- both trees held to the cells' views and the arc checks' records -------------
+# Both trees come from one release code: a fault there (the case c-release-sim
+# halves the slow cell_rise tables) writes them alike and their comparison
+# passes it. Each tree's Liberty is read against build/<cell>/ as well: the
+# same change made in both trees, one entry of one cell at one corner.
+
+def _in_both(trees, view, change):
+    return [change(t / VIEWS[view]) for t in trees]
+
+
+def _views_and_resims(trees, build):
+    """{(tree, corner): (views_check misses, resim_check misses)}."""
+    return {(t, k): (release_check.views_check(t / VIEWS[f"lib_{k[:4].rstrip('_')}"], k, build),
+                     release_check.resim_check(t / VIEWS[f"lib_{k[:4].rstrip('_')}"], k, build))
+            for t in trees for k in CORNERS}
+
+
+BOTH = {}   # case: (corner, table, change, fails)
+for corner in ("typ", "slow"):
+    for table, bound, steps in (("fall_transition", "1 %", {"past": 0.011, "inside": 0.009}),
+                                ("rise_transition", "0.5 ps", {"past": 0.0006, "inside": 0.0004})):
+        for sign, word in ((1, "up"), (-1, "down")):
+            for step, d in steps.items():
+                change = (lambda v, d=d, sign=sign: v * (1 + sign * d)) if bound == "1 %" else \
+                    (lambda v, d=d, sign=sign: v + sign * d)
+                BOTH[f"{corner}-{table}-{word}-{step}-{bound}"] = (corner, table, change, step == "past")
+
+
+@pytest.mark.parametrize("case", BOTH)
+def test_release_held_to_the_cells_views(trees, case):
+    corner, table, change, fails = BOTH[case]
+    was = _in_both(trees, f"lib_{corner}", _lib_entry(table, change))
+    assert was[0] == was[1] and (was[0] >= 0.1 if "1 %" in case else was[0] < 0.04), was
+    assert all(libcompare.compare(trees[0] / VIEWS[v], trees[1] / VIEWS[v]) == []
+               for v in ("lib_typ", "lib_slow"))                # the trees agree with each other
+    found = _views_and_resims(trees, ROOT / "build")
+    for (tree, k), (views, resims) in found.items():
+        assert resims == [], resims
+        if not (fails and k.startswith(corner)):
+            assert views == [], (tree, k, views)
+            continue
+        assert len(views) == 1 and f"cell({ONE})/pin(X)/" in views[0] and f"/{table}(" in views[0], views
+        assert views[0].startswith(f"{tree / VIEWS['lib_' + corner]} against "
+                                   f"{ROOT / 'build' / ONE / f'{ONE}__{k}.lib'}: "), views
+        assert ".values[0]: released " in views[0] and ", characterized " in views[0], views
+
+
+def _rename_cell(text, old, new):
+    return text.replace(f"  cell ({old}) {{", f"  cell ({new}) {{", 1)
+
+
+def _twice(text, cell):
+    m = re.search(r"^  cell \(%s\) \{.*?^  \}\n" % cell, text, flags=re.S | re.M)
+    return text[:m.end()] + m.group(0) + text[m.end():]
+
+
+WHOLE = {   # an edit of the slow Liberty in both trees: what each tree's miss must say
+    "header attribute": (lambda t: t.replace("nom_voltage : 1.08;", "nom_voltage : 1.2;", 1),
+                         "library.nom_voltage[0]: released 1.2, characterized 1.08", len(LIBRARY)),
+    "time unit": (lambda t: t.replace('time_unit : "1ns";', 'time_unit : "1ps";', 1),
+                  "library.time_unit: released '1ps', characterized '1ns'", len(LIBRARY)),
+    "cell dropped": (lambda t: _drop_cell(t, ONE), f"no cell({ONE})", 1),
+    "cell twice": (lambda t: _twice(t, ONE), f"cell {ONE} 2 times", 1),
+    "cell not built": (lambda t: _rename_cell(t, ONE, "afpg_nand6_v2t1_2"),
+                       "cell afpg_nand6_v2t1_2 is not a library cell", 2),
+}
+
+
+@pytest.mark.parametrize("case", WHOLE)
+def test_release_held_to_the_cells_views_whole(trees, case):
+    edit, said, count = WHOLE[case]
+    for t in trees:
+        p = t / VIEWS["lib_slow"]
+        p.write_text(edit(p.read_text()))
+    for t in trees:
+        views = release_check.views_check(t / VIEWS["lib_slow"], CORNERS[1], ROOT / "build")
+        assert len(views) == count and any(said in m for m in views), views
+        assert release_check.views_check(t / VIEWS["lib_typ"], CORNERS[0], ROOT / "build") == []
+
+
+def _record(build, cell, corner):
+    return build / cell / "char" / corner / "arccheck" / "arc.json"
+
+
+RESIM = {f"{k}-{sign}-{step}": (k, s, f) for k in CORNERS
+         for sign, s in (("sim_above", 1), ("sim_below", -1))
+         for step, f in (("just_past", 1.02), ("just_inside", 0.98))}
+
+
+@pytest.mark.parametrize("case", RESIM)
+def test_release_held_to_the_arc_records(trees, build_root, case):
+    """One cell's record at one corner moved to just past or just inside the
+    arc check's tolerance from the released table; every other record as simulated."""
+    corner, sign, step = RESIM[case]
+    rec_path = _record(build_root, ONE, corner)
+    rec = json.loads(rec_path.read_text())
+    tab = arccheck.read_arc(trees[0] / VIEWS[f"lib_{corner[:4].rstrip('_')}"], ONE, "X", rec["pin"])
+    want = arccheck.interp(tab, rec["slew_ns"], rec["load_pf"])
+    tol = max(arccheck.REL_TOL * want, arccheck.ABS_TOL)
+    rec["simulated_ns"] = want + sign * step * tol
+    rec_path.write_text(json.dumps(rec))
+    for (tree, k), (views, resims) in _views_and_resims(trees, build_root).items():
+        assert views == [], views
+        if k != corner or step < 1:
+            assert resims == [], (tree, k, resims)
+            continue
+        assert len(resims) == 1 and resims[0].startswith(f"{tree / VIEWS['lib_' + k[:4].rstrip('_')]}: "
+                                                         f"{ONE} {k}: {rec['pin']} rise -> X fall"), resims
+        assert resims[0].endswith(": FAIL"), resims
+
+
+BUILD_GARBLED = {   # (file under build_root, how, what the miss must name)
+    "view removed": ("view", "removed", "missing input"),
+    "view emptied": ("view", "emptied", "empty"),
+    "view truncated": ("view", "truncated", "truncated"),
+    "view unparsable": ("view", "unparsable", "expected an attribute or group name"),
+    "record removed": ("record", "removed", "missing input"),
+    "record emptied": ("record", "emptied", "empty"),
+    "record truncated": ("record", "truncated", "not JSON"),
+    "record of another cell": ("record", "other", "not the record of"),
+    "record of another netlist": ("record", "netlist", "(wrong or missing: netlist)"),
+    "record without a window": ("record", "window", "(wrong or missing: window_ns)"),
+    "record without a delay": ("record", "nan", "X did not fall through VDD/2"),
+}
+
+
+@pytest.mark.parametrize("case", BUILD_GARBLED)
+def test_release_check_garbled_build(trees, build_root, case, tmp_path):
+    which, how, said = BUILD_GARBLED[case]
+    corner = CORNERS[1]
+    p = build_root / ONE / f"{ONE}__{corner}.lib" if which == "view" else _record(build_root, ONE, corner)
+    if p.is_symlink():
+        text = p.read_text()
+        p.unlink()
+        p.write_text(text)
+    if how == "other":
+        p.write_text(_record(build_root, LIBRARY[0].name, corner).read_text())
+    elif how in ("nan", "netlist", "window"):
+        rec = json.loads(p.read_text())
+        edit = {"nan": {"simulated_ns": float("nan")}, "netlist": {"netlist": str(tmp_path / "my.spice")},
+                "window": {"window_ns": None}}[how]
+        p.write_text(json.dumps(dict(rec, **edit)))
+    else:
+        garble(p, how)
+    judged = release_check.judge(*trees, build_root)
+    bad = {what: found for what, found in judged if found}
+    part = "the cells' views" if which == "view" else "the arc re-simulations"
+    assert set(bad) == {f"{VIEWS['lib_slow']} against {part} of {t}" for t in trees}, bad
+    assert all(len(f) == 1 and said in f[0] and (str(p) in f[0] or how == "nan") for f in bad.values()), bad
+
+
+def test_release_check_stage_without_the_build(trees, tmp_path):
+    rc, out = stage("afpg.signoff.release_check", "--committed", trees[0], "--fresh", trees[1],
+                    "--build", tmp_path / "nobuild")
+    assert rc == 1 and "nobuild" in out and "Traceback" not in out, out
+
+
+def test_release_code_fault_is_refused(tmp_path):
+    """tests/patches/release_type1_slow_from_typ.patch (a copy of afpg/ whose
+    release takes the type-1 cells' slow groups from typ) writes a tree that
+    the product's release check refuses as both trees, naming only those cells."""
+    copy = patched_copy("release_type1_slow_from_typ", tmp_path / "copy")
+    (copy / "build").symlink_to(ROOT / "build")
+    r = subprocess.run([sys.executable, "-m", "afpg.release", "--out", str(tmp_path / "tree")], cwd=copy,
+                       env=dict(os.environ, PYTHONPATH=str(copy)), capture_output=True, text=True,
+                       stdin=subprocess.DEVNULL)
+    assert r.returncode == 0, r.stdout + r.stderr
+    tree = tmp_path / "tree"
+    judged = dict(release_check.judge(tree, tree, ROOT / "build"))
+    bad = {what for what, found in judged.items() if found}
+    assert bad == {f"{VIEWS['lib_slow']} against {w} of {tree}" for w in ("the cells' views",
+                                                                         "the arc re-simulations")}, bad
+    type1 = {s.name for s in LIBRARY if s.gate_type == 1}
+    for found in (judged[w] for w in bad):
+        assert {c for m in found for c in re.findall(r"cell\((afpg_\w+)\)|: (afpg_\w+) slow", m)
+                for c in c if c} == type1, found
+
+
 # -- the release writers ---------------------------------------------------------
 
 @pytest.fixture
 def build_root(tmp_path, fresh_tree):
-    """build/<cell>/ of every cell: links to the views a release gathers."""
+    """build/<cell>/ of every cell: links to the views a release gathers, and
+    copies of the arc checks' records."""
     root = tmp_path / "build"
     for s in LIBRARY:
         (root / s.name).mkdir(parents=True)
         for name in [f"{s.name}__{c}.lib" for c in CORNERS] + [f"{s.name}.v", f"{s.name}.gds"]:
             (root / s.name / name).symlink_to(ROOT / "build" / s.name / name)
+        for c in CORNERS:           # the arc checks' records, copies (tests edit them)
+            _record(root, s.name, c).parent.mkdir(parents=True)
+            shutil.copy(_record(ROOT / "build", s.name, c), _record(root, s.name, c))
     return root
 
 

@@ -13,13 +13,18 @@ its numbers states other delays or loads, and is judged on them.
 A Liberty that is missing, does not parse, lacks a unit line, the cell, its
 output pin, the one rising_edge arc or a whole cell_fall table is an error
 naming the file and the part, never a verdict.
+
+The run folder keeps the simulation as `arc.json` (cell, corner, arc, slew,
+load, simulated delay): the release check (afpg.signoff.release_check) holds
+the released Liberty's table to it without simulating again.
 """
 import argparse
+import json
 import math
 import pathlib
 
 from .. import tech
-from ..inputs import InputError, need
+from ..inputs import InputError, need, read_json
 from ..liberty import cell_lib_path
 from ..spec import parse_name
 from ..topology import build
@@ -67,7 +72,11 @@ def read_arc(path, cell: str, output: str, pre: str) -> dict:
     pre -> output in the Liberty at `path`; InputError naming the file and
     the part it lacks."""
     path = need(path, f"the Liberty of {cell}")
-    lib = libread.read(path)            # a LibertyError names the file and line
+    return arc_table(libread.read(path), path, cell, output, pre)  # LibertyError names file, line
+
+
+def arc_table(lib, path, cell: str, output: str, pre: str) -> dict:
+    """read_arc on a library already read from `path`."""
     cells = lib.find("cell", cell)
     if len(cells) != 1:
         raise InputError(f"{path}: {len(cells)} cell({cell}) groups, want one")
@@ -92,6 +101,51 @@ def read_arc(path, cell: str, output: str, pre: str) -> dict:
     return tab
 
 
+def run_folder(cell: str, corner: str, root=pathlib.Path("build")) -> pathlib.Path:
+    return root / cell / "char" / corner / "arccheck"
+
+
+def read_record(cell: str, corner: str, root=pathlib.Path("build")) -> dict:
+    """The arc simulated by the cell's own arc check at `corner`, as written
+    by main(); InputError when it is missing, garbled or of another arc."""
+    path = run_folder(cell, corner, root) / "arc.json"
+    rec = read_json(path, f"make {root}/{cell}/arc_{corner}.ok")
+    spec = parse_name(cell)
+    want = {"cell": cell, "corner": corner, "output": build(spec).output, "pin": eval_clock(spec)}
+    wrong = [k for k, v in want.items() if rec.get(k) != v]
+    # of the extracted netlist (a run on another --netlist is no record of the cell)
+    if pathlib.PurePath(str(rec.get("netlist"))).parts[-3:] != nl.extracted_path(cell).parts[-3:]:
+        wrong.append("netlist")
+    number = lambda v: isinstance(v, (int, float)) and not isinstance(v, bool)
+    nums = [k for k in ("slew_ns", "load_pf", "simulated_ns") if not number(rec.get(k))]
+    window = rec.get("window_ns")
+    if not (isinstance(window, list) and len(window) == 2 and all(map(number, window))):
+        nums.append("window_ns")
+    if wrong or nums or rec["slew_ns"] <= 0 or rec["load_pf"] <= 0:
+        raise InputError(f"{path}: not the record of {cell}'s arc at {corner} "
+                         f"(wrong or missing: {', '.join(wrong + nums) or 'slew or load not > 0'})")
+    return rec
+
+
+def verdict(rec: dict, tab: dict) -> tuple:
+    """(passes, the line that says why): the simulated delay of `rec` against
+    `tab` interpolated at the record's slew and load."""
+    want = interp(tab, rec["slew_ns"], rec["load_pf"])
+    got = rec["simulated_ns"]
+    head = (f"{rec['cell']} {rec['corner']}: {rec['pin']} rise -> {rec['output']} fall at slew "
+            f"{rec['slew_ns']:g} ns, load {rec['load_pf']:g} pF: ")
+    if not math.isfinite(got):
+        # no delay to compare: the cell failed to evaluate, a verdict of its own
+        lo, hi = rec["window_ns"]
+        return False, head + (f"{rec['output']} did not fall through VDD/2 between {lo:.4g} and "
+                              f"{hi:.4g} ns, table {want:.4f} ns: FAIL")
+    tol = max(REL_TOL * abs(want), ABS_TOL)
+    ok = abs(got - want) <= tol
+    return ok, head + (f"simulated {got:.4f} ns, table {want:.4f} ns, "
+                       f"|diff| {abs(got - want) * 1000:.2f} ps (tolerance {tol * 1000:.2f} ps): "
+                       f"{'PASS' if ok else 'FAIL'}")
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="afpg.charz.arccheck")
     ap.add_argument("cell")
@@ -108,21 +162,16 @@ def main(argv=None):
     nl.read(path, a.cell)
     slew = tab["index_1"][len(tab["index_1"]) // 2]
     load = tab["index_2"][len(tab["index_2"]) // 2]
-    want = interp(tab, slew, load)
-    folder = pathlib.Path(a.run_dir or pathlib.Path("build") / a.cell / "char" / a.corner / "arccheck")
+    folder = pathlib.Path(a.run_dir) if a.run_dir else run_folder(a.cell, a.corner)
     got, window = simulate_fall(a.cell, a.corner, path, slew, load, folder)
-    head = (f"{a.cell} {a.corner}: {pre} rise -> {top.output} fall at slew {slew:g} ns, "
-            f"load {load:g} pF: ")
-    if math.isnan(got):
-        # no delay to compare: the cell failed to evaluate, a verdict of its own
-        print(head + f"{top.output} did not fall through VDD/2 between {window[0]:.4g} and "
-              f"{window[1]:.4g} ns, table {want:.4f} ns: FAIL")
-        return 1
-    tol = max(REL_TOL * abs(want), ABS_TOL)
-    ok = abs(got - want) <= tol
-    print(head + f"simulated {got:.4f} ns, table {want:.4f} ns, "
-          f"|diff| {abs(got - want) * 1000:.2f} ps (tolerance {tol * 1000:.2f} ps): "
-          f"{'PASS' if ok else 'FAIL'}")
+    rec = {"cell": a.cell, "corner": a.corner, "pin": pre, "output": top.output,
+           "slew_ns": slew, "load_pf": load, "simulated_ns": got, "window_ns": list(window),
+           "netlist": str(path)}
+    # NaN is written as such: a record of an arc that did not evaluate, never a delay
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "arc.json").write_text(json.dumps(rec, indent=1, sort_keys=True))
+    ok, line = verdict(rec, tab)
+    print(line)
     return 0 if ok else 1
 
 

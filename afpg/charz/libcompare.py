@@ -22,6 +22,7 @@ ABS = {"time": 0.0005, "cap": 0.00001}   # ns, pF
 CAP_ATTRS = {"capacitance", "rise_capacitance", "fall_capacitance",
              "min_capacitance", "max_capacitance", "default_max_capacitance"}
 IGNORED = {"comment"}
+SIDES = ("committed", "fresh")
 
 
 def _key(g):
@@ -53,52 +54,60 @@ def _name(k) -> str:
     return f"{k[0]}({','.join(str(x) for x in k[1:] if x is not None)})"
 
 
-def _compare_attr(name, va, vb, where, diffs, is_table, abs_tol):
+def _compare_attr(name, va, vb, where, diffs, is_table, abs_tol, sides):
+    sa, sb = sides
     na, nb = _values(va), _values(vb)
     if na is None or nb is None:
         if va != vb:
-            diffs.append(f"{where}.{name}: committed {va!r}, fresh {vb!r}")
+            diffs.append(f"{where}.{name}: {sa} {va!r}, {sb} {vb!r}")
         return
     if len(na) != len(nb):
-        diffs.append(f"{where}.{name}: committed {len(na)} numbers, fresh {len(nb)}")
+        diffs.append(f"{where}.{name}: {sa} {len(na)} numbers, {sb} {len(nb)}")
         return
     tol = abs_tol["cap"] if name in CAP_ATTRS else abs_tol["time"] if is_table else 0.0
     for k, (x, y) in enumerate(zip(na, nb)):
         if not _num_close(x, y, tol):
-            diffs.append(f"{where}.{name}[{k}]: committed {x:g}, fresh {y:g}")
+            diffs.append(f"{where}.{name}[{k}]: {sa} {x:g}, {sb} {y:g}")
 
 
-def compare_groups(a, b, where, diffs, abs_tol, is_table=False):
+def tolerances(lib) -> dict:
+    """The absolute terms (ABS, ns and pF) in the units `lib` states."""
+    per_unit = libread.units(lib)          # ns and pF per unit of the file
+    return {"time": ABS["time"] / per_unit[libread.TIME], "cap": ABS["cap"] / per_unit[libread.CAP]}
+
+
+def compare_groups(a, b, where, diffs, abs_tol, is_table=False, sides=SIDES):
+    """Every attribute and subgroup of `a` against `b`'s; `sides` names the
+    two in each difference."""
     attrs_a = _by_key([x for x in a.attrs if x[0] not in IGNORED], lambda x: x[0])
     attrs_b = _by_key([x for x in b.attrs if x[0] not in IGNORED], lambda x: x[0])
     for name in sorted(set(attrs_a) | set(attrs_b)):
         la, lb = attrs_a.get(name, []), attrs_b.get(name, [])
         if len(la) != len(lb):
-            side = "fresh" if len(la) > len(lb) else "committed"
+            side = sides[1] if len(la) > len(lb) else sides[0]
             diffs.append(f"{where}: attribute {name} missing in {side}" if not (la and lb) else
-                         f"{where}: attribute {name} {len(la)} times in committed, {len(lb)} in fresh")
+                         f"{where}: attribute {name} {len(la)} times in {sides[0]}, {len(lb)} in {sides[1]}")
             continue
         for (_, va), (_, vb) in zip(la, lb):
-            _compare_attr(name, va, vb, where, diffs, is_table, abs_tol)
+            _compare_attr(name, va, vb, where, diffs, is_table, abs_tol, sides)
     ga, gb = _by_key(a.groups, _key), _by_key(b.groups, _key)
     for k in sorted(set(ga) | set(gb), key=str):
         la, lb = ga.get(k, []), gb.get(k, [])
         if len(la) != len(lb):
-            side = "fresh" if len(la) > len(lb) else "committed"
+            side = sides[1] if len(la) > len(lb) else sides[0]
             diffs.append(f"{where}: group {_name(k)} missing in {side}" if not (la and lb) else
-                         f"{where}: group {_name(k)} {len(la)} times in committed, {len(lb)} in fresh")
+                         f"{where}: group {_name(k)} {len(la)} times in {sides[0]}, {len(lb)} in {sides[1]}")
             continue
         table = is_table or k[0] == "timing"
         for x, y in zip(la, lb):
-            compare_groups(x, y, f"{where}/{_name(k)}", diffs, abs_tol, table)
+            compare_groups(x, y, f"{where}/{_name(k)}", diffs, abs_tol, table, sides)
     return diffs
 
 
 def compare(committed_path, fresh_path) -> list:
     a = libread.read(need(committed_path, "the committed Liberty"))
     b = libread.read(need(fresh_path, "the fresh Liberty"))
-    per_unit = libread.units(a)          # ns and pF per unit of the committed file
-    abs_tol = {"time": ABS["time"] / per_unit[libread.TIME], "cap": ABS["cap"] / per_unit[libread.CAP]}
+    abs_tol = tolerances(a)
     diffs = []
     if a.args != b.args:
         diffs.append(f"library name {a.args} != {b.args}")

@@ -1,11 +1,21 @@
-"""The committed release tree against a fresh one (afpg.release --out build/release):
-LEF and CDL equal to the letter, each Liberty figure within 1 % or 0.5 ps
-with every cell, group, attribute and table on both sides, each tree's
-Verilog equal to the models written from its own typ Liberty, the fresh GDS
-holding every cell, and OpenSTA reading every Liberty file to its end
-without an error or warning.
+"""The committed release tree against a fresh one (afpg.release --out build/release),
+and each tree's Liberty against what the cells were characterized and
+re-simulated to: LEF and CDL equal to the letter, each Liberty figure
+within 1 % or 0.5 ps with every cell, group, attribute and table on both
+sides, each tree's Verilog equal to the models written from its own typ
+Liberty, the fresh GDS holding every cell, and OpenSTA reading every
+Liberty file to its end without an error or warning.
 
-    python3 -m afpg.signoff.release_check [--committed lib] [--fresh build/release]
+Both trees come from the same release code, so a fault there agrees with
+itself. Each tree's Liberty is therefore also read apart from afpg.release
+against the cells' own views in BUILD (build/<cell>/<cell>__<corner>.lib):
+the library header against each view's, each cell group against its view's
+within the same 1 % or 0.5 ps, and no cell twice or beside the library's.
+And each cell's evaluation arc in each tree's table, interpolated at the
+slew and load the cell's arc check simulated (its record, afpg.charz.arccheck),
+must lie within that check's 5 % or 2 ps of the simulated delay.
+
+    python3 -m afpg.signoff.release_check [--committed lib] [--fresh build/release] [--build build]
 
 A view that is missing, empty or does not read is a MISS naming it, and the
 check goes on to the next view; OpenSTA off PATH, crashed or cut short is a
@@ -20,11 +30,13 @@ import shutil
 import subprocess
 
 from .. import tech, verilog
-from ..charz import libcompare, libread
+from ..charz import arccheck, libcompare, libread
+from ..charz.stimulus import eval_clock
 from ..inputs import InputError, need, read_gds
-from ..liberty import library_name
+from ..liberty import cell_lib_path, library_name
 from ..release import LIBNAME
 from ..spec import LIBRARY
+from ..topology import build as topology
 
 
 # the line that opens a cell: LEF MACRO, CDL comment or .SUBCKT, Verilog comment or module
@@ -67,6 +79,53 @@ def text_diff(a: pathlib.Path, b: pathlib.Path) -> list:
 
 def lib_paths(tree: pathlib.Path) -> list:
     return [tree / "lib" / f"{library_name(c)}.lib" for c in tech.CORNERS]
+
+
+def _header(lib):
+    """The library group without its cells."""
+    return libread.Group(lib.kind, lib.args, lib.attrs, [g for g in lib.groups if g.kind != "cell"],
+                         lib.where)
+
+
+def views_check(path: pathlib.Path, corner: str, build: pathlib.Path) -> list:
+    """The released Liberty at `path` against each cell's characterized view."""
+    lib = libread.read(need(path))
+    tol = libcompare.tolerances(lib)
+    names = [c.args[0] if c.args else "" for c in lib.find("cell")]
+    want = [s.name for s in LIBRARY]
+    misses = [f"{path}: cell {n} {names.count(n)} times" for n in dict.fromkeys(names)
+              if names.count(n) > 1]
+    misses += [f"{path}: cell {n} is not a library cell" for n in dict.fromkeys(names) if n not in want]
+    for name in want:
+        vpath = cell_lib_path(name, corner, build)
+        view = libread.read(need(vpath, f"the characterized view of {name}"))
+        sides = ("released", "characterized")
+        diffs = libcompare.compare_groups(_header(lib), _header(view), "library", [], tol, sides=sides)
+        if view.args != lib.args:
+            diffs.append(f"library name {lib.args} released, {view.args} characterized")
+        mine, theirs = lib.find("cell", name), view.find("cell", name)
+        if len(theirs) != 1:
+            raise InputError(f"{vpath}: {len(theirs)} cell({name}) groups, want one")
+        if not mine:
+            diffs.append(f"no cell({name})")
+        elif len(mine) == 1:
+            libcompare.compare_groups(mine[0], theirs[0], f"cell({name})", diffs, tol, sides=sides)
+        misses += [f"{path} against {vpath}: {d}" for d in diffs]
+    return misses
+
+
+def resim_check(path: pathlib.Path, corner: str, build: pathlib.Path) -> list:
+    """Each cell's evaluation arc in the released Liberty at `path` against
+    the delay its arc check simulated (afpg.charz.arccheck's record)."""
+    lib = libread.read(need(path))
+    misses = []
+    for s in LIBRARY:
+        rec = arccheck.read_record(s.name, corner, build)
+        tab = arccheck.arc_table(lib, path, s.name, topology(s).output, eval_clock(s))
+        ok, line = arccheck.verdict(rec, tab)
+        if not ok:
+            misses.append(f"{path}: {line}")
+    return misses
 
 
 def verilog_check(tree: pathlib.Path) -> list:
@@ -115,7 +174,7 @@ def sta_reads(libs) -> list:
     return bad
 
 
-def judge(committed: pathlib.Path, fresh: pathlib.Path) -> list:
+def judge(committed: pathlib.Path, fresh: pathlib.Path, build=pathlib.Path("build")) -> list:
     """(view compared, its misses) for every view, in order."""
     judged = []
 
@@ -132,6 +191,11 @@ def judge(committed: pathlib.Path, fresh: pathlib.Path) -> list:
     for a, b in zip(lib_paths(committed), lib_paths(fresh)):
         view(f"lib/{a.name}", lambda: [f"{a} against {b}: {d}" for d in libcompare.compare(a, b)])
     for tree in (committed, fresh):
+        for corner, p in zip(tech.CORNERS, lib_paths(tree)):
+            view(f"lib/{p.name} against the cells' views", views_check, p, corner, build, tree=tree)
+            view(f"lib/{p.name} against the arc re-simulations", resim_check, p, corner, build,
+                 tree=tree)
+    for tree in (committed, fresh):
         view(f"verilog/{LIBNAME}.v", verilog_check, tree, tree=tree)
     view(f"gds/{LIBNAME}.gds", gds_check, fresh, tree=fresh)
     for tree in (committed, fresh):
@@ -139,20 +203,23 @@ def judge(committed: pathlib.Path, fresh: pathlib.Path) -> list:
     return judged
 
 
-def check(committed: pathlib.Path, fresh: pathlib.Path) -> list:
-    return [m for _, found in judge(committed, fresh) for m in found]
+def check(committed: pathlib.Path, fresh: pathlib.Path, build=pathlib.Path("build")) -> list:
+    return [m for _, found in judge(committed, fresh, build) for m in found]
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m afpg.signoff.release_check")
     ap.add_argument("--committed", default="lib")
     ap.add_argument("--fresh", default="build/release")
+    ap.add_argument("--build", default="build", help="the cells' build views (build/<cell>/)")
     a = ap.parse_args(argv)
     absent = [t for t in (a.committed, a.fresh) if not pathlib.Path(t).is_dir()]
     if absent:
         raise FileNotFoundError(f"missing input {' and '.join(absent)} (a release tree: "
                                 f"python3 -m afpg.release --out DIR)")
-    judged = judge(pathlib.Path(a.committed), pathlib.Path(a.fresh))
+    if not pathlib.Path(a.build).is_dir():
+        raise FileNotFoundError(f"missing input {a.build} (the cells' views: make the cells first)")
+    judged = judge(pathlib.Path(a.committed), pathlib.Path(a.fresh), pathlib.Path(a.build))
     misses = [m for _, found in judged for m in found]
     for what, found in judged:
         for m in found:

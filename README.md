@@ -74,7 +74,10 @@ each EDA tool on `PATH` (from Debian's packages where one exists).
    re-simulation (the table read in the units its file states:
    `time_unit`, `capacitive_load_unit`); the paper's Fig. 8 vector through the conventional and
    the HS NAND3; then every cell abutting every other cell, the cell reports,
-   the release tree against `lib/`, the routed pipeline block
+   the release tree against `lib/` (and each tree's Liberty against the
+   cells' own characterized views and their arc checks' simulated delays, so
+   a fault in the release code that writes both trees alike is refused), the
+   routed pipeline block
    (OpenROAD-flow-scripts, the four-phase discipline check, kit DRC and LVS
    on the flow's GDS, OpenSTA at typ and slow) and the damaged copies (one
    fixed list on every cell, `tests/damage/`). Everything lands in

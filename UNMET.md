@@ -59,7 +59,6 @@ the library has, until its case passes. Each row's outcome was seen in
 
 | # | case | issue | what the case shows |
 |---|---|---|---|
-| 27 | `c-release-sim` | 28 | A release tree whose slow `cell_rise` tables are half of what the cells were characterized to passes the release check when the committed and the fresh tree come from the same faulty release code: the check compares the two trees, never the tree with the cells' own views or a simulation. |
 | 28 | `c-pex-nocap` | 29 | An extraction that kept no capacitor (`ext2spice cthresh 1e9`) is accepted: `afpg.extract` asks the parasitic netlist for resistors, never for capacitors. |
 | 29 | `c-empty-cell` | 30 | The kit DRC stage passes a GDS whose cell holds nothing, or only its prBoundary (0 violations), and the LEF check passes a macro with no pin and no obstruction. |
 | 30 | `c-pex-twice` | 31 | Four extractions of the NAND9 v2t3 GDS give more than one `.pex.spice` file (two in one run, four in another) (a capacitor's two nodes in either order, so the sort numbers the cards differently); the NAND3's is one file. |

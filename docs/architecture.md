@@ -29,7 +29,7 @@ release tree equal to a fresh build (`tests/test_30_deep_cells.py`).
 
 Release tree (drops into a kit-style `libs.ref/afpg_stdcell/`):
 `lib/lef/afpg_stdcell.lef`, `lib/lib/afpg_stdcell_<corner>.lib`,
-`lib/verilog/afpg_stdcell.v`, `lib/cdl/afpg_stdcell.cdl`; `gds/afpg_stdcell.gds` is built, never committed. `build/release/` is a fresh tree of this build: the release check compares it with `lib/`, and the block's flow takes it.
+`lib/verilog/afpg_stdcell.v`, `lib/cdl/afpg_stdcell.cdl`; `gds/afpg_stdcell.gds` is built, never committed. `build/release/` is a fresh tree of this build: the release check compares it with `lib/`, and the block's flow takes it. Both trees are written by the same `afpg.release`, so a fault there agrees with itself: the release check therefore also reads each tree's Liberty apart from that code, against every cell's characterized view in `build/<cell>/` (the header and each cell group, within 1 % or 0.5 ps) and against each cell's arc check (the simulated evaluation delay it records in `build/<cell>/char/<corner>/arccheck/arc.json`, within 5 % or 2 ps of the released table at the record's slew and load).
 
 Tests in `tests/` are ordered by level (OpenRAM style), in the order CI
 needs them: `test_0*` the kit, the description and the checks' own boundary
@@ -95,7 +95,7 @@ a line added, its tool off `PATH` or killed after a count of output lines
 (extraction, functional and arc benches, twin check), `test_16` (charge
 sharing), `test_21` (the block's flow, DRC, LVS, STA), `test_03` / `test_04`
 (the spec test and the phase check), `test_41` (Liberty regeneration, release
-check, view writers, report diff) and `test_51` (the damage suite).
+check with a cell's view or arc record garbled, view writers, report diff) and `test_51` (the damage suite).
 
 Checks over several items. A check that judges several corners, clocks,
 pins, orientations, layers, views or table entries has a case where exactly
@@ -110,6 +110,8 @@ and the same case just inside, which passes:
 | pin access | pin B one position short in one orientation of an off-grid cell, in each orientation in turn | `test_02` |
 | XOR against the kit | one of Activ, GatPoly, Metal1 equal to a kit cell's and the others 5 nm off, and the reverse: never a copy; all equal: a copy | `test_02` |
 | release check | one view (LEF, CDL, Verilog, GDS, each Liberty corner) of one cell changed, the miss naming view and cell, the eight other views passing | `test_41` |
+| release Liberty against the cells' views | the same entry of one cell changed in both trees (as one faulty release code writes them), at each corner, up and down, 1.1 % / 0.9 % (and 0.6 / 0.4 ps where 0.5 ps is the larger term): one miss per tree naming the cell and table past the limit, none inside; the header, a unit line, a cell dropped, twice or not built; `tests/patches/release_type1_slow_from_typ.patch` refused naming the type-1 cells only | `test_41` |
+| release Liberty against the arc records | one cell's record at one corner moved 1.02 / 0.98 tolerances above and below the released table, every other record as simulated | `test_41` |
 | Liberty comparison | one entry of one table of one cell 1.1 % off (fails) or 0.9 % (passes) with every other entry 0.9 % off; 0.51 / 0.49 ps on an entry where 0.5 ps is the larger term | `test_05` |
 
 Least and greatest values that are judged, reported or written are tested on
