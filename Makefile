@@ -32,7 +32,7 @@ $(B)/$(1)/$(1).gds: $(LAYOUT)
 	$(PY) -m afpg.layout $(1)
 $(B)/$(1)/$(1).lef: $(LAYOUT) afpg/lef.py
 	$(PY) -m afpg.lef $(1)
-$(B)/$(1)/ext/$(1).pex.spice: $(B)/$(1)/$(1).gds afpg/extract.py
+$(B)/$(1)/ext/$(1).pex.spice: $(B)/$(1)/$(1).gds afpg/extract.py afpg/extract_check.py
 	$(PY) -m afpg.extract $(1)
 $(B)/$(1)/drc.ok: $(B)/$(1)/$(1).gds afpg/signoff/drc.py
 	$(PY) -m afpg.signoff.drc $(1) && touch $$@

@@ -14,12 +14,15 @@ Every requested part must succeed: a missing or unreadable layout, Magic
 missing, killed or stopped early, extresist failing, or a netlist without the
 cell's subcircuit, devices or (pex) resistors is one line naming the part,
 exit 1, and nothing written (both netlists are moved in place only together).
+The pex netlist must also carry capacitance on every net a device touches
+(afpg.extract_check).
 """
 import pathlib
 import re
 import shutil
 import tempfile
 import time
+from .extract_check import check
 from .inputs import InputError, need, read_gds
 from .magic_tcl import run_magic
 from .spec import parse_name
@@ -105,19 +108,6 @@ def _magic(script: pathlib.Path, run: pathlib.Path) -> str:
                          f"stopped before its end after {len(lines)} lines; last: {last}") from None
 
 
-def _cards(text: str, first: str) -> int:
-    """How many element cards of the kinds in `first` (e.g. "XM") a netlist holds."""
-    return sum(1 for l in text.splitlines() if l[:1].upper() in first)
-
-
-def _check(text: str, kind: str, name: str, src) -> None:
-    """A requested part that Magic skipped without saying so."""
-    if not _cards(text, "XM"):
-        raise InputError(f"magic extracted no device into {name} from {src}")
-    if kind == "pex" and not _cards(text, "R"):
-        raise InputError(f"extresist put no resistor into {name} from {src}")
-
-
 def _first_missing(folder: pathlib.Path):
     """The outermost folder of `folder` that does not exist yet (None if it does)."""
     top = None
@@ -166,7 +156,7 @@ def _extract(cell, top, out, src, gds) -> dict:
             if not net.exists():
                 raise InputError(f"magic wrote no {net.name} from {gds or src}")
             text, missing, extra = reorder_ports(canonical_caps(net.read_text()), cell, top.ports)
-            _check(text, kind, net.name, gds or src)
+            check(text, kind, net.name, gds or src)
             res["port_problems"] = (f"missing ports {missing} " if missing else "") + \
                 (f"extra ports {extra}" if extra else "")
             res[kind] = out / net.name

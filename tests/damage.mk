@@ -2,7 +2,7 @@
 # (python3 -m tests.damage) and planted bugs applied to a copy of the product
 # (python3 -m tests.planted). Nothing here is a switch in afpg/.
 
-DAMAGE_SRC := $(wildcard tests/damage/*.py) $(wildcard afpg/signoff/*.py) afpg/extract.py $(CHARZ)
+DAMAGE_SRC := $(wildcard tests/damage/*.py) $(wildcard afpg/signoff/*.py) afpg/extract.py afpg/extract_check.py $(CHARZ)
 
 # The fixed list of damages on every cell (tests/damage/plan.py). A type-1
 # cell shown to be its type-3 twin renamed takes the twin's DRC, LVS and LEF

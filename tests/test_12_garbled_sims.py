@@ -115,6 +115,108 @@ def test_extract_fails_when_extresist_fails(tmp_path):
     assert not (tmp_path / "ext").exists()
 
 
+# A pex netlist carries capacitance on every net a device touches: the limit is
+# "above zero" per net, so a net at Magic's smallest printed value passes and
+# the same net at zero fails while every other net keeps its capacitors.
+
+def _caps_on(text, net):
+    """Lines of the capacitor cards that touch `net` (any of its extresist nodes)."""
+    from afpg.extract_check import net_of
+    return [i for i, l in enumerate(text.splitlines())
+            if l[:1] == "C" and net in {net_of(n) for n in l.split()[1:3]}]
+
+
+def _set_caps(text, net, value):
+    lines = text.splitlines()
+    for i in _caps_on(text, net):
+        tok = lines[i].split()
+        lines[i] = " ".join(tok[:3] + [value] + tok[4:])
+    return "\n".join(lines) + "\n"
+
+
+def _refused(text, *named):
+    from afpg.extract_check import check as _check
+    from afpg.inputs import InputError
+    with pytest.raises(InputError) as e:
+        _check(text, "pex", "x.pex.spice", "x.gds")
+    for n in named:
+        assert re.search(n, str(e.value)), (n, str(e.value))
+    return str(e.value)
+
+
+def _accepted(text):
+    from afpg.extract_check import check as _check
+    _check(text, "pex", "x.pex.spice", "x.gds")
+
+
+def test_pex_netlist_of_the_product_is_accepted():
+    _accepted(PEX.read_text())
+
+
+@pytest.mark.parametrize("net", ["X", "VSS", "smallest"])
+def test_one_net_without_capacitance_is_refused(net):
+    """Past the limit: one net's capacitors at 0 (the rest unchanged) is refused
+    naming that net alone; inside it: the same cards at 1e-5 fF pass."""
+    from afpg.extract_check import nets_without_capacitance
+    text = PEX.read_text()
+    if net == "smallest":        # the net with the least capacitance of all
+        from afpg.extract_check import net_of
+        tot = {}
+        for l in text.splitlines():
+            if l[:1] == "C":
+                for n in l.split()[1:3]:
+                    tot[net_of(n)] = tot.get(net_of(n), 0) + float(l.split()[3].rstrip("f") or 0)
+        net = min(tot, key=tot.get)
+    if net == "VSS":             # VSS is one end of every ground capacitor: zero them all
+        zeroed = _set_caps(text, "VSS", "0")
+        assert nets_without_capacitance(zeroed)     # other nets lose theirs too
+        _refused(zeroed, r"\bVSS\b")
+        return
+    assert nets_without_capacitance(text) == []
+    assert _caps_on(text, net)
+    msg = _refused(_set_caps(text, net, "0"), rf"net\(s\) {re.escape(net)} in x\.pex\.spice")
+    assert msg.count(",") == 0, msg                # that net alone
+    _accepted(_set_caps(text, net, "0.00001f"))
+
+
+@pytest.mark.parametrize("part,named", [("XM", "no device"), ("R", "no resistor"),
+                                        ("C", "no capacitor")])
+def test_pex_netlist_without_a_part_is_refused(part, named):
+    """Each kind of card removed (the netlist's blank line stays: it is not a card)."""
+    text = "\n".join(l for l in PEX.read_text().splitlines() if not (l[:1] and l[0] in part))
+    assert "\n\n" in text
+    _refused(text, named)
+
+
+@pytest.mark.parametrize("value", ["0.2ff_", "abc", "-0.1f", ""])
+def test_pex_capacitor_card_that_does_not_read(value):
+    text = PEX.read_text()
+    lines = text.splitlines()
+    i = next(k for k, l in enumerate(lines) if l[:1] == "C")
+    lines[i] = " ".join(lines[i].split()[:3] + ([value] if value else []))
+    _refused("\n".join(lines) + "\n", rf"line {i + 1}: a capacitor card that does not read")
+
+
+def test_extract_refuses_a_threshold_that_empties_some_nets(tmp_path):
+    """tests/patches/pex_cthresh_10aF.patch: ext2spice drops capacitors under
+    0.01 fF; the nets refused are those whose every card in the product's own
+    netlist is under 0.01 fF, and only those."""
+    from afpg.extract_check import net_of, spice_value
+    text = PEX.read_text()
+    biggest = {}
+    for l in text.splitlines():
+        if l[:1] == "C":
+            for n in l.split()[1:3]:
+                biggest[net_of(n)] = max(biggest.get(net_of(n), 0), spice_value(l.split()[3]))
+    small = sorted(n for n, v in biggest.items() if v < 0.01e-15)
+    assert small and len(small) < len(biggest)
+    gds = copy(B / CELL / f"{CELL}.gds", tmp_path)
+    src = patched_copy("pex_cthresh_10aF", tmp_path / "src")
+    rc, out = extract(gds, tmp_path / "ext", pythonpath=src)
+    failed(rc, out, rf"no capacitance on net\(s\) {re.escape(', '.join(small))} in ")
+    assert not (tmp_path / "ext").exists()
+
+
 # ---- every stage run before its inputs exist ------------------------------------
 
 BEFORE = [(["afpg.extract", CELL], f"build/{CELL}/{CELL}.mag"),

@@ -69,7 +69,10 @@ each EDA tool on `PATH` (from Debian's packages where one exists).
    metal, all Metal1 and Metal2 inside the LEF's pins and obstructions), pin
    access (two on-grid Via1
    positions per signal pin in every orientation), Magic extraction with
-   parasitics, ngspice functional runs at typ and slow compared with the
+   parasitics (refused unless it holds devices, extresist's resistors and
+   capacitance on every net a device touches; a capacitance threshold that
+   drops only some of a net's capacitors while each net keeps one is not
+   caught), ngspice functional runs at typ and slow compared with the
    Verilog model in Icarus, Liberty characterization and an arc
    re-simulation (the table read in the units its file states:
    `time_unit`, `capacitive_load_unit`); the paper's Fig. 8 vector through the conventional and

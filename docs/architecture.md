@@ -9,7 +9,7 @@ One Python module per stage, the cell description as data, outputs per cell in
 | topology | `afpg/topology.py` | – |
 | schematic | `afpg/cdl.py` | `<cell>.cdl` (M-cards, kit style) |
 | layout | `afpg/layout/` (geometry as data: shared primitives, the HS placement, the conventional placement; pSD islands near a side extended to it as mask hints, `prims.psd_to_sides`) + `afpg/magic_tcl.py` (writer) | `layout/<cell>.tcl`, `<cell>.mag`, `<cell>.gds` |
-| extraction | `afpg/extract.py` (Magic; capacitor cards sorted and numbered again, as Magic's order changes from run to run) | `ext/<cell>.lvs.spice`, `ext/<cell>.pex.spice` |
+| extraction | `afpg/extract.py` (Magic; capacitor cards sorted and numbered again, as Magic's order changes from run to run), `afpg/extract_check.py` (devices, resistors and capacitance on every net a device touches) | `ext/<cell>.lvs.spice`, `ext/<cell>.pex.spice` |
 | views | `afpg/lef.py`, `afpg/liberty.py`, `afpg/verilog.py` | `<cell>.lef`, `<cell>__<corner>.lib`, `<cell>.v` |
 | characterization | `afpg/charz/` (ngspice benches at the cell's stated phases, `grid.phases`; `twin`: a type-1 cell takes its type-3 twin's results once their extractions are one circuit, `tests/test_02_checks.py` and `tests/test_12_garbled_sims.py`) | `char/<corner>/...` |
 | sign-off | `afpg/signoff/` (drc, abutment, lvs, xor, lefcheck, pinaccess; LVS in docs/lvs.md) | `drc/`, `abutment/`, `lvs/{klayout,netgen}/`, `xor/` |
@@ -85,7 +85,12 @@ takes it in ns and pF through the file's `time_unit` and
 form it does not read, and the Liberty comparison states its absolute terms
 in the committed file's units (`test_05`, `test_12`, `test_13`, `test_03`);
 the release writers and the Liberty comparison fail on a missing cell;
-extraction fails when any part Magic was asked for fails; OpenSTA's metrics,
+extraction fails when any part Magic was asked for fails, and refuses a
+parasitic netlist without devices, resistors or capacitor cards, one whose
+capacitor card does not read, or one where a net a device touches has no
+capacitance (`afpg.extract_check`: the limit is above zero
+per net, so a threshold that leaves every net at least one capacitor passes);
+OpenSTA's metrics,
 limits and annotation reports are read section by section
 (`afpg.block.sta`). The tests that hold each gate to this, on copies of the
 built views with one input removed, emptied, truncated, a section dropped or
