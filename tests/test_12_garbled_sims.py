@@ -13,6 +13,8 @@ import sys
 import pytest
 
 from afpg.charz import bench, icarus
+from afpg.extract_check import check, net_of, nets_without_capacitance, spice_value
+from afpg.inputs import InputError
 from afpg.spec import LIBRARY
 from conftest import ROOT, make
 from planted import patched_copy
@@ -121,7 +123,6 @@ def test_extract_fails_when_extresist_fails(tmp_path):
 
 def _caps_on(text, net):
     """Lines of the capacitor cards that touch `net` (any of its extresist nodes)."""
-    from afpg.extract_check import net_of
     return [i for i, l in enumerate(text.splitlines())
             if l[:1] == "C" and net in {net_of(n) for n in l.split()[1:3]}]
 
@@ -134,19 +135,26 @@ def _set_caps(text, net, value):
     return "\n".join(lines) + "\n"
 
 
+def _per_net(text, combine):
+    """Each net's capacitor values (farads) folded by `combine` (sum, max)."""
+    got = {}
+    for l in text.splitlines():
+        if l[:1] == "C":
+            for n in l.split()[1:3]:
+                got.setdefault(net_of(n), []).append(spice_value(l.split()[3]))
+    return {n: combine(v) for n, v in got.items()}
+
+
 def _refused(text, *named):
-    from afpg.extract_check import check as _check
-    from afpg.inputs import InputError
     with pytest.raises(InputError) as e:
-        _check(text, "pex", "x.pex.spice", "x.gds")
+        check(text, "pex", "x.pex.spice", "x.gds")
     for n in named:
         assert re.search(n, str(e.value)), (n, str(e.value))
     return str(e.value)
 
 
 def _accepted(text):
-    from afpg.extract_check import check as _check
-    _check(text, "pex", "x.pex.spice", "x.gds")
+    check(text, "pex", "x.pex.spice", "x.gds")
 
 
 def test_pex_netlist_of_the_product_is_accepted():
@@ -157,16 +165,10 @@ def test_pex_netlist_of_the_product_is_accepted():
 def test_one_net_without_capacitance_is_refused(net):
     """Past the limit: one net's capacitors at 0 (the rest unchanged) is refused
     naming that net alone; inside it: the same cards at 1e-5 fF pass."""
-    from afpg.extract_check import nets_without_capacitance
     text = PEX.read_text()
     if net == "smallest":        # the net with the least capacitance of all
-        from afpg.extract_check import net_of
-        tot = {}
-        for l in text.splitlines():
-            if l[:1] == "C":
-                for n in l.split()[1:3]:
-                    tot[net_of(n)] = tot.get(net_of(n), 0) + float(l.split()[3].rstrip("f") or 0)
-        net = min(tot, key=tot.get)
+        total = _per_net(text, sum)
+        net = min(total, key=total.get)
     if net == "VSS":             # VSS is one end of every ground capacitor: zero them all
         zeroed = _set_caps(text, "VSS", "0")
         assert nets_without_capacitance(zeroed)     # other nets lose theirs too
@@ -201,13 +203,7 @@ def test_extract_refuses_a_threshold_that_empties_some_nets(tmp_path):
     """tests/patches/pex_cthresh_10aF.patch: ext2spice drops capacitors under
     0.01 fF; the nets refused are those whose every card in the product's own
     netlist is under 0.01 fF, and only those."""
-    from afpg.extract_check import net_of, spice_value
-    text = PEX.read_text()
-    biggest = {}
-    for l in text.splitlines():
-        if l[:1] == "C":
-            for n in l.split()[1:3]:
-                biggest[net_of(n)] = max(biggest.get(net_of(n), 0), spice_value(l.split()[3]))
+    biggest = _per_net(PEX.read_text(), max)
     small = sorted(n for n, v in biggest.items() if v < 0.01e-15)
     assert small and len(small) < len(biggest)
     gds = copy(B / CELL / f"{CELL}.gds", tmp_path)
