@@ -34,9 +34,9 @@ $(B)/$(1)/$(1).lef: $(LAYOUT) afpg/lef.py
 	$(PY) -m afpg.lef $(1)
 $(B)/$(1)/ext/$(1).pex.spice: $(B)/$(1)/$(1).gds afpg/extract.py afpg/extract_check.py
 	$(PY) -m afpg.extract $(1)
-$(B)/$(1)/drc.ok: $(B)/$(1)/$(1).gds afpg/signoff/drc.py
+$(B)/$(1)/drc.ok: $(B)/$(1)/$(1).gds afpg/signoff/drc.py afpg/signoff/drawn.py
 	$(PY) -m afpg.signoff.drc $(1) && touch $$@
-$(B)/$(1)/abutment.ok: $(B)/$(1)/$(1).gds afpg/signoff/abutment.py afpg/signoff/drc.py \
+$(B)/$(1)/abutment.ok: $(B)/$(1)/$(1).gds afpg/signoff/abutment.py afpg/signoff/drc.py afpg/signoff/drawn.py \
                        $(foreach t,$(call twin,$(1)),$(B)/$(t)/abutment.ok $(B)/$(t)/$(t).gds)
 	$(PY) -m afpg.signoff.abutment $(1) && touch $$@
 $(B)/$(1)/ext/$(1).lvs.spice: $(B)/$(1)/ext/$(1).pex.spice
@@ -45,7 +45,7 @@ $(B)/$(1)/lvs.ok: $(B)/$(1)/$(1).gds $(B)/$(1)/$(1).cdl $(B)/$(1)/ext/$(1).lvs.s
 	$(PY) -m afpg.signoff.lvs $(1) && touch $$@
 $(B)/$(1)/xor.ok: $(B)/$(1)/$(1).gds afpg/signoff/xor.py
 	$(PY) -m afpg.signoff.xor $(1) && touch $$@
-$(B)/$(1)/lefcheck.ok: $(B)/$(1)/$(1).gds $(B)/$(1)/$(1).lef afpg/signoff/lefcheck.py
+$(B)/$(1)/lefcheck.ok: $(B)/$(1)/$(1).gds $(B)/$(1)/$(1).lef afpg/signoff/lefcheck.py afpg/signoff/drawn.py
 	$(PY) -m afpg.signoff.lefcheck $(1) && touch $$@
 $(B)/$(1)/pinaccess.ok: $(B)/$(1)/$(1).lef afpg/signoff/pinaccess.py
 	$(PY) -m afpg.signoff.pinaccess $(1) && touch $$@
@@ -65,7 +65,8 @@ endef
 $(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
 
 # ---- library-wide: abutment of every cell with every other, report ----------
-$(B)/abutment/library.ok: $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds) afpg/signoff/abutment.py afpg/signoff/drc.py
+$(B)/abutment/library.ok: $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds) afpg/signoff/abutment.py afpg/signoff/drc.py \
+                          afpg/signoff/drawn.py
 	$(PY) -m afpg.signoff.abutment --library && touch $@
 
 # The paper's Fig. 8 vector through the NAND3s of both families (afpg.charz.sharing)
@@ -111,7 +112,7 @@ $(B)/release.ok: $(FRESH) $(addprefix lib/,$(RELEASE_FILES)) $(ARC_OKS) afpg/sig
 # The block through OpenROAD-flow-scripts from the fresh release tree, signed off.
 $(B)/block/block.ok: $(B)/release/release.stamp $(wildcard afpg/block/*.py afpg/block/*.tcl tests/cases/block/*) \
                      afpg/phasecheck.py afpg/netlist_v.py afpg/charz/libread.py afpg/signoff/drc.py \
-                     afpg/signoff/lvs.py
+                     afpg/signoff/drawn.py afpg/signoff/lvs.py
 	$(PY) -m afpg.block && touch $@
 block: $(B)/block/block.ok
 

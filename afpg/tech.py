@@ -15,6 +15,7 @@ MAGICRC = TECH / "magic" / "ihp-sg13g2.magicrc"
 NETGEN_SETUP = TECH / "netgen" / "ihp-sg13g2_setup.tcl"
 KLAYOUT_DRC = TECH / "klayout" / "tech" / "drc" / "run_drc.py"
 KLAYOUT_LVS = TECH / "klayout" / "tech" / "lvs" / "run_lvs.py"
+KLAYOUT_LYP = TECH / "klayout" / "tech" / "sg13g2.lyp"    # layer names and purposes
 NGSPICE_INIT = TECH / "ngspice" / ".spiceinit"
 NGSPICE_MODELS = TECH / "ngspice" / "models"
 KIT_GDS = STDCELL / "gds" / "sg13g2_stdcell.gds"
@@ -52,7 +53,7 @@ SITE_NAME = "afpg_DoubleSite"
 
 def kit_missing() -> str:
     """Empty string when the kit is usable, else what is missing (reported as nokit)."""
-    for p in (MAGICRC, KLAYOUT_DRC, KLAYOUT_LVS, NGSPICE_INIT, KIT_GDS, KIT_LEF):
+    for p in (MAGICRC, KLAYOUT_DRC, KLAYOUT_LVS, KLAYOUT_LYP, NGSPICE_INIT, KIT_GDS, KIT_LEF):
         if not p.exists():
             return f"nokit: {p} not found (PDK_ROOT={PDK_ROOT})"
     return ""

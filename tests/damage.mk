@@ -18,6 +18,7 @@ damage: $(foreach c,$(CELLS),$(B)/$(c)/damage.ok)
 
 # The abutment check on its boundary: the cell built by a copy of afpg/ with
 # tests/patches/no_psd_reach.patch must violate pSD.b beside the kit cells.
-$(B)/%/abutment_red.ok: $(LAYOUT) afpg/signoff/abutment.py afpg/signoff/drc.py tests/planted.py \
+$(B)/%/abutment_red.ok: $(LAYOUT) afpg/signoff/abutment.py afpg/signoff/drc.py afpg/signoff/drawn.py \
+                        tests/planted.py \
                         tests/patches/no_psd_reach.patch
 	$(PY) -m tests.planted no_psd_reach $* && touch $@

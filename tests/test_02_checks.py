@@ -9,6 +9,7 @@ import sys
 import pytest
 
 from afpg.signoff import pinaccess
+from afpg.spec import LIBRARY
 from conftest import ROOT
 
 CASES = ROOT / "tests" / "cases"
@@ -333,3 +334,97 @@ def test_verilog_constraint_figure_is_the_middle_entry(rows, middle):
     lib = libread.parse(text.replace(SETUP_A1, f"            {rows[0]}\n            {rows[1]}", 1))
     fig = verilog.figures(lib, "afpg_nand3_v2t3_1")
     assert fig["inputs"]["A1"][("setup_rising", "rise_constraint")] == ("PH3N", middle)
+
+
+# Nothing to check (afpg.signoff.drawn): a cell with nothing on the kit's
+# drawing layers, or a library cell short of its topology's transistor
+# gates, is refused before any gate judges it. Each term on its boundary:
+# one drawn box passes where none, only the placement box, only labels, only
+# a pin purpose, only the TEXT layer or content outside the top cell is
+# refused; each library cell passes with one gate per device (GatPoly
+# stripes over one Activ box) and is refused with one gate fewer.
+NOTHING = "nothing drawn on the kit's drawing layers"
+
+
+def _layout(top: str, *shapes, child=None):
+    """A layout whose cell `top` holds `shapes` ((layer, datatype), box or text);
+    `child`: shapes of a cell placed in top ("placed") or left unplaced."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.dbu = 0.001
+    c = ly.create_cell(top)
+    for ld, s in shapes:
+        c.shapes(ly.layer(*ld)).insert(s)
+    if child:
+        how, inner = child
+        k = ly.create_cell("afpg_case_child")
+        for ld, s in inner:
+            k.shapes(ly.layer(*ld)).insert(s)
+        if how == "placed":
+            c.insert(db.CellInstArray(k.cell_index(), db.Trans()))
+    return ly
+
+
+def _drawn_cases():
+    import klayout.db as db
+    from afpg import tech
+    L = tech.LAYERS
+    pr, m1 = (L["prBoundary"], db.Box(0, 0, 1920, 7560)), (L["Metal1"], db.Box(100, 100, 400, 400))
+    label = (L["Metal1.text"], db.Text("A1", 200, 200))
+    return [pytest.param((), None, NOTHING, id="empty"),
+            pytest.param((pr,), None, NOTHING, id="boundary-only"),
+            pytest.param((pr, label), None, NOTHING, id="boundary-and-label"),
+            pytest.param((pr, (L["Metal1.pin"], m1[1])), None, NOTHING, id="pin-purpose-only"),
+            pytest.param((pr, ((63, 0), m1[1])), None, NOTHING, id="TEXT-layer-only"),
+            pytest.param((pr,), ("unplaced", (m1,)), NOTHING, id="content-outside-top"),
+            pytest.param((pr, m1), None, None, id="one-drawn-box"),
+            pytest.param((pr,), ("placed", (m1,)), None, id="one-box-in-a-placed-cell")]
+
+
+@pytest.mark.parametrize("shapes,child,refused", _drawn_cases())
+def test_drawn_refuses_a_cell_with_nothing_drawn(shapes, child, refused):
+    from afpg.inputs import InputError
+    from afpg.signoff import drawn
+    ly = _layout("afpg_case", *shapes, child=child)
+    if refused:
+        with pytest.raises(InputError, match=refused):
+            drawn.require(ly, "afpg_case", "case.gds")
+    else:
+        assert drawn.require(ly, "afpg_case", "case.gds") == ["Metal1"]
+
+
+def _gates(top: str, n: int):
+    """`top` with n GatPoly stripes across one Activ box: n transistor gates."""
+    import klayout.db as db
+    from afpg import tech
+    stripes = [(tech.LAYERS["GatPoly"], db.Box(300 + 500 * k, 0, 430 + 500 * k, 1500)) for k in range(n)]
+    return _layout(top, (tech.LAYERS["Activ"], db.Box(0, 500, 500 * n + 300, 1000)), *stripes)
+
+
+@pytest.mark.parametrize("cell", [s.name for s in LIBRARY])
+@pytest.mark.parametrize("short", [0, 1])
+def test_drawn_holds_a_library_cell_to_its_devices(cell, short):
+    from afpg.inputs import InputError
+    from afpg.signoff import drawn
+    from afpg.spec import parse_name
+    from afpg.topology import build
+    n = len(build(parse_name(cell)).devices)
+    ly = _gates(cell, n - short)
+    assert drawn.gate_count(ly, ly.cell(cell)) == n - short
+    if short:
+        with pytest.raises(InputError, match=rf"holds {n - 1} transistor gate\(s\) .*, its topology {n} devices"):
+            drawn.require(ly, cell, "case.gds")
+    else:
+        assert drawn.require(ly, cell, "case.gds") == ["Activ", "GatPoly"]
+    # the same layout under a name that is no library cell is held to the first term only
+    ly.rename_cell(ly.cell(cell).cell_index(), "afpg_case")
+    assert drawn.require(ly, "afpg_case", "case.gds") == ["Activ", "GatPoly"]
+
+
+def test_drawn_reads_the_kit_layer_file():
+    from afpg.signoff import drawn
+    from afpg import tech
+    layers = drawn.drawing_layers()
+    for name in ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "NWell", "pSD"):
+        assert layers[tech.LAYERS[name]] == name
+    assert not {(189, 0), (189, 4), (63, 0), tech.LAYERS["Metal1.pin"], tech.LAYERS["Metal1.text"]} & set(layers)

@@ -74,6 +74,53 @@ def test_drc_runner_missing_or_killed(tmp_path, how):
         assert killed_mark(tech.PYTHON_EXE, tmp_path).exists()
 
 
+def _emptied(tmp_path, how) -> pathlib.Path:
+    """A copy of the cell's GDS with nothing left but its prBoundary, or with
+    one transistor gate's GatPoly cut away over its Activ (8 of its 9 gates)."""
+    import klayout.db as kdb
+    from afpg.signoff import drawn
+    ly = kdb.Layout()
+    ly.read(str(BASE / f"{CELL}.gds"))
+    c = ly.cell(CELL)
+    if how == "boundary only":
+        keep = ly.find_layer(*tech.LAYERS["prBoundary"])
+        for li in ly.layer_indexes():
+            if li != keep:
+                ly.clear_layer(li)
+    else:
+        poly, act = (ly.find_layer(*tech.LAYERS[n]) for n in ("GatPoly", "Activ"))
+        gate = min((kdb.Region(c.begin_shapes_rec(poly)) & kdb.Region(c.begin_shapes_rec(act))).merged().each(),
+                   key=lambda p: (p.bbox().left, p.bbox().bottom))
+        rest = kdb.Region(c.begin_shapes_rec(poly)) - kdb.Region(gate)
+        ly.clear_layer(poly)
+        c.shapes(poly).insert(rest)
+        assert drawn.gate_count(ly, c) == 8
+    gds = tmp_path / f"{CELL}.gds"
+    ly.write(str(gds))
+    return gds
+
+
+EMPTIED = {"boundary only": "has nothing drawn on the kit's drawing layers",
+           "one gate cut": r"holds 8 transistor gate\(s\) \(GatPoly over Activ\), its topology 9 devices"}
+
+
+@pytest.mark.parametrize("how", EMPTIED)
+def test_drc_refuses_a_cell_with_nothing_to_check(tmp_path, how):
+    gds = _emptied(tmp_path, how)
+    rc, out = stage("afpg.signoff.drc", "--gds", gds, "--top", CELL, "--out", tmp_path / "drc")
+    _failed(rc, out, re.escape(str(gds.resolve())), EMPTIED[how])
+    assert not (tmp_path / "drc").exists()          # refused before the deck ran
+
+
+@pytest.mark.parametrize("how", EMPTIED)
+def test_abutment_refuses_a_cell_with_nothing_to_check(tmp_path, how):
+    """Beside the kit's drawn cells an empty cell would leave the array clean."""
+    gds = _emptied(tmp_path, how)
+    rc, out = stage("afpg.signoff.abutment", CELL, "--gds", gds, "--out", tmp_path / "abut")
+    _failed(rc, out, re.escape(str(gds)), EMPTIED[how])
+    assert not (tmp_path / "abut").exists()
+
+
 def _drc_run(tmp_path) -> tuple:
     """A copy of the cell's own clean DRC run folder: (folder, runner output, lyrdb)."""
     run = tmp_path / "drc"
@@ -279,6 +326,44 @@ def test_lefcheck_garbled_gds(tmp_path, how):
 def _drop_pin(lef: pathlib.Path, pin: str) -> None:
     text = lef.read_text()
     lef.write_text(re.sub(rf"(?ms)^  PIN {pin}\n.*?^  END {pin}\n", "", text, count=1))
+
+
+# The LEF check on an abstract or a layout with nothing to check: the
+# cell's GDS emptied (with its own LEF), every PIN dropped (refused), each
+# port's PIN dropped in turn and a PIN added that is no port (each FAIL,
+# naming it); the cell's own views pass (lefcheck.ok, the fixture).
+def test_lefcheck_refuses_a_layout_with_nothing_drawn(tmp_path):
+    gds = _emptied(tmp_path, "boundary only")
+    rc, out = stage("afpg.signoff.lefcheck", CELL, "--gds", gds, "--lef", BASE / f"{CELL}.lef")
+    _failed(rc, out, re.escape(str(gds)), EMPTIED["boundary only"])
+
+
+def test_lefcheck_refuses_a_macro_without_pins(tmp_path):
+    from afpg.topology import build
+    from afpg.spec import parse_name
+    lef = copy(tmp_path, f"{CELL}.lef")
+    for pin in build(parse_name(CELL)).ports:
+        _drop_pin(lef, pin)
+    assert "  PIN " not in lef.read_text() and "  OBS" in lef.read_text()
+    rc, out = stage("afpg.signoff.lefcheck", CELL, "--gds", BASE / f"{CELL}.gds", "--lef", lef)
+    _failed(rc, out, re.escape(str(lef)), rf"MACRO {CELL} has no PIN")
+
+
+@pytest.mark.parametrize("pin", ["A1", "A2", "A3", "PH3N", "PH12", "PH34", "X", "VDD", "VSS", "added"])
+def test_lefcheck_holds_the_macro_to_the_ports(tmp_path, pin):
+    from afpg.topology import build
+    from afpg.spec import parse_name
+    assert pin == "added" or pin in build(parse_name(CELL)).ports
+    lef = copy(tmp_path, f"{CELL}.lef")
+    if pin == "added":                    # a copy of the A1 pin named Z
+        block = re.search(r"(?ms)^  PIN A1\n.*?^  END A1\n", lef.read_text()).group(0)
+        _edit(lef, "  PIN A1\n", block.replace("A1", "Z") + "  PIN A1\n")
+        want = r"\[lefcheck\] PIN Z is no port of the cell"
+    else:
+        _drop_pin(lef, pin)
+        want = rf"\[lefcheck\] port {pin} of the cell has no PIN"
+    rc, out = stage("afpg.signoff.lefcheck", CELL, "--gds", BASE / f"{CELL}.gds", "--lef", lef)
+    _failed(rc, out, want, rf"\[lefcheck\] {CELL}: FAIL")
 
 
 @pytest.mark.parametrize("how", [*LEF_CASES, "pin A1 dropped"])

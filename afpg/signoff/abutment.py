@@ -40,6 +40,7 @@ from .. import tech
 from ..charz.twin import twin_of
 from ..spec import LIBRARY, parse_name
 from ..inputs import read_gds
+from . import drawn
 from .drc import run_drc
 
 KIT_CELL = "sg13g2_inv_1"
@@ -226,8 +227,8 @@ def main(argv=None):
         gds_of = {a.cell: pathlib.Path(a.gds or f"{a.build}/{a.cell}/{a.cell}.gds")}
         name = f"{a.cell}_array"
         out = pathlib.Path(a.out or pathlib.Path(a.build) / a.cell / "abutment")
-    for c, g in gds_of.items():
-        read_gds(g, c)                  # a missing, empty or unreadable GDS, named
+    for c, g in gds_of.items():         # a missing, empty or unreadable GDS, or one with
+        drawn.require(read_gds(g, c), c, g)   # nothing to check: beside drawn kit cells it would pass
     if not a.library and not a.gds and (twin := twin_of(parse_name(a.cell))):
         t = twin.name
         stamp = pathlib.Path(a.build) / t / "abutment.ok"

@@ -3,11 +3,14 @@
     python3 -m afpg.signoff.drc <cell>          -> build/<cell>/drc/
     python3 -m afpg.signoff.drc --gds X.gds --top T --out DIR
 
-A run counts only when it is whole: the runner printed its closing summary,
-each runset it runs with --no_density (RUNSETS) logged its completion, its one
-.lyrdb holds the rule list (<categories>, every rule checked, violated or
-not) and the <items> section, every item names a rule of that list, and the
-runner's exit status agrees with the count (0 when clean, 1 on violations).
+A cell with nothing drawn, or a library cell short of its topology's
+transistors, is refused before the deck runs (afpg.signoff.drawn): a count of
+zero on it says nothing. A run counts only when it is whole: the runner
+printed its closing summary, each runset it runs with --no_density (RUNSETS)
+logged its completion, its one .lyrdb holds the rule list (<categories>,
+every rule checked, violated or not) and the <items> section, every item
+names a rule of that list, and the runner's exit status agrees with the count
+(0 when clean, 1 on violations).
 Anything else is an InputError naming what is missing, never a zero. The
 count of <item> entries is the verdict: zero items is the pass.
 """
@@ -17,6 +20,7 @@ import subprocess
 import time
 import xml.etree.ElementTree as ET
 from .. import tech
+from . import drawn
 from ..inputs import InputError, need, read_gds
 from ..spec import parse_name
 
@@ -77,7 +81,8 @@ def read_run(run_dir: pathlib.Path, rc: int, runner_out: str) -> dict:
 def run_drc(gds, topcell: str, run_dir) -> dict:
     """Run the kit deck on one GDS/top cell; returns count, rules, report, seconds."""
     gds, run_dir = pathlib.Path(gds).resolve(), pathlib.Path(run_dir)
-    read_gds(gds, topcell)              # a missing, empty or unreadable GDS, named
+    # a missing, empty or unreadable GDS, or a cell with nothing to check, named
+    drawn.require(read_gds(gds, topcell), topcell, gds)
     run_dir.mkdir(parents=True, exist_ok=True)
     for old in [*run_dir.glob("*.lyrdb"), *run_dir.glob("*.log")]:
         old.unlink()

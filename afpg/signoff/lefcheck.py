@@ -5,10 +5,14 @@
 - every pin RECT on Metal1/Metal2 lies wholly on drawn metal of that layer,
   and that metal is the net (by connectivity Metal1-Via1-Metal2, named by the
   8/25 and 10/25 labels) of the pin's name;
-- every pin label of the GDS has a LEF pin;
+- every pin label of the GDS has a LEF pin; a library cell's macro has a PIN
+  for each port of its topology and no other;
 - all Metal1 and Metal2 of the GDS lies inside the LEF's pins and
   obstructions of that layer (a router routes through whatever the LEF
   leaves open).
+
+A macro with no PIN, or a GDS cell with nothing drawn (afpg.signoff.drawn),
+is a removed input: an InputError, never a pass.
 
     python3 -m afpg.signoff.lefcheck <cell> [--gds PATH] [--lef PATH]
 """
@@ -21,6 +25,9 @@ import klayout.db as kdb
 
 from .. import tech
 from ..inputs import InputError, need, read_gds
+from ..spec import SpecError, parse_name
+from ..topology import build
+from . import drawn
 
 PIN_LAYERS = {"Metal1": ("Metal1", "Metal1.text"), "Metal2": ("Metal2", "Metal2.text")}
 
@@ -141,16 +148,29 @@ def _connectivity(ly, cell):
     return l2n, lay
 
 
+def port_problems(cell: str, m: Macro) -> list:
+    """A library cell's ports without a PIN and PINs that are no port."""
+    try:
+        ports = build(parse_name(cell)).ports
+    except SpecError:
+        return []                                    # no library cell: no port list
+    return ([f"port {p} of the cell has no PIN" for p in ports if p not in m.pins]
+            + [f"PIN {p} is no port of the cell" for p in m.pins if p not in ports])
+
+
 def check(gds: pathlib.Path, lef: pathlib.Path, cell: str) -> list:
     """Problems found (empty list = the LEF agrees with the GDS)."""
     macros = read_lef(lef)
     if cell not in macros:
         return [f"LEF {lef} has no MACRO {cell}"]
     m = macros[cell]
+    if not m.pins:
+        raise InputError(f"{lef}: MACRO {cell} has no PIN: an abstract without pins describes no cell")
     ly = read_gds(gds)
     top = ly.cell(cell)
     if top is None:
         return [f"GDS {gds} has no cell {cell}"]
+    drawn.require(ly, cell, gds)
     dbu = ly.dbu
     bad = []
     pr = _region(ly, top, "prBoundary").bbox()
@@ -189,6 +209,7 @@ def check(gds: pathlib.Path, lef: pathlib.Path, cell: str) -> list:
             where = ", ".join(str(p.bbox().to_dtype(dbu)) for p in list(outside.each())[:3])
             bad.append(f"{layer} outside the LEF's pins and obstructions: {outside.count()} piece(s), "
                        f"{outside.area() * dbu * dbu:.4f} um2, at {where}")
+    bad += port_problems(cell, m)
     for text_layer in ("Metal1.text", "Metal2.text"):
         for name, _ in _labels(ly, top, text_layer):
             if name not in m.pins:

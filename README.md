@@ -61,11 +61,15 @@ each EDA tool on `PATH` (from Debian's packages where one exists).
 
    For each cell: schematic CDL from the topology, Magic layout (Tcl written by
    the generator, run in batch) and GDS, LEF, kit KLayout DRC on the cell and
-   on an abutment array (the cell beside itself and beside every kit cell,
+   on an abutment array (a cell with nothing on the kit's drawing layers, or
+   with fewer transistor gates than its topology has devices, is refused
+   before the deck runs, by DRC, abutment and the LEF check alike; a layout
+   holding every gate but little else is checked, not refused) (the cell beside itself and beside every kit cell,
    read from the kit GDS), LVS (the CDL's port order against the Verilog
    model's, then kit KLayout LVS with strict ports and Netgen, both through a
    wrapper that instantiates the cell by position: [docs/lvs.md](docs/lvs.md)),
-   KLayout XOR against every kit cell, LEF against GDS (each pin on its net's
+   KLayout XOR against every kit cell, LEF against GDS (a PIN for each port of
+   the cell and no other, each pin on its net's
    metal, all Metal1 and Metal2 inside the LEF's pins and obstructions), pin
    access (two on-grid Via1
    positions per signal pin in every orientation), Magic extraction with

@@ -12,7 +12,7 @@ One Python module per stage, the cell description as data, outputs per cell in
 | extraction | `afpg/extract.py` (Magic; capacitor cards sorted and numbered again, as Magic's order changes from run to run), `afpg/extract_check.py` (devices, resistors and capacitance on every net a device touches) | `ext/<cell>.lvs.spice`, `ext/<cell>.pex.spice` |
 | views | `afpg/lef.py`, `afpg/liberty.py`, `afpg/verilog.py` | `<cell>.lef`, `<cell>__<corner>.lib`, `<cell>.v` |
 | characterization | `afpg/charz/` (ngspice benches at the cell's stated phases, `grid.phases`; `twin`: a type-1 cell takes its type-3 twin's results once their extractions are one circuit, `tests/test_02_checks.py` and `tests/test_12_garbled_sims.py`) | `char/<corner>/...` |
-| sign-off | `afpg/signoff/` (drc, abutment, lvs, xor, lefcheck, pinaccess; LVS in docs/lvs.md) | `drc/`, `abutment/`, `lvs/{klayout,netgen}/`, `xor/` |
+| sign-off | `afpg/signoff/` (drawn: what a layout holds before a gate judges it; drc, abutment, lvs, xor, lefcheck, pinaccess; LVS in docs/lvs.md) | `drc/`, `abutment/`, `lvs/{klayout,netgen}/`, `xor/` |
 | abutment beside the kit | `afpg/signoff/abutment.py <cell>` (the cell beside itself and beside every kit cell one row high, each as placed and flipped) | `build/<cell>/abutment/` |
 | library abutment | `afpg/signoff/abutment.py --library` | `build/abutment/` |
 | charge sharing | `afpg/charz/sharing.py` (the paper's Fig. 8 vector through the conventional and the HS NAND3) | `build/sharing/<corner>.json` |
@@ -71,7 +71,13 @@ input that is there but unusable); `afpg.cli.run` turns a missing or unusable
 input into one line `error: ...` and exit status 1, and a stage checks its
 inputs before it writes anything. Every report a gate reads must hold each
 section its reader expects, and a tool's exit status must agree with its
-report: a kit DRC run counts only with the runner's closing summary, each
+report: a layout with nothing to check is no input (`afpg.signoff.drawn`:
+no shape on any `*.drawing` layer of the kit's `sg13g2.lyp` but the placement
+boundary and TEXT, or a library cell with fewer GatPoly-over-Activ gates
+than its topology's devices), refused by DRC, abutment (for each cell of the
+array: beside drawn kit cells an empty one would pass) and the LEF check,
+which also refuses a macro with no PIN and fails one whose PINs are not the
+topology's ports; a kit DRC run counts only with the runner's closing summary, each
 runset's completion line, one `.lyrdb` with its rule list and its `<items>`,
 every item of a listed rule (`afpg.signoff.drc.read_run`); LVS names a
 deck log or `.lvsdb` missing or unreadable and a netlist cut before `.ENDS`;
