@@ -55,12 +55,15 @@ def drawn_layers(ly: kdb.Layout, cell: kdb.Cell) -> list:
     return sorted(out)
 
 
+def region(ly: kdb.Layout, cell: kdb.Cell, name: str) -> kdb.Region:
+    """`cell`, flattened, on the layer tech.LAYERS names (empty if the layout has none)."""
+    li = ly.find_layer(*tech.LAYERS[name])
+    return kdb.Region() if li is None else kdb.Region(cell.begin_shapes_rec(li))
+
+
 def gate_count(ly: kdb.Layout, cell: kdb.Cell) -> int:
     """Transistor gates of `cell`: merged GatPoly over Activ polygons."""
-    def region(name):
-        li = ly.find_layer(*tech.LAYERS[name])
-        return kdb.Region() if li is None else kdb.Region(cell.begin_shapes_rec(li))
-    return (region("GatPoly") & region("Activ")).merged().count()
+    return (region(ly, cell, "GatPoly") & region(ly, cell, "Activ")).merged().count()
 
 
 def require(ly: kdb.Layout, top: str, where) -> list:

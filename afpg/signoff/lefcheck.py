@@ -110,11 +110,6 @@ def _box(r, dbu) -> kdb.Box:
     return kdb.Box(*(round(v / dbu) for v in r))
 
 
-def _region(ly, cell, name):
-    li = ly.find_layer(*tech.LAYERS[name])
-    return kdb.Region() if li is None else kdb.Region(cell.begin_shapes_rec(li))
-
-
 def _labels(ly, cell, name) -> list:
     li = ly.find_layer(*tech.LAYERS[name])
     if li is None:
@@ -173,7 +168,7 @@ def check(gds: pathlib.Path, lef: pathlib.Path, cell: str) -> list:
     drawn.require(ly, cell, gds)
     dbu = ly.dbu
     bad = []
-    pr = _region(ly, top, "prBoundary").bbox()
+    pr = drawn.region(ly, top, "prBoundary").bbox()
     if pr.empty():
         return ["GDS has no prBoundary (189/4)"]
     pr_um = pr.to_dtype(dbu)
@@ -185,7 +180,7 @@ def check(gds: pathlib.Path, lef: pathlib.Path, cell: str) -> list:
         bad.append(f"ORIGIN {m.origin} is not 0 0")
     shift = kdb.Vector(pr.p1.x, pr.p1.y)             # LEF (0,0) = prBoundary lower-left
     l2n, lay = _connectivity(ly, top)
-    metal = {k: _region(ly, top, k) for k in PIN_LAYERS}
+    metal = {k: drawn.region(ly, top, k) for k in PIN_LAYERS}
     for pin, rects in m.pins.items():
         if not any(layer in PIN_LAYERS for layer, _ in rects):
             bad.append(f"pin {pin}: no RECT on {'/'.join(PIN_LAYERS)}")
