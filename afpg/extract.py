@@ -60,13 +60,20 @@ def pex_tcl(cell: str, gds=None) -> str:
 
 
 def canonical_caps(text: str) -> str:
-    """Capacitor cards in one order: Magic lists the same coupling and ground
-    capacitors in a different order (and numbering) from run to run, so they
-    are sorted by nodes and value and numbered again in the places they held."""
+    """Capacitor cards in one form: Magic lists the same coupling and ground
+    capacitors in a different order (and numbering) from run to run, and a
+    coupling card's two nodes in either order (a capacitor has no sense). So
+    each card's two nodes are put in name order, the cards sorted by nodes and
+    value, and numbered again in the places they held."""
     lines = text.splitlines()
     at = [i for i, l in enumerate(lines) if re.match(r"C\S*\s", l)]
-    cards = sorted(lines[i].split()[1:] for i in at)
-    for k, (i, rest) in enumerate(zip(at, cards)):
+    cards = []
+    for i in at:
+        words = lines[i].split()
+        if len(words) < 4:
+            raise InputError(f"capacitor card without two nodes and a value: {lines[i]!r}")
+        cards.append(sorted(words[1:3]) + words[3:])
+    for k, (i, rest) in enumerate(zip(at, sorted(cards))):
         lines[i] = " ".join([f"C{k}"] + rest)
     return "\n".join(lines) + ("\n" if text.endswith("\n") else "")
 

@@ -64,8 +64,10 @@ def extract(gds, out, env=None, pythonpath=None):
 
 
 def test_extraction_is_the_same_file_every_run(tmp_path):
-    """Magic lists the capacitors in a different order from run to run;
-    afpg.extract sorts them, so two runs of one GDS give one file."""
+    """Magic lists the capacitors in a different order from run to run, and a
+    card's two nodes in either order; afpg.extract puts them in one form, so
+    two runs of one GDS give one file. (Four runs of the NAND9, whose nodes
+    came out in either order, and of this cell: the case c-pex-twice.)"""
     gds = B / CELL / f"{CELL}.gds"
     texts = []
     for k in (1, 2):
@@ -76,11 +78,20 @@ def test_extraction_is_the_same_file_every_run(tmp_path):
 
 
 def test_canonical_caps_takes_either_order():
+    """Cards in either order, and a card's two nodes in either order (as
+    Magic wrote them for the NAND9), give one text."""
     from afpg.extract import canonical_caps
-    a = "* x\nC0 X A2 0.1f\nR0 X n 2\nC1 A1 VSS 0.2f **FLOATING\n"
-    b = "* x\nC0 A1 VSS 0.2f **FLOATING\nR0 X n 2\nC1 X A2 0.1f\n"
-    want = "* x\nC0 A1 VSS 0.2f **FLOATING\nR0 X n 2\nC1 X A2 0.1f\n"
+    a = "* x\nC0 X A2 0.1f\nR0 X n 2\nC1 A1 VSS 0.2f **FLOATING\nC2 VDD A1 0.3f\n"
+    b = "* x\nC0 A1 VDD 0.3f\nR0 X n 2\nC1 VSS A1 0.2f **FLOATING\nC2 A2 X 0.1f\n"
+    want = "* x\nC0 A1 VDD 0.3f\nR0 X n 2\nC1 A1 VSS 0.2f **FLOATING\nC2 A2 X 0.1f\n"
     assert canonical_caps(a) == canonical_caps(b) == want
+
+
+@pytest.mark.parametrize("card", ["C0 A1 0.1f", "C0 A1", "C0 "])
+def test_canonical_caps_refuses_a_card_without_two_nodes(card):
+    from afpg.extract import canonical_caps
+    with pytest.raises(InputError, match="two nodes"):
+        canonical_caps(f"* x\nC1 A1 VSS 0.2f\n{card}\n")
 
 @pytest.mark.parametrize("how,named", [("removed", "missing input"), ("emptied", "empty"),
                                        ("truncated", "not a readable GDS")])

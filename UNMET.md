@@ -59,5 +59,4 @@ the library has, until its case passes. Each row's outcome was seen in
 
 | # | case | issue | what the case shows |
 |---|---|---|---|
-| 30 | `c-pex-twice` | 31 | Four extractions of the NAND9 v2t3 GDS give more than one `.pex.spice` file (two in one run, four in another) (a capacitor's two nodes in either order, so the sort numbers the cards differently); the NAND3's is one file. |
 | 31 | `c-xor-disguise` | 32 | The XOR against the kit compares each kit cell at its own origin only: a kit cell mirrored (MY, MX), rotated 180 degrees or stacked as a double-height cell passes as not a kit cell. |

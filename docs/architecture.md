@@ -9,7 +9,7 @@ One Python module per stage, the cell description as data, outputs per cell in
 | topology | `afpg/topology.py` | – |
 | schematic | `afpg/cdl.py` | `<cell>.cdl` (M-cards, kit style) |
 | layout | `afpg/layout/` (geometry as data: shared primitives, the HS placement, the conventional placement; pSD islands near a side extended to it as mask hints, `prims.psd_to_sides`) + `afpg/magic_tcl.py` (writer) | `layout/<cell>.tcl`, `<cell>.mag`, `<cell>.gds` |
-| extraction | `afpg/extract.py` (Magic; capacitor cards sorted and numbered again, as Magic's order changes from run to run), `afpg/extract_check.py` (devices, resistors and capacitance on every net a device touches) | `ext/<cell>.lvs.spice`, `ext/<cell>.pex.spice` |
+| extraction | `afpg/extract.py` (Magic; each capacitor card's two nodes put in name order, then the cards sorted and numbered again, as Magic's order of cards and of a card's nodes changes from run to run), `afpg/extract_check.py` (devices, resistors and capacitance on every net a device touches) | `ext/<cell>.lvs.spice`, `ext/<cell>.pex.spice` |
 | views | `afpg/lef.py`, `afpg/liberty.py`, `afpg/verilog.py` | `<cell>.lef`, `<cell>__<corner>.lib`, `<cell>.v` |
 | characterization | `afpg/charz/` (ngspice benches at the cell's stated phases, `grid.phases`; `twin`: a type-1 cell takes its type-3 twin's results once their extractions are one circuit, `tests/test_02_checks.py` and `tests/test_12_garbled_sims.py`) | `char/<corner>/...` |
 | sign-off | `afpg/signoff/` (drawn: what a layout holds before a gate judges it; drc, abutment, lvs, xor, lefcheck, pinaccess; LVS in docs/lvs.md) | `drc/`, `abutment/`, `lvs/{klayout,netgen}/`, `xor/` |
@@ -24,7 +24,7 @@ Every stage module runs as `python3 -m afpg.<module> <cell> [...]` and is driven
 by the Makefile; stage outputs depend only on their inputs (deterministic, no
 timestamps in files), so Make rebuilds only what changed. Tests that show it:
 the CDL written twice (`tests/test_01_spec.py`), the extraction run twice on
-one GDS (`tests/test_12_garbled_sims.py`), and the committed reports and
+one GDS (`tests/test_12_garbled_sims.py`; every cell's in `tests/test_30_deep_cells.py`; four times on the NAND9 and the NAND3: the case c-pex-twice), and the committed reports and
 release tree equal to a fresh build (`tests/test_30_deep_cells.py`).
 
 Release tree (drops into a kit-style `libs.ref/afpg_stdcell/`):
