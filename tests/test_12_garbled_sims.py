@@ -18,7 +18,7 @@ from afpg.inputs import InputError
 from afpg.spec import LIBRARY
 from conftest import ROOT, make
 from planted import patched_copy
-from tools import garble, killed_mark, killing, path_without, stage
+from tools import assert_one_file_run_after_run, garble, killed_mark, killing, path_without, stage
 
 CELL, T1 = "afpg_nand3_v2t3_1", "afpg_nand3_v2t1_1"
 CORNER = "typ_1p20V_25C"
@@ -63,18 +63,14 @@ def extract(gds, out, env=None, pythonpath=None):
     return r.returncode, r.stdout + r.stderr
 
 
-def test_extraction_is_the_same_file_every_run(tmp_path):
+@pytest.mark.parametrize("cell", [s.name for s in LIBRARY if s.depth == 3])
+def test_extraction_is_the_same_file_every_run(cell, tmp_path):
     """Magic lists the capacitors in a different order from run to run, and a
     card's two nodes in either order; afpg.extract puts them in one form, so
-    two runs of one GDS give one file. (Four runs of the NAND9, whose nodes
-    came out in either order, and of this cell: the case c-pex-twice.)"""
-    gds = B / CELL / f"{CELL}.gds"
-    texts = []
-    for k in (1, 2):
-        rc, out = extract(gds, tmp_path / f"run{k}")
-        assert rc == 0, out[-800:]
-        texts.append((tmp_path / f"run{k}" / f"{CELL}.pex.spice").read_bytes())
-    assert texts[0] == texts[1]
+    two runs of one GDS give one file (the NAND3s here, the deeper cells in
+    test_30; four runs of the NAND9 and a NAND3: the case c-pex-twice)."""
+    make(f"build/{cell}/{cell}.gds")
+    assert_one_file_run_after_run(cell, tmp_path)
 
 
 def test_canonical_caps_takes_either_order():
@@ -92,6 +88,7 @@ def test_canonical_caps_refuses_a_card_without_two_nodes(card):
     from afpg.extract import canonical_caps
     with pytest.raises(InputError, match="two nodes"):
         canonical_caps(f"* x\nC1 A1 VSS 0.2f\n{card}\n")
+
 
 @pytest.mark.parametrize("how,named", [("removed", "missing input"), ("emptied", "empty"),
                                        ("truncated", "not a readable GDS")])

@@ -1,12 +1,12 @@
 """Level 3: the deeper cells (NAND6, NAND9, both types) through every per-cell
-gate, then the library together: every cell abutting every other, every
-cell's extraction one file run after run, the cell report and the release
+gate and their extraction one file run after run, then the library
+together: every cell abutting every other, the cell report and the release
 tree equal to a fresh build."""
 import pytest
 
 from afpg.spec import LIBRARY
-from conftest import ROOT, gate_cases, make, prebuild
-from tools import stage
+from conftest import gate_cases, make, prebuild
+from tools import assert_one_file_run_after_run
 
 DEEP = [s.name for s in LIBRARY if s.depth != 3]
 
@@ -25,19 +25,11 @@ def test_library_abutment():
     make("build/abutment/library.ok")
 
 
-@pytest.mark.parametrize("cell", [s.name for s in LIBRARY])
+@pytest.mark.parametrize("cell", DEEP)
 def test_extraction_is_one_file_run_after_run(cell, tmp_path):
-    """Two extractions of one built GDS give byte-identical netlists (Magic
-    writes capacitor cards, and a card's two nodes, in either order from run
-    to run; afpg.extract puts them in one form)."""
-    gds = ROOT / "build" / cell / f"{cell}.gds"
-    texts = {}
-    for k in (1, 2):
-        rc, out = stage("afpg.extract", cell, "--gds", gds, "--out", tmp_path / f"run{k}")
-        assert rc == 0, out[-800:]
-        for kind in ("lvs", "pex"):
-            texts.setdefault(kind, []).append((tmp_path / f"run{k}" / f"{cell}.{kind}.spice").read_bytes())
-    assert all(a == b for a, b in texts.values()), [k for k, (a, b) in texts.items() if a != b]
+    """Two extractions of one built GDS give byte-identical netlists (the
+    NAND3s: test_12)."""
+    assert_one_file_run_after_run(cell, tmp_path)
 
 
 def test_cell_report_matches_fresh():

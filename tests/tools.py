@@ -78,6 +78,20 @@ def stage(module: str, *args, cwd=ROOT, env=None) -> tuple:
     return r.returncode, r.stdout + r.stderr
 
 
+def assert_one_file_run_after_run(cell: str, tmp: pathlib.Path) -> None:
+    """Two extractions of the cell's built GDS give byte-identical netlists
+    (Magic writes capacitor cards, and a card's two nodes, in either order
+    from run to run; afpg.extract puts them in one form)."""
+    gds = ROOT / "build" / cell / f"{cell}.gds"
+    texts = {}
+    for k in (1, 2):
+        rc, out = stage("afpg.extract", cell, "--gds", gds, "--out", tmp / f"run{k}")
+        assert rc == 0, out[-800:]
+        for kind in ("lvs", "pex"):
+            texts.setdefault(kind, []).append((tmp / f"run{k}" / f"{cell}.{kind}.spice").read_bytes())
+    assert all(a == b for a, b in texts.values()), [k for k, (a, b) in texts.items() if a != b]
+
+
 def garble(path: pathlib.Path, how: str, unparsable: str = "@@ afpg garbled line @@\n") -> None:
     """Damage a text or binary input in place: removed, emptied, truncated
     (first half kept), or with a line no reader knows added after the first."""

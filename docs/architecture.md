@@ -24,7 +24,7 @@ Every stage module runs as `python3 -m afpg.<module> <cell> [...]` and is driven
 by the Makefile; stage outputs depend only on their inputs (deterministic, no
 timestamps in files), so Make rebuilds only what changed. Tests that show it:
 the CDL written twice (`tests/test_01_spec.py`), the extraction run twice on
-one GDS (`tests/test_12_garbled_sims.py`; every cell's in `tests/test_30_deep_cells.py`; four times on the NAND9 and the NAND3: the case c-pex-twice), and the committed reports and
+each cell's GDS (the NAND3s in `tests/test_12_garbled_sims.py`, the deeper cells in `tests/test_30_deep_cells.py`; four times on the NAND9 and a NAND3: the case c-pex-twice), and the committed reports and
 release tree equal to a fresh build (`tests/test_30_deep_cells.py`).
 
 Release tree (drops into a kit-style `libs.ref/afpg_stdcell/`):
