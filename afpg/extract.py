@@ -59,7 +59,7 @@ def pex_tcl(cell: str, gds=None) -> str:
         'puts "AFPG done"', "quit -noprompt"]) + "\n"
 
 
-def canonical_caps(text: str) -> str:
+def canonical_caps(text: str, where: str = "the netlist") -> str:
     """Capacitor cards in one form: Magic lists the same coupling and ground
     capacitors in a different order (and numbering) from run to run, and a
     coupling card's two nodes in either order (a capacitor has no sense). So
@@ -71,7 +71,7 @@ def canonical_caps(text: str) -> str:
     for i in at:
         words = lines[i].split()
         if len(words) < 4:
-            raise InputError(f"capacitor card without two nodes and a value: {lines[i]!r}")
+            raise InputError(f"{where}: capacitor card without two nodes and a value: {lines[i]!r}")
         cards.append(sorted(words[1:3]) + words[3:])
     for k, (i, rest) in enumerate(zip(at, sorted(cards))):
         lines[i] = " ".join([f"C{k}"] + rest)
@@ -162,7 +162,7 @@ def _extract(cell, top, out, src, gds) -> dict:
             net = run / f"{cell}.{kind}.spice"
             if not net.exists():
                 raise InputError(f"magic wrote no {net.name} from {gds or src}")
-            text, missing, extra = reorder_ports(canonical_caps(net.read_text()), cell, top.ports)
+            text, missing, extra = reorder_ports(canonical_caps(net.read_text(), net.name), cell, top.ports)
             check(text, kind, net.name, gds or src)
             res["port_problems"] = (f"missing ports {missing} " if missing else "") + \
                 (f"extra ports {extra}" if extra else "")

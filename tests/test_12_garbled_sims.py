@@ -86,8 +86,8 @@ def test_canonical_caps_takes_either_order():
 @pytest.mark.parametrize("card", ["C0 A1 0.1f", "C0 A1", "C0 "])
 def test_canonical_caps_refuses_a_card_without_two_nodes(card):
     from afpg.extract import canonical_caps
-    with pytest.raises(InputError, match="two nodes"):
-        canonical_caps(f"* x\nC1 A1 VSS 0.2f\n{card}\n")
+    with pytest.raises(InputError, match=r"x\.pex\.spice: capacitor card without two nodes"):
+        canonical_caps(f"* x\nC1 A1 VSS 0.2f\n{card}\n", "x.pex.spice")
 
 
 @pytest.mark.parametrize("how,named", [("removed", "missing input"), ("emptied", "empty"),
