@@ -59,20 +59,16 @@ def pex_tcl(cell: str, gds=None) -> str:
         'puts "AFPG done"', "quit -noprompt"]) + "\n"
 
 
-def canonical_caps(text: str, where: str = "the netlist") -> str:
+def canonical_caps(text: str) -> str:
     """Capacitor cards in one form: Magic lists the same coupling and ground
     capacitors in a different order (and numbering) from run to run, and a
     coupling card's two nodes in either order (a capacitor has no sense). So
     each card's two nodes are put in name order, the cards sorted by nodes and
-    value, and numbered again in the places they held."""
+    value, and numbered again in the places they held. (A card that does not
+    read is refused before, by afpg.extract_check, on Magic's own text.)"""
     lines = text.splitlines()
     at = [i for i, l in enumerate(lines) if re.match(r"C\S*\s", l)]
-    cards = []
-    for i in at:
-        words = lines[i].split()
-        if len(words) < 4:
-            raise InputError(f"{where}: capacitor card without two nodes and a value: {lines[i]!r}")
-        cards.append(sorted(words[1:3]) + words[3:])
+    cards = [sorted(lines[i].split()[1:3]) + lines[i].split()[3:] for i in at]
     for k, (i, rest) in enumerate(zip(at, sorted(cards))):
         lines[i] = " ".join([f"C{k}"] + rest)
     return "\n".join(lines) + ("\n" if text.endswith("\n") else "")
@@ -162,8 +158,9 @@ def _extract(cell, top, out, src, gds) -> dict:
             net = run / f"{cell}.{kind}.spice"
             if not net.exists():
                 raise InputError(f"magic wrote no {net.name} from {gds or src}")
-            text, missing, extra = reorder_ports(canonical_caps(net.read_text(), net.name), cell, top.ports)
+            text = net.read_text()
             check(text, kind, net.name, gds or src)
+            text, missing, extra = reorder_ports(canonical_caps(text), cell, top.ports)
             res["port_problems"] = (f"missing ports {missing} " if missing else "") + \
                 (f"extra ports {extra}" if extra else "")
             res[kind] = out / net.name

@@ -83,13 +83,6 @@ def test_canonical_caps_takes_either_order():
     assert canonical_caps(a) == canonical_caps(b) == want
 
 
-@pytest.mark.parametrize("card", ["C0 A1 0.1f", "C0 A1", "C0 "])
-def test_canonical_caps_refuses_a_card_without_two_nodes(card):
-    from afpg.extract import canonical_caps
-    with pytest.raises(InputError, match=r"x\.pex\.spice: capacitor card without two nodes"):
-        canonical_caps(f"* x\nC1 A1 VSS 0.2f\n{card}\n", "x.pex.spice")
-
-
 @pytest.mark.parametrize("how,named", [("removed", "missing input"), ("emptied", "empty"),
                                        ("truncated", "not a readable GDS")])
 def test_extract_garbled_gds(how, named, tmp_path):
@@ -198,12 +191,16 @@ def test_pex_netlist_without_a_part_is_refused(part, named):
     _refused(text, named)
 
 
-@pytest.mark.parametrize("value", ["0.2ff_", "abc", "-0.1f", ""])
-def test_pex_capacitor_card_that_does_not_read(value):
+@pytest.mark.parametrize("keep,value", [(3, "0.2ff_"), (3, "abc"), (3, "-0.1f"), (3, ""),
+                                        (2, "0.1f"), (1, "")])
+def test_pex_capacitor_card_that_does_not_read(keep, value):
+    """The card's name and `keep`-1 nodes, then `value`: a bad value, no value,
+    one node, or the name alone is refused (the product's own cards of two
+    nodes and a value are taken: test_pex_netlist_of_the_product_is_accepted)."""
     text = PEX.read_text()
     lines = text.splitlines()
     i = next(k for k, l in enumerate(lines) if l[:1] == "C")
-    lines[i] = " ".join(lines[i].split()[:3] + ([value] if value else []))
+    lines[i] = " ".join(lines[i].split()[:keep] + ([value] if value else []))
     _refused("\n".join(lines) + "\n", rf"line {i + 1}: a capacitor card that does not read")
 
 
