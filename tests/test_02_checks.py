@@ -212,44 +212,6 @@ def test_lef_holds_all_metal_boundary(tmp_path, layer, out_nm, ok):
         assert any(f"{layer} outside the LEF's pins and obstructions" in p for p in problems), problems
 
 
-# XOR against the kit: a cell is a kit cell's copy only when Activ, GatPoly
-# and Metal1 all equal it. Cases from the kit's nand2_1 (the kit GDS only
-# read) written to tmp_path, with the layers in `moved` 5 nm to the right
-# (the layout grid): one layer equal and the others not, and all equal but
-# one, each layer in turn; every layer equal, at the kit's origin and moved
-# by a site with its placement box (found aligned by the box).
-XOR_KIT_CELL = "sg13g2_nand2_1"
-XOR_LAYERS = ("Activ", "GatPoly", "Metal1")
-XOR_CASES = ([pytest.param(tuple(x for x in XOR_LAYERS if x != n), [], id=f"only-{n}-equal")
-              for n in XOR_LAYERS]
-             + [pytest.param((n,), [], id=f"all-but-{n}-equal") for n in XOR_LAYERS]
-             + [pytest.param((), [(XOR_KIT_CELL, "origin")], id="all-equal"),
-                pytest.param(("Activ", "GatPoly", "Metal1", "prBoundary"), [(XOR_KIT_CELL, "box")],
-                             id="all-equal-a-site-over")])
-
-
-@pytest.mark.parametrize("moved,found", XOR_CASES)
-def test_xor_copy_only_when_every_layer_equals(tmp_path, moved, found):
-    import klayout.db as db
-    from afpg import tech
-    from afpg.signoff import xor
-    assert xor.COMPARED == XOR_LAYERS
-    kit = db.Layout()
-    kit.read(str(tech.KIT_GDS))
-    src = kit.cell(XOR_KIT_CELL)
-    ly = db.Layout()
-    ly.dbu = kit.dbu
-    case = ly.create_cell("afpg_case")
-    site = 480 if "prBoundary" in moved else 5
-    for name in XOR_LAYERS + ("prBoundary",):
-        region = db.Region(src.begin_shapes_rec(kit.layer(*tech.LAYERS[name])))
-        assert not region.is_empty(), name
-        case.shapes(ly.layer(*tech.LAYERS[name])).insert(region.moved(site if name in moved else 0, 0))
-    gds = tmp_path / "afpg_case.gds"
-    ly.write(str(gds))
-    assert xor.equal_kit_cells(gds, "afpg_case") == found
-
-
 def _cdl(header: str) -> str:
     return (f".SUBCKT afpg_nand3_v2t3_1 {header}\n"
             "MT1 t1 A1 fb VSS sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1\n.ENDS\n")

@@ -70,9 +70,10 @@ def killed_mark(tool: str, where: pathlib.Path) -> pathlib.Path:
     return pathlib.Path(where) / f"{pathlib.Path(tool).name}.killed"
 
 
-def stage(module: str, *args, cwd=ROOT, env=None) -> tuple:
-    """`python3 -m module args` (the repository on PYTHONPATH): (exit, output)."""
-    env = dict(os.environ, PYTHONPATH=str(ROOT), **(env or {}))
+def stage(module: str, *args, cwd=ROOT, env=None, pythonpath=ROOT) -> tuple:
+    """`python3 -m module args` (`pythonpath`, the repository or a patched
+    copy of afpg/, on PYTHONPATH): (exit, output)."""
+    env = dict(os.environ, PYTHONPATH=str(pythonpath), **(env or {}))
     r = subprocess.run([sys.executable, "-m", module, *map(str, args)], cwd=cwd, env=env,
                        capture_output=True, text=True, stdin=subprocess.DEVNULL)
     return r.returncode, r.stdout + r.stderr

@@ -5,6 +5,7 @@ description of what it changed."""
 import klayout.db as kdb
 
 from afpg import tech
+from afpg.signoff.drawn import region as _region
 
 
 class DamageError(RuntimeError):
@@ -13,10 +14,6 @@ class DamageError(RuntimeError):
 
 def _li(ly, name):
     return ly.layer(*tech.LAYERS[name])
-
-
-def _region(ly, cell, name):
-    return kdb.Region(cell.begin_shapes_rec(_li(ly, name)))
 
 
 def _um(ly, v):

@@ -68,7 +68,11 @@ each EDA tool on `PATH` (from Debian's packages where one exists).
    read from the kit GDS), LVS (the CDL's port order against the Verilog
    model's, then kit KLayout LVS with strict ports and Netgen, both through a
    wrapper that instantiates the cell by position: [docs/lvs.md](docs/lvs.md)),
-   KLayout XOR against every kit cell, LEF against GDS (a PIN for each port of
+   KLayout XOR of Activ, GatPoly and Metal1 against every kit stdcell, in each
+   of the eight orientations, as the whole cell and as a part of it (one row
+   of a double-height cell; a fill cell, rails only, whole only); it finds
+   copies, not near-copies: a kit cell with one shape of those layers added
+   or moved inside its box is not equal and passes, LEF against GDS (a PIN for each port of
    the cell and no other, each pin on its net's
    metal, all Metal1 and Metal2 inside the LEF's pins and obstructions), pin
    access (two on-grid Via1

@@ -54,9 +54,7 @@ fails when a cell name that `afpg.spec.parse_name` accepts is neither in
 from the project root after the build; `tests/issue_cases.py`). A case that
 fails and is listed here is a miss, printed by the run and not failing it;
 one that fails unlisted, or cannot run, fails the run. Each row is a fault
-the library has, until its case passes. Each row's outcome was seen in
-`make test` at commits 36f3656 and 30af58c (`python3 -m tests.issue_cases`).
-
-| # | case | issue | what the case shows |
-|---|---|---|---|
-| 31 | `c-xor-disguise` | 32 | The XOR against the kit compares each kit cell at its own origin only: a kit cell mirrored (MY, MX), rotated 180 degrees or stacked as a double-height cell passes as not a kit cell. |
+the library has, until its case passes. None is listed now: every case the
+issues name passes (`python3 -m tests.issue_cases` in `make test`; the last
+listed, `c-xor-disguise` of issue 32, passes since the XOR compares each kit
+cell in every orientation and as a part of a cell).

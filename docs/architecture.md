@@ -119,7 +119,7 @@ and the same case just inside, which passes:
 | arc re-simulation | the slow Liberty's checked entry 1.02 / 0.98 tolerances from the simulation, typ as built | `test_13` |
 | block STA | one clock, one kind, one corner: setup at slow (PH2, an SDC uncertainty on PH2 only), hold at slow (PH34, a release copy whose slow hold tables on PH34 are raised), hold and setup at typ (PH4); slack -2 ps fails naming corner, kind and clock, +2 ps passes | `test_20` |
 | pin access | pin B one position short in one orientation of an off-grid cell, in each orientation in turn | `test_02` |
-| XOR against the kit | one of Activ, GatPoly, Metal1 equal to a kit cell's and the others 5 nm off, and the reverse: never a copy; all equal: a copy | `test_02` |
+| XOR against the kit | one of Activ, GatPoly, Metal1 equal to a kit cell's and the others 5 nm off, and the reverse: never a copy; all equal: a copy; each of the eight orientations, equal and one layer 5 nm off; a double row of two kit cells with one row's layer 5 nm off, the other row still found, each row and layer in turn; a bar of the cell's own flush with the kit cell's box (found) and 5 nm into it (not), on each side; `tests/patches/xor_r0_only.patch` and `xor_whole_only.patch` fail the gate by its self-check | `test_02_xor` |
 | release check | one view (LEF, CDL, Verilog, GDS, each Liberty corner) of one cell changed, the miss naming view and cell, the eight other views passing | `test_41` |
 | release Liberty against the cells' views | the same entry of one cell changed in both trees (as one faulty release code writes them), at each corner, up and down, 1.1 % / 0.9 % (and 0.6 / 0.4 ps where 0.5 ps is the larger term): one miss per tree naming the cell and table past the limit, none inside; the header, a unit line, a cell dropped, twice or not built; `tests/patches/release_type1_slow_from_typ.patch` refused naming the type-1 cells only | `test_41` |
 | release Liberty against the arc records | one cell's record at one corner moved 1.02 / 0.98 tolerances above and below the released table, every other record as simulated | `test_41` |
