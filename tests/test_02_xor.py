@@ -126,14 +126,15 @@ def test_part_window_edge(kit, side, into, is_found):
     assert got == ([(NAND2, "R0", "part: its box at (0.000, 0.000) um")] if is_found else [])
 
 
-# A kit cell with no transistor gate (antennanp: diodes only) is anchored on
-# its Activ; a fill cell (rails only) is compared whole, never as a part.
-def test_cells_without_gates(kit):
-    ant = "sg13g2_antennanp"
-    got = found(kit, [(ant, db.Trans(0, 0), ()), (ant, db.Trans(db.Trans.M0, 0, 2 * H), ())])
-    assert got == [(ant, "R0", "part: its box at (0.000, 0.000) um"),
-                   (ant, "MX", "part: its box at (0.000, 3.780) um")]
-    assert found(kit, [("sg13g2_fill_2", db.Trans(0, 0), ())]) == [("sg13g2_fill_2", "R0", "whole")]
+# A kit cell with no transistor gate is anchored on an Activ shape clear of
+# its box (antennanp: diodes only), one with neither on its poly (the fill
+# cells): each found as both rows of a double row, and whole.
+@pytest.mark.parametrize("cell", ["sg13g2_antennanp", "sg13g2_fill_2"])
+def test_cells_without_gates(kit, cell):
+    got = found(kit, [(cell, db.Trans(0, 0), ()), (cell, db.Trans(db.Trans.M0, 0, 2 * H), ())])
+    assert got == [(cell, "R0", "part: its box at (0.000, 0.000) um"),
+                   (cell, "MX", "part: its box at (0.000, 3.780) um")]
+    assert found(kit, [(cell, db.Trans(5, 5), ())]) == [(cell, "R0", "whole")]
 
 
 # The gate's self-check proves each run that it can fail: a copy of afpg/

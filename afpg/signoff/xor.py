@@ -10,9 +10,10 @@ allows, R0, MY, MX and R180, and the four turned a quarter), wherever it lies:
          the library cell's, the three layers clipped to that box XOR to
          nothing: the kit cell is one row of a double-height cell, or a piece
          of a wider one.
-A kit cell with no transistor gate is anchored on its Activ shapes clear of its
-box's edge; one with neither (the fill cells: rails only) is compared whole
-only, since any bare stretch of rail equals it. Pass = no kit cell found.
+A kit cell with no transistor gate (the antenna diode) is anchored on an Activ
+shape clear of its box's edge instead, one with neither (the fill cells: their
+Activ runs along the rails to the box's edges, their poly crosses no Activ) on
+a GatPoly shape clear of it. Pass = no kit cell found.
 
 The check proves each run that it can fail: before the library cell it compares
 a kit cell (SELF_CHECK) and that cell stacked as a double row (R0 below, MX
@@ -42,8 +43,8 @@ ORIENTATIONS = {"R0": kdb.Trans.R0, "MY": kdb.Trans.M90, "MX": kdb.Trans.M0,
 
 class Shapes:
     """A cell's three compared layers (merged), its placement box, and the
-    shapes a placement is anchored on: transistor gates, else Activ, each
-    kept as (left, bottom, width, height) of its bounding box."""
+    shapes a placement is anchored on: transistor gates, else Activ, else
+    GatPoly, each kept as (left, bottom, width, height) of its bounding box."""
 
     def __init__(self, layers: dict, box: kdb.Box):
         self.layers, self.box = layers, box
@@ -52,7 +53,7 @@ class Shapes:
             self.bbox += r
         self.bbox = self.bbox.bbox()
         self.anchors = {"gate": (layers["GatPoly"] & layers["Activ"]).merged(),
-                        "Activ": layers["Activ"]}
+                        "Activ": layers["Activ"], "GatPoly": layers["GatPoly"]}
         self.keys = {kind: {_key(p) for p in r.each()} for kind, r in self.anchors.items()}
 
     @classmethod
@@ -66,7 +67,8 @@ class Shapes:
 
     def clear_anchors(self):
         """(kind, keys lowest-left first) of the gates clear of the box's edge,
-        else of the Activ shapes clear of it; None for a cell with neither.
+        else of the Activ, else of the GatPoly shapes clear of it; None for a
+        cell with none of them (compared whole only).
         Such a shape lies whole in any copy of the box's contents."""
         inner = kdb.Region(self.box.enlarged(-1, -1))
         for kind, shapes in self.anchors.items():

@@ -70,7 +70,7 @@ each EDA tool on `PATH` (from Debian's packages where one exists).
    wrapper that instantiates the cell by position: [docs/lvs.md](docs/lvs.md)),
    KLayout XOR of Activ, GatPoly and Metal1 against every kit stdcell, in each
    of the eight orientations, as the whole cell and as a part of it (one row
-   of a double-height cell; a fill cell, rails only, whole only); it finds
+   of a double-height cell); it finds
    copies, not near-copies: a kit cell with one shape of those layers added
    or moved inside its box is not equal and passes, LEF against GDS (a PIN for each port of
    the cell and no other, each pin on its net's
