@@ -128,7 +128,7 @@ def _found_in(mine: Shapes, placed: list) -> list:
                       if all((l + v.x, b + v.y, w2, h2) in ours for l, b, w2, h2 in keys)]
         for shift in shifts:
             box = kit.box.moved(shift)
-            if str(box) in seen:
+            if box in seen:
                 continue
             if _equal(mine.layers, _moved(kit.layers, shift)):
                 out.append((name, None))
@@ -136,7 +136,7 @@ def _found_in(mine: Shapes, placed: list) -> list:
                 out.append((name, box))
             else:
                 continue
-            seen.add(str(box))
+            seen.add(box)
     return out
 
 
