@@ -25,7 +25,8 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 # (case, issue), in the order CI needs them: the central cell first
 CASES = (("c-arc-units", 27), ("c-release-sim", 28), ("c-pex-nocap", 29),
-         ("c-empty-cell", 30), ("c-pex-twice", 31), ("c-xor-disguise", 32))
+         ("c-empty-cell", 30), ("c-pex-twice", 31), ("c-xor-disguise", 32), ("c-verilog-edge", 40),
+         ("c-liberty-halved", 41), ("c-report-area", 42), ("c-report-minmax", 42))
 HEADING = "## Issue cases that still fail"
 
 

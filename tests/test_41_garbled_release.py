@@ -211,7 +211,9 @@ def test_release_check_one_view_of_one_cell(trees, case):
     name = VIEWS.get(view, "gds/afpg_stdcell.gds") + (f" of {tree}" if view in ("verilog", "gds") else "")
     # a changed Liberty also differs from the cells' views (the same bound)
     named = {name} | ({f"{VIEWS[view]} against the cells' views of {tree}"} if view.startswith("lib") else set())
-    assert len(judged) == 17 and named <= set(judged), list(judged)
+    if view == "verilog":   # 1 ps more than the 0.088 ns written for the Liberty's 0.0884: 0.6 ps off
+        named.add(f"{VIEWS[view]} timing in Icarus of {tree}")
+    assert len(judged) == 19 and named <= set(judged), list(judged)
     assert all(not found for what, found in judged.items() if what not in named), judged
     if not fails:
         assert all(judged[n] == [] for n in named), judged
@@ -238,6 +240,8 @@ def test_release_check_stage_prints_every_view_judged(trees):
         f"{trees[1] / VIEWS['cdl']} differ in {ONE}\n" in out, out
     oks = ["lef/afpg_stdcell.lef", "lib/afpg_stdcell_typ_1p20V_25C.lib", "lib/afpg_stdcell_slow_1p08V_125C.lib",
            f"verilog/afpg_stdcell.v of {trees[0]}", f"verilog/afpg_stdcell.v of {trees[1]}",
+           f"verilog/afpg_stdcell.v timing in Icarus of {trees[0]}",
+           f"verilog/afpg_stdcell.v timing in Icarus of {trees[1]}",
            f"gds/afpg_stdcell.gds of {trees[1]}", f"sta of {trees[0]}", f"sta of {trees[1]}"]
     oks += [f"lib/afpg_stdcell_{k}.lib against {what} of {t}" for k in CORNERS for t in trees
             for what in ("the cells' views", "the arc re-simulations")]

@@ -26,6 +26,21 @@ def _ps(t_ns: float) -> int:
     return int(round(t_ns * 1000))
 
 
+def timed(init: list, sched: list, end_ps: int = None) -> list:
+    """The lines of an `initial` block: the `init` statements, then each
+    (ps, order, statement) of `sched` in time order, then $finish (at
+    end_ps when given)."""
+    L, now = ["  initial begin"] + [f"    {s}" for s in init], 0
+    for t, _, stmt in sorted(sched):
+        if t > now:
+            L.append(f"    #{t - now};")
+            now = t
+        L.append(f"    {stmt}")
+    if end_ps is not None:
+        L.append(f"    #{max(end_ps - now, 1)};")
+    return L + ["    $finish;", "  end"]
+
+
 def testbench(cell: str, events: dict, times: list) -> str:
     top = build(parse_name(cell))
     pins = top.inputs + top.clocks
@@ -35,20 +50,11 @@ def testbench(cell: str, events: dict, times: list) -> str:
     for c, ts in enumerate(times):
         sched += [(_ps(t), 1, f'$display("S %0d %0d %b", {c}, {k}, {top.output});')
                   for k, t in enumerate(ts)]
-    sched.sort()
     L = ["`timescale 1ps/1ps", "module tb;", f"  reg {', '.join(pins)};",
          f"  wire {top.output};",
-         f"  {top.cell} dut (" + ", ".join(f".{p}({p})" for p in pins + (top.output,)) + ");",
-         "  initial begin"]
-    L += [f"    {pin} = 1'b{init};" for pin, (init, _) in events.items()]
-    now = 0
-    for t, _, stmt in sched:
-        if t > now:
-            L.append(f"    #{t - now};")
-            now = t
-        L.append(f"    {stmt}")
-    L += ["    $finish;", "  end", "endmodule"]
-    return "\n".join(L) + "\n"
+         f"  {top.cell} dut (" + ", ".join(f".{p}({p})" for p in pins + (top.output,)) + ");"]
+    L += timed([f"{pin} = 1'b{init};" for pin, (init, _) in events.items()], sched)
+    return "\n".join(L + ["endmodule"]) + "\n"
 
 
 def _tool(name: str) -> str:
@@ -64,16 +70,14 @@ def _first(text: str) -> str:
     return (errors or lines or ["no output"])[0][:160]
 
 
-def run_model(cell: str, vectors, times, fp, folder: pathlib.Path = None, model=None) -> list:
-    """Per cycle, the list of X bits (0/1, or 'x' as -1) at the sample times."""
-    from .functional import stimulus_events  # the same stimulus as the spice bench
-    model = need(model or model_path(cell), f"the Verilog model; run python3 -m afpg.verilog {cell}")
+def simulate(testbench_text: str, model: pathlib.Path, folder: pathlib.Path, top: str = "tb") -> str:
+    """vvp's output of `testbench_text` (root module `top`) compiled with the
+    model (-gspecify, so its specify block's delays act) in `folder`; an
+    IcarusError when a tool is missing, fails or stops before $finish."""
     iverilog, vvp = _tool("iverilog"), _tool("vvp")
-    ev, _ = stimulus_events(parse_name(cell), vectors, fp)
-    folder = folder or pathlib.Path("build") / cell / "char" / "verilog"
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "tb.v").write_text(testbench(cell, ev, times))
-    r = subprocess.run([iverilog, "-gspecify", "-o", "sim.vvp", "tb.v", str(model.resolve())],
+    (folder / "tb.v").write_text(testbench_text)
+    r = subprocess.run([iverilog, "-gspecify", "-s", top, "-o", "sim.vvp", "tb.v", str(model.resolve())],
                        cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     (folder / "iverilog.log").write_text(r.stdout + r.stderr)
     if r.returncode != 0:
@@ -86,7 +90,17 @@ def run_model(cell: str, vectors, times, fp, folder: pathlib.Path = None, model=
         raise IcarusError(f"vvp exited {r.returncode} on {folder / 'sim.vvp'} (killed or crashed); see {log}")
     if "$finish called" not in r.stdout:
         raise IcarusError(f"{log}: vvp stopped before the testbench's $finish")
-    return read_samples(r.stdout, times, log)
+    return r.stdout
+
+
+def run_model(cell: str, vectors, times, fp, folder: pathlib.Path = None, model=None) -> list:
+    """Per cycle, the list of X bits (0/1, or 'x' as -1) at the sample times."""
+    from .functional import stimulus_events  # the same stimulus as the spice bench
+    model = need(model or model_path(cell), f"the Verilog model; run python3 -m afpg.verilog {cell}")
+    ev, _ = stimulus_events(parse_name(cell), vectors, fp)
+    folder = folder or pathlib.Path("build") / cell / "char" / "verilog"
+    out = simulate(testbench(cell, ev, times), model, folder)
+    return read_samples(out, times, folder / "vvp.log")
 
 
 def read_samples(text: str, times, log) -> list:

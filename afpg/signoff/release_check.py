@@ -14,6 +14,11 @@ within the same 1 % or 0.5 ps, and no cell twice or beside the library's.
 And each cell's evaluation arc in each tree's table, interpolated at the
 slew and load the cell's arc check simulated (its record, afpg.charz.arccheck),
 must lie within that check's 5 % or 2 ps of the simulated delay.
+The Verilog is likewise held to its tree's typ Liberty apart from
+afpg.verilog: each model run in Icarus, its delays measured against the
+tables and the conventional models' windows tried just inside and outside,
+its $setuphold lines read against the constraint tables
+(afpg.signoff.verilog_timing).
 
     python3 -m afpg.signoff.release_check [--committed lib] [--fresh build/release] [--build build]
 
@@ -37,6 +42,7 @@ from ..liberty import cell_lib_path, library_name
 from ..release import LIBNAME
 from ..spec import LIBRARY
 from ..topology import build as topology
+from . import verilog_timing
 
 
 # the line that opens a cell: LEF MACRO, CDL comment or .SUBCKT, Verilog comment or module
@@ -197,6 +203,7 @@ def judge(committed: pathlib.Path, fresh: pathlib.Path, build=pathlib.Path("buil
                  tree=tree)
     for tree in (committed, fresh):
         view(f"verilog/{LIBNAME}.v", verilog_check, tree, tree=tree)
+        view(f"verilog/{LIBNAME}.v timing in Icarus", verilog_timing.judge, tree, tree=tree)
     view(f"gds/{LIBNAME}.gds", gds_check, fresh, tree=fresh)
     for tree in (committed, fresh):
         view("sta", sta_reads, [p.resolve() for p in lib_paths(tree) if p.is_file()], tree=tree)

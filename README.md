@@ -87,7 +87,13 @@ each EDA tool on `PATH` (from Debian's packages where one exists).
    the HS NAND3; then every cell abutting every other cell, the cell reports,
    the release tree against `lib/` (and each tree's Liberty against the
    cells' own characterized views and their arc checks' simulated delays, so
-   a fault in the release code that writes both trees alike is refused), the
+   a fault in the release code that writes both trees alike is refused; and
+   each tree's Verilog against its own typ Liberty apart from the model
+   writer: every model run in Icarus, X's rise and fall after their clock
+   edges within 0.5 ps of the tables' middle entries, each conventional
+   model's windows tried 2 ps inside and outside each constraint table's
+   largest figure, and the `$setuphold` lines read against the tables, not
+   simulated, as Icarus takes no timing checks), the
    routed pipeline block
    (OpenROAD-flow-scripts, the four-phase discipline check, kit DRC and LVS
    on the flow's GDS, OpenSTA at typ and slow) and the damaged copies (one
@@ -97,7 +103,8 @@ each EDA tool on `PATH` (from Debian's packages where one exists).
    `reports/cells.md`, `reports/conventional.md` and `lib/`. The tests that
    hold each step: the per-cell gates in `tests/test_10_central_cells.py`
    and `tests/test_30_deep_cells.py`, each check's own boundary cases in
-   `tests/test_02_checks.py`, the Fig. 8 vector in
+   `tests/test_02_checks.py` (the Verilog timing check's in
+   `tests/test_05_verilog_timing.py`), the Fig. 8 vector in
    `tests/test_15_charge_sharing.py`, the block in `tests/test_20_block.py`,
    the library abutment, reports and release tree in
    `tests/test_30_deep_cells.py`, the damaged copies in

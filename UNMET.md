@@ -54,7 +54,10 @@ fails when a cell name that `afpg.spec.parse_name` accepts is neither in
 from the project root after the build; `tests/issue_cases.py`). A case that
 fails and is listed here is a miss, printed by the run and not failing it;
 one that fails unlisted, or cannot run, fails the run. Each row is a fault
-the library has, until its case passes. None is listed now: every case the
-issues name passes (`python3 -m tests.issue_cases` in `make test`; the last
-listed, `c-xor-disguise` of issue 32, passes since the XOR compares each kit
-cell in every orientation and as a part of a cell).
+the library has, until its case passes.
+
+| # | case | issue | what the case shows |
+|---|---|---|---|
+| 33 | `c-liberty-halved` | 41 | A Liberty writer that halves every `rise_transition` table passes: the views, both release trees and the arc records agree with each other, and no entry but the evaluation arc's `cell_fall` at one point is held to a simulation (row 17). |
+| 34 | `c-report-area` | 42 | A kit cell's area taken as its LEF width times the library's double height passes: `reports/cells.md` is compared only with a fresh report from the same code, never with the kit LEF's SIZE. |
+| 35 | `c-report-minmax` | 42 | The conventional report stating each constraint table's least figure under the heading "Largest figure" passes: the report is compared only with a fresh report from the same code, never with the Liberty tables. |

@@ -29,7 +29,7 @@ release tree equal to a fresh build (`tests/test_30_deep_cells.py`).
 
 Release tree (drops into a kit-style `libs.ref/afpg_stdcell/`):
 `lib/lef/afpg_stdcell.lef`, `lib/lib/afpg_stdcell_<corner>.lib`,
-`lib/verilog/afpg_stdcell.v`, `lib/cdl/afpg_stdcell.cdl`; `gds/afpg_stdcell.gds` is built, never committed. `build/release/` is a fresh tree of this build: the release check compares it with `lib/`, and the block's flow takes it. Both trees are written by the same `afpg.release`, so a fault there agrees with itself: the release check therefore also reads each tree's Liberty apart from that code, against every cell's characterized view in `build/<cell>/` (the header and each cell group, within 1 % or 0.5 ps) and against each cell's arc check (the simulated evaluation delay it records in `build/<cell>/char/<corner>/arccheck/arc.json`, within 5 % or 2 ps of the released table at the record's slew and load).
+`lib/verilog/afpg_stdcell.v`, `lib/cdl/afpg_stdcell.cdl`; `gds/afpg_stdcell.gds` is built, never committed. `build/release/` is a fresh tree of this build: the release check compares it with `lib/`, and the block's flow takes it. Both trees are written by the same `afpg.release`, so a fault there agrees with itself: the release check therefore also reads each tree's Liberty apart from that code, against every cell's characterized view in `build/<cell>/` (the header and each cell group, within 1 % or 0.5 ps) and against each cell's arc check (the simulated evaluation delay it records in `build/<cell>/char/<corner>/arccheck/arc.json`, within 5 % or 2 ps of the released table at the record's slew and load). The Verilog of each tree is likewise held to that tree's typ Liberty apart from `afpg.verilog`, which writes the models (`afpg.signoff.verilog_timing`): each model runs in Icarus on a four-phase stimulus of the check's own, X's rise after the falling edge of its `falling_edge` arc's clock and its fall after the rising edge of its `rising_edge` arc's clock measured within 0.5 ps of the tables' middle entries (the models state whole ps); each conventional model's windows are tried with an input edge 2 ps inside (X unknown) and 2 ps outside (X its logic value) of each constraint table's largest figure; and the `$setuphold` lines, which Icarus does not act on, are read: one per constraint table, its edges from the timing type and constraint, its limit the middle entry (0 when negative) within 0.5 ps, no other line.
 
 Tests in `tests/` are ordered by level (OpenRAM style), in the order CI
 needs them: `test_0*` the kit, the description and the checks' own boundary
@@ -121,6 +121,7 @@ and the same case just inside, which passes:
 | pin access | pin B one position short in one orientation of an off-grid cell, in each orientation in turn | `test_02` |
 | XOR against the kit | one of Activ, GatPoly, Metal1 equal to a kit cell's and the others 5 nm off, and the reverse: never a copy; all equal: a copy; each of the eight orientations, equal and one layer 5 nm off; a double row of two kit cells with one row's layer 5 nm off, the other row still found, each row and layer in turn; a bar of the cell's own flush with the kit cell's box (found) and 5 nm into it (not), on each side; `tests/patches/xor_r0_only.patch` and `xor_whole_only.patch` fail the gate by its self-check | `test_02_xor` |
 | release check | one view (LEF, CDL, Verilog, GDS, each Liberty corner) of one cell changed, the miss naming view and cell, the eight other views passing | `test_41` |
+| Verilog timing against the Liberty | one table of one cell (an HS and a conventional NAND3, rise and fall) 0.6 ps from the model's delay above and below (fails), 0.4 ps (passes); one conventional window's largest entry 2.6 ps wider (the inside edge judged wrong) or narrower (the outside edge), 1.4 ps either way passes, each of the four constraint kinds; one `$setuphold` limit 0.6 / 0.4 ps either way, a negative hold as 0, an edge or a place swapped, a line lost or added; the other cells and entries passing; writer faults `tests/patches/verilog_{c4_delays_swapped,delay_first_entry,window_least,setup_as_hold}.patch` refused on every cell they touch | `test_05_verilog_timing` |
 | release Liberty against the cells' views | the same entry of one cell changed in both trees (as one faulty release code writes them), at each corner, up and down, 1.1 % / 0.9 % (and 0.6 / 0.4 ps where 0.5 ps is the larger term): one miss per tree naming the cell and table past the limit, none inside; the header, a unit line, a cell dropped, twice or not built; `tests/patches/release_type1_slow_from_typ.patch` refused naming the type-1 cells only | `test_41` |
 | release Liberty against the arc records | one cell's record at one corner moved 1.02 / 0.98 tolerances above and below the released table, every other record as simulated | `test_41` |
 | Liberty comparison | one entry of one table of one cell 1.1 % off (fails) or 0.9 % (passes) with every other entry 0.9 % off; 0.51 / 0.49 ps on an entry where 0.5 ps is the larger term | `test_05` |
@@ -134,7 +135,9 @@ term the larger (and `tests/patches/arc_tolerance_min.patch` caught), the
 Liberty comparison's relative base (the larger magnitude), the Liberty
 writer's `max_capacitance`, `min_capacitance`, `max_transition` and library
 defaults from grids given in any order, and `afpg.charz.libread.table_max`
-(`test_15` takes its own maximum rather than the product's).
+(`test_15` takes its own maximum rather than the product's), and the Verilog
+timing check's largest and middle entry of a table (`test_05_verilog_timing`,
+with `tests/patches/verilog_timing_least.patch` refusing the committed tree).
 
 Conventions for runs: one run folder per worker, `ngspice` with one thread
 (`set num_threads=1` in the `.spiceinit` beside the deck), `PDK=ihp-sg13g2` in the
