@@ -14,6 +14,7 @@ import pytest
 from afpg.charz import libread
 from afpg.inputs import InputError
 from afpg.signoff import verilog_timing as vt
+from afpg.spec import LIBRARY
 from conftest import ROOT
 from planted import patched_copy
 from tools import path_without
@@ -144,7 +145,7 @@ def test_setuphold_negative_limit_is_zero(tree, value, fails):
     assert bool(vt.judge(tree)) == fails, value
 
 
-def _edit_model(tree, cell, old, new, count=1):
+def _edit_model(tree, cell, old, new):
     text = (tree / MODEL).read_text()
     i = text.index(f"module {cell} (")
     j = text.index(old, i)
@@ -273,7 +274,6 @@ def test_writer_fault_is_refused(tmp_path, tree, bug):
     _in_copy(bug, tmp_path, WRITE.format(tree=str(tree), lib=LIB, model=MODEL))
     assert (tree / MODEL).read_text() != (ROOT / "lib" / MODEL).read_text()
     misses = vt.judge(tree)
-    from afpg.spec import LIBRARY
     want = {s.name for s in LIBRARY if version in s.version}
     hit = {s for s in want if any(s in m and re.search(said, m) for m in misses)}
     assert hit == want, misses

@@ -50,6 +50,8 @@ CYCLES_FOR_DELAYS = 2
 EDGE = {"rising": "posedge", "falling": "negedge"}
 
 
+# The check reads the tables itself, not through afpg.verilog's _middle or
+# libread.table_max, which the writer uses: a fault there is not shared.
 def middle(tab: dict) -> float:
     v = tab["values"]
     return v[len(v) // 2][len(v[0]) // 2]
@@ -194,10 +196,10 @@ def simulate(cell: str, model: pathlib.Path, fig: dict, folder: pathlib.Path) ->
         t0 = phase * (1 + 4 * (CYCLES_FOR_DELAYS + n))
         for a in top.inputs:        # each input's level at the cycle's start
             levels[a].append((t0, c["start"] if a == c["a"] else 1))
-        ref = [t for t in edge_times(levels[c["rel"]], 1 if c["ref_dir"] == "rising" else 0)
-               if t0 <= t < t0 + 4 * phase][0] if c["rel"] in clock_levels else None
-        if ref is None:
+        if c["rel"] not in clock_levels:
             raise InputError(f"{cell}: {c['a']}'s {c['ttype']} related pin {c['rel']} is no clock of the cell")
+        ref = next(t for t in edge_times(levels[c["rel"]], 1 if c["ref_dir"] == "rising" else 0)
+                   if t0 <= t < t0 + 4 * phase)    # the related clock's edge in this case's cycle
         levels[c["a"]].append((ref - c["step"] if c["kind"] == "setup" else ref + c["step"], 1 - c["start"]))
         samples.append(t0 + 4 * phase - GAP / 2)
     text = icarus.simulate(testbench(cell, levels, samples, phase * (1 + 4 * cycles)), model, folder)
