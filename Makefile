@@ -14,6 +14,7 @@ export PYTHON_EXE ?= /opt/eda/bin/python3
 CORE     := afpg/spec.py afpg/topology.py afpg/tech.py
 LAYOUT   := $(CORE) $(wildcard afpg/layout/*.py) afpg/magic_tcl.py
 CHARZ    := $(CORE) $(wildcard afpg/charz/*.py)
+AUDIT    := $(CORE) $(wildcard afpg/audit/*.py) afpg/charz/libread.py afpg/charz/netlist.py
 
 .PHONY: all signoff test release report clean kit block
 all: signoff
@@ -58,8 +59,10 @@ $(B)/$(1)/$(1).v: $(B)/$(1)/$(1)__typ_1p20V_25C.lib afpg/verilog.py
 	$(PY) -m afpg.verilog $(1)
 $(B)/$(1)/arc_%.ok: $(B)/$(1)/$(1)__%.lib
 	$(PY) -m afpg.charz.arccheck $(1) --corner $$* && touch $$@
+$(B)/$(1)/audit_%.ok: $(B)/$(1)/$(1)__%.lib $(B)/$(1)/ext/$(1).pex.spice $(AUDIT)
+	$(PY) -m afpg.audit.check $(1) --corner $$* && touch $$@
 $(1): $(B)/$(1)/drc.ok $(B)/$(1)/abutment.ok $(B)/$(1)/lvs.ok $(B)/$(1)/xor.ok $(B)/$(1)/lefcheck.ok $(B)/$(1)/pinaccess.ok \
-      $(foreach k,$(CORNERS),$(B)/$(1)/func_$(k).ok $(B)/$(1)/arc_$(k).ok)
+      $(foreach k,$(CORNERS),$(B)/$(1)/func_$(k).ok $(B)/$(1)/arc_$(k).ok $(B)/$(1)/audit_$(k).ok)
 .PHONY: $(1)
 endef
 $(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
@@ -102,11 +105,14 @@ RELEASE_FILES := lef/afpg_stdcell.lef cdl/afpg_stdcell.cdl verilog/afpg_stdcell.
 FRESH := $(addprefix $(B)/release/,$(RELEASE_FILES) gds/afpg_stdcell.gds)
 $(B)/release/release.stamp $(FRESH) &: $(VIEWS) afpg/release.py
 	$(PY) -m afpg.release --out $(B)/release && touch $(B)/release/release.stamp
-# Both trees are also held to the cells' views and to each cell's arc check
-# (its record of the simulated arc): a fault in afpg/release.py agrees with itself.
-ARC_OKS := $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(B)/$(c)/arc_$(k).ok))
-$(B)/release.ok: $(FRESH) $(addprefix lib/,$(RELEASE_FILES)) $(ARC_OKS) afpg/signoff/release_check.py \
-                 afpg/charz/libcompare.py afpg/charz/libread.py afpg/charz/arccheck.py
+# Both trees are also held to the cells' views, to each cell's arc check (its
+# record of the simulated arc) and to its audit (the timing tables and pin
+# capacitances simulated apart from afpg/charz): a fault in afpg/release.py
+# agrees with itself, and one in afpg/liberty.py with the cells' views.
+RECORD_OKS := $(foreach c,$(CELLS),$(foreach k,$(CORNERS),$(B)/$(c)/arc_$(k).ok $(B)/$(c)/audit_$(k).ok))
+$(B)/release.ok: $(FRESH) $(addprefix lib/,$(RELEASE_FILES)) $(RECORD_OKS) afpg/signoff/release_check.py \
+                 afpg/charz/libcompare.py afpg/charz/libread.py afpg/charz/arccheck.py afpg/audit/check.py \
+                 afpg/signoff/verilog_timing.py
 	$(PY) -m afpg.signoff.release_check --committed lib --fresh $(B)/release --build $(B) && touch $@
 
 # The block through OpenROAD-flow-scripts from the fresh release tree, signed off.

@@ -17,7 +17,8 @@ JOBS = len(os.sched_getaffinity(0))
 # extracted simulation, Liberty.
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
 CELL_GATES = (["drc.ok", "abutment.ok", "lvs.ok", "lefcheck.ok", "xor.ok", "pinaccess.ok"]
-              + [f"func_{k}.ok" for k in CORNERS] + [f"arc_{k}.ok" for k in CORNERS])
+              + [f"func_{k}.ok" for k in CORNERS] + [f"arc_{k}.ok" for k in CORNERS]
+              + [f"audit_{k}.ok" for k in CORNERS])
 
 
 def _make(targets, keep_going=False):

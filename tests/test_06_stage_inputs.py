@@ -27,6 +27,7 @@ STAGES = {
     "afpg.liberty": ([CELL], f"build/{CELL}/ext/{CELL}.pex.spice"),
     "afpg.verilog": ([CELL], f"build/{CELL}/{CELL}__typ_1p20V_25C.lib"),
     "afpg.charz.arccheck": ([CELL], f"build/{CELL}/{CELL}__typ_1p20V_25C.lib"),
+    "afpg.audit.check": ([CELL], f"build/{CELL}/{CELL}__typ_1p20V_25C.lib"),
     "afpg.charz.sharing": ([], "build/afpg_nand3_c4t1_1/ext/afpg_nand3_c4t1_1.pex.spice"),
     "afpg.conventional_report": ([], "build/"),
     "afpg.release": (["--out", "rel"], f"build/{CELL}/{CELL}__typ_1p20V_25C.lib"),

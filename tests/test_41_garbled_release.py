@@ -15,6 +15,7 @@ import sys
 import pytest
 
 from afpg import conventional_report, liberty, release, report, verilog
+from afpg.audit import check as audit_check
 from afpg.charz import arccheck, libcompare, libread
 from afpg.inputs import InputError
 from afpg.signoff import release_check
@@ -33,8 +34,9 @@ CONVENTIONAL = [s.name for s in LIBRARY if s.version == "c4"]
 
 @pytest.fixture(scope="module")
 def fresh_tree():
-    # the arc checks' records too: the release check holds each tree to them
-    make("build/release/release.stamp", *[f"build/{s.name}/arc_{k}.ok" for s in LIBRARY for k in CORNERS])
+    # the arc checks' and the audits' records too: the release check holds each tree to them
+    make("build/release/release.stamp", *[f"build/{s.name}/{g}_{k}.ok" for s in LIBRARY for k in CORNERS
+                                          for g in ("arc", "audit")])
     return ROOT / "build" / "release"
 
 
@@ -213,7 +215,7 @@ def test_release_check_one_view_of_one_cell(trees, case):
     named = {name} | ({f"{VIEWS[view]} against the cells' views of {tree}"} if view.startswith("lib") else set())
     if view == "verilog":   # 1 ps more than the 0.088 ns written for the Liberty's 0.0884: 0.6 ps off
         named.add(f"{VIEWS[view]} timing in Icarus of {tree}")
-    assert len(judged) == 19 and named <= set(judged), list(judged)
+    assert len(judged) == 23 and named <= set(judged), list(judged)
     assert all(not found for what, found in judged.items() if what not in named), judged
     if not fails:
         assert all(judged[n] == [] for n in named), judged
@@ -244,7 +246,7 @@ def test_release_check_stage_prints_every_view_judged(trees):
            f"verilog/afpg_stdcell.v timing in Icarus of {trees[1]}",
            f"gds/afpg_stdcell.gds of {trees[1]}", f"sta of {trees[0]}", f"sta of {trees[1]}"]
     oks += [f"lib/afpg_stdcell_{k}.lib against {what} of {t}" for k in CORNERS for t in trees
-            for what in ("the cells' views", "the arc re-simulations")]
+            for what in ("the cells' views", "the arc re-simulations", "the audit's simulations")]
     assert all(f"[release] ok {v}\n" in out for v in oks), out
 
 
@@ -437,8 +439,8 @@ def test_release_code_fault_is_refused(tmp_path):
     tree = tmp_path / "tree"
     judged = dict(release_check.judge(tree, tree, ROOT / "build"))
     bad = {what for what, found in judged.items() if found}
-    assert bad == {f"{VIEWS['lib_slow']} against {w} of {tree}" for w in ("the cells' views",
-                                                                         "the arc re-simulations")}, bad
+    assert bad == {f"{VIEWS['lib_slow']} against {w} of {tree}" for w in (
+        "the cells' views", "the arc re-simulations", "the audit's simulations")}, bad
     type1 = {s.name for s in LIBRARY if s.gate_type == 1}
     for found in (judged[w] for w in bad):
         assert {c for m in found for c in re.findall(r"cell\((afpg_\w+)\)|: (afpg_\w+) slow", m)
@@ -450,7 +452,7 @@ def test_release_code_fault_is_refused(tmp_path):
 @pytest.fixture
 def build_root(tmp_path, fresh_tree):
     """build/<cell>/ of every cell: links to the views a release gathers, and
-    copies of the arc checks' records."""
+    copies of the arc checks' and the audits' records."""
     root = tmp_path / "build"
     for s in LIBRARY:
         (root / s.name).mkdir(parents=True)
@@ -459,6 +461,9 @@ def build_root(tmp_path, fresh_tree):
         for c in CORNERS:           # the arc checks' records, copies (tests edit them)
             _record(root, s.name, c).parent.mkdir(parents=True)
             shutil.copy(_record(ROOT / "build", s.name, c), _record(root, s.name, c))
+            audit = audit_check.run_folder(s.name, c, root)
+            audit.mkdir(parents=True)
+            shutil.copy(audit_check.run_folder(s.name, c) / "audit.json", audit / "audit.json")
     return root
 
 

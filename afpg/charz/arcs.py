@@ -11,6 +11,12 @@ from . import bench
 from .grid import SLEWS, LOADS, phases
 from .stimulus import clock_events, edges, eval_clock, pwl
 
+# ns. The fastest edges are about 24 ps (20-80 %, the conventional NAND3 at the
+# smallest slew and load): 20 ps steps put its rise_transition 2.1 ps (9 %) and
+# its fall_transition 2.1 ps above a run at 0.002 ns; 5 ps steps put them within 0.2 ps
+# (afpg.audit found it).
+MAXSTEP = 0.005
+
 
 def arc_pins(spec) -> set:
     """The related pins of the clock-to-X arcs: their slew is the table index."""
@@ -49,7 +55,7 @@ def delay_tables(cell, top, spec, corner, netlist_text, ports, run_root) -> dict
     t_fall_ck, t_rise_ck = edges(spec, fp)
     deck = bench.Deck(f"{cell} clock-to-X arcs {corner}", corner, netlist_text,
                       rigs.lines, tstop=t_rise_ck + fp.width + fp.gap,
-                      save=[f"X_d{i}{j}" for i in range(3) for j in range(3)])
+                      save=[f"X_d{i}{j}" for i in range(3) for j in range(3)], maxstep=MAXSTEP)
     w = bench.run(deck, run_root / "arcs")
     out = {k: [[0.0] * 3 for _ in range(3)] for k in
            ("cell_fall", "fall_transition", "cell_rise", "rise_transition")}

@@ -15,11 +15,18 @@ SETTLE = 0.05  # ns after the ramp ends, to include the Miller charge of the edg
 
 
 def _charge(w, src, t50, slew):
+    """The integral of the source current over the window, its two ends
+    interpolated: samples lie up to a time step apart, and the current steps
+    at a ramp's corners, so the samples inside the window alone would miss up
+    to 5 % of an edge's charge (seen on the conventional precharge-bar)."""
     r = slew * SLEW_TO_RAMP
     t = w["time"] * 1e9
-    m = (t >= t50 - r / 2 - 0.005) & (t <= t50 + r / 2 + SETTLE)
+    a, b = t50 - r / 2 - 0.005, t50 + r / 2 + SETTLE
     i = w[f"i({src.lower()})"]
-    return abs(float(np.trapezoid(i[m], t[m] * 1e-9)))
+    m = (t > a) & (t < b)
+    tt = np.concatenate(([a], t[m], [b]))
+    ii = np.concatenate(([np.interp(a, t, i)], i[m], [np.interp(b, t, i)]))
+    return abs(float(np.trapezoid(ii, tt * 1e-9)))
 
 
 def pin_caps(cell, top, spec, corner, netlist_text, ports, run_root) -> dict:

@@ -13,7 +13,12 @@ the library header against each view's, each cell group against its view's
 within the same 1 % or 0.5 ps, and no cell twice or beside the library's.
 And each cell's evaluation arc in each tree's table, interpolated at the
 slew and load the cell's arc check simulated (its record, afpg.charz.arccheck),
-must lie within that check's 5 % or 2 ps of the simulated delay.
+must lie within that check's 5 % or 2 ps of the simulated delay. The cells'
+views come from one Liberty writer too, so each tree's timing tables and pin
+capacitances are also held to the audit (afpg.audit.check: its own deck and
+measurements, on the extracted netlist): every cell_rise, cell_fall,
+rise_transition and fall_transition at the five points it simulated within
+5 % or 2 ps, every pin's capacitances within 5 % or 0.1 fF.
 The Verilog is likewise held to its tree's typ Liberty apart from
 afpg.verilog: each model run in Icarus, its delays measured against the
 tables and the conventional models' windows tried just inside and outside,
@@ -35,6 +40,7 @@ import shutil
 import subprocess
 
 from .. import tech, verilog
+from ..audit import check as audit
 from ..charz import arccheck, libcompare, libread
 from ..charz.stimulus import eval_clock
 from ..inputs import InputError, need, read_gds
@@ -134,6 +140,15 @@ def resim_check(path: pathlib.Path, corner: str, build: pathlib.Path) -> list:
     return misses
 
 
+def audit_check(path: pathlib.Path, corner: str, build: pathlib.Path) -> list:
+    """Each cell's timing tables and pin capacitances in the released Liberty
+    at `path` against the figures its audit simulated (afpg.audit.check's
+    record), apart from the characterization that wrote the views."""
+    lib = libread.read(need(path))
+    return [m for s in LIBRARY
+            for m in audit.judge(lib, path, s.name, audit.read_record(s.name, corner, build))]
+
+
 def verilog_check(tree: pathlib.Path) -> list:
     """The tree's Verilog must be the models written from its own typ Liberty."""
     typ = tree / "lib" / f"{library_name('typ_1p20V_25C')}.lib"
@@ -200,6 +215,8 @@ def judge(committed: pathlib.Path, fresh: pathlib.Path, build=pathlib.Path("buil
         for corner, p in zip(tech.CORNERS, lib_paths(tree)):
             view(f"lib/{p.name} against the cells' views", views_check, p, corner, build, tree=tree)
             view(f"lib/{p.name} against the arc re-simulations", resim_check, p, corner, build,
+                 tree=tree)
+            view(f"lib/{p.name} against the audit's simulations", audit_check, p, corner, build,
                  tree=tree)
     for tree in (committed, fresh):
         view(f"verilog/{LIBNAME}.v", verilog_check, tree, tree=tree)

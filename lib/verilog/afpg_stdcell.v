@@ -76,7 +76,7 @@ module afpg_nand6_v2t3_1 (A1, A2, A3, A4, A5, A6, PH3N, PH12, PH34, X);
   always @(posedge PH3N) if (PH34) state <= ~(A1 & A2 & A3 & A4 & A5 & A6);
   buf (X, state);
   specify
-    (PH3N => X) = (0.088, 0.383);
+    (PH3N => X) = (0.089, 0.383);
     $setuphold (negedge PH34, posedge A1, 0.000, 0.000);
     $setuphold (posedge PH3N, negedge A1, 0.000, 0.738);
     $setuphold (negedge PH3N, negedge A1, 0.000, 0.000);
@@ -119,7 +119,7 @@ module afpg_nand6_v2t1_1 (A1, A2, A3, A4, A5, A6, PH1N, PH34, PH12, X);
   always @(posedge PH1N) if (PH12) state <= ~(A1 & A2 & A3 & A4 & A5 & A6);
   buf (X, state);
   specify
-    (PH1N => X) = (0.088, 0.383);
+    (PH1N => X) = (0.089, 0.383);
     $setuphold (negedge PH12, posedge A1, 0.000, 0.000);
     $setuphold (posedge PH1N, negedge A1, 0.000, 0.738);
     $setuphold (negedge PH1N, negedge A1, 0.000, 0.000);
@@ -162,7 +162,7 @@ module afpg_nand9_v2t3_1 (A1, A2, A3, A4, A5, A6, A7, A8, A9, PH3N, PH12, PH34, 
   always @(posedge PH3N) if (PH34) state <= ~(A1 & A2 & A3 & A4 & A5 & A6 & A7 & A8 & A9);
   buf (X, state);
   specify
-    (PH3N => X) = (0.088, 0.442);
+    (PH3N => X) = (0.089, 0.442);
     $setuphold (negedge PH34, posedge A1, 0.000, 0.000);
     $setuphold (posedge PH3N, negedge A1, 0.000, 0.781);
     $setuphold (negedge PH3N, negedge A1, 0.000, 0.000);
@@ -217,7 +217,7 @@ module afpg_nand9_v2t1_1 (A1, A2, A3, A4, A5, A6, A7, A8, A9, PH1N, PH34, PH12, 
   always @(posedge PH1N) if (PH12) state <= ~(A1 & A2 & A3 & A4 & A5 & A6 & A7 & A8 & A9);
   buf (X, state);
   specify
-    (PH1N => X) = (0.088, 0.442);
+    (PH1N => X) = (0.089, 0.442);
     $setuphold (negedge PH12, posedge A1, 0.000, 0.000);
     $setuphold (posedge PH1N, negedge A1, 0.000, 0.781);
     $setuphold (negedge PH1N, negedge A1, 0.000, 0.000);
@@ -314,7 +314,7 @@ module afpg_nand3_c4t3_1 (A1, A2, A3, PH3N, PH4, X);
   end
   buf (X, state);
   specify
-    (PH3N => X) = 0.102;
+    (PH3N => X) = 0.103;
     (PH4 => X) = 0.141;
     $setuphold (negedge PH4, posedge A1, 0.000, 0.027);
     $setuphold (posedge PH4, negedge A1, 0.000, 0.361);
@@ -388,7 +388,7 @@ module afpg_nand3_c4t1_1 (A1, A2, A3, PH1N, PH2, X);
   end
   buf (X, state);
   specify
-    (PH1N => X) = 0.102;
+    (PH1N => X) = 0.103;
     (PH2 => X) = 0.141;
     $setuphold (negedge PH2, posedge A1, 0.000, 0.027);
     $setuphold (posedge PH2, negedge A1, 0.000, 0.361);

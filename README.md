@@ -29,7 +29,13 @@ A type-3 gate charge/evaluates in phase 3, evaluates in phase 4 and
 discharges/holds in phases 1+2; a type-1 gate is the same two phases earlier.
 Type-1 and type-3 gates alternate in a pipeline. Each cell states the width
 of each of the four phases (0.2 ns apart) that it is characterized and
-checked at; a pipeline runs at the widest of its cells. Outputs drive up to
+checked at; a pipeline runs at the widest of its cells. The Liberty's
+tables hold at those widths, with every input at 1: the table's slew
+(index_1, 20-80 %) on precharge-bar and on the conventional gate's foot
+clock, 0.05 ns on the other clocks, each edge's 50 % point on its phase
+boundary, delays from 50 % to 50 %; a pin's capacitance is the charge its
+source gives over one 0.05 ns edge and the 50 ps after it, over VDD, with
+5 fF on X and the pin switching where it does in use. Outputs drive up to
 10 fF, the Liberty's `max_capacitance` (`lib/lib/`, compared with a fresh
 build by `make test`); a kit `sg13g2_inv_1` input is 2.87 fF in the kit's typ
 Liberty, so that is three kit inverters and a short wire. Sizes, devices and
@@ -83,11 +89,19 @@ each EDA tool on `PATH` (from Debian's packages where one exists).
    caught), ngspice functional runs at typ and slow compared with the
    Verilog model in Icarus, Liberty characterization and an arc
    re-simulation (the table read in the units its file states:
-   `time_unit`, `capacitive_load_unit`); the paper's Fig. 8 vector through the conventional and
+   `time_unit`, `capacitive_load_unit`), and the Liberty audit
+   (`afpg.audit.check`: a deck and measurements of its own, written apart
+   from the characterization and sharing only the extracted netlist; every
+   `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` at the
+   four corners and the middle of the slew-by-load grid within 5 % or 2 ps,
+   every pin's `rise_capacitance`, `fall_capacitance` and `capacitance`
+   within 5 % or 0.1 fF, at typ and slow; the setup and hold tables are
+   not audited: UNMET.md); the paper's Fig. 8 vector through the conventional and
    the HS NAND3; then every cell abutting every other cell, the cell reports,
    the release tree against `lib/` (and each tree's Liberty against the
-   cells' own characterized views and their arc checks' simulated delays, so
-   a fault in the release code that writes both trees alike is refused; and
+   cells' own characterized views, their arc checks' simulated delays and
+   their audits' figures, so a fault in the release code that writes both
+   trees alike, or in the Liberty writer that writes the views, is refused; and
    each tree's Verilog against its own typ Liberty apart from the model
    writer: every model run in Icarus, X's rise and fall after their clock
    edges within 0.5 ps of the tables' middle entries, each conventional
@@ -104,7 +118,9 @@ each EDA tool on `PATH` (from Debian's packages where one exists).
    hold each step: the per-cell gates in `tests/test_10_central_cells.py`
    and `tests/test_30_deep_cells.py`, each check's own boundary cases in
    `tests/test_02_checks.py` (the Verilog timing check's in
-   `tests/test_05_verilog_timing.py`), the Fig. 8 vector in
+   `tests/test_05_verilog_timing.py`, the Liberty audit's in
+   `tests/test_05_audit_verdict.py`; each Liberty entry type damaged in both
+   release trees in `tests/test_42_audit.py`), the Fig. 8 vector in
    `tests/test_15_charge_sharing.py`, the block in `tests/test_20_block.py`,
    the library abutment, reports and release tree in
    `tests/test_30_deep_cells.py`, the damaged copies in

@@ -12,6 +12,7 @@ One Python module per stage, the cell description as data, outputs per cell in
 | extraction | `afpg/extract.py` (Magic; each capacitor card's two nodes put in name order, then the cards sorted and numbered again, as Magic's order of cards and of a card's nodes changes from run to run), `afpg/extract_check.py` (devices, resistors and capacitance on every net a device touches) | `ext/<cell>.lvs.spice`, `ext/<cell>.pex.spice` |
 | views | `afpg/lef.py`, `afpg/liberty.py`, `afpg/verilog.py` | `<cell>.lef`, `<cell>__<corner>.lib`, `<cell>.v` |
 | characterization | `afpg/charz/` (ngspice benches at the cell's stated phases, `grid.phases`; `twin`: a type-1 cell takes its type-3 twin's results once their extractions are one circuit, `tests/test_02_checks.py` and `tests/test_12_garbled_sims.py`) | `char/<corner>/...` |
+| Liberty audit | `afpg/audit/` (`deck`: its own stimulus and `.meas`; `check`: the record and the verdict) | `char/<corner>/audit/audit.json` |
 | sign-off | `afpg/signoff/` (drawn: what a layout holds before a gate judges it; drc, abutment, lvs, xor, lefcheck, pinaccess; LVS in docs/lvs.md) | `drc/`, `abutment/`, `lvs/{klayout,netgen}/`, `xor/` |
 | abutment beside the kit | `afpg/signoff/abutment.py <cell>` (the cell beside itself and beside every kit cell one row high, each as placed and flipped) | `build/<cell>/abutment/` |
 | library abutment | `afpg/signoff/abutment.py --library` | `build/abutment/` |
@@ -29,7 +30,7 @@ release tree equal to a fresh build (`tests/test_30_deep_cells.py`).
 
 Release tree (drops into a kit-style `libs.ref/afpg_stdcell/`):
 `lib/lef/afpg_stdcell.lef`, `lib/lib/afpg_stdcell_<corner>.lib`,
-`lib/verilog/afpg_stdcell.v`, `lib/cdl/afpg_stdcell.cdl`; `gds/afpg_stdcell.gds` is built, never committed. `build/release/` is a fresh tree of this build: the release check compares it with `lib/`, and the block's flow takes it. Both trees are written by the same `afpg.release`, so a fault there agrees with itself: the release check therefore also reads each tree's Liberty apart from that code, against every cell's characterized view in `build/<cell>/` (the header and each cell group, within 1 % or 0.5 ps) and against each cell's arc check (the simulated evaluation delay it records in `build/<cell>/char/<corner>/arccheck/arc.json`, within 5 % or 2 ps of the released table at the record's slew and load). The Verilog of each tree is likewise held to that tree's typ Liberty apart from `afpg.verilog`, which writes the models (`afpg.signoff.verilog_timing`): each model runs in Icarus on a four-phase stimulus of the check's own, X's rise after the falling edge of its `falling_edge` arc's clock and its fall after the rising edge of its `rising_edge` arc's clock measured within 0.5 ps of the tables' middle entries (the models state whole ps); each conventional model's windows are tried with an input edge 2 ps inside (X unknown) and 2 ps outside (X its logic value) of each constraint table's largest figure; and the `$setuphold` lines, which Icarus does not act on, are read: one per constraint table, its edges from the timing type and constraint, its limit the middle entry (0 when negative) within 0.5 ps, no other line.
+`lib/verilog/afpg_stdcell.v`, `lib/cdl/afpg_stdcell.cdl`; `gds/afpg_stdcell.gds` is built, never committed. `build/release/` is a fresh tree of this build: the release check compares it with `lib/`, and the block's flow takes it. Both trees are written by the same `afpg.release`, so a fault there agrees with itself: the release check therefore also reads each tree's Liberty apart from that code, against every cell's characterized view in `build/<cell>/` (the header and each cell group, within 1 % or 0.5 ps) and against each cell's arc check (the simulated evaluation delay it records in `build/<cell>/char/<corner>/arccheck/arc.json`, within 5 % or 2 ps of the released table at the record's slew and load). The cells' views are written by one Liberty writer, so each tree's Liberty is also held to each cell's audit (`afpg.audit`, written apart from `afpg.charz`: its own four-phase stimulus from `afpg.topology.CLOCK_ACTIVE` and the stated widths, ngspice's `.meas` for every figure, only the extracted netlist shared; its figures in `build/<cell>/char/<corner>/audit/audit.json`): `cell_rise`, `cell_fall`, `rise_transition` and `fall_transition` at the four corners and the middle of the grid within 5 % or 2 ps of the simulated figure, each pin's `rise_capacitance`, `fall_capacitance` and `capacitance` within 5 % or 0.1 fF. The setup and hold tables are not audited (UNMET.md). The Verilog of each tree is likewise held to that tree's typ Liberty apart from `afpg.verilog`, which writes the models (`afpg.signoff.verilog_timing`): each model runs in Icarus on a four-phase stimulus of the check's own, X's rise after the falling edge of its `falling_edge` arc's clock and its fall after the rising edge of its `rising_edge` arc's clock measured within 0.5 ps of the tables' middle entries (the models state whole ps); each conventional model's windows are tried with an input edge 2 ps inside (X unknown) and 2 ps outside (X its logic value) of each constraint table's largest figure; and the `$setuphold` lines, which Icarus does not act on, are read: one per constraint table, its edges from the timing type and constraint, its limit the middle entry (0 when negative) within 0.5 ps, no other line.
 
 Tests in `tests/` are ordered by level (OpenRAM style), in the order CI
 needs them: `test_0*` the kit, the description and the checks' own boundary
@@ -106,7 +107,9 @@ a line added, its tool off `PATH` or killed after a count of output lines
 (extraction, functional and arc benches, twin check), `test_16` (charge
 sharing), `test_21` (the block's flow, DRC, LVS, STA), `test_03` / `test_04`
 (the spec test and the phase check), `test_41` (Liberty regeneration, release
-check with a cell's view or arc record garbled, view writers, report diff) and `test_51` (the damage suite).
+check with a cell's view or arc record garbled, view writers, report diff),
+`test_05_audit_verdict` and `test_42` (the Liberty audit's record garbled, ngspice
+off `PATH` or killed, an X that never switches) and `test_51` (the damage suite).
 
 Checks over several items. A check that judges several corners, clocks,
 pins, orientations, layers, views or table entries has a case where exactly
@@ -123,6 +126,7 @@ and the same case just inside, which passes:
 | release check | one view (LEF, CDL, Verilog, GDS, each Liberty corner) of one cell changed, the miss naming view and cell, the eight other views passing | `test_41` |
 | Verilog timing against the Liberty | one table of one cell (an HS and a conventional NAND3, rise and fall) 0.6 ps from the model's delay above and below (fails), 0.4 ps (passes); one conventional window's largest entry 2.6 ps wider (the inside edge judged wrong) or narrower (the outside edge), 1.4 ps either way passes, each of the four constraint kinds; one `$setuphold` limit 0.6 / 0.4 ps either way, a negative hold as 0, an edge or a place swapped, a line lost or added; the other cells and entries passing; writer faults `tests/patches/verilog_{c4_delays_swapped,delay_first_entry,window_least,setup_as_hold}.patch` refused on every cell they touch | `test_05_verilog_timing` |
 | release Liberty against the cells' views | the same entry of one cell changed in both trees (as one faulty release code writes them), at each corner, up and down, 1.1 % / 0.9 % (and 0.6 / 0.4 ps where 0.5 ps is the larger term): one miss per tree naming the cell and table past the limit, none inside; the header, a unit line, a cell dropped, twice or not built; `tests/patches/release_type1_slow_from_typ.patch` refused naming the type-1 cells only | `test_41` |
+| Liberty audit | each of the four timing tables of a made-up cell at a point where 2 ps is the larger term and one where 5 % is, and each pin's three capacitances, 1.02 / 0.98 tolerances above and below the simulated figure, every other entry passing; on the release trees, one cell's `rise_transition` at one corner 1.02 / 0.98 tolerances above, the other corner and cells passing; each entry type halved, doubled, swapped with its other edge, turned over or transposed in both trees; `tests/patches/audit_tolerance_min.patch` and `audit_points_as_listed.patch` caught by the boundary tests, `audit_rise_on_fall_edge.patch` (a swapped edge in the audit's measurement) failing the built cell's correct Liberty | `test_05_audit_verdict`, `test_42` |
 | release Liberty against the arc records | one cell's record at one corner moved 1.02 / 0.98 tolerances above and below the released table, every other record as simulated | `test_41` |
 | Liberty comparison | one entry of one table of one cell 1.1 % off (fails) or 0.9 % (passes) with every other entry 0.9 % off; 0.51 / 0.49 ps on an entry where 0.5 ps is the larger term | `test_05` |
 
@@ -137,7 +141,9 @@ writer's `max_capacitance`, `min_capacitance`, `max_transition` and library
 defaults from grids given in any order, and `afpg.charz.libread.table_max`
 (`test_15` takes its own maximum rather than the product's), and the Verilog
 timing check's largest and middle entry of a table (`test_05_verilog_timing`,
-with `tests/patches/verilog_timing_least.patch` refusing the committed tree).
+with `tests/patches/verilog_timing_least.patch` refusing the committed tree),
+and the Liberty audit's grid corners (least and greatest slew and load, from
+an index in ascending, descending or another order; `test_05_audit_verdict`).
 
 Conventions for runs: one run folder per worker, `ngspice` with one thread
 (`set num_threads=1` in the `.spiceinit` beside the deck), `PDK=ihp-sg13g2` in the
