@@ -7,7 +7,7 @@ turned over or transposed; then one entry of one cell just past and just
 inside the tolerance. The other corner passes throughout. Then the audit's
 own run: a planted bug in its measurement (a swapped edge) must fail a
 correct Liberty, and ngspice missing, killed, or a cell whose X never
-switches must be errors, never a pass."""
+switches, and a garbled Liberty or netlist, must be errors, never a pass."""
 import re
 
 import pytest
@@ -19,7 +19,7 @@ from afpg.spec import LIBRARY
 from conftest import ROOT
 from planted import patched_copy
 from test_41_garbled_release import fresh_tree, trees  # noqa: F401 (fixtures: both trees, records built)
-from tools import killed_mark, killing, path_without, stage
+from tools import garble, killed_mark, killing, path_without, stage
 
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
 LIBS = {k: f"lib/afpg_stdcell_{k}.lib" for k in CORNERS}
@@ -199,3 +199,19 @@ def test_x_that_never_switches(tmp_path):
     net.write_text(text[:end] + "RSTUCK X VDD 1\n" + text[end:])
     rc, out = audit(tmp_path, "--netlist", net)
     assert rc == 1 and "no figure for" in out and "cell_fall" in out and "[audit] PASS" not in out, out
+
+
+GARBLED = [("--lib", "emptied"), ("--lib", "truncated"), ("--lib", "unparsable"),
+           ("--netlist", "emptied"), ("--netlist", "truncated"), ("--netlist", "removed")]
+
+
+@pytest.mark.parametrize("flag,how", GARBLED)
+def test_garbled_input(tmp_path, flag, how):
+    """The audit's Liberty or netlist garbled: one error naming it, before any run."""
+    src = ROOT / "build" / CELL / (f"{CELL}__{CORNERS[0]}.lib" if flag == "--lib" else f"ext/{CELL}.pex.spice")
+    copy = tmp_path / src.name
+    copy.write_bytes(src.read_bytes())
+    garble(copy, how)
+    rc, out = audit(tmp_path, flag, copy)
+    assert rc == 1 and "error: " in out and str(copy) in out and "[audit]" not in out, out
+    assert not (tmp_path / "run" / "audit.json").exists()

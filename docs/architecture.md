@@ -108,7 +108,7 @@ a line added, its tool off `PATH` or killed after a count of output lines
 sharing), `test_21` (the block's flow, DRC, LVS, STA), `test_03` / `test_04`
 (the spec test and the phase check), `test_41` (Liberty regeneration, release
 check with a cell's view or arc record garbled, view writers, report diff),
-`test_05_audit_verdict` and `test_42` (the Liberty audit's record garbled, ngspice
+`test_05_audit_verdict` and `test_42` (the Liberty audit's record, Liberty or netlist garbled, ngspice
 off `PATH` or killed, an X that never switches) and `test_51` (the damage suite).
 
 Checks over several items. A check that judges several corners, clocks,
