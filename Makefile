@@ -15,6 +15,8 @@ CORE     := afpg/spec.py afpg/topology.py afpg/tech.py
 LAYOUT   := $(CORE) $(wildcard afpg/layout/*.py) afpg/magic_tcl.py
 CHARZ    := $(CORE) $(wildcard afpg/charz/*.py)
 AUDIT    := $(CORE) $(wildcard afpg/audit/*.py) afpg/charz/libread.py afpg/charz/netlist.py
+# what the reports' own audit reads besides the reports' inputs
+REPORT_AUDIT := $(wildcard afpg/report_audit/*.py) afpg/audit/deck.py afpg/lef.py afpg/cdl.py
 
 .PHONY: all signoff test release report clean kit block
 all: signoff
@@ -79,14 +81,15 @@ $(B)/sharing/%.json: $(foreach c,$(SHARING),$(B)/$(c)/ext/$(c).pex.spice) $(CHAR
 	$(PY) -m afpg.charz.sharing --corner $*
 
 # reports/*.md are committed: each must equal a fresh copy made in memory
-# (--check names the first line that differs); make report refreshes them.
+# (--check names the first line that differs) and state its sources
+# (afpg.report_audit, run by both modes); make report refreshes them.
 CONVENTIONAL_IN := $(foreach k,$(CORNERS),$(B)/sharing/$(k).json $(foreach c,$(CONVENTIONAL),$(B)/$(c)/$(c)__$(k).lib))
-$(B)/report/cells.md: $(LAYOUT) afpg/report.py
+$(B)/report/cells.md: $(LAYOUT) afpg/report.py $(REPORT_AUDIT)
 	$(PY) -m afpg.report --out $@
-$(B)/report/conventional.md: afpg/conventional_report.py afpg/report.py $(CONVENTIONAL_IN)
+$(B)/report/conventional.md: afpg/conventional_report.py afpg/report.py $(REPORT_AUDIT) $(CONVENTIONAL_IN)
 	$(PY) -m afpg.conventional_report --out $@
 $(B)/report.ok: reports/cells.md reports/conventional.md $(LAYOUT) afpg/report.py afpg/conventional_report.py \
-                $(CONVENTIONAL_IN)
+                $(REPORT_AUDIT) $(CONVENTIONAL_IN)
 	$(PY) -m afpg.report --check reports/cells.md
 	$(PY) -m afpg.conventional_report --check reports/conventional.md
 	mkdir -p $(@D) && touch $@

@@ -6,6 +6,8 @@ paper's Fig. 8 figure (afpg.charz.sharing) beside the HS-PDCMOS gate's.
     (make report copies it to reports/)
     python3 -m afpg.conventional_report --check reports/conventional.md
     (the committed copy against a fresh one made in memory, afpg.report)
+Either way afpg.report_audit.conventional first holds each figure to the
+Liberty tables and the Fig. 8 records, with a Liberty reader of its own.
 """
 import pathlib
 
@@ -19,6 +21,7 @@ from .charz.stimulus import phase_roles
 from .inputs import InputError, need
 from .liberty import cell_lib_path
 from .report import write_or_check
+from .report_audit import conventional as conventional_audit
 from .spec import LIBRARY, parse_name
 from .topology import build, clocks
 
@@ -112,7 +115,9 @@ def text() -> str:
     L = ["# The conventional four-phase reference cells", "",
          "Made by `make report` (`python3 -m afpg.conventional_report`); `make test` "
          "regenerates it at the commit that holds this file and fails on any difference "
-         "(`build/report.ok`). Topology and clocking: `docs/topology.md`.", "",
+         "(`build/report.ok`); `afpg.report_audit.conventional` holds each figure to the "
+         "Liberty tables and the Fig. 8 records, apart from the code that writes it. "
+         "Topology and clocking: `docs/topology.md`.", "",
          "## When the conventional cell works", "",
          "Its X hangs on the NMOS tree and is isolated only by the off foot, so while X "
          "is held high a rising input joins it to tree nodes the foot emptied. Its "
@@ -126,7 +131,8 @@ def text() -> str:
 
 
 def main(argv=None):
-    return write_or_check("afpg.conventional_report", "build/report/conventional.md", text, argv)
+    return write_or_check("afpg.conventional_report", "build/report/conventional.md", text,
+                          conventional_audit.audit, argv)
 
 
 if __name__ == "__main__":

@@ -6,7 +6,10 @@ sg13g2_nand4_1 (kit cell sizes read from the kit LEF, never retyped).
     python3 -m afpg.report --check reports/cells.md     the committed copy against a
                                                         fresh one made in memory
 A committed copy that is missing, empty or differs in any line fails the
-check (exit 1) naming the file and the first line that differs.
+check (exit 1) naming the file and the first line that differs. Before a
+report is written or compared, afpg.report_audit.cells holds each of its
+figures to the LEF macros, the schematics and the kit LEF with readers of
+its own: a report that does not state them is neither written nor passed.
 """
 import argparse
 import pathlib
@@ -16,6 +19,7 @@ from . import tech
 from .inputs import need
 from .charz.grid import GAP, LOADS
 from .layout import geometry
+from .report_audit import cells as cells_audit
 from .spec import LIBRARY
 from .topology import build
 
@@ -61,7 +65,9 @@ def text() -> str:
     rs = rows()
     L = ["# Cells of afpg_stdcell", "",
          "Made by `make report` (`python3 -m afpg.report`); `make test` regenerates it at the "
-         "commit that holds this file and fails on any difference (`build/report.ok`).",
+         "commit that holds this file and fails on any difference (`build/report.ok`); "
+         "`afpg.report_audit.cells` holds each figure to the cells' LEF and schematics and "
+         "to the kit LEF, apart from the code that writes it.",
          "Phase: the width of each of T1..T4 the cell states, phases "
          f"{GAP:g} ns apart; every functional run and characterization uses it "
          f"(largest Liberty load {max(LOADS) * 1000:g} fF).", "",
@@ -98,29 +104,39 @@ def first_difference(path, fresh: str):
     return f"{path}: differs from the fresh report at the end of a line or of the file"
 
 
-def write_or_check(prog: str, default_out: str, make_text, argv) -> int:
+def write_or_check(prog: str, default_out: str, make_text, audit, argv) -> int:
     """--out FILE writes the report; --check FILE compares a committed copy
-    with a fresh one made in memory (nothing written)."""
+    with a fresh one made in memory (nothing written). Either way the fresh
+    report goes through audit(text, name) first, the check apart from the
+    code that wrote it: any line it returns fails the run and nothing is
+    written."""
     ap = argparse.ArgumentParser(prog=f"python3 -m {prog}")
     mode = ap.add_mutually_exclusive_group()
     mode.add_argument("--out", default=default_out)
     mode.add_argument("--check", metavar="COMMITTED")
     a = ap.parse_args(argv)
     body = make_text()                 # every input read before anything is written
+    target = a.check or a.out
+    problems = audit(body, target)
     if a.check:
         problem = first_difference(a.check, body)
-        print(f"[report] {'PASS' if problem is None else 'FAIL ' + problem}"
-              + (f": {a.check} equals a fresh report" if problem is None else ""))
-        return 0 if problem is None else 1
+        problems += [problem] if problem else []
+    for p in problems:
+        print(f"[report] FAIL {p}")
+    if problems:
+        return 1
+    if a.check:
+        print(f"[report] PASS: {a.check} equals a fresh report, and every figure states its source")
+        return 0
     out = pathlib.Path(a.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(body)
-    print(f"[report] {out}")
+    print(f"[report] {out}: every figure states its source")
     return 0
 
 
 def main(argv=None):
-    return write_or_check("afpg.report", "build/report/cells.md", text, argv)
+    return write_or_check("afpg.report", "build/report/cells.md", text, cells_audit.audit, argv)
 
 
 if __name__ == "__main__":

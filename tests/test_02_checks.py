@@ -70,11 +70,13 @@ def test_pin_access_fewest_positions_either_order(placed, b_counts):
 
 def test_nand9_area_per_input_at_or_below_the_static_chain():
     """The report's target (reports/cells.md): a NAND9 no larger per input
-    than three kit nand4_1 and an or3_1."""
-    from afpg import report
-    for r in report.rows():
-        if r["depth"] == report.TARGET_DEPTH:
-            assert r["per_input"] <= r["chain_per_input"], r
+    than three kit nand4_1 and an or3_1, from the cells' LEF macros and the kit
+    LEF as afpg.report_audit.cells reads them, never from the report's rows."""
+    from afpg.report_audit import cells
+    deep = {c: w for c, w in cells.truth().items() if w["inputs"] == 9}
+    assert len(deep) == 2, sorted(deep)
+    for c, w in deep.items():
+        assert w["um2/input"] <= w["its um2/input"], (c, w)
 
 
 KIT_STAGES = [["afpg.layout"], ["afpg.extract"], ["afpg.signoff.drc"], ["afpg.signoff.lvs"],

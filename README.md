@@ -97,7 +97,12 @@ each EDA tool on `PATH` (from Debian's packages where one exists).
    every pin's `rise_capacitance`, `fall_capacitance` and `capacitance`
    within 5 % or 0.1 fF, at typ and slow; the setup and hold tables are
    not audited: UNMET.md); the paper's Fig. 8 vector through the conventional and
-   the HS NAND3; then every cell abutting every other cell, the cell reports,
+   the HS NAND3; then every cell abutting every other cell, the cell reports
+   (each equal to a fresh one and each figure held to its source apart from
+   the code that writes it, `afpg.report_audit`: `reports/cells.md` to the
+   cells' LEF macros and schematics and the kit LEF's SIZE lines,
+   `reports/conventional.md` to the largest entry of each constraint table
+   of the cells' Liberty files and to the Fig. 8 records),
    the release tree against `lib/` (and each tree's Liberty against the
    cells' own characterized views, their arc checks' simulated delays and
    their audits' figures, so a fault in the release code that writes both
@@ -119,7 +124,8 @@ each EDA tool on `PATH` (from Debian's packages where one exists).
    and `tests/test_30_deep_cells.py`, each check's own boundary cases in
    `tests/test_02_checks.py` (the Verilog timing check's in
    `tests/test_05_verilog_timing.py`, the Liberty audit's in
-   `tests/test_05_audit_verdict.py`; each Liberty entry type damaged in both
+   `tests/test_05_audit_verdict.py`, the reports' audit in
+   `tests/test_07_report_audit.py`; each Liberty entry type damaged in both
    release trees in `tests/test_42_audit.py`), the Fig. 8 vector in
    `tests/test_15_charge_sharing.py`, the block in `tests/test_20_block.py`,
    the library abutment, reports and release tree in

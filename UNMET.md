@@ -58,5 +58,3 @@ the library has, until its case passes.
 
 | # | case | issue | what the case shows |
 |---|---|---|---|
-| 34 | `c-report-area` | 42 | A kit cell's area taken as its LEF width times the library's double height passes: `reports/cells.md` is compared only with a fresh report from the same code, never with the kit LEF's SIZE. |
-| 35 | `c-report-minmax` | 42 | The conventional report stating each constraint table's least figure under the heading "Largest figure" passes: the report is compared only with a fresh report from the same code, never with the Liberty tables. |

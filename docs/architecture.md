@@ -17,7 +17,7 @@ One Python module per stage, the cell description as data, outputs per cell in
 | abutment beside the kit | `afpg/signoff/abutment.py <cell>` (the cell beside itself and beside every kit cell one row high, each as placed and flipped) | `build/<cell>/abutment/` |
 | library abutment | `afpg/signoff/abutment.py --library` | `build/abutment/` |
 | charge sharing | `afpg/charz/sharing.py` (the paper's Fig. 8 vector through the conventional and the HS NAND3) | `build/sharing/<corner>.json` |
-| report | `afpg/report.py`, `afpg/conventional_report.py` | `build/report/{cells,conventional}.md` (committed in `reports/`) |
+| report | `afpg/report.py`, `afpg/conventional_report.py`; `afpg/report_audit/` (each figure read back from the Markdown and held to its source with readers of its own: the cells' LEF macros and schematics, the kit LEF, the Liberty constraint tables, `build/sharing/`), run before a report is written or compared | `build/report/{cells,conventional}.md` (committed in `reports/`) |
 | block | `afpg/block/` (the pipeline block of every cell through OpenROAD-flow-scripts from the release tree; kit DRC, LVS; OpenSTA at every corner of `tests/cases/block/spec.toml`) | `build/block/` (`orfs/` is the flow's work folder) |
 | four-phase discipline | `afpg/phasecheck.py` (+ `afpg/netlist_v.py`, a gate-level Verilog reader) | – (run on the block's netlists) |
 
@@ -128,6 +128,7 @@ and the same case just inside, which passes:
 | release Liberty against the cells' views | the same entry of one cell changed in both trees (as one faulty release code writes them), at each corner, up and down, 1.1 % / 0.9 % (and 0.6 / 0.4 ps where 0.5 ps is the larger term): one miss per tree naming the cell and table past the limit, none inside; the header, a unit line, a cell dropped, twice or not built; `tests/patches/release_type1_slow_from_typ.patch` refused naming the type-1 cells only | `test_41` |
 | Liberty audit | each of the four timing tables of a made-up cell at a point where 2 ps is the larger term and one where 5 % is, and each pin's three capacitances, 1.02 / 0.98 tolerances above and below the simulated figure, every other entry passing; on the release trees, one cell's `rise_transition` at one corner 1.02 / 0.98 tolerances above, the other corner and cells passing; each entry type halved, doubled, swapped with its other edge, turned over or transposed in both trees; `tests/patches/audit_tolerance_min.patch` and `audit_points_as_listed.patch` caught by the boundary tests, `audit_rise_on_fall_edge.patch` (a swapped edge in the audit's measurement) failing the built cell's correct Liberty | `test_05_audit_verdict`, `test_42` |
 | release Liberty against the arc records | one cell's record at one corner moved 1.02 / 0.98 tolerances above and below the released table, every other record as simulated | `test_41` |
+| reports against their sources | each figure of a cells.md row and of a conventional.md table row one unit of its last place up and down, the one miss naming it and every other figure passing; half a unit either way the edge; a static equivalent other than the kit's least chain; the NAND9 target's verdict on either side of equal areas; a conventional pin just past the 0.2 ns gap bound; rows, columns, the clocking sentence, the hold window and the Fig. 8 rows garbled; the kit LEF, a Liberty and a Fig. 8 record garbled or missing (errors); report-code bugs `tests/patches/report_{library_row_height,or_of_two}.patch` and `conventional_{first_entry,late_least}.patch` refused with nothing written; audit bugs `tests/patches/report_audit_{least,kit_height,whole_unit}.patch` caught by the boundary tests | `test_07_report_audit` |
 | Liberty comparison | one entry of one table of one cell 1.1 % off (fails) or 0.9 % (passes) with every other entry 0.9 % off; 0.51 / 0.49 ps on an entry where 0.5 ps is the larger term | `test_05` |
 
 Least and greatest values that are judged, reported or written are tested on
@@ -143,7 +144,11 @@ defaults from grids given in any order, and `afpg.charz.libread.table_max`
 timing check's largest and middle entry of a table (`test_05_verilog_timing`,
 with `tests/patches/verilog_timing_least.patch` refusing the committed tree),
 and the Liberty audit's grid corners (least and greatest slew and load, from
-an index in ascending, descending or another order; `test_05_audit_verdict`).
+an index in ascending, descending or another order; `test_05_audit_verdict`),
+and the conventional report's largest entry of each constraint table and
+largest distance of the bound pins' hold figures from the end of the hold
+window (`afpg.conventional_report` and its audit, each in both orders of
+unequal entries; `test_07_report_audit`).
 
 Conventions for runs: one run folder per worker, `ngspice` with one thread
 (`set num_threads=1` in the `.spiceinit` beside the deck), `PDK=ihp-sg13g2` in the

@@ -1,6 +1,6 @@
 # Cells of afpg_stdcell
 
-Made by `make report` (`python3 -m afpg.report`); `make test` regenerates it at the commit that holds this file and fails on any difference (`build/report.ok`).
+Made by `make report` (`python3 -m afpg.report`); `make test` regenerates it at the commit that holds this file and fails on any difference (`build/report.ok`); `afpg.report_audit.cells` holds each figure to the cells' LEF and schematics and to the kit LEF, apart from the code that writes it.
 Phase: the width of each of T1..T4 the cell states, phases 0.2 ns apart; every functional run and characterization uses it (largest Liberty load 10 fF).
 
 | cell | width um | area um2 | devices | phase ns | period ns | um2/input | static equivalent | its um2 | its um2/input |

@@ -1,6 +1,6 @@
 # The conventional four-phase reference cells
 
-Made by `make report` (`python3 -m afpg.conventional_report`); `make test` regenerates it at the commit that holds this file and fails on any difference (`build/report.ok`). Topology and clocking: `docs/topology.md`.
+Made by `make report` (`python3 -m afpg.conventional_report`); `make test` regenerates it at the commit that holds this file and fails on any difference (`build/report.ok`); `afpg.report_audit.conventional` holds each figure to the Liberty tables and the Fig. 8 records, apart from the code that writes it. Topology and clocking: `docs/topology.md`.
 
 ## When the conventional cell works
 
