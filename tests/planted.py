@@ -54,6 +54,16 @@ def patched_copy(bug: str, dest: pathlib.Path) -> pathlib.Path:
     return dest
 
 
+def failures_on_copy(bug: str, dest: pathlib.Path, test_file, select: str) -> tuple:
+    """pytest run from a copy of afpg/ with the bug (its afpg/ first on the
+    path) on the tests of `test_file` that `select` picks: (exit, names of
+    the tests that failed, the run's last output)."""
+    src = patched_copy(bug, dest)
+    r = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-k", select,
+                        str(test_file)], cwd=src, capture_output=True, text=True)
+    return r.returncode, re.findall(r"^FAILED \S+::(\S+)", r.stdout, re.M), r.stdout[-3000:]
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m tests.planted")
     ap.add_argument("bug", choices=sorted(BUGS))

@@ -8,8 +8,6 @@ part is an error naming it; the stated conditions equal the library's."""
 import json
 import math
 import re
-import subprocess
-import sys
 
 import pytest
 
@@ -19,7 +17,7 @@ from afpg.charz import grid, libread
 from afpg.inputs import InputError
 from afpg.spec import parse_name
 from afpg.topology import build
-from planted import patched_copy
+from planted import failures_on_copy
 
 CELL = "afpg_nand3_c4t3_1"         # two arc clocks: precharge-bar and the foot's
 CORNER = "typ_1p20V_25C"
@@ -246,9 +244,6 @@ PLANTED = {"audit_tolerance_min": ("test_one_timing_entry or test_one_pin_capaci
 @pytest.mark.parametrize("bug", PLANTED)
 def test_planted_bug_is_caught(bug, tmp_path):
     """pytest run from the patched copy (its afpg/ first on the path) on this file."""
-    src = patched_copy(bug, tmp_path / "src")
     select, failing = PLANTED[bug]
-    r = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-k", select,
-                        __file__], cwd=src, capture_output=True, text=True)
-    failed = re.findall(r"^FAILED \S+::(\S+)", r.stdout, re.M)
-    assert r.returncode == 1 and any(failing in f for f in failed), r.stdout[-3000:]
+    rc, failed, out = failures_on_copy(bug, tmp_path / "src", __file__, select)
+    assert rc == 1 and any(failing in f for f in failed), out

@@ -10,8 +10,6 @@ report garbled is an error or a miss, never a pass."""
 import json
 import re
 import shutil
-import subprocess
-import sys
 
 import pytest
 
@@ -20,7 +18,7 @@ from afpg.inputs import InputError
 from afpg.report_audit import cells as CA, conventional as VA, liberty as LA
 from afpg.report_audit.markdown import states
 from conftest import ROOT
-from planted import patched_copy
+from planted import patched_copy, failures_on_copy
 from tools import stage
 
 CELL = "afpg_nand3_c4t3_1"
@@ -317,9 +315,6 @@ AUDIT_PLANTED = {"report_audit_least": ("either_order", "test_each_table_states_
 @pytest.mark.parametrize("bug", sorted(AUDIT_PLANTED))
 def test_planted_audit_bug_is_caught(bug, tmp_path):
     """pytest run from the patched copy (its afpg/ first on the path) on this file."""
-    src = patched_copy(bug, tmp_path / "src")
     select, failing = AUDIT_PLANTED[bug]
-    r = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-k", select,
-                        __file__], cwd=src, capture_output=True, text=True)
-    failed = re.findall(r"^FAILED \S+::(\S+)", r.stdout, re.M)
-    assert r.returncode == 1 and any(f.startswith(failing) for f in failed), r.stdout[-3000:]
+    rc, failed, out = failures_on_copy(bug, tmp_path / "src", __file__, select)
+    assert rc == 1 and any(f.startswith(failing) for f in failed), out
