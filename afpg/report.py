@@ -116,8 +116,7 @@ def write_or_check(prog: str, default_out: str, make_text, audit, argv) -> int:
     mode.add_argument("--check", metavar="COMMITTED")
     a = ap.parse_args(argv)
     body = make_text()                 # every input read before anything is written
-    target = a.check or a.out
-    problems = audit(body, target)
+    problems = audit(body, a.check or a.out)
     if a.check:
         problem = first_difference(a.check, body)
         problems += [problem] if problem else []

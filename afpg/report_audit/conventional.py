@@ -76,6 +76,7 @@ def section(spec, lines: list, first: int, name: str, build) -> list:
     if not m:
         return [f"{where}: no clocking sentence"]
     tp, p, te, e, h1, h2, width, gap, window = m.groups()
+    span = hold_window(spec)
     t_pre, t_ev = min(CLOCK_ACTIVE[pre][1]), min(CLOCK_ACTIVE[ev][1])
     held = {t_ev % 4 + 1, (t_ev + 1) % 4 + 1}
     out = []
@@ -83,7 +84,7 @@ def section(spec, lines: list, first: int, name: str, build) -> list:
         out.append(f"{where}: clocking T{tp} {p} / T{te} {e} / T{h1},T{h2}; the library's: "
                    f"T{t_pre} {pre} / T{t_ev} {ev} / T{sorted(held)}")
     for what, said, value in (("phase width", width, spec.phase_ns), ("gap", gap, GAP),
-                              ("hold window", window, hold_window(spec))):
+                              ("hold window", window, span)):
         if not states(said, value):
             out.append(f"{where}: {what} {said}, its source gives {value:.4g}")
     found = tables(lines)
@@ -113,7 +114,7 @@ def section(spec, lines: list, first: int, name: str, build) -> list:
             holds.setdefault(row[1], []).append(max(tabs[hold_key]))
     out += [f"{where}: no row of {p} at {c}" for c, pins in libs.items() for p in pins
             if (c, p) not in seen]
-    return out + advice(lines, holds, hold_window(spec), where)
+    return out + advice(lines, holds, span, where)
 
 
 def pins(said: str) -> set:
