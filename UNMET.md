@@ -24,7 +24,7 @@ where a figure is quoted, the command and commit of the run that made it.
 | 16 | internal_power on X and on each clock pin, leakage_power per state and per cell; OpenSTA `report_power` on the routed block giving each dynamic cell non-zero internal power; the energy of one cell in a four-phase ngspice run within 10 % of the Liberty's | power characterization; not written yet |
 | 17 | An audit of the setup and hold tables written apart from `afpg/charz` (each of the four kinds at three table points or more per corner, with its own pass criterion), and of power, leakage and `min_pulse_width` once they exist (rows 11 and 16); `max_capacitance` is a limit, row 14. A fault in the Liberty writer that changes a constraint table (every `setup_rising` table halved, say) is not caught: those tables are held only to the characterization's own results, to the release check's comparisons of views written by that same writer and to the Verilog models written from them. The delays, transitions and pin capacitances are audited (`afpg.audit.check`, in `make signoff` and `make test`) | audit of the constraint tables; not written |
 | 18 | Each cell's area, delay at a common load and energy per operation beside the kit's nearest static equivalent (`sg13g2_nand3_1`, the chained `sg13g2_nand4_1`, with and without `sg13g2_dlhq_1`) | kit comparison report; needs row 16 |
-| 32 | `.ci/run` on a clean clone within 60 minutes on two cores (`taskset -c 0,1`, empty HOME). At commit 30af58c it passed in 4787 s (79.8 min; nothing else running on the machine): `test_routed_block` 2500 s, most of it the NAND6 and NAND9 characterization (`results.json` runtime_s: NAND9 typ 1626.5 s and slow 1461.5 s, NAND6 typ 695.9 s and slow 736.2 s, two corners at a time), the central cells 916 s, the damage suite 650 s, the deep cells 428 s, the issue cases about 40 s. The same build steps took 759 s (central cells) and 1744 s (block) in the 3270 s run of commit 63acffe on this kind of machine before, so the machine ran slower; either way the hour has no margin. At commit f2fcc88 (the release check held to the cells' views and arc records) it passed in 5244 s: `test_routed_block` 2748 s (NAND9 typ 1787.2 s and slow 1704.3 s, NAND6 typ 786.3 s and slow 814.2 s), the central cells 893 s, the damage suite 711 s, the deep cells 508 s. At commit a810379 (issue 30) it passed in 5492 s: `test_routed_block` 2994 s, the central cells 988 s, the damage suite 748 s, the deep cells 413 s. At commit f835a83 (issue 31) it passed in 2358 s (39.3 min; nothing else running): `test_routed_block` 1220 s (NAND9 typ 791.2 s and slow 742.4 s, NAND6 typ 356.5 s and slow 357.3 s), the central cells' build 449 s, the damage suite's build 302 s, the deep cells' build 219 s (each its first test's set-up): the same simulations in less than half the time of the run at f2fcc88, so the host ran faster, not the code. At commit 4fd2638 (issue 31) it passed in 4503 s (75.1 min; nothing else running): `test_routed_block` 2402 s (NAND9 typ 1578.5 s and slow 1395.2 s, NAND6 typ 658.6 s and slow 753.5 s), the central cells' build 843 s, the damage suite's build 525 s, the deep cells' build 410 s, on a slower host again. At commit 7dab379 (issue 32) it passed in 5237 s (87.3 min; nothing else running): `test_routed_block` 2375 s (NAND9 typ 1503.4 s and slow 1363.1 s, NAND6 typ 726.0 s and slow 711.8 s), the central cells' build 1173 s, the damage suite's build 683 s, the deep cells' build 446 s; the XOR against the kit now takes about 0.4 s a cell. At commit 6408231 (issue 32) it passed in 4609 s (76.8 min; nothing else running): `test_routed_block` 2445 s (NAND9 typ 1606.1 s and slow 1456.2 s, NAND6 typ 668.5 s and slow 691.5 s), the central cells' build 840 s, the damage suite's build 605 s, the deep cells' build 398 s. At commit 5825d43 (issue 40) it passed in 5612 s (93.5 min; nothing else running): `test_routed_block` 2711 s (NAND9 typ 1648.5 s and slow 1496.7 s, NAND6 typ 892.0 s and slow 896.2 s), the central cells' build 1240 s, the damage suite's build 738 s, the deep cells' build 431 s; the Verilog timing check adds about 1 s a release-check run. At commit abb9442 (issue 40, after review) it passed in 5436 s (90.6 min; nothing else running): `test_routed_block` 2730 s (NAND9 typ 1733.0 s and slow 1643.7 s, NAND6 typ 836.5 s and slow 818.3 s), the central cells' build 1022 s, the damage suite's build 732 s, the deep cells' build 506 s. At commit 5c2d3b0 (issue 41: the Liberty audit, the arc deck at 5 ps steps) it passed in 5464 s (91.1 min; nothing else running): `test_routed_block` 2719 s (NAND9 typ 1764.3 s and slow 1627.7 s, NAND6 typ 800.5 s and slow 823.3 s), the central cells' build 1049 s, the damage suite's build 619 s, the deep cells' build 593 s. At commit 7a22c78 (issue 42: the reports held to their sources) it passed in 5354 s (89.2 min; nothing else running): `test_routed_block` 2762 s (NAND9 typ 1690.3 s and slow 1524.8 s, NAND6 typ 912.1 s and slow 908.5 s), the central cells' build 925 s, the damage suite's build 619 s, the deep cells' build 551 s; the reports' audit adds about 1 s. The hour holds on the faster host and not on the slower ones, so the row stays | fewer simulations for the same answer in the constraint search (the warm-up cycle is about 40 % of a NAND9 constraint deck's simulated time); not started |
+| 32 | `.ci/run` on a clean clone within 60 minutes on two cores (`taskset -c 0,1`, empty HOME). At commit 30af58c it passed in 4787 s (79.8 min; nothing else running on the machine): `test_routed_block` 2500 s, most of it the NAND6 and NAND9 characterization (`results.json` runtime_s: NAND9 typ 1626.5 s and slow 1461.5 s, NAND6 typ 695.9 s and slow 736.2 s, two corners at a time), the central cells 916 s, the damage suite 650 s, the deep cells 428 s, the issue cases about 40 s. The same build steps took 759 s (central cells) and 1744 s (block) in the 3270 s run of commit 63acffe on this kind of machine before, so the machine ran slower; either way the hour has no margin. At commit f2fcc88 (the release check held to the cells' views and arc records) it passed in 5244 s: `test_routed_block` 2748 s (NAND9 typ 1787.2 s and slow 1704.3 s, NAND6 typ 786.3 s and slow 814.2 s), the central cells 893 s, the damage suite 711 s, the deep cells 508 s. At commit a810379 (issue 30) it passed in 5492 s: `test_routed_block` 2994 s, the central cells 988 s, the damage suite 748 s, the deep cells 413 s. At commit f835a83 (issue 31) it passed in 2358 s (39.3 min; nothing else running): `test_routed_block` 1220 s (NAND9 typ 791.2 s and slow 742.4 s, NAND6 typ 356.5 s and slow 357.3 s), the central cells' build 449 s, the damage suite's build 302 s, the deep cells' build 219 s (each its first test's set-up): the same simulations in less than half the time of the run at f2fcc88, so the host ran faster, not the code. At commit 4fd2638 (issue 31) it passed in 4503 s (75.1 min; nothing else running): `test_routed_block` 2402 s (NAND9 typ 1578.5 s and slow 1395.2 s, NAND6 typ 658.6 s and slow 753.5 s), the central cells' build 843 s, the damage suite's build 525 s, the deep cells' build 410 s, on a slower host again. At commit 7dab379 (issue 32) it passed in 5237 s (87.3 min; nothing else running): `test_routed_block` 2375 s (NAND9 typ 1503.4 s and slow 1363.1 s, NAND6 typ 726.0 s and slow 711.8 s), the central cells' build 1173 s, the damage suite's build 683 s, the deep cells' build 446 s; the XOR against the kit now takes about 0.4 s a cell. At commit 6408231 (issue 32) it passed in 4609 s (76.8 min; nothing else running): `test_routed_block` 2445 s (NAND9 typ 1606.1 s and slow 1456.2 s, NAND6 typ 668.5 s and slow 691.5 s), the central cells' build 840 s, the damage suite's build 605 s, the deep cells' build 398 s. At commit 5825d43 (issue 40) it passed in 5612 s (93.5 min; nothing else running): `test_routed_block` 2711 s (NAND9 typ 1648.5 s and slow 1496.7 s, NAND6 typ 892.0 s and slow 896.2 s), the central cells' build 1240 s, the damage suite's build 738 s, the deep cells' build 431 s; the Verilog timing check adds about 1 s a release-check run. At commit abb9442 (issue 40, after review) it passed in 5436 s (90.6 min; nothing else running): `test_routed_block` 2730 s (NAND9 typ 1733.0 s and slow 1643.7 s, NAND6 typ 836.5 s and slow 818.3 s), the central cells' build 1022 s, the damage suite's build 732 s, the deep cells' build 506 s. At commit 5c2d3b0 (issue 41: the Liberty audit, the arc deck at 5 ps steps) it passed in 5464 s (91.1 min; nothing else running): `test_routed_block` 2719 s (NAND9 typ 1764.3 s and slow 1627.7 s, NAND6 typ 800.5 s and slow 823.3 s), the central cells' build 1049 s, the damage suite's build 619 s, the deep cells' build 593 s. At commit 7a22c78 (issue 42: the reports held to their sources) it passed in 5354 s (89.2 min; nothing else running): `test_routed_block` 2762 s (NAND9 typ 1690.3 s and slow 1524.8 s, NAND6 typ 912.1 s and slow 908.5 s), the central cells' build 925 s, the damage suite's build 619 s, the deep cells' build 551 s; the reports' audit adds about 1 s. At commit c763b48 (issue 42, after review) it passed in 4879 s (81.3 min; nothing else running): `test_routed_block` 2358 s (NAND9 typ 1432.6 s and slow 1308.4 s, NAND6 typ 772.7 s and slow 761.4 s), the central cells' build 795 s, the damage suite's build 727 s, the deep cells' build 513 s. The hour holds on the faster host and not on the slower ones, so the row stays | fewer simulations for the same answer in the constraint search (the warm-up cycle is about 40 % of a NAND9 constraint deck's simulated time); not started |
 
 ## Cells the generator accepts and the library does not build
 
